@@ -1,0 +1,50 @@
+# Hualock build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+RTL := $(filter-out rtl/hualock_cosim.v,$(wildcard rtl/*.sv))
+COSIM := build/cosim/hualock_cosim.so
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables cosim lint logic-bench unit-test loop loop-full signoff test clean
+
+all: cosim
+
+# Sizing tables
+tables:
+	scripts/tables
+
+# Logic for ngspice's d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/hualock_cosim.v $(RTL)
+	@mkdir -p build/cosim
+	cd build/cosim && rm -rf hualock_cosim_obj_dir && ngspice vlnggen $(abspath rtl/hualock_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall --top-module hualock_logic $(RTL)
+
+logic-bench:
+	scripts/logic-bench
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+# The loop at the typical corner (settling run and ten-cycle transistor run)
+loop: cosim
+	$(SIGNOFF) sim signoff/hualock.toml loop --corner tt
+
+# The whole transistor loop at the typical corner, N = 9
+loop-full: cosim
+	scripts/characterise loop-full --corner tt --folder build/loop-full
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: all lint logic-bench unit-test signoff
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

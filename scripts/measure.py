@@ -1,0 +1,241 @@
+"""Hualock waveform and loop measurements"""
+
+import math
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data it was given."""
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(" + NUMBER + r")\s*$")
+
+
+# Figures printed by a deck
+
+def parse_figures(text):
+    """Return the `name = number` lines of an ngspice log as a list of (name, value)."""
+    figures = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.append((match.group(1).lower(), float(match.group(2))))
+    return figures
+
+
+def figure_map(text, required=()):
+    """Return the last value printed under each name; every required name must be there and finite."""
+    values = {}
+    for name, value in parse_figures(text):
+        values[name] = value
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise MeasureError("missing figures: " + ", ".join(missing))
+    bad = [name for name in required if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError("figures not finite: " + ", ".join(bad))
+    return values
+
+
+# Waveforms written by wrdata
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file holding one (time, value) column pair per vector, in the order of names."""
+    try:
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    width = 2 * len(names)
+    try:
+        data = np.array([[float(x) for x in row] for row in rows if len(row) == width])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if len(data) != len(rows):
+        raise MeasureError(f"{path} has lines of the wrong width (expected {width} columns)")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge="rise"):
+    """Interpolated times where value crosses level, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs equal time and value arrays of two points or more")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, when):
+    """Value of a waveform at the given times (linear interpolation)."""
+    return np.interp(when, time, value)
+
+
+# Oscillator range
+
+def oscillator_range(bands):
+    """Lowest and highest frequency and the overlap of each adjacent band pair.
+
+    bands is a list, slowest band first, of (bottom, top) frequencies. Overlap of a pair is
+    (top of band k - bottom of band k+1) / bottom of band k+1, in percent.
+    """
+    if len(bands) < 2:
+        raise MeasureError("need two bands or more")
+    for bottom, top in bands:
+        if not (bottom > 0 and top > bottom):
+            raise MeasureError(f"band ({bottom}, {top}) does not tune upwards")
+    if any(next_bottom <= bottom for (bottom, _), (next_bottom, _) in zip(bands, bands[1:])):
+        raise MeasureError("bands must be given slowest first")
+    overlaps = []
+    for (bottom_k, top_k), (bottom_next, _) in zip(bands, bands[1:]):
+        overlaps.append(100.0 * (top_k - bottom_next) / bottom_next)
+    return bands[0][0], bands[-1][1], overlaps
+
+
+# Phase error at the PFD inputs
+
+def edge_offsets(reference_edges, feedback_edges, period):
+    """For each reference edge, the nearest feedback edge minus the reference edge.
+
+    Positive means the feedback lags. Reference edges with no feedback edge within half a period give NaN.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.size == 0:
+        return np.full(reference_edges.size, np.nan)
+    index = np.searchsorted(feedback_edges, reference_edges)
+    offsets = np.full(reference_edges.size, np.nan)
+    for k, (edge, position) in enumerate(zip(reference_edges, index)):
+        best = None
+        for candidate in (position - 1, position):
+            if 0 <= candidate < feedback_edges.size:
+                offset = feedback_edges[candidate] - edge
+                if best is None or abs(offset) < abs(best):
+                    best = offset
+        if best is not None and abs(best) <= period / 2:
+            offsets[k] = best
+    return offsets
+
+
+def static_phase_error(reference_edges, feedback_edges, period, cycles=16):
+    """Magnitude of the mean feedback-minus-reference offset over the last cycles reference edges."""
+    offsets = edge_offsets(reference_edges, feedback_edges, period)[-cycles:]
+    if offsets.size < cycles or np.any(np.isnan(offsets)):
+        raise MeasureError(f"fewer than {cycles} reference edges with a feedback edge near them")
+    return abs(float(np.mean(offsets)))
+
+
+def count_per_period(feedback_edges, oscillator_edges):
+    """Oscillator edges between each pair of consecutive feedback edges."""
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    oscillator_edges = np.asarray(oscillator_edges, dtype=float)
+    if feedback_edges.size < 2:
+        raise MeasureError("need two feedback edges or more")
+    counts = np.searchsorted(oscillator_edges, feedback_edges[1:]) - np.searchsorted(oscillator_edges, feedback_edges[:-1])
+    return counts
+
+
+def count_errors(feedback_edges, oscillator_edges, ratio):
+    """Feedback periods that do not hold exactly ratio oscillator periods."""
+    return int(np.sum(count_per_period(feedback_edges, oscillator_edges) != ratio))
+
+
+def lock_cycles(reference_edges, feedback_edges, period, lock_time, lock_value, threshold,
+                counts=None, ratio=None, limit=0.5e-9):
+    """Reference cycles at the end of a run held in lock.
+
+    A cycle counts when the lock flag is high at its closing reference edge, its feedback edge lies within
+    limit of the reference edge, and (where counts are given) its feedback period held ratio oscillator
+    periods. Counting runs back from the last closed cycle and stops at the first cycle that fails.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise MeasureError("need two reference edges or more")
+    offsets = edge_offsets(reference_edges, feedback_edges, period)
+    flag = level_at(lock_time, lock_value, reference_edges) > threshold
+    good = flag & (np.abs(np.nan_to_num(offsets, nan=np.inf)) < limit)
+    if counts is not None:
+        feedback_edges = np.asarray(feedback_edges, dtype=float)
+        right = np.zeros(reference_edges.size, dtype=bool)
+        ends = np.searchsorted(feedback_edges, reference_edges + period / 2) - 1
+        for k, end in enumerate(ends):
+            if 1 <= end <= len(counts):
+                right[k] = counts[end - 1] == ratio
+        good &= right
+    held = 0
+    for value in good[::-1]:
+        if not value:
+            break
+        held += 1
+    return held
+
+
+def correction_ratio(reference_edges, feedback_edges, period, cycles=10):
+    """Phase error magnitude after cycles reference cycles over its value at the first reference edge."""
+    offsets = edge_offsets(reference_edges, feedback_edges, period)
+    if offsets.size <= cycles or np.isnan(offsets[0]) or np.isnan(offsets[cycles]):
+        raise MeasureError(f"need a feedback edge near reference edges 0 and {cycles}")
+    if offsets[0] == 0:
+        raise MeasureError("the run starts with no phase error")
+    return abs(offsets[cycles]) / abs(offsets[0])
+
+
+def average_power(time, current, supply, start, stop):
+    """Mean supply power between start and stop, from the current drawn from the supply."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the power window lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return abs(supply * charge / (stop - start))
+
+
+# Linear loop response
+
+def filter_impedance(s, resistor, c1, c2, r3, c3):
+    """Transimpedance from pump current to vtune of the third-order filter."""
+    admittance = s * c2 + 1 / (resistor + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return (1 / admittance) / (1 + s * r3 * c3)
+
+
+def closed_loop(pump, impedance, kvco_over_n, frequency):
+    """Closed-loop response normalised to one at DC: pump in A, kvco_over_n in Hz/V, impedance a function of s."""
+    s = 2j * np.pi * frequency
+    gain = pump * impedance(s) * kvco_over_n / s
+    return gain / (1 + gain)
+
+
+def bandwidth_and_peaking(pump, impedance, kvco_over_n, low=1e3, high=1e9, points=200001):
+    """Closed-loop -3 dB bandwidth in Hz and peaking in dB."""
+    if pump <= 0 or kvco_over_n <= 0:
+        raise MeasureError("pump current and oscillator gain must be positive")
+    frequency = np.logspace(math.log10(low), math.log10(high), points)
+    magnitude = np.abs(closed_loop(pump, impedance, kvco_over_n, frequency))
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("no -3 dB point in the frequency range")
+    k = below[0]
+    f0, f1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    m0, m1 = magnitude[k - 1], magnitude[k]
+    target = 1 / math.sqrt(2)
+    bandwidth = 10 ** (f0 + (target - m0) * (f1 - f0) / (m1 - m0))
+    return bandwidth, 20 * math.log10(max(1.0, float(magnitude.max())))

@@ -1,0 +1,200 @@
+"""Known-answer tests of the loop and waveform measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+PERIOD = 16e-9
+
+
+def square(time, edges, width, high=1.2, edge_time=100e-12):
+    """A clock with linear edges: rising at each edge time, falling width later."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge + edge_time / 2) / edge_time, 0, 1)
+        fall = np.clip((time - edge - width + edge_time / 2) / edge_time, 0, 1)
+        value += high * (rise - fall)
+    return value
+
+
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 10e-9, 10001)
+    value = square(time, [2e-9, 6e-9], 1e-9)
+    rises = measure.crossings(time, value, 0.6, "rise")
+    falls = measure.crossings(time, value, 0.6, "fall")
+    assert np.allclose(rises, [2e-9, 6e-9], atol=1e-12)
+    assert np.allclose(falls, [3e-9, 7e-9], atol=1e-12)
+
+
+def test_crossings_reject_unequal_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_oscillator_range_and_overlap():
+    bands = [(300e6, 420e6), (380e6, 530e6), (480e6, 670e6)]
+    low, high, overlaps = measure.oscillator_range(bands)
+    assert low == 300e6 and high == 670e6
+    assert overlaps == pytest.approx([100 * 40 / 380, 100 * 50 / 480])
+
+
+def test_oscillator_range_needs_tuning_bands():
+    with pytest.raises(measure.MeasureError):
+        measure.oscillator_range([(400e6, 300e6), (500e6, 600e6)])
+    with pytest.raises(measure.MeasureError):
+        measure.oscillator_range([(400e6, 500e6)])
+
+
+def test_edge_offsets_sign():
+    reference = np.arange(10) * PERIOD
+    lagging = measure.edge_offsets(reference, reference + 50e-12, PERIOD)
+    leading = measure.edge_offsets(reference, reference - 80e-12, PERIOD)
+    assert np.allclose(lagging, 50e-12)
+    assert np.allclose(leading, -80e-12)
+
+
+def test_static_phase_error_is_magnitude_of_mean():
+    reference = np.arange(40) * PERIOD
+    feedback = reference - 30e-12
+    feedback[-16:] = reference[-16:] + np.where(np.arange(16) % 2, 70e-12, 50e-12)
+    assert measure.static_phase_error(reference, feedback, PERIOD) == pytest.approx(60e-12)
+    assert measure.static_phase_error(reference, 2 * reference - reference - 60e-12, PERIOD) == pytest.approx(60e-12)
+
+
+def test_static_phase_error_needs_edges():
+    reference = np.arange(40) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.static_phase_error(reference, reference[:5], PERIOD)
+
+
+def test_count_errors():
+    feedback = np.arange(6) * 9.0
+    oscillator = np.arange(0, 46)
+    oscillator = oscillator[oscillator != 20]
+    counts = measure.count_per_period(feedback, oscillator)
+    assert list(counts) == [9, 9, 8, 9, 9]
+    assert measure.count_errors(feedback, oscillator, 9) == 1
+    assert measure.count_errors(feedback, np.arange(0, 46), 9) == 0
+
+
+def test_lock_cycles_counts_back_from_end():
+    reference = np.arange(50) * PERIOD
+    feedback = reference + 20e-12
+    lock_time = np.array([0, 29.5 * PERIOD, 29.6 * PERIOD, 60 * PERIOD])
+    lock_value = np.array([0, 0, 1.2, 1.2])
+    assert measure.lock_cycles(reference, feedback, PERIOD, lock_time, lock_value, 0.6) == 20
+    feedback_far = feedback.copy()
+    feedback_far[45] += 0.6e-9
+    assert measure.lock_cycles(reference, feedback_far, PERIOD, lock_time, lock_value, 0.6) == 4
+
+
+def test_lock_cycles_with_counts():
+    reference = np.arange(30) * PERIOD
+    feedback = reference + 10e-12
+    counts = np.full(feedback.size - 1, 9)
+    counts[-3] = 8
+    lock_time = np.array([0, 30 * PERIOD])
+    lock_value = np.array([1.2, 1.2])
+    held = measure.lock_cycles(reference, feedback, PERIOD, lock_time, lock_value, 0.6, counts=counts, ratio=9)
+    assert held == 2
+
+
+def test_correction_ratio_both_orders():
+    reference = np.arange(12) * PERIOD
+    shrinking = reference + np.linspace(100e-12, 40e-12, 12)
+    growing = reference - np.linspace(40e-12, 100e-12, 12)
+    assert measure.correction_ratio(reference, shrinking, PERIOD, 10) == pytest.approx((100 - 60 * 10 / 11) / 100)
+    assert measure.correction_ratio(reference, growing, PERIOD, 10) == pytest.approx((40 + 60 * 10 / 11) / 40)
+
+
+def test_average_power():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -2e-3, -1e-3)
+    assert measure.average_power(time, current, 1.2, 60e-9, 100e-9) == pytest.approx(1.2e-3)
+    assert measure.average_power(time, current, 1.2, 0, 100e-9) == pytest.approx(1.8e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 1.2, 50e-9, 200e-9)
+
+
+def test_bandwidth_of_second_order_loop():
+    # Type-II second-order loop: H = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2).
+    # Its -3 dB frequency is wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)).
+    natural = 2 * math.pi * 1e6
+    for damping in (0.5, 1 / math.sqrt(2), 1.0):
+        # wn^2 = I Kv / (N C) with Kv in Hz/V, and zeta = R C wn / 2
+        capacitor, pump = 100e-12, 1e-4
+        resistor = 2 * damping / (capacitor * natural)
+        kvco_over_n = natural ** 2 * capacitor / pump
+        impedance = lambda s, r=resistor, c=capacitor: r + 1 / (s * c)  # noqa: E731
+        bandwidth, _ = measure.bandwidth_and_peaking(pump, impedance, kvco_over_n)
+        a = 1 + 2 * damping ** 2
+        expected = natural * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
+        assert bandwidth == pytest.approx(expected, rel=1e-3)
+
+
+def test_peaking_of_second_order_loop():
+    # Peaking of the type-II loop at zeta = 1: |H|^2 = (1 + 4 x^2) / ((1 - x^2)^2 + 4 x^2) with x = w / wn,
+    # whose maximum, at x^2 = 1/2, is 4/3, that is 1.25 dB.
+    natural, capacitor, pump = 2 * math.pi * 1e6, 100e-12, 1e-4
+    resistor = 2 / (capacitor * natural)
+    impedance = lambda s: resistor + 1 / (s * capacitor)  # noqa: E731
+    _, peaking = measure.bandwidth_and_peaking(pump, impedance, natural ** 2 * capacitor / pump)
+    expected = 10 * math.log10(4 / 3)
+    assert peaking == pytest.approx(expected, abs=0.01)
+    assert 1.2 < peaking < 1.3
+
+
+def test_loop_budget_example():
+    # Hualock architecture, Loop budget: 25 uA, 16 k, 38 pF, 0.7 pF, 10 k, 0.3 pF and a band gain of
+    # 0.45 f per volt give 2.45 MHz and 0.95 dB in low gain, and 5.1 MHz with four times the current and 8 k.
+    kvco_over_n = 0.45 * 62.5e6
+    low = lambda s: measure.filter_impedance(s, 16e3, 38e-12, 0.7e-12, 10e3, 0.3e-12)  # noqa: E731
+    high = lambda s: measure.filter_impedance(s, 8e3, 38e-12, 0.7e-12, 10e3, 0.3e-12)  # noqa: E731
+    bandwidth, peaking = measure.bandwidth_and_peaking(25e-6, low, kvco_over_n)
+    assert bandwidth == pytest.approx(2.45e6, rel=0.01)
+    assert peaking == pytest.approx(0.95, abs=0.05)
+    bandwidth, _ = measure.bandwidth_and_peaking(100e-6, high, kvco_over_n)
+    assert bandwidth == pytest.approx(5.1e6, rel=0.01)
+
+
+def test_bandwidth_needs_positive_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_and_peaking(-1e-6, lambda s: 1e3 + 0 * s, 1e6)
+
+
+def test_figures_parse_and_fail_when_missing():
+    text = "noise\nf_b0_lo_mhz = 312.5\nidd_ma = 1.5e0\nerror line = x\nf_b0_lo_mhz = 313\n"
+    values = measure.figure_map(text, ["f_b0_lo_mhz", "idd_ma"])
+    assert values == {"f_b0_lo_mhz": 313.0, "idd_ma": 1.5}
+    with pytest.raises(measure.MeasureError):
+        measure.figure_map(text, ["f_b1_lo_mhz"])
+    with pytest.raises(measure.MeasureError):
+        measure.figure_map("x = nan\n", ["x"])
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0 1 0 2\n 1e-9 1.5 1e-9 2.5\n")
+    time, values = measure.read_wrdata(good, ["a", "b"])
+    assert list(time) == [0, 1e-9] and list(values["b"]) == [2, 2.5]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0 1 0 2\n 1e-9 x 1e-9 2.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, ["a", "b"])
+    short = tmp_path / "short.txt"
+    short.write_text(" 0 1 0 2\n 1e-9 1.5\n 2e-9 1 2e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(short, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_oscillator_range_needs_slowest_band_first():
+    with pytest.raises(measure.MeasureError):
+        measure.oscillator_range([(480e6, 670e6), (300e6, 420e6)])
