@@ -1,0 +1,155 @@
+"""ngspice runs for the Hualock benches"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import MeasureError, figure_map
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|no such vector|"
+                     r"could not find|unknown subckt|aborted|cannot open", re.IGNORECASE | re.MULTILINE)
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"},
+    "ss": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs"},
+    "ff": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs"},
+}
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or left no usable result."""
+
+
+def say(message):
+    """Report progress on standard error, so that standard output holds figures alone."""
+    print(message, file=sys.stderr, flush=True)
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SimulationError(f"PDK_ROOT does not hold {KIT}")
+    return Path(root, KIT)
+
+
+class Corner:
+    """The corner's model header, cell netlist, supply and run folder."""
+
+    def __init__(self, folder, header, netlist, name, vdd, temp):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.name = name
+        self.vdd = vdd
+        self.temp = temp
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.write_init()
+
+    @classmethod
+    def from_signoff(cls):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        environ = os.environ
+        return cls(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
+                   environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
+
+    @classmethod
+    def standalone(cls, folder, name, cells):
+        """A corner for runs outside signoff: the kit's corner sections and the project's cells."""
+        corner = CORNERS[name]
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        models = kit_root() / "libs.tech" / "ngspice" / "models"
+        lines = [f"* {name}",
+                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerRES.lib res_{corner['res']}",
+                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+                 f".temp {corner['temp']}",
+                 f".param vdd={corner['vdd']}"]
+        header = folder / "header.spice"
+        header.write_text("\n".join(lines) + "\n")
+        netlist = folder / "cells.spice"
+        text = "\n".join(ROOT.joinpath("cells", cell + ".spice").read_text() for cell in cells)
+        netlist.write_text(text + "\n")
+        used = set(re.findall(r"\bsg13g2_[a-z0-9_]+", text, re.IGNORECASE)) - {"sg13g2_stdcell"}
+        netlist.write_text(kit_cells(used, netlist) + "\n" + text + "\n")
+        return cls(folder, header, netlist, name, corner["vdd"], corner["temp"])
+
+    def write_init(self):
+        """Write the .spiceinit that loads the kit's compiled device models."""
+        osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, name, body, title=None):
+        """Write a run deck: title, corner header, cells, then the bench body."""
+        text = [title or f"{name} at {self.name}", f".include {self.header}", f".include {self.netlist}", body, ".end"]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(text) + "\n")
+        return path
+
+    def run(self, name, body, required=(), title=None):
+        """Run a deck in the corner's folder and return its figures and log text."""
+        path = self.deck(name, body, title)
+        log = self.folder / f"{name}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        say(f"running {name} at {self.name}")
+        with open(log, "w") as stream:
+            process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                     stderr=subprocess.STDOUT, env=os.environ | {"PDK": KIT})
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = log.read_text(errors="replace")
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
+        failure = FAILURE.search(text)
+        if failure:
+            line = text[failure.start():].splitlines()[0].strip()
+            raise SimulationError(f"{name}: {line}; see {log}")
+        try:
+            figures = figure_map(text, required)
+        except MeasureError as error:
+            raise SimulationError(f"{name}: {error}; see {log}") from None
+        say(f"finished {name} at {self.name} in {cpu:.1f} s of CPU")
+        return figures, text, cpu
+
+
+def bench_body(path):
+    """A bench deck without its title line and .end, ready to follow a corner header."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(body)
+
+
+def kit_cells(names, netlist):
+    """Subcircuits of the kit's standard cells that a deck uses and the cell netlist does not hold."""
+    library = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    present = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE))
+    present = {name.lower() for name in present}
+    wanted = {name.lower() for name in names} - present
+    blocks, current = {}, None
+    for line in library.read_text().splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            current = match.group(1).lower()
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if re.match(r"\s*\.ends", line, re.IGNORECASE):
+                current = None
+    missing = wanted - set(blocks)
+    if missing:
+        raise SimulationError("the kit has no cell " + ", ".join(sorted(missing)))
+    return "\n".join("\n".join(blocks[name]) for name in sorted(wanted))
