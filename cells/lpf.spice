@@ -1,0 +1,48 @@
+* Third-order loop filter
+.subckt lpf vctrl vtune step1 step0 preset vdd vss
+
+* tap decode
+xstep0 step0b step0 vdd vss sg13g2_inv_1
+xstep1 step1b step1 vdd vss sg13g2_inv_1
+xdec1 sel1b step0 step1b vdd vss sg13g2_nand2_1
+xdec2 sel2b step1 step0b vdd vss sg13g2_nand2_1
+xdec3 sel3b step1 step0 vdd vss sg13g2_nand2_1
+xsel1 sel1 sel1b vdd vss sg13g2_inv_1
+xsel2 sel2 sel2b vdd vss sg13g2_inv_1
+xsel3 sel3 sel3b vdd vss sg13g2_inv_1
+
+* zero resistor
+xr1 vctrl tap3 vss rppd w=1u l=30.87u b=0 ; 8 k, the whole R at step 3
+xr2 tap3 tap2 vss rppd w=1u l=4.4u b=0 ; 1.2 k, 9.2 k at step 2
+xr3 tap2 tap1 vss rppd w=1u l=7.9u b=0 ; 2.1 k, 11.3 k at step 1
+xr4 tap1 zero vss rppd w=1u l=18.02u b=0 ; 4.7 k, 16 k at step 0
+
+* tap switches
+xm1 tap1 sel1 zero vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u ; about 60 ohm at tt with xm2, under 1.2% of R at ss
+xm2 tap1 sel1b zero vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u ; PMOS half for the top of the range
+xm3 tap2 sel2 zero vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u ; same as xm1
+xm4 tap2 sel2b zero vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u ; same as xm2
+xm5 tap3 sel3 zero vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u ; same as xm1
+xm6 tap3 sel3b zero vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u ; same as xm2
+
+* capacitors
+xc1a zero vss cap_cmim w=78.8u l=78.8u ; C1 in four plates, trimmed for switch junctions on zero
+xc1b zero vss cap_cmim w=78.8u l=78.8u ; C1
+xc1c zero vss cap_cmim w=78.8u l=78.8u ; C1
+xc1d zero vss cap_cmim w=78.8u l=78.8u ; C1
+xc2 vctrl vss cap_cmim w=21.55u l=21.55u ; C2 0.7 pF
+xr5 vctrl vtune vss rppd w=1u l=38.65u b=0 ; R3 10 k
+xc3 vtune vss cap_cmim w=14.1u l=14.1u ; C3 0.3 pF
+
+* preset ladder
+* The ladder's Thevenin resistance Rp, with its enable switches and the preset switch, is 1.42 k at tt
+* (1.26 k at ff, 1.61 k at ss). Rp is rppd like R, so Rp/R stays at 0.088 to 0.090 and the trim step is
+* Itest (R + Rp), not Itest R.
+xpreset presetb preset vdd vss sg13g2_inv_1
+xm7 ladtop presetb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; small against 4 k, ladder off without preset
+xr6 ladtop vp vss rppd w=1u l=15.3u b=0 ; 4 k
+xr7 vp ladbot vss rppd w=1u l=7.51u b=0 ; 2 k, VP at a third of the supply
+xm8 ladbot preset vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; small against 2 k
+xm9 zero preset vp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; preset switch, 33 to 67 ohm over the corners, under 1% of the smallest R
+
+.ends lpf
