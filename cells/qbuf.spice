@@ -1,0 +1,17 @@
+* Quadrature buffer
+.subckt qbuf in out vdd vss
+
+xmn1 stage1 in vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; low threshold offsets the ring's slower rising edge
+xmp1 stage1 in vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; low threshold offsets the ring's slower rising edge
+xmn2 stage2 stage1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; taper 2
+xmp2 stage2 stage1 vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; taper 2
+xmn3 stage3 stage2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; taper 2
+xmp3 stage3 stage2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u as=1.496p ad=1.496p ps=9.48u pd=9.48u ; taper 2
+xmn4 out stage3 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 fF lane load, 43 ps edges in the inverter delay table
+xmp4 out stage3 vdd vdd sg13_lv_pmos w=8.8u l=0.13u as=2.992p ad=2.992p ps=18.28u pd=18.28u ; 40 fF lane load, 43 ps edges in the inverter delay table
+
+* wire loads
+xwire_stage1 stage1 vss cparasitic c=1f
+xwire_stage2 stage2 vss cparasitic c=1f
+xwire_stage3 stage3 vss cparasitic c=1f
+.ends qbuf

@@ -1,0 +1,186 @@
+* Ring oscillator
+.subckt vco vtune band2 band1 band0 en p0 p45 p90 p135 n0 n45 n90 n135 ibias vdd vss
+
+* control inverters
+xmen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only
+xmen_p en_b en vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only
+xmband2_n band2_b band2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; eight switch gates, static
+xmband2_p band2_b band2 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; eight switch gates, static
+xmband1_n band1_b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; eight switch gates, static
+xmband1_p band1_b band1 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; eight switch gates, static
+xmband0_n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; eight switch gates, static
+xmband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; eight switch gates, static
+
+* tuning current
+xmtune ptune vtune tune_source vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; degenerated V-to-I
+xrtune tune_source tune_return vss rppd w=0.5u l=27u b=0 ; about 14 kohm, sets the tuning slope
+xmtune_switch tune_return en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; enable, under 1% of the degeneration
+xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vsg keeps the V-to-I saturated at 0.9 V
+xmtune_copy ibias ptune vdd vdd sg13_lv_pmos w=3.6u l=0.26u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 0.9x the tuning current into the input diode
+
+* starving references
+xmbias_in ibias ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u ; input diode, 0.5 um fingers as in the starving NMOS
+xmnbias_pass ibias en nbias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; passes the gate voltage, no DC current
+xmnbias_off nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the starving NMOS off while disabled
+xmpbias_sink pbias ibias mirror_source vss sg13_lv_nmos w=12u l=0.26u ng=24 as=2.21p ad=2.04p ps=21.84u pd=20.16u ; 12x the input diode
+xmpbias_switch mirror_source en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; reference of the starving PMOS
+xmpbias_off pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the starving PMOS off while disabled
+
+* Every half-stage inverts, and the return from stage 3 to stage 0 is crossed (p0 is driven
+* from p135), which gives the ring its odd inversion. Outputs are named by phase, 45 degrees apart.
+
+* stage 0
+xmstarve_p_p0 top_p0 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_p0 p0 p135 top_p0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_p0 p0 p135 bottom_p0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_p0 bottom_p0 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_p0 latch_top_p0 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_p0 p0 n0 latch_top_p0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_p0 p0 n0 latch_bottom_p0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_p0 latch_bottom_p0 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+xmstarve_p_n0 top_n0 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_n0 n0 n135 top_n0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_n0 n0 n135 bottom_n0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_n0 bottom_n0 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_n0 latch_top_n0 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_n0 n0 p0 latch_top_n0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_n0 n0 p0 latch_bottom_n0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_n0 latch_bottom_n0 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+
+* stage 1
+xmstarve_p_n45 top_n45 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_n45 n45 p0 top_n45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_n45 n45 p0 bottom_n45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_n45 bottom_n45 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_n45 latch_top_n45 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_n45 n45 p45 latch_top_n45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_n45 n45 p45 latch_bottom_n45 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_n45 latch_bottom_n45 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+xmstarve_p_p45 top_p45 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_p45 p45 n0 top_p45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_p45 p45 n0 bottom_p45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_p45 bottom_p45 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_p45 latch_top_p45 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_p45 p45 n45 latch_top_p45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_p45 p45 n45 latch_bottom_p45 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_p45 latch_bottom_p45 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+
+* stage 2
+xmstarve_p_p90 top_p90 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_p90 p90 n45 top_p90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_p90 p90 n45 bottom_p90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_p90 bottom_p90 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_p90 latch_top_p90 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_p90 p90 n90 latch_top_p90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_p90 p90 n90 latch_bottom_p90 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_p90 latch_bottom_p90 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+xmstarve_p_n90 top_n90 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_n90 n90 p45 top_n90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_n90 n90 p45 bottom_n90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_n90 bottom_n90 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_n90 latch_top_n90 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_n90 n90 p90 latch_top_n90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_n90 n90 p90 latch_bottom_n90 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_n90 latch_bottom_n90 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+
+* stage 3
+xmstarve_p_n135 top_n135 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_n135 n135 p90 top_n135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_n135 n135 p90 bottom_n135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_n135 bottom_n135 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_n135 latch_top_n135 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_n135 n135 p135 latch_top_n135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_n135 n135 p135 latch_bottom_n135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_n135 latch_bottom_n135 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+xmstarve_p_p135 top_p135 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xminv_p_p135 p135 n90 top_p135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
+xminv_n_p135 p135 n90 bottom_p135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
+xmstarve_n_p135 bottom_p135 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmlatch_starve_p_p135 latch_top_p135 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
+xmlatch_p_p135 p135 n135 latch_top_p135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
+xmlatch_n_p135 p135 n135 latch_bottom_p135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
+xmlatch_starve_n_p135 latch_bottom_p135 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
+
+* parking
+xmpark_p0 p0 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_n0 n0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_p45 p45 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_n45 n45 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_p90 p90 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_n90 n90 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_p135 p135 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+xmpark_n135 n135 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+
+* band bank
+* A band bit at 0 switches its capacitors in, so band k carries 7 - k units on every
+* output: band 0 (000) has 7 units and is the slowest, band 7 (111) has none and is the fastest.
+xcband0_p0 p0 bank0_p0 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_p0 bank0_p0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_p0 p0 bank1_p0 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_p0 bank1_p0 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_p0 p0 bank2_p0 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_p0 bank2_p0 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_p0 p0 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_n0 n0 bank0_n0 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_n0 bank0_n0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_n0 n0 bank1_n0 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_n0 bank1_n0 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_n0 n0 bank2_n0 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_n0 bank2_n0 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_n0 n0 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_p45 p45 bank0_p45 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_p45 bank0_p45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_p45 p45 bank1_p45 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_p45 bank1_p45 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_p45 p45 bank2_p45 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_p45 bank2_p45 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_p45 p45 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_n45 n45 bank0_n45 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_n45 bank0_n45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_n45 n45 bank1_n45 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_n45 bank1_n45 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_n45 n45 bank2_n45 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_n45 bank2_n45 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_n45 n45 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_p90 p90 bank0_p90 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_p90 bank0_p90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_p90 p90 bank1_p90 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_p90 bank1_p90 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_p90 p90 bank2_p90 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_p90 bank2_p90 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_p90 p90 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_n90 n90 bank0_n90 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_n90 bank0_n90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_n90 n90 bank1_n90 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_n90 bank1_n90 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_n90 n90 bank2_n90 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_n90 bank2_n90 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_n90 n90 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_p135 p135 bank0_p135 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_p135 bank0_p135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_p135 p135 bank1_p135 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_p135 bank1_p135 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_p135 p135 bank2_p135 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_p135 bank2_p135 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_p135 p135 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xcband0_n135 n135 bank0_n135 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmband0_n135 bank0_n135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
+xcband1_n135 n135 bank1_n135 cap_cmim w=5.61u l=5.61u ; 2 units
+xmband1_n135 bank1_n135 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
+xcband2_n135 n135 bank2_n135 cap_cmim w=7.94u l=7.94u ; 4 units
+xmband2_n135 bank2_n135 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
+xcfix_n135 n135 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+
+* wire loads
+xwire_p0 p0 vss cparasitic c=5f
+xwire_n0 n0 vss cparasitic c=5f
+xwire_p45 p45 vss cparasitic c=5f
+xwire_n45 n45 vss cparasitic c=5f
+xwire_p90 p90 vss cparasitic c=5f
+xwire_n90 n90 vss cparasitic c=5f
+xwire_p135 p135 vss cparasitic c=5f
+xwire_n135 n135 vss cparasitic c=5f
+xwire_pbias pbias vss cparasitic c=5f
+xwire_nbias nbias vss cparasitic c=5f
+.ends vco
