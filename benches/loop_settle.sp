@@ -2,10 +2,10 @@ Hualock settling run
 * PFD, pump, filter and bias on transistors; oscillator and divider behavioural, fitted to the ring's tuning
 * curve at this corner; the gain-control logic in d_cosim. The run starts from the preset band, code and
 * control voltage with the reference leading by a phase offset.
-.include loop.inc
+.include {{PARAMETERS}}
 .include {{ROOT}}/benches/models/oscillator.spice
 {{MODELS}}
-.options method=trap reltol=1e-4
+.options method=trap
 
 * Supply and reference
 vdd vdd 0 {vdd}
@@ -22,10 +22,7 @@ xpfd ref_in fb arm up upb dn dnb early late miss vdd 0 {{PFD}}
 xcp up upb dn dnb code4 code3 code2 code1 code0 step1 step0 hold_pump test ibias_cp vctrl vdd 0 {{CP}}
 xlpf vctrl vtune step1 step0 preset vdd 0 {{LPF}}
 
-* Oscillator's bias input and the behavioural oscillator and divider
-xmvco ibias_vco ibias_vco 0 0 sg13_lv_nmos w=4u l=0.5u
-xosc vtune fb vdd 0 oscillator_divider fref={fref} ratio={ratio} phase0={phase0} cin={cin}
-+ v0={v0} f0={f0} v1={v1} f1={f1} v2={v2} f2={f2} v3={v3} f3={f3} v4={v4} f4={f4} v5={v5} f5={f5} v6={v6} f6={f6}
+{{OSCILLATOR}}
 
 * Gain-control logic, clocked by the divider output through a kit buffer
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
@@ -47,8 +44,8 @@ alogicin [fb_logic ref_logic rst_n early late miss mode1 mode0 band_preset2 band
 alogic [d_fb d_ref d_rst d_early d_late d_miss d_mode1 d_mode0 d_bp2 d_bp1 d_bp0 d_cp4 d_cp3 d_cp2 d_cp1 d_cp0]
 + [d_step1 d_step0 d_hold d_preset d_lock d_lost d_band2 d_band1 d_band0 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_sign d_mag2 d_mag1 d_mag0] logic
-alogicout [d_step1 d_step0 d_hold d_preset d_lock d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [l_step1 l_step0 l_hold l_preset l_lock l_code4 l_code3 l_code2 l_code1 l_code0] logic_out
+alogicout [d_step1 d_step0 d_hold d_preset d_lock d_code4 d_code3 d_code2 d_code1 d_code0 d_band2 d_band1 d_band0]
++ [l_step1 l_step0 l_hold l_preset l_lock l_code4 l_code3 l_code2 l_code1 l_code0 l_band2 l_band1 l_band0] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic d_cosim(simulation="{{COSIM}}" delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -73,5 +70,5 @@ xholdpump hold_pump hold miss vdd 0 sg13g2_or2_1
 .tran 100p {tstop}
 .control
 run
-wrdata loop_settle.txt v(ref_in) v(fb) v(lock) v(vtune) v(step1) v(step0) v(hold_pump)
+wrdata loop_settle.txt v(ref_in) v(fb) v(lock) v(vtune) v(step1) v(step0) v(hold_pump){{PROBES}}
 .endc

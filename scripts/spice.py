@@ -110,12 +110,12 @@ class Corner:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = log.read_text(errors="replace")
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        if process.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
         failure = FAILURE.search(text)
         if failure:
             line = text[failure.start():].splitlines()[0].strip()
             raise SimulationError(f"{name}: {line}; see {log}")
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
         try:
             figures = figure_map(text, required)
         except MeasureError as error:

@@ -1,0 +1,113 @@
+* Feedback divider testbench
+
+.param fclk = 1.6g
+.param sel2 = 0
+.param sel1 = 0
+.param sel0 = 0
+.param selext = 0
+
+* supply the divider apart to measure its power
+vsupply vdd 0 {vdd}
+vdivider vdd_div 0 {vdd}
+vground vss 0 0
+
+* drive the clock through a quadrature buffer stage
+vclk clk_src 0 pulse(0 {vdd} 0.2n 60p 60p {0.5/fclk-60p} {1/fclk})
+rclk clk_src clk_drv 50
+xqbuf1 clk clk_drv vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqbuf2 clk clk_drv vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xwclk clk vss cparasitic c=5f
+
+* select the ratio
+vp2 p2 0 {vdd*sel2}
+vp1 p1 0 {vdd*sel1}
+vp0 p0 0 {vdd*sel0}
+vext ext 0 {vdd*selext}
+
+xdut clk p2 p1 p0 ext fb vdd_div vss div
+
+* load fb with the phase detector and logic clock inputs
+xpfdin fb_pfd fb vdd vss sg13g2_inv_1
+xlogicin fb_logic fb vdd vss sg13g2_inv_1
+xwfb fb vss cparasitic c=10f
+
+.options method=trap trtol=1
+
+.control
+set num_threads=1
+save v(vdd) v(vdd_div) v(fb) i(vdivider)
+
+* measure the fb period over two cycles after one settling cycle
+
+foreach speed 1.6e9 0.2e9
+  alterparam fclk = $speed
+  foreach setting 6 7 8 9 4 15
+    if $setting lt 8
+      let code = $setting - 4
+      alterparam selext = 1
+      alterparam sel2 = 0
+    else
+      let code = $setting - 8
+      alterparam selext = 0
+      let bit2 = floor(code / 4)
+      alterparam sel2 = $&bit2
+    end
+    let bit1 = floor(code / 2) - 2 * floor(code / 4)
+    let bit0 = code - 2 * floor(code / 2)
+    alterparam sel1 = $&bit1
+    alterparam sel0 = $&bit0
+    echo "div: N = $setting at $speed Hz"
+    reset
+    let tclk = 1 / $speed
+    let tstop = 0.2n + 4.6 * $setting * tclk
+    let tmax = tclk / 10
+    tran $&tmax $&tstop 0 $&tmax uic
+    let half = v(vdd)[0] / 2
+    let r2 = -1
+    let r3 = -1
+    let r4 = -1
+    meas tran r2 when v(fb)=half rise=2
+    meas tran r3 when v(fb)=half rise=3
+    meas tran r4 when v(fb)=half rise=4
+    if (r2 lt 0) | (r3 lt 0) | (r4 lt 0)
+      echo "error = 1"
+    else
+      let spread = abs(r3 - r2 - (r4 - r3)) / tclk
+      let ratio = (r4 - r2) / 2 / tclk
+      if spread gt 0.1
+        echo "error = 1"
+      end
+      if $speed gt 1e9
+        echo "n{$setting}_ratio = $&ratio"
+      else
+        echo "n{$setting}_ratio_200 = $&ratio"
+      end
+    end
+  end
+end
+
+* measure the power at 562.5 MHz with N = 9
+echo "div: power"
+alterparam fclk = 562.5e6
+alterparam selext = 0
+alterparam sel2 = 0
+alterparam sel1 = 0
+alterparam sel0 = 1
+reset
+tran 0.1n 100n 0 0.1n uic
+let half = v(vdd)[0] / 2
+let r2 = -1
+let r6 = -1
+meas tran r2 when v(fb)=half rise=2
+meas tran r6 when v(fb)=half rise=6
+if (r2 lt 0) | (r6 lt 0)
+  echo "error = 1"
+else
+  let idiv = -1
+  meas tran idiv avg i(vdivider) from=r2 to=r6
+  let pdiv_uw = -idiv * v(vdd_div)[0] * 1e6
+  echo "pdiv_uw = $&pdiv_uw"
+end
+.endc
+
+.end

@@ -1,0 +1,64 @@
+Hualock ten-cycle transistor run
+* Every analog block on transistors, started in lock at N = 9: code 9, low gain, lock flag high, pump
+* released just before the first reference edge, which leads the first feedback edge by the start offset. The
+* logic's steady outputs in lock come from sources through kit buffers; the hold input stands for the
+* logic's hold.
+.include {{PARAMETERS}}
+* The whole deck finds no reliable operating point, so the run starts from zero (uic) with the filter's
+* capacitors at the start voltage. A transmission gate holds vctrl there while the bias and ring start,
+* and opens before the measurement.
+.options method=trap
+
+* Supply and reference
+vdd vdd 0 {vdd}
+vref refsource 0 pulse(0 {vdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
+rref refsource ref_in 50
+vhold hold 0 pwl(0 {vdd} {thold} {vdd} {thold+100p} 0)
+venable ring_enable 0 pwl(0 0 0.5n 0 0.6n {vdd})
+
+* Logic outputs in lock
+vlogic_high logic_high 0 {vdd}
+vlogic_low logic_low 0 0
+xhigh high logic_high vdd 0 sg13g2_buf_2
+xlow low logic_low vdd 0 sg13g2_buf_2
+
+* Analog blocks
+xbias high ibias_cp ibias_vco vdd 0 bias
+xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
+xholdpump hold_pump hold miss vdd 0 sg13g2_or2_1
+xcp up upb dn dnb low high low low high low low hold_pump low ibias_cp vctrl vdd 0 cp
+xlpf vctrl vtune low low low vdd 0 lpf
+xvco vtune {{BAND2}} {{BAND1}} {{BAND0}} ring_enable p0 p45 p90 p135 n0 n45 n90 n135 ibias_vco vdd 0 vco
+
+* Buffers: lanes, divider clock, calibration clock and two dummies
+xbuffer_p0 p0 clk_i_p vdd 0 qbuf
+xbuffer_p90 p90 clk_q_p vdd 0 qbuf
+xbuffer_n0 n0 clk_i_n vdd 0 qbuf
+xbuffer_n90 n90 clk_q_n vdd 0 qbuf
+xbuffer_p45 p45 clk_div vdd 0 qbuf
+xbuffer_p135 p135 ckosc vdd 0 qbuf
+xbuffer_n45 n45 dummy_n45 vdd 0 qbuf
+xbuffer_n135 n135 dummy_n135 vdd 0 qbuf
+clane_i_p clk_i_p 0 40f
+clane_q_p clk_q_p 0 40f
+clane_i_n clk_i_n 0 40f
+clane_q_n clk_q_n 0 40f
+cdummy_n45 dummy_n45 0 40f
+cdummy_n135 dummy_n135 0 40f
+cckosc ckosc 0 10f
+
+* Divider, N = 9
+xdiv clk_div low low high low fb vdd 0 div
+
+* Start at the lock voltage
+vstart start 0 {vlock}
+vfix fix 0 pwl(0 {vdd} {tfix} {vdd} {tfix+200p} 0)
+vfixb fixb 0 pwl(0 0 {tfix} 0 {tfix+200p} {vdd})
+xfixn vctrl fix start 0 sg13_lv_nmos w=4u l=0.13u
+xfixp vctrl fixb start vdd sg13_lv_pmos w=8u l=0.13u
+{{INITIAL}}
+.tran 35p {tstop} uic
+.control
+run
+wrdata loop_ten.txt v(ref_in) v(fb) v(clk_div) i(vdd) v(vtune)
+.endc

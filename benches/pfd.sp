@@ -1,0 +1,175 @@
+* Phase-frequency detector testbench
+
+.param period = 16n
+.param early_offset = 0
+.param late_offset = 0
+.param npulses = 2
+.param armdelay = 10n
+
+* supply
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* feed the reference and feedback through 50 ohm
+vref ref_src 0 pulse(0 {vdd} 4n 100p 100p {period/2-100p} {period} {npulses})
+rref ref_src ref_in 50
+* lag the feedback in the second cycle and lead it in the third
+vfb fb_src 0 pwl(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0
++ {20n+early_offset} 0 {20.1n+early_offset} {vdd} {28n+early_offset} {vdd} {28.1n+early_offset} 0
++ {36n-late_offset} 0 {36.1n-late_offset} {vdd} {44n-late_offset} {vdd} {44.1n-late_offset} 0
++ 52n 0 52.1n {vdd} 60n {vdd} 60.1n 0)
+rfb fb_src fb 50
+* raise arm before the measured cycles
+varm arm_src 0 pulse(0 {vdd} {armdelay} 100p 100p 1 2)
+rarm arm_src arm 50
+
+xdut ref_in fb arm up upb dn dnb early late miss vdd vss pfd
+
+* load the outputs with the pump switch inputs
+xlup1 up_l up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlup2 up_l up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlupb1 upb_l upb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlupb2 upb_l upb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xldn1 dn_l dn vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldn2 dn_l dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xldnb1 dnb_l dnb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldnb2 dnb_l dnb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xwup up vss cparasitic c=5f
+xwupb upb vss cparasitic c=5f
+xwdn dn vss cparasitic c=5f
+xwdnb dnb vss cparasitic c=5f
+
+* load the flags with logic inputs
+xlearly1 early_l early vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xlearly2 early_l early vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
+xllate1 late_l late vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xllate2 late_l late vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
+xlmiss1 miss_l miss vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
+xlmiss2 miss_l miss vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
+
+.options method=trap trtol=1 rshunt=1e12
+
+.control
+set num_threads=1
+save v(vdd) v(ref_in) v(fb) v(up) v(upb) v(dn) v(dnb) v(early) v(late) v(miss)
+
+* run two locked cycles, then stop the reference
+echo "pfd: zero offset and missing reference"
+tran 10p 54n 0 100p
+let half = v(vdd)[0] / 2
+set half = "$&half"
+
+* measure the second cycle at zero offset
+let t0 = 18n
+let up_rise = -1
+let up_fall = -1
+let dn_rise = -1
+let dn_fall = -1
+let ref_rise = -1
+let fb_rise = -1
+meas tran ref_rise when v(ref_in)=half rise=1 from=t0
+meas tran fb_rise when v(fb)=half rise=1 from=t0
+meas tran up_rise when v(up)=half rise=1 from=t0
+meas tran up_fall when v(up)=half fall=1 from=t0
+meas tran dn_rise when v(dn)=half rise=1 from=t0
+meas tran dn_fall when v(dn)=half fall=1 from=t0
+if (ref_rise lt 0) | (fb_rise lt 0) | (up_rise lt 0) | (up_fall lt 0) | (dn_rise lt 0) | (dn_fall lt 0)
+  echo "error = 1"
+else
+  let both_rise = up_rise
+  if dn_rise gt up_rise
+    let both_rise = dn_rise
+  end
+  let both_fall = up_fall
+  if dn_fall lt up_fall
+    let both_fall = dn_fall
+  end
+  let tpulse_ps = (both_fall - both_rise) * 1e12
+  let skew_ps = abs((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12
+  let tref_up_ps = (up_rise - ref_rise) * 1e12
+  let tfb_dn_ps = (dn_rise - fb_rise) * 1e12
+  echo "tpulse_ps = $&tpulse_ps"
+  echo "skew_ps = $&skew_ps"
+  echo "tref_up_ps = $&tref_up_ps"
+  echo "tfb_dn_ps = $&tfb_dn_ps"
+end
+
+* check complement alignment at the pump switches
+let upb_fall = -1
+let upb_rise = -1
+let dnb_fall = -1
+let dnb_rise = -1
+meas tran upb_fall when v(upb)=half fall=1 from=t0
+meas tran upb_rise when v(upb)=half rise=1 from=t0
+meas tran dnb_fall when v(dnb)=half fall=1 from=t0
+meas tran dnb_rise when v(dnb)=half rise=1 from=t0
+if (upb_fall lt 0) | (upb_rise lt 0) | (dnb_fall lt 0) | (dnb_rise lt 0) | (up_rise lt 0) | (dn_rise lt 0)
+  echo "error = 1"
+else
+  let tupb_ps = max(abs(upb_fall - up_rise), abs(upb_rise - up_fall)) * 1e12
+  let tdnb_ps = max(abs(dnb_fall - dn_rise), abs(dnb_rise - dn_fall)) * 1e12
+  echo "tupb_skew_ps = $&tupb_ps"
+  echo "tdnb_skew_ps = $&tdnb_ps"
+end
+
+* check the flags stay low after the second cycle
+let early_zero = -1
+let late_zero = -1
+let miss_zero = -1
+meas tran early_zero find v(early) at=30n
+meas tran late_zero find v(late) at=30n
+meas tran miss_zero find v(miss) at=30n
+if (early_zero lt -0.5) | (late_zero lt -0.5) | (miss_zero lt -0.5)
+  echo "error = 1"
+else
+  let flags_zero = (early_zero gt half) + (late_zero gt half) + (miss_zero gt half)
+  echo "flags_zero = $&flags_zero"
+end
+
+* time miss from the first missing reference edge
+let due = 4n + 2 * 16n
+let miss_rise = -1
+meas tran miss_rise when v(miss)=half rise=1
+if miss_rise lt 0
+  echo "error = 1"
+else
+  let tmiss_ns = (miss_rise - due) * 1e9
+  echo "tmiss_ns = $&tmiss_ns"
+end
+
+* bisect both thresholds, early in the second cycle and late in the third
+echo "pfd: early and late thresholds"
+alterparam npulses = 0
+set early_low = 0.3e-9
+set early_high = 2.0e-9
+set late_low = 0.3e-9
+set late_high = 2.0e-9
+foreach pass 1 2 3 4 5
+  let early_mid = ($early_low + $early_high) / 2
+  let late_mid = ($late_low + $late_high) / 2
+  set early_mid = "$&early_mid"
+  set late_mid = "$&late_mid"
+  alterparam early_offset = $early_mid
+  alterparam late_offset = $late_mid
+  reset
+  tran 10p 42n 0 100p
+  let early_flag = -1
+  meas tran early_flag find v(early) at=30n
+  if early_flag gt $half
+    set early_high = $early_mid
+  else
+    set early_low = $early_mid
+  end
+  if v(late)[length(v(late)) - 1] gt $half
+    set late_high = $late_mid
+  else
+    set late_low = $late_mid
+  end
+end
+let thr_early_ns = ($early_low + $early_high) / 2 * 1e9
+let thr_late_ns = ($late_low + $late_high) / 2 * 1e9
+echo "thr_early_ns = $&thr_early_ns"
+echo "thr_late_ns = $&thr_late_ns"
+.endc
+
+.end
