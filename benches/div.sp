@@ -38,7 +38,6 @@ set num_threads=1
 save v(vdd) v(vdd_div) v(fb) i(vdivider)
 
 * measure the fb period over two cycles after one settling cycle
-
 foreach speed 1.6e9 0.2e9
   alterparam fclk = $speed
   foreach setting 6 7 8 9 4 15
@@ -103,10 +102,14 @@ meas tran r6 when v(fb)=half rise=6
 if (r2 lt 0) | (r6 lt 0)
   echo "error = 1"
 else
-  let idiv = -1
+  let idiv = 1
   meas tran idiv avg i(vdivider) from=r2 to=r6
-  let pdiv_uw = -idiv * v(vdd_div)[0] * 1e6
-  echo "pdiv_uw = $&pdiv_uw"
+  if idiv ge 0
+    echo "error = 1"
+  else
+    let pdiv_uw = -idiv * v(vdd_div)[0] * 1e6
+    echo "pdiv_uw = $&pdiv_uw"
+  end
 end
 .endc
 
