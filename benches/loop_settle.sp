@@ -66,8 +66,8 @@ xcode0 code0 l_code0 vdd 0 sg13g2_buf_2
 * Pump hold: the logic's hold or the PFD's miss
 xholdpump hold_pump hold miss vdd 0 sg13g2_or2_1
 
-.ic v(vctrl)={vstart} v(vtune)={vstart}
-.tran 100p {tstop}
+{{INITIAL}}
+.tran 100p {tstop}{{UIC}}
 .control
 run
 wrdata loop_settle.txt v(ref_in) v(fb) v(lock) v(vtune) v(step1) v(step0) v(hold_pump){{PROBES}}

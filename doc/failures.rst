@@ -31,6 +31,59 @@ Down current sag after long pulses
    With the replica capacitor returned to vss, the down gate fell from 0.312 to 0.255 V for about 30 ns after
    5 ns up pulses. Returning that capacitor to the output removed the sag.
 
+PFD
+---
+
+Reset pulse too long
+   NAND(up, dn) straight into RESET_B gave a 330 ps pulse at tt, because the kit's dfrbp_1 takes about
+   240 ps from reset to Q_N. The delayed reset now cuts the outputs off directly.
+
+Pulse width spread over the corners
+   Plain gate or RC reset delays spread 1.8 to 2.0 times from ss to ff (506 and 276 ps), which cannot fit
+   150 to 250 ps. The set edge now passes through a copy of the reset path with a smaller RC, so only the
+   difference of the two RCs is left (153 to 248 ps).
+
+Flags at zero offset
+   With a 0.7 ns window delay, early and late fired at zero offset, because the set-path latency plus the
+   pulse reached the sampling edge. The window delay is now five dlygate4sd3 and one dlygate4sd2.
+
+Divider
+-------
+
+Wrong ratios at ss and 1.6 GHz
+   N = 6, 7 and 15 came out wrong when each 2/3 cell sampled the next cell's registered modulus one input
+   period after clocking it: 277 ps of clock ripple and 190 ps clock-to-output left no setup time in 625 ps.
+   Each cell now samples the modulus when it leaves its second state, two input periods later.
+
+Ring
+----
+
+Shared starving rails
+   Both halves of a stage and the latch first shared one starved rail pair and the ring ran at 150 to
+   350 MHz, because the latch took its current from the same source as the inverter it fought. Each half
+   stage now has its own starving pair, and the latch has its own at a third of the stage current.
+
+V-to-I in triode at ss
+   The vtune V-to-I drained into the starving PMOS diode, which sits at 0.34 to 0.40 V at ss, so above
+   0.7 V it went into triode and ss tuning shrank to 18%. It now drains into its own wide PMOS diode, whose
+   copy adds into the NMOS input diode.
+
+Mirror error at narrow width
+   A single-finger 0.5 um input diode mirrored into single-finger 9 um starving devices gave far less than
+   the nominal ratio, and the ring ran at about half speed, because of the narrow-width threshold shift.
+   Every starving device is now drawn in 0.5 um fingers like the diode.
+
+Weak tuning at ss
+   At ss the switching devices, not the starving current, partly set the stage delay, and band 7 tuned only
+   14 to 24%. Switching inverters 1.5 times wider and band steps of 13% or less keep the overlap at ss, at
+   the cost of 55 to 58% tuning at tt.
+
+Range lost at the crossing corners
+   The ring's frequency follows its starving current almost one to one, and the bias gives 12.6 uA at ss
+   and -40 C and 32.0 uA at ff, 125 C and 1.14 V, so band 7 tops out at 551.4 MHz in the first and band 0
+   bottoms out at 505.1 MHz in the second (vco bench outside CI). A flatter ring bias is needed and the item
+   is open.
+
 Logic
 -----
 
@@ -52,14 +105,34 @@ Closed loop
 -----------
 
 Ten-cycle deck without an operating point
-   The whole transistor deck found no operating point: the kit's tie cells went to NaN, and the filter and the
-   idle preset ladder floated on their initial conditions. The logic's levels now come from sources through
-   kit buffers, every node has a 1 G shunt, and the filter is held near its start voltage through 10 M.
+   The whole transistor deck found no operating point, or found one only for some start voltages: the kit's
+   tie cells went to NaN first, and the TSPC divider and the idle preset ladder float at DC. Shunts and
+   convergence aids helped at one start voltage and failed at the next. The ten-cycle and whole-loop decks
+   now start from zero (uic), the logic's levels come from sources through kit buffers, and a transmission
+   gate in the bench holds vctrl at the start voltage while the bias and ring start.
+
+cap_cmim initial voltage lost with uic
+   With uic the filter started at 0 V although vctrl had an .ic. The kit's cap_cmim puts its capacitor
+   behind an inner node through 55 mOhm, and ngspice takes a capacitor's initial voltage from its own nodes.
+   The inner node of every cap_cmim on the filter, and of the pump's replica and dump capacitors, now gets
+   the start voltage too. Without the pump's replica node, the matching loop started 0.74 V off and vtune
+   rose by 80 mV in 150 ns.
+
+Kick at the pump's release from hold
+   In the ten-cycle run at tt, vtune moves by about 3 mV when the pump leaves hold, before any up or down
+   pulse, and by 8 mV within the first cycle (0.5% of frequency). The phase error then grows from +226 ps to
+   -1432 ps over the ten cycles, so the correction ratio is 6.3. The fix belongs in the pump's hold switches
+   and is open.
+
+Lock-voltage search that would not settle
+   The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its
+   40 ns window moves by about 1e-4 with the filter's own settling, so the secant steps wandered. It now
+   aims at 1e-4, keeps its closest trial after four runs and prints that trial's residual error.
 
 Loop deck too slow
    The settling deck took 160,000 time points for 3 us, because ngspice takes the print step (20 ps) as its
-   largest step. A 100 ps print step left the edges to the step control and cut the run by a factor of
-   three on the behavioural loop.
+   largest step. A 100 ps print step left the edges to the step control, and the behavioural loop's CPU time
+   fell from 152 s to 59 s.
 
 Sizing tables
 -------------

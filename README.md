@@ -24,7 +24,33 @@ Each figure names the run that made it and its source: the schematic (hand-writt
 estimated wire loads), the model, or an extracted layout. No figure here comes from the model or from a layout
 yet, since neither is built. The open rows are listed in `signoff/pending`.
 
-RESULTS_TABLE
+Run A is `signoff run signoff/hualock.toml` on this tree: its `blocks` bench at tt, ss and ff and its `loop`
+bench at tt. Run B is the settling-run waveforms of run A at ss and ff, measured with the bench's own
+functions (`scripts/measure.py`), because the bench at those corners stopped in the ten-cycle run's
+start-voltage search before it printed. Run C is `make loop-full`. Every figure is from the schematic.
+
+| Figure | Specification | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 298.2 | 296.7 | 314.1 | A, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 840.7 | 731.3 | 966.5 | A, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 39.3 | 17.0 | 62.0 | A, blocks |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 126 | 97 | 158 | A, loop (tt); B (ss, ff) |
+| Static phase error, settling run | at most 100 ps | 9.3 | 11.4 | 0.03 | A, loop (tt); B (ss, ff) |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | | | A, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 6.1 (unmet) | | | A, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW | 3.10 | | | A, loop |
+| Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.96 | 2.86 | A, blocks |
+| Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 0.97 | 1.00 | A, blocks |
+| Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.89 | 5.71 | A, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (plan) | 0.92 | 1.08 | 0.80 | A, blocks |
+| PFD reset pulse | 150 to 250 ps (plan) | 197 | 248 | 153 | A, blocks |
+| PFD input path skew | (plan, R4) | 2.0 ps | 3.5 ps | 2.0 ps | A, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.12 | 0.14 | A, blocks |
+
+The linear estimate takes the pump current at the preset code 9, the filter's measured resistance and C1,
+and the ring's gain at 562.5 MHz. The bandwidth rows of the specification hold after the gain trim, which is
+not built yet, so these figures show the untrimmed spread only. The ten-cycle run at ss and ff and the whole
+transistor loop (run C) are reported in the section on the loop below.
 
 ## Tools
 
