@@ -1,6 +1,5 @@
 * Bias testbench
 
-.param vdd=1.2
 
 * supply and enable, rising at 20 ns through a kit buffer
 vsupply vdd 0 {vdd}

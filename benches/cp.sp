@@ -1,6 +1,5 @@
 * Charge pump testbench
 
-.param vdd=1.2
 .param uplevel=0 dnlevel=0 holdlevel=0 testlevel=0
 .param c4=1 c3=0 c2=0 c1=0 c0=0 s1=0 s0=0
 

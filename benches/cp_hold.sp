@@ -1,6 +1,5 @@
 * Charge pump hold and test override
 
-.param vdd=1.2
 .param uplevel=0 dnlevel=0 holdlevel=1 testlevel=1
 
 * supply and bias

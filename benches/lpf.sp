@@ -1,6 +1,5 @@
 * Loop filter testbench
 
-.param vdd=1.2
 .param s1=0 s0=0 holdlevel=1 testlevel=0 iprobe=0
 
 * supply and bias

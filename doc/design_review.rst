@@ -54,8 +54,9 @@ First review
      - dn stays on for about 90 ns after the last reference edge, stretching relock.
      - serious
      - ``miss`` in the PFD holds the pump within one cycle; a violated phase window raises the step.
-     - `pfd` bench prints ``tmiss_ns``. The charge delivered before hold with the reference stopped, and the
-       model's relock rows, come with the loop model.
+     - `pfd` bench prints ``tmiss_ns``. The `pfd_cp_stop` bench stops the reference in lock and prints the
+       charge delivered before hold (``q_stop_fc``, 216 fC at tt, 5.7 mV on C1). The model's relock rows come
+       with the loop model.
    * - R7
      - The fb domain sampled the reference Gray count as it changed.
      - serious

@@ -127,7 +127,13 @@ Kick at the pump's release from hold
 Lock-voltage search that would not settle
    The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its
    40 ns window moves by about 1e-4 with the filter's own settling, so the secant steps wandered. It now
-   aims at 1e-4, keeps its closest trial after four runs and prints that trial's residual error.
+   aims at 1e-4, keeps its closest trial after five runs and prints that trial's residual error.
+
+Block benches at the wrong supply
+   Four block benches set ``.param vdd=1.2`` for runs of their own, and the blocks bench put the corner's
+   header ahead of them, so ngspice kept 1.2 V at ss and ff (the pump's mismatch read 1.08% at ss against
+   1.40% at 1.14 V). The benches no longer set vdd, and the blocks bench puts the corner's supply last, as
+   signoff does for a deck.
 
 Loop deck too slow
    The settling deck took 160,000 time points for 3 us, because ngspice takes the print step (20 ps) as its

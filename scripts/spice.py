@@ -93,7 +93,9 @@ class Corner:
 
     def deck(self, name, body, title=None):
         """Write a run deck: title, corner header, cells, then the bench body."""
-        text = [title or f"{name} at {self.name}", f".include {self.header}", f".include {self.netlist}", body, ".end"]
+        # The corner's supply goes last so that it overrides any value that a bench sets for its own runs.
+        text = [title or f"{name} at {self.name}", f".include {self.header}", f".include {self.netlist}", body,
+                f".param vdd={self.vdd}", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(text) + "\n")
         return path

@@ -250,7 +250,6 @@ def test_script_fails_without_ngspice(tmp_path, fake_kit):
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / tables.KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not KIT_INIT.is_file(), reason="needs ngspice and the kit")
 def test_gmid_tables_from_ngspice(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--only", "gmid", "--jobs", "2",
                              "--work", str(tmp_path / "work"), "--output", str(tmp_path / "out")],

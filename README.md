@@ -27,7 +27,9 @@ yet, since neither is built. The open rows are listed in `signoff/pending`.
 Run A is `signoff run signoff/hualock.toml` on this tree: its `blocks` bench at tt, ss and ff and its `loop`
 bench at tt. Run B is the settling-run waveforms of run A at ss and ff, measured with the bench's own
 functions (`scripts/measure.py`), because the bench at those corners stopped in the ten-cycle run's
-start-voltage search before it printed. Run C is `make loop-full`. Every figure is from the schematic.
+start-voltage search before it printed. Run D is `signoff sim signoff/hualock.toml blocks --corner ss` (and
+`ff`), made after four block benches stopped overriding the corner's supply, which they did in run A. Run C
+is `make loop-full`. Every figure is from the schematic.
 
 | Figure | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -39,10 +41,11 @@ start-voltage search before it printed. Run C is `make loop-full`. Every figure 
 | Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | | | A, loop |
 | Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 6.1 (unmet) | | | A, loop |
 | Supply power at 562.5 MHz, ten-cycle run | at most 11 mW | 3.10 | | | A, loop |
-| Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.96 | 2.86 | A, blocks |
-| Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 0.97 | 1.00 | A, blocks |
-| Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.89 | 5.71 | A, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (plan) | 0.92 | 1.08 | 0.80 | A, blocks |
+| Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.86 | 3.03 | A (tt), D |
+| Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 1.00 | 0.96 | A (tt), D |
+| Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.65 | 6.06 | A (tt), D |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (plan) | 0.92 | 1.40 | 0.85 | A (tt), D |
+| Charge delivered after the reference stops, before hold | (plan, R6) | 216 fC | | | `signoff sim` of the `pfd_cp_stop` deck at tt |
 | PFD reset pulse | 150 to 250 ps (plan) | 197 | 248 | 153 | A, blocks |
 | PFD input path skew | (plan, R4) | 2.0 ps | 3.5 ps | 2.0 ps | A, blocks |
 | Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.12 | 0.14 | A, blocks |
