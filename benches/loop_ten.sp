@@ -4,9 +4,9 @@ Hualock ten-cycle transistor run
 * logic's steady outputs in lock come from sources through kit buffers; the hold input stands for the
 * logic's hold.
 .include {{PARAMETERS}}
-* The whole deck finds no reliable operating point, so the run starts from zero (uic) with the filter's
-* capacitors at the start voltage. A transmission gate holds vctrl there while the bias and ring start,
-* and opens before the measurement.
+* The whole deck finds no reliable operating point, so the run starts (uic) from the operating point of
+* the deck without its ring, buffers and divider, which start from zero. A transmission gate holds vctrl
+* at the start voltage while the ring starts, and opens before the measurement.
 .options method=trap
 
 * Supply and reference

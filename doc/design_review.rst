@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan.
-The first review gave findings R1 to R12 and the plan was fixed for each. The second gave cases S1 to S5,
-which are taken up here against the blocks as built. Each row names the test or run that covers it, or the
+The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
+and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
+second gave cases S1 to S5, which are taken up here against the blocks as built. Each row names the test or run that covers it, or the
 later part that brings one. "Not built yet" rows are also on the open-items list (signoff/pending).
 
 First review
@@ -26,7 +26,7 @@ First review
        C2 0.7 pF, R3 10 k, C3 0.3 pF.
      - `blocks` bench prints ``lin_bw_low_n9_mhz``, ``lin_peaking_low_n9_db`` and the high-gain pair from the
        measured pump, filter and oscillator gain at each corner (untrimmed). The measurement has a known-answer
-       test on a second-order loop and on the plan's example set (tests/test_measure.py). The model's rows
+       test on a second-order loop and on the example set of Hualock architecture, Loop budget (tests/test_measure.py). The model's rows
        after trim come with the loop model.
    * - R2
      - Calibration windows timed in the fb domain accept bands up to 12.5% fast and spread the trim code.

@@ -118,11 +118,14 @@ cap_cmim initial voltage lost with uic
    the start voltage too. Without the pump's replica node, the matching loop started 0.74 V off and vtune
    rose by 80 mV in 150 ns.
 
-Kick at the pump's release from hold
-   In the ten-cycle run at tt, vtune moves by about 3 mV when the pump leaves hold, before any up or down
-   pulse, and by 8 mV within the first cycle (0.5% of frequency). The phase error then grows from +226 ps to
-   -1432 ps over the ten cycles, so the correction ratio is 6.3. The fix belongs in the pump's hold switches
-   and is open.
+Pump not settled at the zero start
+   Started from zero with only the filter and the pump's replica and dump nodes set, the ten-cycle run at tt
+   saw vtune rise by about 8 mV over the first cycle after the pump left hold, and the phase error grew from
+   +226 ps to -1432 ps (correction ratio 6.3). The pump released from hold after an ordinary operating point
+   shows no step (0.4 uV on vtune, 0.01 fC, in a separate deck), so the pump's amplifiers had not settled. The
+   run now starts from the operating point of the deck without its ring, buffers and divider, and the ratio
+   fell to 1.37. The phase error still runs through zero to -301 ps, and vtune still drifts by about 3 mV
+   after the start gate opens, so the row stays open.
 
 Lock-voltage search that would not settle
    The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its

@@ -28,8 +28,10 @@ Run A is `signoff run signoff/hualock.toml` on this tree: its `blocks` bench at 
 bench at tt. Run B is the settling-run waveforms of run A at ss and ff, measured with the bench's own
 functions (`scripts/measure.py`), because the bench at those corners stopped in the ten-cycle run's
 start-voltage search before it printed. Run D is `signoff sim signoff/hualock.toml blocks --corner ss` (and
-`ff`), made after four block benches stopped overriding the corner's supply, which they did in run A. Run C
-is `make loop-full`. Every figure is from the schematic.
+`ff`), made after four block benches stopped overriding the corner's supply, which they did in run A. Run E is
+the ten-cycle run alone (the `ten_cycle_run` step of `scripts/characterise`) at ss and ff with run A's tuning
+curves, made before the start-voltage search was given a fifth attempt: at ss its start frequency was still
+1130 ppm off. Run C is `make loop-full`. Every figure is from the schematic.
 
 | Figure | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -38,16 +40,16 @@ is `make loop-full`. Every figure is from the schematic.
 | Smallest overlap of adjacent bands | at least 8% | 39.3 | 17.0 | 62.0 | A, blocks |
 | Reference cycles held in lock at the end of the settling run | at least 16 | 126 | 97 | 158 | A, loop (tt); B (ss, ff) |
 | Static phase error, settling run | at most 100 ps | 9.3 | 11.4 | 0.03 | A, loop (tt); B (ss, ff) |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | | | A, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 6.1 (unmet) | | | A, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW | 3.10 | | | A, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | A, loop (tt); E |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 6.1 (unmet) | 24 (unmet) | 1.5 (unmet) | A, loop (tt); E |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.10 | 2.86 | 3.59 | A, loop (tt); E |
 | Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.86 | 3.03 | A (tt), D |
 | Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 1.00 | 0.96 | A (tt), D |
 | Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.65 | 6.06 | A (tt), D |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (plan) | 0.92 | 1.40 | 0.85 | A (tt), D |
-| Charge delivered after the reference stops, before hold | (plan, R6) | 216 fC | | | `signoff sim` of the `pfd_cp_stop` deck at tt |
-| PFD reset pulse | 150 to 250 ps (plan) | 197 | 248 | 153 | A, blocks |
-| PFD input path skew | (plan, R4) | 2.0 ps | 3.5 ps | 2.0 ps | A, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.92 | 1.40 | 0.85 | A (tt), D |
+| Charge delivered after the reference stops, before hold | design review R6 | 216 fC | | | `signoff sim` of the `pfd_cp_stop` deck at tt |
+| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 197 | 248 | 153 | A, blocks |
+| PFD input path skew | design review R4 | 2.0 ps | 3.5 ps | 2.0 ps | A, blocks |
 | Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.12 | 0.14 | A, blocks |
 
 The linear estimate takes the pump current at the preset code 9, the filter's measured resistance and C1,
@@ -92,10 +94,16 @@ transistor loop takes far longer than a CI corner allows.
 | Ten-cycle run | every analog block | none | steady lock outputs from sources through kit buffers | `count_errors`, `correction_ratio`, `power_mw` |
 
 The settling run starts from the band that the 16 N - 2 search rule keeps on the transistor ring at VP
-(0.4 V), code 16 and the filter preset to VP, with the logic in automatic gain, and runs 3 us. The ten-cycle
-run starts at N = 9 with the control voltage that a short search on the transistor loop finds for 562.5 MHz,
-and the reference 5 degrees ahead of the feedback. The power figure is the supply power of every analog block
-and the kit buffers over the last four reference cycles. It does not include the logic, which runs in d_cosim.
+(0.4 V), code 9 and the filter preset to VP, with the logic in automatic gain, and runs 3 us. The preset
+code is 9 (14 uA) rather than the loop budget's 16, because the ring's gain near 562.5 MHz is about 0.8 f per
+volt against the budget's 0.45.
+
+The ten-cycle run starts at N = 9 with the control voltage that a short search on the same transistor deck
+finds for 562.5 MHz, and the reference 5 degrees ahead of the feedback. The whole transistor deck has no
+reliable operating point (the TSPC divider and the idle preset ladder float at DC), so it starts from the
+operating point of the same deck without its ring, buffers and divider, which start from zero, and a
+transmission gate in the testbench holds vctrl until the ring has started. The power figure is the supply power of every analog block and the kit
+buffers over the last four reference cycles. It does not include the logic, which runs in d_cosim.
 
 ## Layout of the repository
 
