@@ -24,38 +24,37 @@ Each figure names the run that made it and its source: the schematic (hand-writt
 estimated wire loads), the model, or an extracted layout. No figure here comes from the model or from a layout
 yet, since neither is built. The open rows are listed in `signoff/pending`.
 
-Run A is `signoff run signoff/hualock.toml` on this tree: its `blocks` bench at tt, ss and ff and its `loop`
-bench at tt. Run B is the settling-run waveforms of run A at ss and ff, measured with the bench's own
-functions (`scripts/measure.py`), because the bench at those corners stopped in the ten-cycle run's
-start-voltage search before it printed. Run D is `signoff sim signoff/hualock.toml blocks --corner ss` (and
-`ff`), made after four block benches stopped overriding the corner's supply, which they did in run A. Run E is
-the ten-cycle run alone (the `ten_cycle_run` step of `scripts/characterise`) at ss and ff with run A's tuning
-curves, made before the start-voltage search was given a fifth attempt: at ss its start frequency was still
-1130 ppm off. Run C is `make loop-full`. Every figure is from the schematic.
+Run A is `make test` on a clean clone of this revision with an empty HOME, which runs
+`signoff run signoff/hualock.toml` (its `blocks` and `loop` benches at tt, ss and ff). Run C is
+`make loop-full`. Every figure is from the schematic.
 
 | Figure | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 298.2 | 296.7 | 314.1 | A, blocks |
 | Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 840.7 | 731.3 | 966.5 | A, blocks |
 | Smallest overlap of adjacent bands | at least 8% | 39.3 | 17.0 | 62.0 | A, blocks |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 126 | 97 | 158 | A, loop (tt); B (ss, ff) |
-| Static phase error, settling run | at most 100 ps | 9.3 | 11.4 | 0.03 | A, loop (tt); B (ss, ff) |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | A, loop (tt); E |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 6.1 (unmet) | 24 (unmet) | 1.5 (unmet) | A, loop (tt); E |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.10 | 2.86 | 3.59 | A, loop (tt); E |
-| Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.86 | 3.03 | A (tt), D |
-| Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 1.00 | 0.96 | A (tt), D |
-| Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.65 | 6.06 | A (tt), D |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.92 | 1.40 | 0.85 | A (tt), D |
-| Charge delivered after the reference stops, before hold | design review R6 | 216 fC | | | `signoff sim` of the `pfd_cp_stop` deck at tt |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 126 | 97 | 158 | A, loop |
+| Static phase error, settling run | at most 100 ps | 9.3 | 11.4 | 0.03 | A, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | A, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 1.37 (unmet) | 16.8 (unmet) | 0.25 | A, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.08 | 2.81 | 3.59 | A, loop |
+| Closed-loop bandwidth, low gain, N = 9, untrimmed, linear estimate | 2 to 3 MHz after trim | 2.43 | 1.86 | 3.03 | A, blocks |
+| Peaking, low gain, N = 9, untrimmed, linear estimate | at most 1.5 dB after trim | 0.96 | 1.00 | 0.96 | A, blocks |
+| Closed-loop bandwidth, high gain, N = 9, untrimmed, linear estimate | 4.5 to 6 MHz after trim | 4.87 | 3.65 | 6.06 | A, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.92 | 1.40 | 0.85 | A, blocks |
+| Charge delivered after the reference stops, before hold | design review R6 | 216 fC | 225 fC | 234 fC | A, blocks |
 | PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 197 | 248 | 153 | A, blocks |
 | PFD input path skew | design review R4 | 2.0 ps | 3.5 ps | 2.0 ps | A, blocks |
 | Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.12 | 0.14 | A, blocks |
 
+The CPU time of each run is printed by the benches (`cpu_*_s`): in run A the settling run took 1222 to
+1320 s a corner, the ten-cycle run 413 to 480 s, and the block benches 330 to 376 s. The whole of run A took
+about 20 minutes on 8 cores.
+
 The linear estimate takes the pump current at the preset code 9, the filter's measured resistance and C1,
 and the ring's gain at 562.5 MHz. The bandwidth rows of the specification hold after the gain trim, which is
-not built yet, so these figures show the untrimmed spread only. The ten-cycle run at ss and ff and the whole
-transistor loop (run C) are reported in the section on the loop below.
+not built yet, so these figures show the untrimmed spread only. The whole transistor loop (run C) is reported
+in the section on the loop below.
 
 ## Tools
 
@@ -76,7 +75,7 @@ Run every test and the sign-off of every configuration in `signoff/` (this is wh
 
 Other targets: `make tables` regenerates the gm/ID and delay tables in `tables/`, `make cosim` builds the
 logic for ngspice's d_cosim, `make lint` lints the logic, `make logic-bench` runs the logic bench and
-`make loop-full` runs the whole transistor loop at the typical corner (about an hour).
+`make loop-full` runs the whole transistor loop at the typical corner (about 70 minutes of CPU time).
 
 ## How the loop is verified
 
@@ -104,6 +103,17 @@ reliable operating point (the TSPC divider and the idle preset ladder float at D
 operating point of the same deck without its ring, buffers and divider, which start from zero, and a
 transmission gate in the testbench holds vctrl until the ring has started. The power figure is the supply power of every analog block and the kit
 buffers over the last four reference cycles. It does not include the logic, which runs in d_cosim.
+
+## The whole transistor loop
+
+`make loop-full` (run C) runs every analog block on transistors with the logic in d_cosim, at tt and N = 9,
+from the preset state (band 6 from the search rule, code 9, filter at VP), for 1.6 us. It took 4076 s of CPU
+time. The loop locked and held lock for the last 37 reference cycles, each with nine oscillator periods in its
+feedback period and a phase error under 0.5 ns. The mean phase error over the last 16 cycles was 188 ps, which is not yet a static
+figure: the error was still falling by about a fifth every six cycles, as it does at the same time in the
+settling run (148 ps at 1.6 us in run A), which reaches 9.3 ps at 3 us. The supply power over the last four
+cycles was 3.08 mW. The deck starts from zero (uic) with the filter's and the pump's tracking nodes at VP,
+because the whole deck has no reliable operating point.
 
 ## Layout of the repository
 
