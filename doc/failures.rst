@@ -124,8 +124,9 @@ Pump not settled at the zero start
    +226 ps to -1432 ps (correction ratio 6.3). The pump released from hold after an ordinary operating point
    shows no step (0.4 uV on vtune, 0.01 fC, in a separate deck), so the pump's amplifiers had not settled. The
    run now starts from the operating point of the deck without its ring, buffers and divider, and the ratio
-   fell to 1.37. The phase error still runs through zero to -301 ps, and vtune still drifts by about 3 mV
-   after the start gate opens, so the row stays open.
+   fell to 1.37 at tt. The row stays open: vtune steps by about 2 mV at every corner when the testbench's
+   start gate opens, and at ss the phase error runs away to -3.7 ns in ten cycles while vtune falls by
+   43 mV, so the ring runs about 3% fast once the pump leaves hold. The cause at ss is not found yet.
 
 Lock-voltage search that would not settle
    The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its
