@@ -126,7 +126,10 @@ Pump not settled at the zero start
    run now starts from the operating point of the deck without its ring, buffers and divider, and the ratio
    fell to 1.37 at tt. The row stays open: vtune steps by about 2 mV at every corner when the testbench's
    start gate opens, and at ss the phase error runs away to -3.7 ns in ten cycles while vtune falls by
-   43 mV, so the ring runs about 3% fast once the pump leaves hold. The cause at ss is not found yet.
+   43 mV. The ring's own frequency creeps from 555 to 580 MHz between 60 and 160 ns at ss with vtune
+   nearly still, and it still does when the run starts from an operating point that includes the ring and
+   its bias (tried and left out, since it gave 1.60 at tt and 17.0 at ss). The ring, most likely its
+   floating band-bank plates, has not reached its steady cycle when the reference starts.
 
 Lock-voltage search that would not settle
    The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its
