@@ -129,7 +129,9 @@ Pump not settled at the zero start
    43 mV. The ring's own frequency creeps from 555 to 580 MHz between 60 and 160 ns at ss with vtune
    nearly still, and it still does when the run starts from an operating point that includes the ring and
    its bias (tried and left out, since it gave 1.60 at tt and 17.0 at ss). The ring, most likely its
-   floating band-bank plates, has not reached its steady cycle when the reference starts.
+   floating band-bank plates, had not reached its steady cycle when the reference started. The start gate
+   now opens at 150 ns and the start-voltage search measures from 160 to 200 ns, which gave 0.25 at tt and
+   2.8 at ss in the ten-cycle step run alone. The row stays open at ss.
 
 Lock-voltage search that would not settle
    The search for the ten-cycle run's start voltage aimed at 3e-5 of 562.5 MHz, but the frequency in its
