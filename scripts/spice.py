@@ -126,13 +126,18 @@ class Corner:
         return figures, text, cpu
 
 
+def deck_body(text):
+    """A deck's text without its title line and .end, ready to follow a corner header."""
+    lines = text.splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
 def bench_body(path):
-    """A bench deck without its title line and .end, ready to follow a corner header."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
+    """A bench deck file without its title line and .end."""
+    text = Path(path).read_text()
+    if not text.strip():
         raise SimulationError(f"{path} is empty")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join(body)
+    return deck_body(text)
 
 
 def kit_cells(names, netlist):

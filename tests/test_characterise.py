@@ -59,3 +59,11 @@ def test_kit_cells_takes_only_missing_cells(tmp_path):
     assert ".subckt sg13g2_inv_1" in text and ".subckt sg13g2_buf_1" not in text
     with pytest.raises(spice.SimulationError):
         spice.kit_cells(["sg13g2_nokit_1"], netlist)
+
+
+def test_tuning_slope_of_the_segment():
+    curve = [400e6, 450e6, 500e6, 560e6, 600e6, 650e6, 700e6]
+    assert characterise.tuning_slope(curve, 0.55) == pytest.approx(600e6)
+    assert characterise.tuning_slope(curve, 0.65) == pytest.approx(400e6)
+    with pytest.raises(spice.SimulationError):
+        characterise.tuning_slope(curve, 0.95)
