@@ -3,6 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 RTL := $(filter-out rtl/hualock_cosim.v,$(wildcard rtl/*.sv))
+# The co-simulation wrapper holds the fb-domain core alone, and Verilator would take the register bus
+# side for a second top level, so those files stay out of its build.
+CORE_RTL := $(filter-out rtl/hualock_logic.sv rtl/hualock_registers.sv rtl/hualock_handshake.sv,$(RTL))
 COSIM := build/cosim/hualock_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -20,7 +23,7 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/hualock_cosim.v $(RTL)
 	@mkdir -p build/cosim
-	cd build/cosim && rm -rf hualock_cosim_obj_dir && ngspice vlnggen $(abspath rtl/hualock_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cd build/cosim && rm -rf hualock_cosim_obj_dir && ngspice vlnggen $(abspath rtl/hualock_cosim.v) $(abspath $(CORE_RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
 
 lint:

@@ -2,221 +2,207 @@
 
 module hualock_logic (
   input  logic       fb,
+  input  logic       ckosc,
   // The port keeps the name ref, which is a SystemVerilog keyword, so it is escaped.
   input  logic       \ref ,
-  input  logic       rst_n,
   input  logic       early,
   input  logic       late,
   input  logic       miss,
-  input  logic [1:0] mode,
-  input  logic [2:0] band_preset,
-  input  logic [4:0] code_preset,
+  input  logic       pclk,
+  input  logic       presetn,
+  input  logic       psel,
+  input  logic       penable,
+  input  logic       pwrite,
+  input  logic [3:0] paddr,
+  input  logic [7:0] pwdata,
+  output logic [7:0] prdata,
+  output logic       bias_en,
+  output logic [3:0] divider,
   output logic [1:0] step,
   output logic       hold,
+  output logic       test,
   output logic       preset,
   output logic       lock,
-  output logic       ref_lost,
   output logic [2:0] band,
-  output logic [4:0] code,
-  output logic       d_sign,
-  output logic [2:0] d_mag
+  output logic [4:0] code
 );
 
-  localparam logic [1:0] MODE_POWER_DOWN = 2'd3;
-  localparam logic [2:0] BAND_RESET      = 3'd4;
-  localparam logic [4:0] CODE_RESET      = 5'd16;
-  localparam logic [2:0] TRACK_CYCLES    = 3'd3;
-  localparam logic [2:0] START_CYCLES    = 3'd4;
+  // The fb-domain copy of the registers starts at their reset values
+  localparam int          CONFIG_WIDTH = 49;
+  localparam int          STATUS_WIDTH = 26;
+  localparam logic [48:0] CONFIG_RESET = {1'b0, 2'd3, 32'hFFF8_FFF8, 1'b0, 5'd16, 1'b0, 3'd4, 2'd3, 2'd0};
 
-  logic       fb_reset_n;
-  logic [2:0] ref_gray;
-  logic [2:0] ref_gray_sync;
-  logic       early_sync;
-  logic       late_sync;
-  logic       miss_sync;
-  logic       phase_error;
-  logic [1:0] mode_sync;
-  logic [2:0] ref_edges;
-  logic [2:0] start_count;
-  logic       tracking;
-  logic       starting;
-  logic       lost_next;
-  logic       window_enable;
-  logic       window_end;
-  logic [4:0] fb_count;
-  logic [3:0] ref_count;
-  logic       window_fired;
-  logic       phase_active;
-  logic       count_sign;
-  logic [2:0] count_magnitude;
-  logic       rule_write;
-  logic [2:0] rule_write_address;
-  logic [7:0] rule_write_data;
-  logic [1:0] rule_step;
-  logic [1:0] phase_step;
-  logic [1:0] step_next;
+  logic                    fb_reset_n;
+  logic                    config_start;
+  logic                    config_idle;
+  logic                    config_received;
+  logic                    config_ready;
+  logic [CONFIG_WIDTH-1:0] config_send;
+  logic [CONFIG_WIDTH-1:0] config_fb;
+  logic [STATUS_WIDTH-1:0] status_send;
+  logic [STATUS_WIDTH-1:0] status_pclk;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic                    status_idle;
+  logic                    status_received;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  // Reset the fb domain
-  // Power-down resets asynchronously because fb stops with the bias. Drive mode
-  // from flops and change it through 0, since a decoded 1 to 2 change can
-  // glitch through 3.
-  hualock_reset_sync fb_reset (
-    .clock        (fb),
-    .reset_n      (rst_n && (mode != MODE_POWER_DOWN)),
-    .sync_reset_n (fb_reset_n)
+  // Control registers, pclk domain
+  logic [1:0]  mode;
+  logic [1:0]  nsel;
+  logic        restart_toggle;
+  logic        band_override;
+  logic [2:0]  band_value;
+  logic        trim_override;
+  logic [4:0]  code_value;
+  logic [31:0] rules;
+  logic [1:0]  phase_step;
+
+  // The same registers in the fb domain
+  logic [1:0]  fb_mode;
+  logic [1:0]  fb_nsel;
+  logic        fb_restart_toggle;
+  logic        fb_band_override;
+  logic [2:0]  fb_band_value;
+  logic        fb_trim_override;
+  logic [4:0]  fb_code_value;
+  logic [31:0] fb_rules;
+  logic [1:0]  fb_phase_step;
+
+  // Status, fb domain and pclk domain
+  logic        ref_lost;
+  logic        cal_done;
+  logic        cal_fail;
+  logic        d_sign;
+  logic [2:0]  d_mag;
+  logic [7:0]  trim_difference;
+  logic        pclk_lock;
+  logic        pclk_ref_lost;
+  logic        pclk_cal_done;
+  logic        pclk_cal_fail;
+  logic [1:0]  pclk_step;
+  logic        pclk_d_sign;
+  logic [2:0]  pclk_d_mag;
+  logic [7:0]  pclk_trim_difference;
+  logic [2:0]  pclk_band;
+  logic [4:0]  pclk_code;
+
+  hualock_registers registers (
+    .pclk            (pclk),
+    .presetn         (presetn),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .bias_en         (bias_en),
+    .mode            (mode),
+    .nsel            (nsel),
+    .restart_toggle  (restart_toggle),
+    .band_override   (band_override),
+    .band_value      (band_value),
+    .trim_override   (trim_override),
+    .code_value      (code_value),
+    .rules           (rules),
+    .phase_step      (phase_step),
+    .config_start    (config_start),
+    .config_idle     (config_idle),
+    .lock            (pclk_lock),
+    .ref_lost        (pclk_ref_lost),
+    .cal_done        (pclk_cal_done),
+    .cal_fail        (pclk_cal_fail),
+    .step            (pclk_step),
+    .d_sign          (pclk_d_sign),
+    .d_mag           (pclk_d_mag),
+    .trim_difference (pclk_trim_difference),
+    .band_in_use     (pclk_band),
+    .code_in_use     (pclk_code)
   );
 
-  // Count the reference
-  hualock_ref_counter ref_counter (
-    .ref_clock (\ref ),
-    .reset_n   (rst_n),
-    .gray      (ref_gray)
+  // Carry the control registers from pclk to fb
+  // Toggle handshake for the whole set, so that a multi-bit field and the
+  // restart pulse arrive together and whole.
+  assign config_send = {restart_toggle, phase_step, rules, trim_override, code_value,
+                        band_override, band_value, nsel, mode};
+
+  hualock_handshake #(.WIDTH(CONFIG_WIDTH), .RESET(CONFIG_RESET)) config_cross (
+    .send_clock      (pclk),
+    .send_reset_n    (presetn),
+    .start           (config_start),
+    .send_data       (config_send),
+    .idle            (config_idle),
+    .receive_clock   (fb),
+    .receive_reset_n (fb_reset_n),
+    .receive_clear   (1'b0),
+    .receive_data    (config_fb),
+    .received        (config_received)
   );
 
-  // Bring it into the fb domain
-  hualock_sync #(.WIDTH(3)) ref_sync (
-    .clock   (fb),
-    .reset_n (fb_reset_n),
-    .d       (ref_gray),
-    .q       (ref_gray_sync)
-  );
+  assign {fb_restart_toggle, fb_phase_step, fb_rules, fb_trim_override, fb_code_value,
+          fb_band_override, fb_band_value, fb_nsel, fb_mode} = config_fb;
 
-  hualock_ref_edges ref_tracker (
-    .clock   (fb),
-    .reset_n (fb_reset_n),
-    .gray    (ref_gray_sync),
-    .edges   (ref_edges)
-  );
-
-  // Synchronise the detector flags
-  hualock_sync #(.WIDTH(3)) flag_sync (
-    .clock   (fb),
-    .reset_n (fb_reset_n),
-    .d       ({early, late, miss}),
-    .q       ({early_sync, late_sync, miss_sync})
-  );
-
-  assign phase_error = early_sync || late_sync;
-
-  // Synchronise the gain mode
-  hualock_sync #(.WIDTH(2)) mode_sync_flops (
-    .clock   (fb),
-    .reset_n (fb_reset_n),
-    .d       (mode),
-    .q       (mode_sync)
-  );
-
-  // Start after a few fb cycles
-  // Loss tracking waits for three cycles, until the synchronised count has
-  // replaced its reset value.
+  // Start the sequencer on the first set after reset
   always_ff @(posedge fb or negedge fb_reset_n) begin
-    if (!fb_reset_n)                      start_count <= 3'd0;
-    else if (start_count != START_CYCLES) start_count <= start_count + 3'd1;
+    if (!fb_reset_n)          config_ready <= 1'b0;
+    else if (config_received) config_ready <= 1'b1;
   end
 
-  assign tracking = (start_count >= TRACK_CYCLES);
-  assign starting = (start_count != START_CYCLES);
-
-  // Detect reference loss
-  hualock_ref_loss ref_loss (
-    .clock     (fb),
-    .reset_n   (fb_reset_n),
-    .enable    (tracking),
-    .edges     (ref_edges),
-    .miss      (miss_sync),
-    .lost      (ref_lost),
-    .lost_next (lost_next)
+  hualock_core core (
+    .fb              (fb),
+    .ckosc           (ckosc),
+    .\ref            (\ref ),
+    .rst_n           (presetn),
+    .power_down      (!bias_en),
+    .config_ready    (config_ready),
+    .early           (early),
+    .late            (late),
+    .miss            (miss),
+    .mode            (fb_mode),
+    .nsel            (fb_nsel),
+    .band_override   (fb_band_override),
+    .band_value      (fb_band_value),
+    .trim_override   (fb_trim_override),
+    .code_value      (fb_code_value),
+    .rules           (fb_rules),
+    .phase_step      (fb_phase_step),
+    .restart_toggle  (fb_restart_toggle),
+    .fb_reset_n      (fb_reset_n),
+    .divider         (divider),
+    .step            (step),
+    .hold            (hold),
+    .test            (test),
+    .preset          (preset),
+    .lock            (lock),
+    .ref_lost        (ref_lost),
+    .cal_done        (cal_done),
+    .cal_fail        (cal_fail),
+    .band            (band),
+    .code            (code),
+    .d_sign          (d_sign),
+    .d_mag           (d_mag),
+    .trim_difference (trim_difference)
   );
 
-  assign window_enable = !starting && !lost_next;
+  // Carry the status from fb to pclk
+  // Toggle handshake again, sending a fresh snapshot as soon as the last one
+  // has been taken. The copy is cleared in power-down, when fb stops.
+  assign status_send = {code, band, trim_difference, d_sign, d_mag, step, cal_fail, cal_done, ref_lost, lock};
 
-  // Count each window
-  hualock_window window (
-    .clock        (fb),
-    .reset_n      (fb_reset_n),
-    .enable       (window_enable),
-    .edges        (ref_edges),
-    .phase_error  (phase_error),
-    .window_end   (window_end),
-    .fb_count     (fb_count),
-    .ref_count    (ref_count),
-    .window_fired (window_fired),
-    .phase_active (phase_active)
+  hualock_handshake #(.WIDTH(STATUS_WIDTH)) status_cross (
+    .send_clock      (fb),
+    .send_reset_n    (fb_reset_n),
+    .start           (1'b1),
+    .send_data       (status_send),
+    .idle            (status_idle),
+    .receive_clock   (pclk),
+    .receive_reset_n (presetn),
+    .receive_clear   (!bias_en),
+    .receive_data    (status_pclk),
+    .received        (status_received)
   );
 
-  hualock_subtractor subtractor (
-    .fb_count  (fb_count),
-    .ref_count (ref_count),
-    .sign      (count_sign),
-    .magnitude (count_magnitude)
-  );
-
-  // Hold the count difference
-  always_ff @(posedge fb or negedge fb_reset_n) begin
-    if (!fb_reset_n) begin
-      d_sign <= 1'b0;
-      d_mag  <= 3'd0;
-    end else if (window_end) begin
-      d_sign <= count_sign;
-      d_mag  <= count_magnitude;
-    end
-  end
-
-  // Tie off the register write port
-  assign rule_write         = 1'b0;
-  assign rule_write_address = 3'd0;
-  assign rule_write_data    = 8'd0;
-
-  hualock_rule_table rule_table (
-    .clock         (fb),
-    .reset_n       (fb_reset_n),
-    .write         (rule_write),
-    .write_address (rule_write_address),
-    .write_data    (rule_write_data),
-    .read_address  ({d_sign, d_mag}),
-    .rule_step     (rule_step),
-    .phase_step    (phase_step)
-  );
-
-  hualock_gain gain (
-    .mode         (mode_sync),
-    .rule_step    (rule_step),
-    .phase_step   (phase_step),
-    .phase_active (phase_active),
-    .step         (step_next)
-  );
-
-  // Detect lock
-  hualock_lock_detect lock_detect (
-    .clock        (fb),
-    .reset_n      (fb_reset_n),
-    .enable       (window_enable),
-    .edges        (ref_edges),
-    .phase_error  (phase_error),
-    .window_end   (window_end),
-    .d_zero       (count_magnitude == 3'd0),
-    .window_fired (window_fired),
-    .lock         (lock)
-  );
-
-  // Drive the analog controls
-  // Step, band and code stay frozen while the reference is lost.
-  always_ff @(posedge fb or negedge fb_reset_n) begin
-    if (!fb_reset_n) begin
-      step   <= 2'd0;
-      hold   <= 1'b1;
-      preset <= 1'b1;
-      band   <= BAND_RESET;
-      code   <= CODE_RESET;
-    end else begin
-      hold   <= starting || lost_next;
-      preset <= starting;
-      if (!lost_next) begin
-        step <= step_next;
-        band <= band_preset;
-        code <= code_preset;
-      end
-    end
-  end
+  assign {pclk_code, pclk_band, pclk_trim_difference, pclk_d_sign, pclk_d_mag, pclk_step, pclk_cal_fail, pclk_cal_done,
+          pclk_ref_lost, pclk_lock} = status_pclk;
 
 endmodule
+

@@ -4,51 +4,94 @@
 
 module hualock_tb;
 
-  localparam real REF_PERIOD = 16.0;
-  localparam real NEVER      = 1.0e12;
-  localparam real WINDOW_NS  = 8 * REF_PERIOD;
-  localparam real WATCHDOG   = 5.0e6;
+  localparam real REF_PERIOD  = 16.0;
+  localparam real PCLK_PERIOD = 9.7;
+  localparam real NEVER       = 1.0e12;
+  localparam real WINDOW_NS   = 8 * REF_PERIOD;
+  localparam real WATCHDOG    = 5.0e6;
+  localparam real MAX_SLEEP   = 20.0;
+  localparam real TEST_TAU    = 55.0;
+
+  localparam logic [3:0] CTRL     = 4'h0;
+  localparam logic [3:0] STATUS   = 4'h1;
+  localparam logic [3:0] BAND     = 4'h2;
+  localparam logic [3:0] TRIM     = 4'h3;
+  localparam logic [3:0] RULE0    = 4'h4;
+  localparam logic [3:0] PHASE    = 4'h8;
+  localparam logic [3:0] COUNT    = 4'h9;
+  localparam logic [3:0] TRIMDIFF = 4'hA;
 
   // Logic under test
-  logic       fb          = 1'b0;
+  logic       fb_engine   = 1'b0;
+  logic       fb_osc      = 1'b0;
+  bit         fb_from_osc = 1'b0;
+  wire        fb          = fb_from_osc ? fb_osc : fb_engine;
+  logic       ckosc       = 1'b0;
   logic       ref_clock   = 1'b0;
-  logic       rst_n       = 1'b0;
   logic       early;
   logic       late;
   logic       miss;
-  logic [1:0] mode        = 2'd0;
-  logic [2:0] band_preset = 3'd5;
-  logic [4:0] code_preset = 5'd20;
+  logic       pclk        = 1'b0;
+  logic       presetn     = 1'b0;
+  logic       psel        = 1'b0;
+  logic       penable     = 1'b0;
+  logic       pwrite      = 1'b0;
+  logic [3:0] paddr       = 4'h0;
+  logic [7:0] pwdata      = 8'h00;
+  logic [7:0] prdata;
+  logic       bias_en;
+  logic [3:0] divider;
   logic [1:0] step;
   logic       hold;
+  logic       test;
   logic       preset;
   logic       lock;
-  logic       ref_lost;
   logic [2:0] band;
   logic [4:0] code;
-  logic       d_sign;
-  logic [2:0] d_mag;
 
   hualock_logic dut (
-    .fb          (fb),
-    .\ref        (ref_clock),
-    .rst_n       (rst_n),
-    .early       (early),
-    .late        (late),
-    .miss        (miss),
-    .mode        (mode),
-    .band_preset (band_preset),
-    .code_preset (code_preset),
-    .step        (step),
-    .hold        (hold),
-    .preset      (preset),
-    .lock        (lock),
-    .ref_lost    (ref_lost),
-    .band        (band),
-    .code        (code),
-    .d_sign      (d_sign),
-    .d_mag       (d_mag)
+    .fb      (fb),
+    .ckosc   (ckosc),
+    .\ref    (ref_clock),
+    .early   (early),
+    .late    (late),
+    .miss    (miss),
+    .pclk    (pclk),
+    .presetn (presetn),
+    .psel    (psel),
+    .penable (penable),
+    .pwrite  (pwrite),
+    .paddr   (paddr),
+    .pwdata  (pwdata),
+    .prdata  (prdata),
+    .bias_en (bias_en),
+    .divider (divider),
+    .step    (step),
+    .hold    (hold),
+    .test    (test),
+    .preset  (preset),
+    .lock    (lock),
+    .band    (band),
+    .code    (code)
   );
+
+  // Internal status, watched every cycle
+  wire       ref_lost = dut.core.ref_lost;
+  wire       cal_done = dut.core.cal_done;
+  wire       cal_fail = dut.core.cal_fail;
+  wire       d_sign   = dut.core.d_sign;
+  wire [2:0] d_mag    = dut.core.d_mag;
+
+  // Trim constants of the logic
+  real trim_k;
+  int  trim_fixed_code;
+  int  trim_coarse_limit;
+
+  initial begin
+    trim_k            = real'(dut.core.sequencer.TRIM_K_SIXTEENTHS) / 16.0;
+    trim_fixed_code   = dut.core.sequencer.TRIM_FIXED_CODE;
+    trim_coarse_limit = dut.core.sequencer.TRIM_COARSE_LIMIT;
+  end
 
   // Clock settings
   real fb_period     = REF_PERIOD;
@@ -64,9 +107,10 @@ module hualock_tb;
   bit  ref_stopped   = 1'b0;
   int  ref_falls     = 0;
 
-  // Generate both clocks from absolute edge times
+  // Generate the reference and the free fb from absolute edge times
   // The edge times are read again after every wake-up, so a case can move a
-  // future edge while the generator waits.
+  // future edge while the generator waits. Long waits are cut into steps of
+  // MAX_SLEEP for the same reason.
   initial begin : clock_engine
     real    next_at;
     real    fire_limit;
@@ -78,6 +122,10 @@ module hualock_tb;
 
       // Fire every edge that rounds to this picosecond
       wait_ps = longint'((next_at - $realtime) * 1000.0);
+      if (wait_ps > longint'(MAX_SLEEP * 1000.0)) begin
+        #(MAX_SLEEP);
+        continue;
+      end
       /* verilator lint_off ZERODLY */
       if (wait_ps > 0) #(wait_ps * 1ps);
       /* verilator lint_on ZERODLY */
@@ -100,14 +148,66 @@ module hualock_tb;
         end
       end
       if (fb_rise_at <= fire_limit) begin
-        fb         = 1'b1;
+        fb_engine  = 1'b1;
         fb_fall_at = fb_rise_at + fb_period / 2.0;
         fb_rise_at = fb_rise_at + fb_period + fb_shift;
         fb_shift   = 0.0;
       end
       if (fb_fall_at <= fire_limit) begin
-        fb         = 1'b0;
+        fb_engine  = 1'b0;
         fb_fall_at = NEVER;
+      end
+    end
+  end
+
+  // Register bus clock
+  initial begin : bus_clock
+    while (!bench_done) begin
+      #(PCLK_PERIOD / 2.0);
+      pclk = !pclk;
+    end
+  end
+
+  // Oscillator model
+  // Each band has a frequency at VP. The test current adds a step in
+  // proportion to the code, which settles with the time constant of Rp C1,
+  // and fb divides the oscillator by the ratio on the divider outputs.
+  real band_mhz [8];
+  real osc_scale         = 1.0;
+  real test_mhz_per_code = 5.8;
+  real test_step_mhz     = 0.0;
+  bit  osc_on            = 1'b0;
+  int  osc_count         = 0;
+
+  initial for (int k = 0; k < 8; k++) band_mhz[k] = 300.0 * (1.14 ** k);
+
+  function automatic int divider_ratio();
+    if (divider[0]) return 4 + int'(divider[2:1]);
+    return 8 + int'(divider[3:1]);
+  endfunction
+
+  initial begin : oscillator
+    real    frequency;
+    real    settled;
+    longint half_ps;
+    int     ratio;
+    while (!bench_done) begin
+      if (!osc_on) begin
+        #(MAX_SLEEP);
+        continue;
+      end
+      settled   = test ? test_mhz_per_code * real'(code) : 0.0;
+      frequency = band_mhz[band] * osc_scale + test_step_mhz;
+      half_ps   = longint'(500000.0 / frequency);
+      /* verilator lint_off ZERODLY */
+      #(half_ps * 1ps);
+      /* verilator lint_on ZERODLY */
+      test_step_mhz = test_step_mhz + (settled - test_step_mhz) * (1.0 - $exp(-real'(half_ps) / 1000.0 / TEST_TAU));
+      ckosc = !ckosc;
+      if (ckosc) begin
+        ratio     = divider_ratio();
+        osc_count = (osc_count + 1 >= ratio) ? 0 : osc_count + 1;
+        fb_osc    = (osc_count < ratio / 2);
       end
     end
   end
@@ -195,17 +295,69 @@ module hualock_tb;
     #0.1;
   endtask
 
-  task automatic check_reset_values(input string where);
-    expect_true(!$isunknown({step, hold, preset, lock, ref_lost, band, code, d_sign, d_mag}),
+  task automatic check_reset_values(input string where, input bit powered);
+    expect_true(!$isunknown({bias_en, divider, step, hold, test, preset, lock, band, code, prdata}),
                 {"outputs known ", where});
+    expect_true(!$isunknown({ref_lost, cal_done, cal_fail, d_sign, d_mag}), {"status known ", where});
+    expect_true(bias_en == powered, {"bias_en ", where});
+    expect_true(divider == 4'b0010, {"divider at N = 9 ", where});
     expect_true(step == 2'd0,  {"step 0 ", where});
     expect_true(hold,          {"hold high ", where});
+    expect_true(!test,         {"test low ", where});
     expect_true(preset,        {"preset high ", where});
     expect_true(!lock,         {"lock low ", where});
     expect_true(!ref_lost,     {"ref_lost low ", where});
+    expect_true(!cal_done && !cal_fail, {"cal_done and cal_fail low ", where});
     expect_true(band == 3'd4,  {"band 4 ", where});
     expect_true(code == 5'd16, {"code 16 ", where});
     expect_true(!d_sign && d_mag == 3'd0, {"d 0 ", where});
+  endtask
+
+  // Register bus transfers
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    #1.0;
+    psel    = 1'b1;
+    pwrite  = 1'b1;
+    penable = 1'b0;
+    paddr   = address;
+    pwdata  = data;
+    @(posedge pclk);
+    #1.0;
+    penable = 1'b1;
+    @(posedge pclk);
+    #1.0;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    #1.0;
+    psel    = 1'b1;
+    pwrite  = 1'b0;
+    penable = 1'b0;
+    paddr   = address;
+    @(posedge pclk);
+    #1.0;
+    penable = 1'b1;
+    #(PCLK_PERIOD / 2.0);
+    data = prdata;
+    @(posedge pclk);
+    #1.0;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  function automatic logic [7:0] control(input int mode, input int nsel, input bit restart);
+    return {3'b000, restart, 2'(nsel), 2'(mode)};
+  endfunction
+
+  // Override band and code through the registers
+  task automatic write_presets(input logic [2:0] band_value, input logic [4:0] code_value);
+    apb_write(BAND, {1'b1, 4'b0000, band_value});
+    apb_write(TRIM, {1'b1, 2'b00, code_value});
   endtask
 
   // Place the next fb edge at an offset from the reference
@@ -242,7 +394,7 @@ module hualock_tb;
     int seen = 0;
     while (seen < count) begin
       tick();
-      if (dut.window_end) seen++;
+      if (dut.core.window_end) seen++;
     end
   endtask
 
@@ -278,7 +430,7 @@ module hualock_tb;
                     $sformatf("%s: d = %0d outside %0d to %0d", name, d_value(), low, high));
         windows++;
       end
-      fresh          = dut.window_end;
+      fresh          = dut.core.window_end;
       magnitude_last = d_mag;
     end
     counts = "";
@@ -301,7 +453,7 @@ module hualock_tb;
       if (lock) lock_seen = 1'b1;
       expect_true(step >= rule_step(magnitude_last), $sformatf("%s: step %0d below the table for |d| %0d", name, step, magnitude_last));
       magnitude_last = d_mag;
-      if (dut.window_end) windows++;
+      if (dut.core.window_end) windows++;
     end
     expect_true(!lock_seen, {name, ": lock asserted"});
     $display("case b: fb %s, phase detector on, 100 windows without lock, step at least the table: %s",
@@ -310,7 +462,7 @@ module hualock_tb;
 
   // Count random resolutions in the synchroniser model
   function automatic int resolutions();
-    return int'(dut.ref_sync.random_count + dut.flag_sync.random_count);
+    return int'(dut.core.ref_sync.random_count + dut.core.flag_sync.random_count);
   endfunction
 
   // Stop the reference in lock and bring it back
@@ -349,12 +501,11 @@ module hualock_tb;
     expect_true(hold && edges <= 4, $sformatf("%s: hold %0d fb edges after the first missing edge", name, edges));
     expect_true(ref_lost && !lock, {name, ": ref_lost and lock cleared with hold"});
 
-    // Hold the codes while the presets move
-    held_step   = step;
-    held_band   = band;
-    held_code   = code;
-    band_preset = 3'd2;
-    code_preset = 5'd9;
+    // Hold the codes while the registers move
+    held_step = step;
+    held_band = band;
+    held_code = code;
+    write_presets(3'd2, 5'd9);
     while ($realtime < missing_at + 2000.0) begin
       tick();
       expect_true(hold && ref_lost && !lock, {name, ": held during the dropout"});
@@ -381,7 +532,7 @@ module hualock_tb;
     expect_true(!ref_lost && !hold && edges <= 4,
                 $sformatf("%s: released %0d fb edges after the second reference edge", name, edges));
     tick();
-    expect_true(band == 3'd2 && code == 5'd9, {name, ": codes follow the presets after release"});
+    expect_true(band == 3'd2 && code == 5'd9, {name, ": codes follow the registers after release"});
 
     // Acquire at the phase step
     for (int k = 0; k < 20; k++) begin
@@ -403,14 +554,433 @@ module hualock_tb;
                 $sformatf("%s: lock %0.1f ns after realignment, under two windows", name, $realtime - aligned_at));
     $display("case d: %s, hold %0d fb edges after the first missing reference edge (limit 4), codes frozen for 2 us, released %0d fb edges after the second returning edge (limit 4), relock %0.1f ns after realignment: %s",
              name, hold_edges, release_edges, $realtime - aligned_at, verdict(mark));
-    band_preset = 3'd5;
-    code_preset = 5'd20;
-    miss_on     = 1'b1;
+    write_presets(3'd5, 5'd20);
+    miss_on = 1'b1;
+  endtask
+
+  // Calibration runs
+  // Every count window is logged, and a case may stop the reference for a
+  // while, five reference cycles into a chosen window.
+  int         windows_opened = 0;
+  int         windows_closed = 0;
+  int         dropout_window = 0;
+  real        dropout_ns     = 0.0;
+  real        window_open_at  [16];
+  real        window_close_at [16];
+  logic [4:0] fine_code_seen = 5'd0;
+  bit         ideal_loop     = 1'b0;
+
+  always @(posedge dut.core.count_window) begin
+    if (windows_opened < 16) window_open_at[windows_opened] = $realtime;
+    windows_opened++;
+    if (windows_opened == dropout_window) begin
+      #(5 * REF_PERIOD);
+      drop_reference(dropout_ns);
+    end
+  end
+
+  always @(negedge dut.core.count_window) begin
+    if (windows_closed < 16) window_close_at[windows_closed] = $realtime;
+    windows_closed++;
+  end
+
+  always @(negedge test) fine_code_seen = code;
+
+  // Stop the reference after its next falling edge, for a given time
+  task automatic drop_reference(input real duration);
+    ref_stopped = 1'b0;
+    ref_stop    = 1'b1;
+    wait (ref_stopped);
+    ref_stop    = 1'b0;
+    ref_rise_at = ref_last_fall + REF_PERIOD / 2.0 + duration;
+    ref_fall_at = ref_rise_at + REF_PERIOD / 2.0;
+  endtask
+
+  // Close the loop ideally
+  // Once preset falls, fb comes from the free generator aligned to the
+  // reference, as if the loop had locked at once. When preset rises again,
+  // fb returns to the oscillator model.
+  task automatic hand_over();
+    wait (!fb_osc);
+    fb_period   = REF_PERIOD;
+    fb_shift    = 0.0;
+    fb_offset   = 0.0;
+    fb_rise_at  = ref_rise_at;
+    while (fb_rise_at < $realtime + 10.0) fb_rise_at = fb_rise_at + REF_PERIOD;
+    fb_from_osc = 1'b0;
+  endtask
+
+  task automatic take_back();
+    fb_rise_at = NEVER;
+    wait (!fb_engine);
+    wait (!fb_osc);
+    fb_from_osc = 1'b1;
+  endtask
+
+  always @(negedge preset) if (ideal_loop && fb_from_osc) hand_over();
+  always @(posedge preset) if (ideal_loop && !fb_from_osc) take_back();
+
+  // Reset with the oscillator model driving fb
+  task automatic power_up(input real phase);
+    presetn       = 1'b0;
+    osc_on        = 1'b1;
+    fb_rise_at    = NEVER;
+    wait (!fb_engine);
+    fb_from_osc   = 1'b1;
+    pfd_on        = 1'b1;
+    miss_on       = 1'b1;
+    test_step_mhz = 0.0;
+    /* verilator lint_off ZERODLY */
+    #(40.0 + phase);
+    /* verilator lint_on ZERODLY */
+    windows_opened = 0;
+    windows_closed = 0;
+    @(negedge pclk);
+    presetn = 1'b1;
+  endtask
+
+  // Cold start until acquisition begins
+  task automatic cold_start(input int nsel, input logic [7:0] band_register, input logic [7:0] trim_register,
+                            input real phase, output bit acquired, output real released_at);
+    power_up(phase);
+    released_at = $realtime;
+    if (nsel != 3)               apb_write(CTRL, control(0, nsel, 1'b0));
+    if (band_register != 8'h04) apb_write(BAND, band_register);
+    if (trim_register != 8'h10) apb_write(TRIM, trim_register);
+    while (preset && $realtime - released_at < 12000.0) tick();
+    acquired = !preset;
+  endtask
+
+  // Counts of the oscillator model over 16 reference cycles at VP
+  function automatic real model_count(input int band_index);
+    return band_mhz[band_index] * osc_scale * 16.0 * REF_PERIOD / 1000.0;
+  endfunction
+
+  // Judge a kept band
+  // It must count at most 16 N - 2, the next band more, each within the two
+  // counts that the synchronisers at both ends of a window can add or lose.
+  function automatic bit band_fits(input int kept, input int ratio);
+    real limit;
+    limit = 16.0 * ratio - 2.0;
+    if (model_count(kept) > limit + 2.0) return 1'b0;
+    if (kept < 7 && model_count(kept + 1) < limit - 1.0) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Code that the trim should find with the model's test step
+  function automatic real ideal_code(input int ratio);
+    return trim_k * ratio / (real'(trim_fixed_code) * 64.0 * REF_PERIOD / 1000.0 * test_mhz_per_code);
+  endfunction
+
+  function automatic real step_for_code(input real wanted, input int ratio);
+    return trim_k * ratio / (real'(trim_fixed_code) * 64.0 * REF_PERIOD / 1000.0 * wanted);
+  endfunction
+
+  // Judge a trimmed code
+  // Rounding adds half a code, and two counts of the difference add their share.
+  function automatic bit code_fits(input int found, input int ratio, input real difference);
+    real ideal;
+    real allowed;
+    ideal   = ideal_code(ratio);
+    allowed = 0.5 + ideal * 2.0 / difference;
+    return (found >= ideal - allowed) && (found <= ideal + allowed);
+  endfunction
+
+  function automatic real cycles_between(input real from, input real to);
+    return (to - from) / REF_PERIOD;
+  endfunction
+
+  int preset_rises = 0;
+  always @(posedge preset) preset_rises++;
+
+  // Case g: register map
+  task automatic registers_case();
+    int         mark;
+    int         cycles;
+    int         rises;
+    logic [7:0] value;
+    logic [7:0] reset_values [16];
+    logic [7:0] written [16];
+
+    mark = failures;
+    reset_values = '{8'h0C, 8'h00, 8'h04, 8'h10, 8'hF8, 8'hFF, 8'hF8, 8'hFF, 8'h03, 8'h00, 8'h00,
+                     8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
+    written      = '{8'h06, 8'h00, 8'h83, 8'h9B, 8'h1B, 8'hE4, 8'h5A, 8'hA5, 8'h02, 8'h00, 8'h00,
+                     8'h00, 8'h00, 8'h00, 8'h00, 8'h00};
+
+    // Read the reset values with fb stopped
+    fb_rise_at = NEVER;
+    wait (!fb_engine);
+    presetn = 1'b0;
+    #50.0;
+    @(negedge pclk);
+    presetn = 1'b1;
+    for (int address = 0; address < 16; address++) begin
+      apb_read(4'(address), value);
+      expect_true(value == reset_values[address],
+                  $sformatf("register 0x%0h reads 0x%02h after reset, not 0x%02h", address, value, reset_values[address]));
+    end
+
+    // Write every address and read it back
+    for (int address = 0; address < 16; address++)
+      apb_write(4'(address), (address == 1 || address >= 9) ? 8'hFF : written[address]);
+    for (int address = 0; address < 16; address++) begin
+      apb_read(4'(address), value);
+      expect_true(value == written[address],
+                  $sformatf("register 0x%0h reads 0x%02h after a write, not 0x%02h", address, value, written[address]));
+    end
+
+    // Start fb and check the set in the fb domain
+    align_fb(0.0);
+    wait_config();
+    expect_true(dut.core.mode == 2'd2 && dut.core.nsel == 2'd1 && dut.core.band_override &&
+                dut.core.band_value == 3'd3 && dut.core.trim_override && dut.core.code_value == 5'd27 &&
+                dut.core.rules == 32'hA55A_E41B && dut.core.phase_step == 2'd2,
+                "the fb domain holds every written register");
+    wait_lock(200, cycles);
+    repeat (10) tick();
+    expect_true(lock && band == 3'd3 && code == 5'd27 && step == 2'd3 && divider == 4'b0111,
+                "lock in fixed high gain at band 3, code 27 and N = 7");
+
+    // Read the status
+    apb_read(STATUS, value);
+    expect_true(value == 8'h35, $sformatf("STATUS reads 0x%02h in lock at step 3, not 0x35", value));
+    apb_read(COUNT, value);
+    expect_true(value == 8'h00, $sformatf("COUNT reads 0x%02h at d = 0", value));
+    apb_read(TRIMDIFF, value);
+    expect_true(value == 8'h00, $sformatf("TRIMDIFF reads 0x%02h without a trim", value));
+    fb_period = REF_PERIOD / 1.2;
+    wait_windows(3);
+    apb_read(COUNT, value);
+    expect_true(value == 8'h01 || value == 8'h02, $sformatf("COUNT reads 0x%02h with fb 20%% fast, not +1 or +2", value));
+
+    // Restart
+    align_fb(0.0);
+    wait_lock(200, cycles);
+    rises = preset_rises;
+    apb_write(CTRL, control(2, 1, 1'b1));
+    apb_read(CTRL, value);
+    expect_true(value == 8'h16, $sformatf("CTRL reads 0x%02h just after a restart, not 0x16", value));
+    repeat (10) tick();
+    apb_read(CTRL, value);
+    expect_true(value == 8'h06, $sformatf("CTRL reads 0x%02h once the restart is taken, not 0x06", value));
+    expect_true(preset_rises == rises + 1, "restart repeats the cold start once");
+    wait_lock(200, cycles);
+    expect_true(lock, "lock after the restart");
+    $display("case g: every register reads its reset value, takes a write and reads it back, read-only addresses ignore writes, the fb domain holds the written set, STATUS and COUNT follow the logic, restart reads 1 until taken and repeats the cold start: %s",
+             verdict(mark));
+  endtask
+
+  // Calibration cases
+  task automatic calibration_cases();
+    int         mark;
+    int         cycles;
+    int         ratio;
+    int         fine_expected;
+    int         band_ref;
+    int         code_ref;
+    int         windows_ref;
+    int         rises;
+    bit         acquired;
+    real        released_at;
+    real        started_at;
+    real        acquired_at;
+    real        failed_at;
+    real        coarse;
+    real        difference;
+    string      kept;
+    logic [7:0] value;
+    logic [7:0] reported;
+
+    // Case h: cold start at every ratio with the loop closed ideally
+    osc_scale         = 1.0;
+    test_mhz_per_code = step_for_code(20.0, 9);
+    ideal_loop        = 1'b1;
+    for (int nsel = 3; nsel >= 0; nsel--) begin
+      mark  = failures;
+      ratio = 6 + nsel;
+      cold_start(nsel, 8'h04, 8'h10, 0.0, acquired, released_at);
+      acquired_at = $realtime;
+      coarse      = 64.0 * REF_PERIOD / 1000.0 * real'(trim_fixed_code) * test_mhz_per_code;
+      fine_expected = (coarse >= trim_coarse_limit) ? trim_fixed_code / 2 : trim_fixed_code;
+      difference  = 64.0 * REF_PERIOD / 1000.0 * real'(fine_expected) * test_mhz_per_code;
+      expect_true(acquired, $sformatf("N = %0d: acquisition", ratio));
+      expect_true(divider_ratio() == ratio, $sformatf("N = %0d: divider set to %0d", ratio, divider_ratio()));
+      expect_true(band_fits(int'(band), ratio), $sformatf("N = %0d: band %0d", ratio, band));
+      expect_true(int'(fine_code_seen) == fine_expected, $sformatf("N = %0d: fine code %0d", ratio, fine_code_seen));
+      expect_true(code_fits(int'(code), ratio, difference), $sformatf("N = %0d: code %0d against %0.2f", ratio, code, ideal_code(ratio)));
+      expect_true(windows_opened == 6, $sformatf("N = %0d: %0d count windows", ratio, windows_opened));
+      expect_true(cal_done && !cal_fail, $sformatf("N = %0d: cal_done", ratio));
+      wait_lock(400, cycles);
+      expect_true(lock, $sformatf("N = %0d: lock", ratio));
+      repeat (10) tick();
+      apb_read(TRIMDIFF, reported);
+      expect_true(reported >= difference - 3.0 - 0.02 * difference && reported <= difference + 3.0 + 0.02 * difference,
+                  $sformatf("N = %0d: TRIMDIFF %0d against %0.1f", ratio, reported, difference));
+      apb_read(STATUS, value);
+      expect_true(value == 8'h05, $sformatf("N = %0d: STATUS 0x%02h in lock", ratio, value));
+      $display("case h: N = %0d, band %0d (counts %0.1f and %0.1f against %0d), fine code %0d, difference %0d, code %0d against %0.2f, lock %0.2f us after reset: %s",
+               ratio, band, model_count(int'(band)), (band < 3'd7) ? model_count(int'(band) + 1) : 0.0, 16 * ratio - 2,
+               fine_code_seen, reported, code, ideal_code(ratio), ($realtime - released_at) / 1000.0, verdict(mark));
+      if (ratio == 9)
+        $display("case h: N = 9 in reference cycles, settle and first step %0.1f, search steps %0.1f and %0.1f, held count %0.1f, coarse count %0.1f, fine count %0.1f, divide and acquisition start %0.1f, acquisition to lock %0.1f",
+                 cycles_between(released_at, window_close_at[0]), cycles_between(window_close_at[0], window_close_at[1]),
+                 cycles_between(window_close_at[1], window_close_at[2]), cycles_between(window_close_at[2], window_close_at[3]),
+                 cycles_between(window_close_at[3], window_close_at[4]), cycles_between(window_close_at[4], window_close_at[5]),
+                 cycles_between(window_close_at[5], acquired_at), cycles_between(acquired_at, $realtime));
+    end
+    ideal_loop = 1'b0;
+
+    // Case h: oscillator swept across a band edge in 0.5% steps
+    mark = failures;
+    kept = "";
+    for (int k = 0; k < 13; k++) begin
+      osc_scale = 0.93 + 0.005 * k;
+      cold_start(3, 8'h04, 8'h90, 1.37 * k, acquired, released_at);
+      expect_true(acquired && band_fits(int'(band), 9), $sformatf("scale %0.3f: band %0d", osc_scale, band));
+      kept = {kept, $sformatf(" %0d", band)};
+    end
+    $display("case h: N = 9, oscillator from 0.930 to 0.990 of nominal in 0.5%% steps, kept bands%s, each at or below the target and the next above it: %s",
+             kept, verdict(mark));
+    osc_scale = 1.0;
+
+    // Case i: trim across the code range
+    for (int wanted = 8; wanted <= 28; wanted += 4) begin
+      mark = failures;
+      test_mhz_per_code = step_for_code(real'(wanted), 9);
+      coarse = 64.0 * REF_PERIOD / 1000.0 * real'(trim_fixed_code) * test_mhz_per_code;
+      for (int phase = 0; phase < 2; phase++) begin
+        cold_start(3, 8'h84, 8'h10, 5.3 * phase, acquired, released_at);
+        difference = 64.0 * REF_PERIOD / 1000.0 * real'(fine_code_seen) * test_mhz_per_code;
+        expect_true(acquired, $sformatf("code %0d: acquisition", wanted));
+        if (coarse >= trim_coarse_limit + 8.0)
+          expect_true(int'(fine_code_seen) == trim_fixed_code / 2, $sformatf("code %0d: half code for the fine pair", wanted));
+        if (coarse <= trim_coarse_limit - 8.0)
+          expect_true(int'(fine_code_seen) == trim_fixed_code, $sformatf("code %0d: fixed code for the fine pair", wanted));
+        expect_true(code_fits(int'(code), 9, difference), $sformatf("code %0d: found %0d", wanted, code));
+        expect_true(!cal_fail, $sformatf("code %0d: no cal_fail", wanted));
+      end
+      $display("case i: ideal code %0.2f, four coarse differences %0.1f, fine code %0d, difference %0.1f, code %0d: %s",
+               ideal_code(9), coarse, fine_code_seen, difference, code, verdict(mark));
+    end
+
+    // Case j: reference dropouts inside each count window
+    test_mhz_per_code = step_for_code(20.0, 9);
+    cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+    band_ref    = int'(band);
+    code_ref    = int'(code);
+    windows_ref = windows_opened;
+    for (int window = 1; window <= 6; window++) begin
+      for (int length = 0; length < 2; length++) begin
+        mark           = failures;
+        dropout_window = window;
+        dropout_ns     = (length == 0) ? 100.0 : 2000.0;
+        cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+        expect_true(acquired && int'(band) == band_ref && int'(code) == code_ref,
+                    $sformatf("dropout in window %0d: band %0d code %0d", window, band, code));
+        expect_true(windows_opened == windows_ref + 1, $sformatf("dropout in window %0d: %0d windows", window, windows_opened));
+        $display("case j: %0.1f us dropout in count window %0d, window repeated, band %0d and code %0d as undisturbed: %s",
+                 dropout_ns / 1000.0, window, band, code, verdict(mark));
+      end
+    end
+    dropout_window = 0;
+
+    // Case k: calibration that cannot succeed
+    for (int variant = 0; variant < 6; variant++) begin
+      string name;
+      int    nsel;
+      bit    fails;
+      mark = failures;
+      case (variant)
+        0: begin name = "band 0 25% above the N = 6 target";   nsel = 0; osc_scale = 1.25 * 375.0 / band_mhz[0]; fails = 1'b1; end
+        1: begin name = "band 0 5% above the N = 6 target";    nsel = 0; osc_scale = 1.05 * 375.0 / band_mhz[0]; fails = 1'b1; end
+        2: begin name = "band 0 5% below the N = 6 target";    nsel = 0; osc_scale = 0.95 * 375.0 / band_mhz[0]; fails = 1'b0; end
+        3: begin name = "band 7 25% below the N = 9 target";   nsel = 3; osc_scale = 0.75 * 562.5 / band_mhz[7]; fails = 1'b1; end
+        4: begin name = "band 7 17% below the N = 9 target";   nsel = 3; osc_scale = 0.83 * 562.5 / band_mhz[7]; fails = 1'b1; end
+        default: begin name = "band 7 10% below the N = 9 target"; nsel = 3; osc_scale = 0.90 * 562.5 / band_mhz[7]; fails = 1'b0; end
+      endcase
+      power_up(0.0);
+      released_at = $realtime;
+      apb_write(CTRL, control(0, nsel, 1'b0));
+      apb_write(TRIM, 8'h90);
+      failed_at = 0.0;
+      while ($realtime - released_at < 7000.0 && preset) begin
+        tick();
+        if (cal_fail && failed_at == 0.0) failed_at = $realtime;
+      end
+      if (fails) begin
+        expect_true(failed_at > 0.0 && cal_fail && !cal_done && hold && preset,
+                    {name, ": cal_fail within 7 us with cal_done low and the loop parked"});
+        expect_true(windows_opened == ((variant < 3) ? 8 : 6), $sformatf("%s: %0d count windows", name, windows_opened));
+        repeat (100) begin
+          tick();
+          expect_true(cal_fail && !cal_done && hold && preset, {name, ": parked after the second failure"});
+        end
+        apb_read(STATUS, value);
+        expect_true(value == 8'h08, $sformatf("%s: STATUS 0x%02h", name, value));
+        $display("case k: %s, cal_fail %0.2f us after reset, repeated once, parked with cal_done low: %s",
+                 name, (failed_at - released_at) / 1000.0, verdict(mark));
+      end else begin
+        expect_true(!preset && failed_at == 0.0 && cal_done && band == ((variant < 3) ? 3'd0 : 3'd7),
+                    {name, ": band kept without cal_fail"});
+        $display("case k: %s, band %0d kept without cal_fail: %s", name, band, verdict(mark));
+      end
+    end
+    osc_scale = 1.0;
+
+    // Case k: no lock within 2 us
+    mark = failures;
+    cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+    acquired_at = $realtime;
+    failed_at   = 0.0;
+    rises       = preset_rises;
+    while (!cal_fail && $realtime - acquired_at < 3000.0) tick();
+    failed_at = $realtime;
+    expect_true(cal_fail && cycles_between(acquired_at, failed_at) >= 124.0 && cycles_between(acquired_at, failed_at) <= 128.0,
+                $sformatf("no lock: cal_fail %0.1f reference cycles after acquisition began", cycles_between(acquired_at, failed_at)));
+    repeat (4) tick();
+    expect_true(preset && !cal_done && preset_rises == rises + 1, "no lock: cold start repeated");
+    while ($realtime - failed_at < 9000.0) tick();
+    expect_true(cal_fail && !cal_done && hold && preset && windows_opened == 12,
+                $sformatf("no lock: parked after the second timeout with %0d count windows", windows_opened));
+    $display("case k: no lock, cal_fail %0.1f reference cycles after acquisition began, cold start repeated once, then parked with hold high: %s",
+             cycles_between(acquired_at, failed_at), verdict(mark));
+
+    // Case l: restart and a change of N in lock
+    mark       = failures;
+    ideal_loop = 1'b1;
+    cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+    wait_lock(400, cycles);
+    band_ref = int'(band);
+    rises    = preset_rises;
+    windows_ref = windows_opened;
+    apb_write(CTRL, control(0, 3, 1'b1));
+    repeat (8) tick();
+    expect_true(!lock && preset && !cal_done && preset_rises == rises + 1, "restart: cold start begun");
+    started_at = $realtime;
+    while (!lock && $realtime - started_at < 8000.0) tick();
+    expect_true(lock && int'(band) == band_ref && windows_opened == windows_ref + 6, "restart: calibrated and locked again");
+    apb_write(CTRL, control(0, 2, 1'b0));
+    repeat (8) tick();
+    expect_true(!lock && preset && divider == 4'b0000, "N = 8: cold start begun with the divider set");
+    started_at = $realtime;
+    while (!lock && $realtime - started_at < 8000.0) tick();
+    expect_true(lock && band_fits(int'(band), 8) && windows_opened == windows_ref + 12, "N = 8: calibrated and locked");
+    $display("case l: restart and a change to N = 8 each repeat the cold start and lock again, band %0d at N = 8: %s",
+             band, verdict(mark));
+    ideal_loop = 1'b0;
+  endtask
+
+  // Wait until the registers have reached the fb domain
+  task automatic wait_config();
+    wait (dut.registers.config_idle && !dut.registers.pending);
+    tick();
+    tick();
   endtask
 
   initial begin : cases
-    int mark;
-    int cycles;
+    int  mark;
+    int  cycles;
     real started_at;
 
     $display("hualock logic bench");
@@ -418,24 +988,24 @@ module hualock_tb;
     // Case f: reset at power-up
     mark = failures;
     repeat (6) tick();
-    check_reset_values("in reset");
-    #3.0;
-    rst_n  = 1'b1;
+    check_reset_values("in reset", 1'b1);
+    @(negedge pclk);
+    presetn = 1'b1;
+    fork
+      write_presets(3'd5, 5'd20);
+    join_none
     cycles = 0;
-    while (preset && cycles < 20) begin
+    while (preset && cycles < 40) begin
       tick();
       cycles++;
-      if (preset) begin
-        expect_true(hold && !lock && !ref_lost && step == 2'd0 && !d_sign && d_mag == 3'd0,
-                    "outputs at reset values before acquisition");
-        if (cycles <= 2)
-          expect_true(band == 3'd4 && code == 5'd16, "band and code at reset values while reset is released");
-        else
-          expect_true(band == band_preset && code == code_preset, "band and code follow the presets");
-      end
+      if (preset)
+        expect_true(hold && !test && !lock && !ref_lost && step == 2'd0 && band == 3'd4 && code == 5'd16 &&
+                    !d_sign && d_mag == 3'd0, "outputs at reset values before acquisition");
     end
     expect_true(!preset && !hold, "preset and hold fall together");
-    $display("case f: outputs at reset values in reset and until acquisition, preset and hold fall %0d fb cycles after release: %s",
+    expect_true(band == 3'd5 && code == 5'd20, "band and code from the registers at acquisition");
+    expect_true(cal_done && !cal_fail, "cal_done with both overrides");
+    $display("case f: outputs at reset values in reset and until acquisition, preset and hold fall %0d fb cycles after release with both overrides: %s",
              cycles, verdict(mark));
 
     // Case a: equal frequency, offset swept
@@ -452,7 +1022,7 @@ module hualock_tb;
         tick();
         expect_true(lock, "lock held");
         expect_true(step == 2'd0 && !hold, "step 0 and no hold");
-        if (dut.window_end) windows++;
+        if (dut.core.window_end) windows++;
         expect_true(!d_sign && d_mag == 3'd0, $sformatf("d = %0d", d_value()));
       end
       $display("case a: offset %s%0.1f ns, lock after %0d fb cycles, d 0 and lock held over %0d of 1000 windows, %0d random synchroniser samples: %s",
@@ -532,7 +1102,7 @@ module hualock_tb;
       end
       expect_true(step == 2'd3 && rise_cycles <= 4, $sformatf("single early: step 3 after %0d fb cycles", rise_cycles));
       held_high = 1'b1;
-      while (!dut.window_end) begin
+      while (!dut.core.window_end) begin
         tick();
         if (step != 2'd3) held_high = 1'b0;
       end
@@ -560,8 +1130,9 @@ module hualock_tb;
       bit step_wrong;
       int magnitude_seen;
       mark = failures;
-      mode      = 2'd1;
+      apb_write(CTRL, control(1, 3, 1'b0));
       fb_period = REF_PERIOD / 1.2;
+      wait_config();
       wait_windows(2);
       step_wrong     = 1'b0;
       magnitude_seen = 0;
@@ -576,11 +1147,9 @@ module hualock_tb;
       $display("case e: fixed low gain, fb 20%% fast, step 0 with |d| up to %0d: %s", magnitude_seen, verdict(mark));
 
       mark = failures;
-      mode = 2'd0;
-      tick();
-      mode = 2'd2;
+      apb_write(CTRL, control(2, 3, 1'b0));
       align_fb(0.0);
-      tick();
+      wait_config();
       step_wrong = 1'b0;
       cycles     = 0;
       while (!lock && cycles < 100) begin
@@ -597,17 +1166,17 @@ module hualock_tb;
       $display("case e: fixed high gain, fb aligned, step 3 throughout and lock after %0d fb cycles: %s", cycles, verdict(mark));
 
       mark = failures;
-      mode = 2'd0;
+      apb_write(CTRL, control(0, 3, 1'b0));
       wait_lock(100, cycles);
       #5.0;
-      mode = 2'd3;
-      #1.0;
-      check_reset_values("at once in power-down");
+      apb_write(CTRL, control(3, 3, 1'b0));
+      check_reset_values("at once in power-down", 1'b0);
       repeat (10) begin
         tick();
-        check_reset_values("during power-down");
+        check_reset_values("during power-down", 1'b0);
       end
-      mode   = 2'd0;
+      apb_write(CTRL, control(0, 3, 1'b0));
+      expect_true(bias_en, "bias_en after power-down");
       cycles = 0;
       while (preset && cycles < 20) begin
         tick();
@@ -616,24 +1185,28 @@ module hualock_tb;
       expect_true(!preset && !hold, "acquisition after power-down");
       wait_lock(100, cycles);
       expect_true(lock, "lock after power-down");
-      $display("case e: power-down parks every output at once and holds it, acquisition and lock resume: %s", verdict(mark));
+      $display("case e: power-down drops bias_en and parks every output at once, acquisition and lock resume: %s", verdict(mark));
     end
 
     // Case f: reset in operation
     mark = failures;
     #5.0;
-    rst_n = 1'b0;
+    presetn = 1'b0;
     #1.0;
-    check_reset_values("at once on reset");
+    check_reset_values("at once on reset", 1'b1);
     repeat (4) begin
       tick();
-      check_reset_values("during reset");
+      check_reset_values("during reset", 1'b1);
     end
-    #3.0;
-    rst_n = 1'b1;
+    @(negedge pclk);
+    presetn = 1'b1;
+    write_presets(3'd5, 5'd20);
     wait_lock(100, cycles);
     expect_true(lock, "lock after reset");
     $display("case f: reset asserted in lock parks every output before the next fb edge, lock regained: %s", verdict(mark));
+
+    registers_case();
+    calibration_cases();
 
     $display("synchroniser model: %0d samples resolved at random", resolutions());
 
