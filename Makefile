@@ -10,9 +10,9 @@ COSIM := build/cosim/hualock_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim lint logic-bench unit-test loop loop-full signoff test clean
+.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test benchmark loop loop-full signoff test clean
 
-all: cosim
+all: cosim model
 
 # Sizing tables
 tables:
@@ -26,14 +26,29 @@ $(COSIM): rtl/hualock_cosim.v $(RTL)
 	cd build/cosim && rm -rf hualock_cosim_obj_dir && ngspice vlnggen $(abspath rtl/hualock_cosim.v) $(abspath $(CORE_RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
 
+# Loop model, its command line and the logic bench around it
+model:
+	$(MAKE) -C model
+
 lint:
 	verilator --lint-only -Wall --top-module hualock_logic $(RTL)
 
 logic-bench:
 	scripts/logic-bench
 
-unit-test:
+logic-check: model
+	scripts/logic-check
+
+reset-test:
+	scripts/reset-test
+
+unit-test: model
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -C model test
+
+# Model speed beside the settling run's
+benchmark: model
+	scripts/benchmark
 
 # The loop at the typical corner (settling run and ten-cycle transistor run)
 loop: cosim

@@ -1,0 +1,263 @@
+// Hualock model command line
+
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "hualock/model.hpp"
+
+using namespace hualock;
+
+namespace {
+
+const char* usage =
+    "usage: hualock-model --parameters FILE SCENARIO [options]\n"
+    "scenarios: cold-start, relock, bandwidth, all, benchmark,\n"
+    "           phase-step --gain low|high --ratio N --band B --code C [--step-deg 30] [--after-us 4] --trace FILE\n";
+
+class UsageError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+void emit(const std::string& name, double value, int digits = 6) {
+  std::printf("%s = %.*g\n", name.c_str(), digits, value);
+}
+
+void note(const std::string& text) { std::fprintf(stderr, "%s\n", text.c_str()); }
+
+std::string label(const char* what, int ratio, double phase) {
+  char text[80];
+  std::snprintf(text, sizeof text, "%s N = %d, phase %.1f", what, ratio, phase);
+  return text;
+}
+
+std::string microseconds(double seconds) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.3f us", seconds * 1e6);
+  return text;
+}
+
+std::string suffix(int ratio) { return "_n" + std::to_string(ratio); }
+
+struct Figures {
+  bool failed = false;
+  std::map<int, ColdStartCase> first_case;   // phase 0 at each ratio
+};
+
+// Cold start
+
+void cold_start(const Parameters& parameters, Figures& figures) {
+  const LogicFactory logic = make_rtl_logic;
+  std::vector<std::optional<double>> all;
+  std::vector<ColdStartCase> cases;
+  for (int ratio = 6; ratio <= 9; ++ratio) {
+    std::vector<std::optional<double>> at_ratio;
+    for (int k = 0; k < 8; ++k) {
+      ColdStartCase run = cold_start_case(parameters, logic, ratio, 45.0 * k);
+      std::string name = label("cold start", ratio, run.phase_deg);
+      if (run.lock_time_s)
+        note(name + ": " + microseconds(*run.lock_time_s) + ", band " + std::to_string(run.band) + ", code " +
+             std::to_string(run.code));
+      else
+        note(name + " failed: " + run.failure);
+      at_ratio.push_back(run.lock_time_s);
+      all.push_back(run.lock_time_s);
+      cases.push_back(run);
+      if (k == 0) figures.first_case[ratio] = run;
+    }
+    if (auto worst = worst_of(at_ratio)) emit("cold_lock" + suffix(ratio) + "_us", worst->value * 1e6);
+    const ColdStartCase& first = figures.first_case[ratio];
+    if (first.lock_time_s) {
+      emit("band" + suffix(ratio), first.band);
+      emit("code" + suffix(ratio), first.code);
+      emit("trim_diff" + suffix(ratio), first.trim_difference);
+    }
+  }
+  if (auto worst = worst_of(all)) {
+    emit("cold_lock_us", worst->value * 1e6);
+    note(label("worst cold start at", cases[worst->index].ratio, cases[worst->index].phase_deg));
+  } else {
+    figures.failed = true;
+    note("cold_lock_us not given: a cold start failed");
+  }
+}
+
+// Relock
+
+void relock(const Parameters& parameters, Figures& figures) {
+  const LogicFactory logic = make_rtl_logic;
+  std::vector<std::optional<double>> all;
+  std::vector<RelockCase> cases;
+  for (int ratio = 6; ratio <= 9; ++ratio) {
+    std::vector<std::optional<double>> at_ratio;
+    for (int k = 0; k < 16; ++k) {
+      RelockCase run = relock_case(parameters, logic, ratio, 22.5 * k);
+      std::string name = label("relock", ratio, run.phase_deg);
+      note(run.relock_time_s ? name + ": " + microseconds(*run.relock_time_s) : name + " failed: " + run.failure);
+      at_ratio.push_back(run.relock_time_s);
+      all.push_back(run.relock_time_s);
+      cases.push_back(run);
+    }
+    if (auto worst = worst_of(at_ratio)) emit("relock" + suffix(ratio) + "_us", worst->value * 1e6);
+  }
+  if (auto worst = worst_of(all)) {
+    emit("relock_us", worst->value * 1e6);
+    note(label("worst relock at", cases[worst->index].ratio, cases[worst->index].phase_deg));
+  } else {
+    figures.failed = true;
+    note("relock_us not given: a relock failed");
+  }
+}
+
+// Bandwidth at the model's own trim
+
+void bandwidth(const Parameters& parameters, Figures& figures, bool print_codes) {
+  for (int ratio : {6, 9}) {
+    if (!figures.first_case.count(ratio))
+      figures.first_case[ratio] = cold_start_case(parameters, make_rtl_logic, ratio, 0);
+    const ColdStartCase& run = figures.first_case[ratio];
+    if (!run.lock_time_s) {
+      figures.failed = true;
+      note("bandwidth at N = " + std::to_string(ratio) + " not given: its cold start failed: " + run.failure);
+      continue;
+    }
+    if (print_codes) emit("code" + suffix(ratio), run.code);
+    try {
+      LinearLoop low = linear_loop(parameters, ratio, run.band, run.code, 0);
+      LinearLoop high = linear_loop(parameters, ratio, run.band, run.code, 3);
+      emit("vlock" + suffix(ratio) + "_v", low.lock_voltage_v);
+      emit("kvco" + suffix(ratio) + "_mhz_per_v", low.oscillator_gain_hz_per_v / 1e6);
+      emit("bw_low" + suffix(ratio) + "_mhz", low.response.bandwidth_hz / 1e6);
+      emit("peaking_low" + suffix(ratio) + "_db", low.response.peaking_db);
+      emit("bw_high" + suffix(ratio) + "_mhz", high.response.bandwidth_hz / 1e6);
+      emit("peaking_high" + suffix(ratio) + "_db", high.response.peaking_db);
+    } catch (const ModelError& error) {
+      figures.failed = true;
+      note("bandwidth at N = " + std::to_string(ratio) + " not given: " + error.what());
+    }
+  }
+}
+
+// Phase step
+
+int phase_step_command(const Parameters& parameters, const std::map<std::string, std::string>& options) {
+  auto need = [&](const std::string& key) {
+    auto found = options.find(key);
+    if (found == options.end()) throw UsageError("phase-step needs --" + key);
+    return found->second;
+  };
+  auto number = [&](const std::string& key, const std::string& text) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end || !std::isfinite(value)) throw UsageError("--" + key + " needs a number, got `" + text + "`");
+    return value;
+  };
+  auto integer = [&](const std::string& key) {
+    double value = number(key, need(key));
+    if (value != std::floor(value)) throw UsageError("--" + key + " needs an integer");
+    return static_cast<int>(value);
+  };
+
+  std::string gain = need("gain");
+  if (gain != "low" && gain != "high") throw UsageError("--gain must be low or high");
+  int ratio = integer("ratio"), band = integer("band"), code = integer("code");
+  if (ratio < 6 || ratio > 9) throw UsageError("--ratio must be 6 to 9");
+  if (band < 0 || band > 7) throw UsageError("--band must be 0 to 7");
+  if (code < 1 || code > 31) throw UsageError("--code must be 1 to 31");
+  double step = options.count("step-deg") ? number("step-deg", options.at("step-deg")) : 30.0;
+  double after = options.count("after-us") ? number("after-us", options.at("after-us")) * 1e-6 : 4e-6;
+  std::string path = need("trace");
+
+  PhaseStepTrace trace = phase_step(parameters, make_rtl_logic, ratio, band, code, gain == "high", step, after);
+  if (!trace.failure.empty()) {
+    note("phase step failed: " + trace.failure);
+    return 1;
+  }
+  std::ofstream file(path);
+  if (!file) throw ModelError("cannot write " + path);
+  file.precision(12);
+  for (const auto& [time, error] : trace.errors) file << time << " " << error << "\n";
+  file.close();
+  if (!file) throw ModelError("cannot write " + path);
+  emit("step_time_s", trace.step_time_s, 12);
+  emit("trace_lines", static_cast<double>(trace.errors.size()));
+  return 0;
+}
+
+// Benchmark
+
+int benchmark(const Parameters& parameters) {
+  const double span = 200e-6;
+  double begin = cpu_seconds();
+  Loop loop(parameters, make_rtl_logic());
+  loop.start(9);
+  loop.run_until(span);
+  double used = cpu_seconds() - begin;
+  if (!(used > 0)) throw ModelError("the process CPU time did not advance");
+  emit("simulated_us", span * 1e6);
+  emit("cpu_s", used);
+  emit("simulated_us_per_cpu_s", span * 1e6 / used);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    // Read the command line
+    std::string parameters_path, scenario;
+    std::map<std::string, std::string> options;
+    for (int k = 1; k < argc; ++k) {
+      std::string word = argv[k];
+      if (word.rfind("--", 0) == 0) {
+        if (k + 1 >= argc) throw UsageError(word + " needs a value");
+        std::string key = word.substr(2);
+        if (key == "parameters") parameters_path = argv[++k];
+        else options[key] = argv[++k];
+      } else if (scenario.empty()) {
+        scenario = word;
+      } else {
+        throw UsageError("unexpected argument `" + word + "`");
+      }
+    }
+    if (parameters_path.empty()) throw UsageError("--parameters FILE is required");
+    if (scenario.empty()) throw UsageError("no scenario given");
+    if (scenario != "phase-step" && !options.empty())
+      throw UsageError(scenario + " takes no option --" + options.begin()->first);
+
+    Parameters parameters = load_parameters(parameters_path);
+
+    // Run the scenario
+    Figures figures;
+    if (scenario == "cold-start") {
+      cold_start(parameters, figures);
+    } else if (scenario == "relock") {
+      relock(parameters, figures);
+    } else if (scenario == "bandwidth") {
+      bandwidth(parameters, figures, true);
+    } else if (scenario == "all") {
+      cold_start(parameters, figures);
+      relock(parameters, figures);
+      bandwidth(parameters, figures, false);
+    } else if (scenario == "phase-step") {
+      return phase_step_command(parameters, options);
+    } else if (scenario == "benchmark") {
+      return benchmark(parameters);
+    } else {
+      throw UsageError("unknown scenario `" + scenario + "`");
+    }
+    std::fflush(stdout);
+    return figures.failed ? 1 : 0;
+  } catch (const UsageError& error) {
+    std::fprintf(stderr, "hualock-model: %s\n%s", error.what(), usage);
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "hualock-model: %s\n", error.what());
+    return 2;
+  }
+}

@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+# Model command-line checks
+set -u
+model=$1
+parameters=$2
+work=$3
+mkdir -p "$work"
+failures=0
+
+pass() { echo "  ok   $1"; }
+fail() { echo "  FAIL $1"; failures=$((failures + 1)); }
+
+# Expect a non-zero exit and a message holding every fragment
+expect_error() {
+  local what=$1; shift
+  local fragments=()
+  while [ "$1" != "--" ]; do fragments+=("$1"); shift; done
+  shift
+  local output status
+  output=$("$model" "$@" 2>&1 >/dev/null); status=$?
+  if [ $status -eq 0 ]; then fail "$what exits 0"; return; fi
+  for fragment in "${fragments[@]}"; do
+    if [[ "$output" != *"$fragment"* ]]; then fail "$what: message lacks '$fragment' ($output)"; return; fi
+  done
+  pass "$what exits $status ($output)"
+}
+
+echo "bad parameter files stop the model"
+garbled=$work/garbled.params
+sed 's/^filter_c1_f = .*/filter_c1_f = 38p/' "$parameters" > "$garbled"
+line=$(grep -n '^filter_c1_f' "$garbled" | cut -d: -f1)
+expect_error "garbled value" "$garbled:$line: filter_c1_f" -- --parameters "$garbled" cold-start
+missing_key=$work/missing-key.params
+grep -v '^osc_band3_hz' "$parameters" > "$missing_key"
+expect_error "missing key" "$missing_key" "osc_band3_hz: missing" -- --parameters "$missing_key" bandwidth
+expect_error "missing file" "$work/absent.params" -- --parameters "$work/absent.params" all
+
+echo "bad command lines stop the model"
+expect_error "unknown scenario" "unknown scenario" -- --parameters "$parameters" settle
+expect_error "phase step without a trace file" "--trace" -- --parameters "$parameters" phase-step --gain low --ratio 9 --band 6 --code 9
+expect_error "phase step with a bad gain" "--gain" -- --parameters "$parameters" phase-step --gain medium --ratio 9 --band 6 --code 9 --trace "$work/x.txt"
+expect_error "no parameter file" "--parameters" -- bandwidth
+
+echo "bandwidth prints every figure"
+output=$("$model" --parameters "$parameters" bandwidth 2>/dev/null); status=$?
+[ $status -eq 0 ] && pass "bandwidth exits 0" || fail "bandwidth exits $status"
+for name in code_n6 code_n9 bw_low_n6_mhz bw_low_n9_mhz peaking_low_n6_db peaking_low_n9_db bw_high_n6_mhz \
+            bw_high_n9_mhz peaking_high_n6_db peaking_high_n9_db; do
+  if grep -Eq "^$name = [-+0-9.eE]+$" <<< "$output"; then pass "$name printed"; else fail "$name missing"; fi
+done
+
+echo "phase step trace starts with the reference lead as late feedback"
+trace=$work/step.txt
+output=$("$model" --parameters "$parameters" phase-step --gain low --ratio 9 --band 6 --code 10 --step-deg 30 --trace "$trace" 2>&1); status=$?
+[ $status -eq 0 ] && pass "phase-step exits 0" || fail "phase-step exits $status ($output)"
+step=$(sed -n 's/^step_time_s = //p' <<< "$output")
+if [ -s "$trace" ] && [ -n "$step" ]; then
+  verdict=$(awk -v step="$step" '
+    NF != 2 { bad = 1 }
+    $1 < step - 1e-12 { before = $2 }
+    $1 >= step - 1e-12 && !seen { seen = 1; first = $2 }
+    END {
+      if (bad || !seen) { print "unparsed"; exit }
+      expected = 1 / 62.5e6 / 12
+      error = first - before - expected
+      if (error < 0) error = -error
+      printf "%s %.4g ns\n", (error < 0.01 * expected ? "ok" : "off"), first * 1e9
+    }' "$trace")
+  [[ "$verdict" == ok* ]] && pass "first error after the step is +T/12 (${verdict#ok })" || fail "first error after the step ($verdict)"
+else
+  fail "phase step wrote no trace or no step time"
+fi
+
+echo "command line: $failures failed"
+[ $failures -eq 0 ]

@@ -1,0 +1,100 @@
+// Parameter file checks
+
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "hualock/model.hpp"
+
+using namespace hualock;
+
+namespace {
+
+std::string read(const std::string& path) {
+  std::ifstream file(path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// Replace the first line that starts with key
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line) {
+  std::istringstream in(text);
+  std::ostringstream out;
+  std::string raw;
+  bool done = false;
+  while (std::getline(in, raw)) {
+    if (!done && raw.rfind(key + " ", 0) == 0) {
+      if (!line.empty()) out << line << "\n";
+      done = true;
+    } else {
+      out << raw << "\n";
+    }
+  }
+  return out.str();
+}
+
+int line_of(const std::string& text, const std::string& key) {
+  std::istringstream in(text);
+  std::string raw;
+  for (int number = 1; std::getline(in, raw); ++number)
+    if (raw.rfind(key + " ", 0) == 0) return number;
+  return -1;
+}
+
+void expect_error(const std::string& text, const std::string& what, const std::string& fragment) {
+  std::string message;
+  try {
+    parse_parameters(text, "case.params");
+  } catch (const ParameterError& error) {
+    message = error.what();
+  }
+  check::that(!message.empty() && message.find(fragment) != std::string::npos,
+              what + " fails naming `" + fragment + "` (" + (message.empty() ? "no error" : message) + ")");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    check::say("usage: test_parameters PARAMETERS");
+    return 2;
+  }
+  std::string text = read(argv[1]);
+
+  check::say("typical parameter file loads with its values");
+  Parameters parameters = load_parameters(argv[1]);
+  check::near(parameters.fref_hz, 62.5e6, 0, "fref_hz");
+  check::near(parameters.filter_r_ohm[3], 8.061e3, 0, "last filter_r_ohm");
+  check::near(parameters.osc_band_hz[7][6], 840.7e6, 0, "band 7 at 0.9 V");
+  check::that(parameters.pump_vout_v.size() == 13, "13 pump grid points");
+
+  check::say("every malformed parameter file fails with its file, line and key");
+  int c1 = line_of(text, "filter_c1_f");
+  expect_error(replace_line(text, "filter_c1_f", "filter_c1_f = 38p"), "a value with a unit suffix",
+               "case.params:" + std::to_string(c1) + ": filter_c1_f");
+  expect_error(replace_line(text, "filter_c1_f", "filter_c1_f = nan"), "a value that is not finite",
+               "case.params:" + std::to_string(c1) + ": filter_c1_f");
+  expect_error(replace_line(text, "filter_c1_f", "filter_c1_f ="), "a key with no value",
+               "case.params:" + std::to_string(c1) + ": filter_c1_f");
+  expect_error(replace_line(text, "pfd_window_s", "pfd_window_s = 1e-9"), "a wrong count of values",
+               "pfd_window_s: expected 2 values, got 1");
+  expect_error(replace_line(text, "osc_input_f", ""), "a missing key", "case.params:end: osc_input_f: missing");
+  expect_error(text + "pump_gain = 1\n", "an unknown key", "pump_gain: unknown key");
+  expect_error(text + "vdd_v = 1.2\n", "a repeated key", "vdd_v: repeated");
+  expect_error(replace_line(text, "vdd_v", "vdd_v 1.2"), "a line without =", "expected `key = value`");
+  expect_error(replace_line(text, "osc_vtune_v", "osc_vtune_v = 0.3 0.5 0.4 0.6 0.7 0.8 0.9"), "a grid that does not increase",
+               "osc_vtune_v: grid must increase");
+  expect_error("", "an empty file", "missing");
+
+  check::say("a missing parameter file fails");
+  std::string message;
+  try {
+    load_parameters("no/such/file.params");
+  } catch (const ParameterError& error) {
+    message = error.what();
+  }
+  check::that(message.find("no/such/file.params") != std::string::npos, "message names the file (" + message + ")");
+
+  return check::finish("test_parameters");
+}
