@@ -102,7 +102,7 @@ until you restart, change nsel, power down or reset.
 
 A reference that stops inside a count spoils that count, which is then repeated once the reference is back.
 The counter checks the reference at a quarter of the oscillator rate and finds a gap of 0.1 us for any
-oscillator between 250 MHz and 1.25 GHz. STATUS.ref_lost reports the reference-loss detector of the running
+oscillator between 250 MHz and 1 GHz. STATUS.ref_lost reports the reference-loss detector of the running
 loop, which starts with acquisition, so it stays low during calibration.
 
 Overrides

@@ -10,8 +10,10 @@ module hualock_cal_counter (
 );
 
   // Five prescaled cycles are 20 oscillator cycles. With no reference edge for
-  // that long the reference has stopped, as long as the oscillator runs below
-  // 1.25 GHz, and a dropout of 0.1 us is still seen down to 250 MHz.
+  // that long the reference has stopped, as long as the oscillator runs at
+  // 1 GHz or below, where one reference cycle spans at most four prescaled
+  // cycles and the synchroniser can add one more. A dropout of 0.1 us is still
+  // seen down to 250 MHz.
   localparam logic [2:0] QUIET_LIMIT = 3'd5;
 
   logic       enable;

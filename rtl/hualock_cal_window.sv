@@ -34,9 +34,14 @@ module hualock_cal_window (
   );
 
   // Mark every reference cycle for the counter's own check
+  // The mark is held high through the lead, because the counter restarts its
+  // check from low and must see a change early in the window. A mark that
+  // opened low went unseen for a reference cycle plus the synchroniser, which
+  // spoiled windows with the oscillator above 850 MHz.
   always_ff @(posedge ref_clock or negedge reset_n) begin
-    if (!reset_n) ref_phase <= 1'b0;
-    else          ref_phase <= !ref_phase;
+    if (!reset_n)           ref_phase <= 1'b0;
+    else if (phase == LEAD) ref_phase <= 1'b1;
+    else                    ref_phase <= !ref_phase;
   end
 
   // Clear, open for whole reference cycles, close, report

@@ -45,14 +45,15 @@ module hualock_sequencer (
   // counts, and the target gain is G = code Iunit R Kvco / N, so the code is
   // TRIM_K N fine / (TRIM_FIXED_CODE difference) with TRIM_K =
   // 64 TRIM_FIXED_CODE G (1 + Rp/R) / fref. TRIM_K is held in sixteenths,
-  // 211.5 for G = 1.185e7 Hz with the nominal filter and a fixed code of 16.
-  localparam int TRIM_FIXED_CODE   = 16;
-  localparam int TRIM_K_SIXTEENTHS = 3384;
+  // 371.36 for G = 1.185e7 Hz with the nominal filter, Rp/R = 0.0929 and a
+  // fixed code of 28.
+  localparam int TRIM_FIXED_CODE   = 28;
+  localparam int TRIM_K_SIXTEENTHS = 5942;
 
-  // Four coarse differences of 160 counts or more mark a test step past the
-  // pump's linear range, and the fine pair then runs at half the fixed code,
-  // which still leaves about 80 counts.
-  localparam int TRIM_COARSE_LIMIT = 160;
+  // Four coarse differences of 192 counts or more mark a test step near the
+  // top of the pump's linear range, and the fine pair then runs at half the
+  // fixed code, which still leaves about 96 counts.
+  localparam int TRIM_COARSE_LIMIT = 192;
 
   localparam logic [4:0]  FIXED_CODE = 5'(TRIM_FIXED_CODE);
   localparam logic [4:0]  HALF_CODE  = 5'(TRIM_FIXED_CODE / 2);

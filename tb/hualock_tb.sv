@@ -845,23 +845,34 @@ module hualock_tb;
     osc_scale = 1.0;
 
     // Case i: trim across the code range
+    // A spoiled window is repeated without a flag, so every run must also
+    // open exactly the three trim windows.
     for (int wanted = 8; wanted <= 28; wanted += 4) begin
-      mark = failures;
+      int lowest;
+      int highest;
+      mark    = failures;
+      lowest  = 31;
+      highest = 0;
       test_mhz_per_code = step_for_code(real'(wanted), 9);
       coarse = 64.0 * REF_PERIOD / 1000.0 * real'(trim_fixed_code) * test_mhz_per_code;
-      for (int phase = 0; phase < 2; phase++) begin
+      for (int phase = 0; phase < 20; phase++) begin
         cold_start(3, 8'h84, 8'h10, 5.3 * phase, acquired, released_at);
         difference = 64.0 * REF_PERIOD / 1000.0 * real'(fine_code_seen) * test_mhz_per_code;
-        expect_true(acquired, $sformatf("code %0d: acquisition", wanted));
+        expect_true(acquired, $sformatf("code %0d, phase %0d: acquisition", wanted, phase));
+        expect_true(windows_opened == 3, $sformatf("code %0d, phase %0d: %0d count windows", wanted, phase, windows_opened));
         if (coarse >= trim_coarse_limit + 8.0)
-          expect_true(int'(fine_code_seen) == trim_fixed_code / 2, $sformatf("code %0d: half code for the fine pair", wanted));
+          expect_true(int'(fine_code_seen) == trim_fixed_code / 2,
+                      $sformatf("code %0d, phase %0d: half code for the fine pair", wanted, phase));
         if (coarse <= trim_coarse_limit - 8.0)
-          expect_true(int'(fine_code_seen) == trim_fixed_code, $sformatf("code %0d: fixed code for the fine pair", wanted));
-        expect_true(code_fits(int'(code), 9, difference), $sformatf("code %0d: found %0d", wanted, code));
-        expect_true(!cal_fail, $sformatf("code %0d: no cal_fail", wanted));
+          expect_true(int'(fine_code_seen) == trim_fixed_code,
+                      $sformatf("code %0d, phase %0d: fixed code for the fine pair", wanted, phase));
+        expect_true(code_fits(int'(code), 9, difference), $sformatf("code %0d, phase %0d: found %0d", wanted, phase, code));
+        expect_true(!cal_fail, $sformatf("code %0d, phase %0d: no cal_fail", wanted, phase));
+        if (int'(code) < lowest)  lowest  = int'(code);
+        if (int'(code) > highest) highest = int'(code);
       end
-      $display("case i: ideal code %0.2f, four coarse differences %0.1f, fine code %0d, difference %0.1f, code %0d: %s",
-               ideal_code(9), coarse, fine_code_seen, difference, code, verdict(mark));
+      $display("case i: ideal code %0.2f, four coarse differences %0.1f, fine code %0d, difference %0.1f, codes %0d to %0d over 20 start phases with three count windows each: %s",
+               ideal_code(9), coarse, fine_code_seen, difference, lowest, highest, verdict(mark));
     end
 
     // Case j: reference dropouts inside each count window

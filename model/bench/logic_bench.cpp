@@ -10,15 +10,15 @@
 #include <string>
 #include <vector>
 
+#include "../tests/rtl_constants.hpp"
 #include "hualock/model.hpp"
 
 using namespace hualock;
 
 namespace {
 
-// Trim constants of the logic, and the specification's start-up limits
-constexpr double trim_k = 211.5;
-constexpr int fixed_code = 16;
+// Trim constants of the logic, read at start, and the specification's start-up limits
+rtl_constants::Trim trim;
 constexpr double cold_start_limit = 6.5e-6;
 constexpr double relock_limit = 1.2e-6;
 
@@ -100,17 +100,18 @@ double ideal_code(const Parameters& parameters, int ratio, int band, int fine) {
   for (int pass = 0; pass < 50; ++pass) volts = vp + pump_up_current(parameters, fine, 0, volts) * resistance;
   double difference = (oscillator_frequency(parameters, band, volts) - oscillator_frequency(parameters, band, vp)) *
                       64 / parameters.fref_hz;
-  return trim_k * ratio * fine / (fixed_code * difference);
+  return trim.k() * ratio * fine / (trim.fixed_code * difference);
 }
 
 int rounded_code(int ratio, int fine, int difference) {
   if (difference <= 0) return -1;
-  return static_cast<int>(std::floor(trim_k * ratio * fine / (fixed_code * static_cast<double>(difference)) + 0.5));
+  double exact = trim.k() * ratio * fine / (trim.fixed_code * static_cast<double>(difference));
+  return static_cast<int>(std::floor(exact + 0.5));
 }
 
 // Code loaded for the fine count: half the fixed code when the coarse count found a large step
 int fine_code(const Loop& loop) {
-  int code = fixed_code;
+  int code = trim.fixed_code;
   for (const OutputChange& change : loop.output_changes())
     if (change.outputs.test) code = change.outputs.code;
   return code;
@@ -308,7 +309,7 @@ void band_edge(Case& c, const Parameters& p) {
       if (band < 7 && oscillator_frequency(scaled, band + 1, p.filter_vp_v) <= (16.0 * ratio - 3) / 16 * p.fref_hz)
         c.expect(false, label + ", a faster band passes the rule");
       double ideal = ideal_code(scaled, ratio, band, fine);
-      double measured = trim_k * ratio * fine / (fixed_code * static_cast<double>(difference));
+      double measured = trim.k() * ratio * fine / (trim.fixed_code * static_cast<double>(difference));
       if (std::fabs(measured - ideal) > 0.05 * ideal)
         c.expect(false, label + format(", trim %.2f against ideal %.2f", measured, ideal));
       if (code != std::clamp(rounded_code(ratio, fine, difference), 1, 31))
@@ -458,6 +459,9 @@ int main(int argc, char** argv) {
 
   try {
     Parameters p = load_parameters(path);
+    trim = rtl_constants::read_trim({std::filesystem::current_path(), std::filesystem::path(argv[0]).parent_path()});
+    std::printf("trim constants from %s: K %.4f, fixed code %d, coarse limit %d\n", trim.file.c_str(), trim.k(),
+                trim.fixed_code, trim.coarse_limit);
     double begin = cpu_seconds();
 
     // Every case, in order

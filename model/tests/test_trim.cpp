@@ -1,24 +1,32 @@
 // Gain trim through the Verilated logic
 
 #include <cmath>
+#include <cstdio>
+#include <exception>
 
 #include "check.hpp"
 #include "hualock/model.hpp"
+#include "rtl_constants.hpp"
 
 using namespace hualock;
 
 namespace {
 
-// Trim constants of the logic
-constexpr double trim_k = 211.5;
-constexpr int fixed_code = 16;
 constexpr double reference_cycles = 64;
 
 struct Case {
   int ratio;
-  int fine_code;
+  bool half;      // fine pair at half the fixed code
   double ideal;   // code that the exact count difference gives before rounding
 };
+
+// Code loaded while the test current was on last
+int fine_code(const Loop& loop) {
+  int code = -1;
+  for (const OutputChange& change : loop.output_changes())
+    if (change.outputs.test) code = change.outputs.code;
+  return code;
+}
 
 }  // namespace
 
@@ -27,17 +35,40 @@ int main(int argc, char** argv) {
     check::say("usage: test_trim PARAMETERS");
     return 2;
   }
+
+  // Read the constants the logic is built with
+  rtl_constants::Trim trim;
+  try {
+    trim = rtl_constants::read_trim({std::filesystem::current_path(), std::filesystem::path(argv[0]).parent_path()});
+  } catch (const std::exception& error) {
+    check::say(std::string("test_trim: ") + error.what());
+    return 2;
+  }
+  char line[240];
+  std::snprintf(line, sizeof line, "trim constants from %s: K %.4f (%d sixteenths), fixed code %d, coarse limit %d",
+                trim.file.c_str(), trim.k(), trim.k_sixteenths, trim.fixed_code, trim.coarse_limit);
+  check::say(line);
+
+  // Flatten and scale the pump
+  // The fixed code's step is set to half the tuning grid above VP, because the straight tuning curves end
+  // at the top of the grid and the pump in the parameter file need not suit the fixed code.
   Parameters base = load_parameters(argv[1]);
   for (double& current : base.pump_up_a) current = base.pump_bit_a[4];
   for (double& current : base.pump_down_a) current = base.pump_bit_a[4];
   const double vp = base.filter_vp_v, resistance = base.filter_r_ohm[0] + base.filter_rp_ohm;
+  const double room = base.osc_vtune_v.back() - vp;
+  const double scale = 0.5 * room / (pump_up_current(base, trim.fixed_code, 0, 0.6) * resistance);
+  for (double& current : base.pump_bit_a) current *= scale;
 
-  // Ideal codes a quarter below and above the rounding point, at both fine codes
-  const Case cases[] = {{9, 16, 14.25}, {9, 16, 14.75}, {9, 8, 9.25}, {9, 8, 9.75}, {6, 16, 12.3}};
+  // Ideal codes near a rounding point, at both fine codes
+  const Case cases[] = {{9, false, 20.25}, {9, false, 20.75}, {9, true, 9.25}, {9, true, 9.75}, {6, false, 13.3}};
   for (const Case& c : cases) {
+    int fine = c.half ? trim.half_code() : trim.fixed_code;
+    double coarse = trim.k() * c.ratio / c.ideal;
+    double difference = trim.k() * c.ratio * fine / (trim.fixed_code * c.ideal);
+
     // Straight tuning curves whose gain gives the ideal code
-    double difference = trim_k * c.ratio * c.fine_code / (fixed_code * c.ideal);
-    double current = pump_up_current(base, c.fine_code, 0, 0.6);
+    double current = pump_up_current(base, fine, 0, 0.6);
     double gain = difference * base.fref_hz / (reference_cycles * current * resistance);
     double target = (16.0 * c.ratio - 2) / 16 * base.fref_hz;
     Parameters parameters = base;
@@ -47,10 +78,16 @@ int main(int argc, char** argv) {
         parameters.osc_band_hz[band][k] = at_vp + gain * (parameters.osc_vtune_v[k] - vp);
     }
 
-    char title[160];
-    std::snprintf(title, sizeof title, "trim at N = %d, fine code %d, oscillator gain %.1f MHz/V, ideal code %.2f",
-                  c.ratio, c.fine_code, gain / 1e6, c.ideal);
-    check::say(title);
+    std::snprintf(line, sizeof line,
+                  "trim at N = %d, fine code %d, oscillator gain %.1f MHz/V, four coarse differences %.1f, "
+                  "ideal code %.2f",
+                  c.ratio, fine, gain / 1e6, coarse, c.ideal);
+    check::say(line);
+
+    // Keep the case clear of the coarse limit, which the counts can miss by a few
+    bool clear = std::fabs(coarse - trim.coarse_limit) >= 0.1 * trim.coarse_limit;
+    check::that(c.half == (coarse >= trim.coarse_limit) && clear,
+                "case is on its side of the coarse limit by 10% or more");
 
     // Run the calibration
     Loop loop(parameters, make_rtl_logic());
@@ -63,8 +100,10 @@ int main(int argc, char** argv) {
     // Compare with the formula
     check::that((status & 4) && !(status & 8), "cal_done high and cal_fail low");
     check::that(loop.band() == 5, "band 5 kept (" + std::to_string(loop.band()) + ")");
+    check::that(fine_code(loop) == fine, "fine pair at code " + std::to_string(fine_code(loop)));
     check::near(measured, difference, 2.5, "count difference", false);
-    int rounded = static_cast<int>(std::floor(trim_k * c.ratio * c.fine_code / (fixed_code * measured) + 0.5));
+    double exact = measured > 0 ? trim.k() * c.ratio * fine / (trim.fixed_code * measured) : -1;
+    int rounded = static_cast<int>(std::floor(exact + 0.5));
     check::that(code == rounded, "code " + std::to_string(code) + " is the rounded formula of the measured difference (" +
                                      std::to_string(rounded) + ")");
     check::that(code == static_cast<int>(std::lround(c.ideal)), "code rounds the ideal code to " +
