@@ -48,7 +48,7 @@ vout out 0 0.6
 .control
 set num_threads=1
 
-* measure up and down over the output range, code 16 step 0
+* up and down over the output range, code 16 step 0
 alterparam uplevel=1
 reset
 dc vout 0.3 0.9 0.05
@@ -67,35 +67,68 @@ echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"
 
-* sweep the code at step 0
-alterparam dnlevel=0
-alterparam uplevel=1
-alterparam c4=0
-alterparam c0=1
-reset
-op
-let iup_c1_ua = 1e6*vout#branch
-echo "iup_c1_ua = $&iup_c1_ua"
-alterparam c0=0
+* print both curves point by point
+let k = 0
+foreach volts 030 035 040 045 050 055 060 065 070 075 080 085 090
+  let value = 1e6*iupsweep[k]
+  echo "iup_v{$volts}_ua = $&value"
+  let value = 1e6*idnsweep[k]
+  echo "idn_v{$volts}_ua = $&value"
+  let k = k + 1
+end
+
+* up and down at code 31, the top of the trim's range
 alterparam c3=1
-reset
-op
-let iup_c8_ua = 1e6*vout#branch
-echo "iup_c8_ua = $&iup_c8_ua"
-alterparam c4=1
 alterparam c2=1
 alterparam c1=1
 alterparam c0=1
+alterparam dnlevel=0
+alterparam uplevel=1
 reset
-op
-let iup_c31_ua = 1e6*vout#branch
+dc vout 0.3 0.9 0.05
+let iuptop = vout#branch
+alterparam uplevel=0
+alterparam dnlevel=1
+reset
+dc vout 0.3 0.9 0.05
+let idntop = -vout#branch
+let iuptop = dc3.iuptop
+let mismatch_c31_pct = vecmax(200*abs(iuptop-idntop)/(iuptop+idntop))
+let iup_c31_ua = 1e6*iuptop[6]
 echo "iup_c31_ua = $&iup_c31_ua"
+echo "mismatch_c31_pct = $&mismatch_c31_pct"
 
-* sweep the gain step at code 16
-alterparam c3=0
-alterparam c2=0
-alterparam c1=0
-alterparam c0=0
+* each code bit alone at step 0
+alterparam dnlevel=0
+alterparam uplevel=1
+foreach bit 1 2 4 8 16
+  alterparam c4=0
+  alterparam c3=0
+  alterparam c2=0
+  alterparam c1=0
+  alterparam c0=0
+  if $bit = 1
+    alterparam c0=1
+  end
+  if $bit = 2
+    alterparam c1=1
+  end
+  if $bit = 4
+    alterparam c2=1
+  end
+  if $bit = 8
+    alterparam c3=1
+  end
+  if $bit = 16
+    alterparam c4=1
+  end
+  reset
+  op
+  let value = 1e6*vout#branch
+  echo "iup_c{$bit}_ua = $&value"
+end
+
+* gain steps at code 16
 alterparam s0=1
 reset
 op

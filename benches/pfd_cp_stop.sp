@@ -16,7 +16,7 @@ rref refsource ref_in 50
 vfb fbsource 0 pulse(0 {vdd} 8n 100p 100p 7.9n 16n)
 xfb fb fbsource vdd 0 sg13g2_buf_2
 
-* Logic outputs in lock: code 9, step 0, lock high, hold low; preset only at the start
+* Logic outputs in lock: code 18, step 0, lock high, hold low; preset only at the start
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
 vpreset presetin 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
@@ -27,7 +27,7 @@ xpreset preset presetin vdd 0 sg13g2_buf_2
 * PFD, pump held by miss, filter
 xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
 xholdpump hold_pump low miss vdd 0 sg13g2_or2_1
-xcp up upb dn dnb low high low low high low low hold_pump low ibias pump_out vdd 0 cp
+xcp up upb dn dnb high low low high low low low hold_pump low ibias pump_out vdd 0 cp
 vpump pump_out vctrl 0
 xlpf vctrl vtune low low preset vdd 0 lpf
 

@@ -15,7 +15,7 @@ xdnoff dnoff dn holdb vss vdd vss sg13g2_a21oi_1
 
 * bias input
 xm1 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u ; 10 uA receiver diode, same density as the bias bench load
-xm2 pbias ibias vss vss sg13_lv_nmos w=3.49u l=1u ng=4 as=0.794p ad=0.794p ps=6.183u pd=6.183u ; ratio set for 25 uA at code 16 at tt
+xm2 pbias ibias vss vss sg13_lv_nmos w=3.49u l=1u ng=4 as=0.794p ad=0.794p ps=6.183u pd=6.183u ; ratio set for a 12.5 uA step unit at tt
 xm3 pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; 2 um against output conductance
 
 * gain step legs
@@ -27,10 +27,10 @@ xm8 casb step0b stepb vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.
 xm9 casb step1b stepc vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; twice the unit switch
 
 * code reference
-xm10 casb casb nstep vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; same density as the code cascodes, so leg drains sit at nstep
-xm11 nstep nstep vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; 8 units of 2 um, weak inversion for headroom at step 3
+xm10 casb casb nstep vss sg13_lv_nmos w=16u l=0.5u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; same density as the code cascodes, so leg drains sit at nstep
+xm11 nstep nstep vss vss sg13_lv_nmos w=32u l=1u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u ; 16 units, so the code for 2.6 MHz lands at 13 to 24 over the corners
 
-* binary code legs, one unit is an eighth of the step current
+* binary code legs, one unit is a sixteenth of the step current
 xm12 code0a nstep vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit
 xm13 code1a nstep vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 2 units
 xm14 code2a nstep vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 4 units
@@ -45,7 +45,7 @@ xm22 pref code0 code0b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xm23 pref code1 code1b vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; switch
 xm24 pref code2 code2b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; switch
 xm25 pref code3 code3b vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; switch
-xm26 pref code4 code4b vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; switch, about 100 uA at step 3
+xm26 pref code4 code4b vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u ; switch, about 100 uA at code 31 and step 3
 
 * source reference
 xm27 pref pref vdd vdd sg13_lv_pmos w=80u l=1u ng=40 as=15.5p ad=15.5p ps=97.5u pd=97.5u ; same as the up source
@@ -56,7 +56,7 @@ xm29 out upoff upsrc vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.0
 xm30 dump upon upsrc vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; steering pair
 
 * down source and steering
-xm31 dnsrc ngate vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.175p ad=4.175p ps=25.84u pd=25.84u ; weak inversion at 25 uA for 0.3 V headroom
+xm31 dnsrc ngate vss vss sg13_lv_nmos w=20u l=1u ng=8 as=4.175p ad=4.175p ps=25.84u pd=25.84u ; weak inversion at code 16 for 0.3 V headroom
 xm32 out dnon dnsrc vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u ; steering pair
 xm33 dump dnoff dnsrc vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u ; steering pair
 

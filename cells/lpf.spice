@@ -35,14 +35,14 @@ xr5 vctrl vtune vss rppd w=1u l=38.65u b=0 ; R3 10 k
 xc3 vtune vss cap_cmim w=14.1u l=14.1u ; C3 0.3 pF
 
 * preset ladder
-* The ladder's Thevenin resistance Rp, with its enable switches and the preset switch, is 1.42 k at tt
-* (1.26 k at ff, 1.61 k at ss). Rp is rppd like R, so Rp/R stays at 0.088 to 0.090 and the trim step is
+* The ladder's Thevenin resistance Rp, with its enable switches and the preset switch, is 1.49 k at tt
+* (1.32 k at ff, 1.68 k at ss). Rp is rppd like R, so Rp/R stays at 0.092 to 0.094 and the trim step is
 * Itest (R + Rp), not Itest R.
 xpreset presetb preset vdd vss sg13g2_inv_1
-xm7 ladtop presetb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; small against 4 k, ladder off without preset
+xm7 ladtop presetb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; small against 4 k, ladder off without preset
 xr6 ladtop vp vss rppd w=1u l=15.3u b=0 ; 4 k
-xr7 vp ladbot vss rppd w=1u l=7.51u b=0 ; 2 k, VP at a third of the supply
-xm8 ladbot preset vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u ; small against 2 k
-xm9 zero preset vp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; preset switch, 33 to 67 ohm over the corners, under 1% of the smallest R
+xr7 vp ladbot vss rppd w=1u l=8.25u b=0 ; 2.2 k, VP at 0.354 of the supply, 0.40 V at 1.14 V and 0.45 V at 1.26 V
+xm8 ladbot preset vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; small against 2.2 k, since its spread over corners moves VP
+xm9 zero preset vp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; preset switch, 37 to 96 ohm over the corners and crossings, under 0.6% of R at step 0
 
 .ends lpf
