@@ -35,7 +35,7 @@ xwfb fb vss cparasitic c=10f
 
 .control
 set num_threads=1
-save v(vdd) v(vdd_div) v(fb) i(vdivider)
+save v(vdd) v(vdd_div) v(clk) v(fb) i(vdivider)
 
 * measure the fb period over two cycles after one settling cycle
 foreach speed 1.6e9 0.2e9
@@ -110,6 +110,28 @@ else
     let pdiv_uw = -idiv * v(vdd_div)[0] * 1e6
     echo "pdiv_uw = $&pdiv_uw"
   end
+end
+
+* time each clock edge to the fb edge that it sets, over four fb cycles
+let tclk = 1 / 562.5e6
+let delays = 0
+let found = 0
+foreach edge 2 3 4 5
+  let t_fb = -1
+  let t_clk = -1
+  meas tran t_fb when v(fb)=half rise=$edge
+  let t_from = t_fb - tclk
+  meas tran t_clk when v(clk)=half rise=1 td=$&t_from
+  if (t_fb gt 0) & (t_clk gt t_from) & (t_clk lt t_fb)
+    let delays = delays + t_fb - t_clk
+    let found = found + 1
+  end
+end
+if found lt 4
+  echo "error = 1"
+else
+  let tclk_fb_ps = delays / 4 * 1e12
+  echo "tclk_fb_ps = $&tclk_fb_ps"
 end
 .endc
 

@@ -86,10 +86,14 @@ else
   end
   let tpulse_ps = (both_fall - both_rise) * 1e12
   let skew_ps = abs((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12
+  * With both inputs together the up pulse outlasts the down pulse by the fb path's extra
+  * delay, so the signed width difference is the skew that the loop sees.
+  let tfb_minus_ref_ps = ((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12
   let tref_up_ps = (up_rise - ref_rise) * 1e12
   let tfb_dn_ps = (dn_rise - fb_rise) * 1e12
   echo "tpulse_ps = $&tpulse_ps"
   echo "skew_ps = $&skew_ps"
+  echo "tfb_minus_ref_ps = $&tfb_minus_ref_ps"
   echo "tref_up_ps = $&tref_up_ps"
   echo "tfb_dn_ps = $&tfb_dn_ps"
 end

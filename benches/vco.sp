@@ -6,6 +6,11 @@ vring vdd vdd_ring 0
 vbuffers vdd vdd_buffers 0
 venable en 0 {vdd}
 
+* ring enable through a kit buffer, high from the start unless ring_from is 0
+.param ring_from=1
+vring_enable ring_enable_in 0 pwl(0 {ring_from*vdd} 2n {ring_from*vdd} 2.1n {vdd})
+xring_enable ring_en ring_enable_in vdd 0 sg13g2_buf_1
+
 * bias
 xbias en ibias_cp ibias vdd 0 bias
 xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -16,10 +21,10 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 vband2 band2 0 {band2_v*vdd}
 vband1 band1 0 {band1_v*vdd}
 vband0 band0 0 {band0_v*vdd}
-vtune vtune 0 {vtune_v}
+vtune vtune 0 dc {vtune_v} ac 1
 
 * ring
-xvco vtune band2 band1 band0 en p0 p45 p90 p135 n0 n45 n90 n135 ibias vdd_ring 0 vco
+xvco vtune band2 band1 band0 ring_en p0 p45 p90 p135 n0 n45 n90 n135 ibias vdd_ring 0 vco
 
 * buffers with lane loads
 xbuffer_p0 p0 lane_p0 vdd_buffers 0 qbuf
@@ -48,21 +53,23 @@ clane_n135 lane_n135 0 40f
 set num_threads=1
 
 * Keep results and loop counters in the const plot, because a vector made after a
-* tran is left behind in that run's plot when the next tran starts.
-let f_lo = vector(8)*0
-let f_hi = vector(8)*0
-let f_tune = vector(7)
-let i_tune = vector(7)
-let q_tune = vector(7)
-let b_tune = vector(7)
+* tran is left behind in that run's plot when the next tran starts. Each grid holds
+* band k at vtune 0.3 to 0.9 V in entries 7k to 7k+6.
+let f_grid = vector(56)*0
+let i_grid = vector(56)*0
+let b_grid = vector(56)*0
+let q_grid = vector(56)*0
 let failures = 0
 let band = 0
 let best = 0
+let nearest = 0
+let cin = 0
+let ring_start_ns = -1
 let j = 0
 let k = 0
 let half = $&supply/2
 
-* sweep every band at both ends of the tuning range
+* sweep every band over the tuning range
 foreach code 0 1 2 3 4 5 6 7
   * split the code into its bits
   let bit2 = floor($code/4)
@@ -71,7 +78,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam band2_v = $&bit2
   alterparam band1_v = $&bit1
   alterparam band0_v = $&bit0
-  foreach v 0.3 0.9
+  foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
     alterparam vtune_v = $v
     reset
     tran 20p 20n
@@ -84,28 +91,65 @@ foreach code 0 1 2 3 4 5 6 7
     meas tran t_second when v(p0)=$&half rise=2 td=4n
     meas tran t_last when v(p0)=$&half rise=last
     let f_run = 0
+    let i_run = 0
+    let b_run = 0
+    let q_run = 0
     if t_first > 0 & t_second > t_first & t_last > t_second
       let periods = floor((t_last - t_first)/(t_second - t_first) + 0.5)
       let f_run = periods/(t_last - t_first)/1e6
+
+      * average the ring and buffer supplies over the same periods
+      meas tran i_ring avg i(vring) from=$&t_first to=$&t_last
+      meas tran i_buffers avg i(vbuffers) from=$&t_first to=$&t_last
+      let i_run = i_ring*1e3
+      let b_run = i_buffers*1e3
+
+      * find each buffered phase from the first lane_p0 edge
+      let t_ref = -1
+      meas tran t_ref when v(lane_p0)=$&half rise=1 td=$&t_first
+      let phase = vector(8)
+      let phase[0] = 0
+      let n = 1
+      foreach lane lane_p45 lane_p90 lane_p135 lane_n0 lane_n45 lane_n90 lane_n135
+        let t_edge = -1
+        meas tran t_edge when v($lane)=$&half rise=1 td=$&t_ref
+        if t_edge > t_ref & t_ref > 0
+          let phase[n] = (t_edge - t_ref)*f_run*1e6*360
+        else
+          let const.failures = const.failures + 1
+        end
+        let n = n + 1
+      end
+
+      * keep the worst step between neighbours
+      let n = 1
+      while n < 8
+        let step = abs(phase[n] - phase[n-1] - 45)
+        if step > q_run
+          let q_run = step
+        end
+        let n = n + 1
+      end
     else
       let const.failures = const.failures + 1
     end
+
     * store the result
-    if $v = 0.3
-      let const.f_lo[$code] = f_run
-    else
-      let const.f_hi[$code] = f_run
-    end
+    let const.f_grid[k] = f_run
+    let const.i_grid[k] = i_run
+    let const.b_grid[k] = b_run
+    let const.q_grid[k] = q_run
     echo "band $code vtune $v: $&f_run MHz"
+    let const.k = k + 1
   end
 end
 
 * pick the band whose centre lies nearest 562.5 MHz
 let const.band = 0
-let const.best = abs(log(sqrt(f_lo[0]*f_hi[0])/562.5))
+let const.best = abs(log(sqrt(f_grid[0]*f_grid[6])/562.5))
 let const.k = 1
 while k < 8
-  let distance = abs(log(sqrt(f_lo[k]*f_hi[k])/562.5))
+  let distance = abs(log(sqrt(f_grid[7*k]*f_grid[7*k + 6])/562.5))
   if distance < best
     let const.best = distance
     let const.band = k
@@ -113,123 +157,118 @@ while k < 8
   let const.k = k + 1
 end
 
-* select that band
-let bit2 = floor(band/4)
-let bit1 = floor(band/2) - 2*floor(band/4)
-let bit0 = band - 2*floor(band/2)
-alterparam band2_v = $&bit2
-alterparam band1_v = $&bit1
-alterparam band0_v = $&bit0
+* pick the point of that band nearest 562.5 MHz
+let const.nearest = 7*band
+let const.best = abs(f_grid[7*band] - 562.5)
+let const.j = 1
+while j < 7
+  if abs(f_grid[7*band + j] - 562.5) < best
+    let const.best = abs(f_grid[7*band + j] - 562.5)
+    let const.nearest = 7*band + j
+  end
+  let const.j = j + 1
+end
 
-* sweep the tuning voltage of that band
-let const.j = 0
+* Time the ring's start from its own enable with the bias already running, at band 4
+* and 0.4 V, where calibration starts. The ring runs from the first rising edge of p0
+* after which every period stays within 1% of the mean of the last four. The starving
+* gates charge slowly from the input diode (about 70 ns at tt), so the run lasts 150 ns.
+echo "ring start"
+alterparam band2_v = 1
+alterparam band1_v = 0
+alterparam band0_v = 0
+alterparam vtune_v = 0.4
+alterparam ring_from = 0
+reset
+tran 40p 150n
+let t_enable = -1
+let t_final = -1
+meas tran t_enable when v(ring_en)=$&half rise=1
+meas tran t_final when v(p0)=$&half rise=last
+let edges = vector(60)*0
+let count = 0
+let t_edge = t_enable
+while t_edge < t_final & count < 60
+  let t_from = t_edge + 1e-12
+  meas tran t_edge when v(p0)=$&half rise=1 td=$&t_from
+  let edges[count] = t_edge
+  let count = count + 1
+end
+let start_run = -1
+if t_enable > 0 & count >= 8
+  let steady = (edges[count - 1] - edges[count - 5])/4
+  let s = count - 1
+  while s > 0
+    if abs(edges[s] - edges[s - 1] - steady) > 0.01*steady
+      break
+    end
+    let s = s - 1
+  end
+  if count - 1 - s >= 6
+    let start_run = (edges[s] - t_enable)*1e9
+  end
+end
+let const.ring_start_ns = start_run
+if start_run < 0
+  let const.failures = const.failures + 1
+end
+
+* Take the vtune input capacitance from a small-signal run at 10 MHz at each tuning
+* voltage, and keep the largest.
+echo "vtune input"
+alterparam ring_from = 1
 foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
   alterparam vtune_v = $v
   reset
-  tran 20p 20n
-
-  * measure over all whole periods after 4 ns
-  let t_first = -1
-  let t_second = -1
-  let t_last = -1
-  meas tran t_first when v(p0)=$&half rise=1 td=4n
-  meas tran t_second when v(p0)=$&half rise=2 td=4n
-  meas tran t_last when v(p0)=$&half rise=last
-  let f_run = 0
-  let i_run = 0
-  let b_run = 0
-  let q_run = 0
-  if t_first > 0 & t_second > t_first & t_last > t_second
-    let periods = floor((t_last - t_first)/(t_second - t_first) + 0.5)
-    let f_run = periods/(t_last - t_first)/1e6
-
-    * average the ring and buffer supplies over the same periods
-    meas tran i_ring avg i(vring) from=$&t_first to=$&t_last
-    meas tran i_buffers avg i(vbuffers) from=$&t_first to=$&t_last
-    let i_run = i_ring*1e3
-    let b_run = i_buffers*1e3
-
-    * find each buffered phase from the first lane_p0 edge
-    let t_ref = -1
-    meas tran t_ref when v(lane_p0)=$&half rise=1 td=$&t_first
-    let phase = vector(8)
-    let phase[0] = 0
-    let n = 1
-    foreach lane lane_p45 lane_p90 lane_p135 lane_n0 lane_n45 lane_n90 lane_n135
-      let t_edge = -1
-      meas tran t_edge when v($lane)=$&half rise=1 td=$&t_ref
-      if t_edge > t_ref & t_ref > 0
-        let phase[n] = (t_edge - t_ref)*f_run*1e6*360
-      else
-        let const.failures = const.failures + 1
-      end
-      let n = n + 1
-    end
-
-    * keep the worst step between neighbours
-    let q_run = 0
-    let n = 1
-    while n < 8
-      let step = abs(phase[n] - phase[n-1] - 45)
-      if step > q_run
-        let q_run = step
-      end
-      let n = n + 1
-    end
-  else
-    let const.failures = const.failures + 1
+  ac lin 1 10meg 10meg
+  let c_run = -imag(i(vtune))/(2*pi*10e6)*1e15
+  if c_run > const.cin
+    let const.cin = c_run
   end
-
-  * store the result
-  let const.f_tune[j] = f_run
-  let const.i_tune[j] = i_run
-  let const.q_tune[j] = q_run
-  let const.b_tune[j] = b_run
-  echo "band $&band vtune $v: $&f_run MHz"
-  let const.j = j + 1
+  echo "vtune $v: $&c_run fF"
+end
+if cin <= 0
+  let const.failures = const.failures + 1
 end
 
 * print the figures, or only an error if any measurement failed
 if failures > 0
   echo "error = 1"
 else
+  let const.k = 0
   foreach code 0 1 2 3 4 5 6 7
-    let value = f_lo[$code]
+    let value = f_grid[7*$code]
     set name = f_b{$code}_lo_mhz
     echo "$name = $&value"
-    let value = f_hi[$code]
+    let value = f_grid[7*$code + 6]
     set name = f_b{$code}_hi_mhz
     echo "$name = $&value"
+    foreach volts 030 040 050 060 070 080 090
+      let value = f_grid[k]
+      set name = f_b{$code}_v{$volts}_mhz
+      echo "$name = $&value"
+      let const.k = k + 1
+    end
   end
   echo "tune_band = $&band"
   let const.j = 0
   foreach name v03 v04 v05 v06 v07 v08 v09
-    let value = f_tune[j]
+    let value = f_grid[7*band + j]
     set label = f_tune_{$name}_mhz
     echo "$label = $&value"
     let const.j = j + 1
   end
 
   * report supplies and spacing at the point nearest 562.5 MHz
-  let nearest = 0
-  let const.best = abs(f_tune[0] - 562.5)
-  let const.j = 1
-  while j < 7
-    if abs(f_tune[j] - 562.5) < best
-      let const.best = abs(f_tune[j] - 562.5)
-      let nearest = j
-    end
-    let const.j = j + 1
-  end
-  let value = i_tune[nearest]
+  let value = i_grid[nearest]
   echo "idd_ma = $&value"
-  let value = b_tune[nearest]
+  let value = b_grid[nearest]
   echo "buffers_ma = $&value"
-  let value = q_tune[nearest]
+  let value = q_grid[nearest]
   echo "spacing_error_deg = $&value"
+  echo "ring_start_ns = $&ring_start_ns"
+  echo "cin_ff = $&cin"
 end
 
-* log the run time
-rusage totcputime
 .endc
 .end

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -104,26 +103,44 @@ class Corner:
         """Run a deck in the corner's folder and return its figures and log text."""
         path = self.deck(name, body, title)
         log = self.folder / f"{name}.log"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         say(f"running {name} at {self.name}")
         with open(log, "w") as stream:
-            process = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
-                                     stderr=subprocess.STDOUT, env=os.environ | {"PDK": KIT})
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            status, cpu = run_measured(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": KIT})
         text = log.read_text(errors="replace")
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         failure = FAILURE.search(text)
         if failure:
             line = text[failure.start():].splitlines()[0].strip()
             raise SimulationError(f"{name}: {line}; see {log}")
-        if process.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {log}")
+        if status != 0:
+            raise SimulationError(f"{name}: ngspice exited {status}; see {log}")
         try:
             figures = figure_map(text, required)
         except MeasureError as error:
             raise SimulationError(f"{name}: {error}; see {log}") from None
         say(f"finished {name} at {self.name} in {cpu:.1f} s of CPU")
         return figures, text, cpu
+
+
+def run_measured(command, **options):
+    """Run a command to its end and return its exit status and the CPU seconds of that process alone.
+
+    The CPU comes from wait4 on the child itself. RUSAGE_CHILDREN would also count every other child that
+    this process reaped meanwhile, which is wrong as soon as two runs overlap in threads.
+    """
+    try:
+        process = subprocess.Popen(command, **options)
+    except OSError as error:
+        raise SimulationError(f"cannot run {command[0]}: {error}") from None
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    # Tell Popen that the child is reaped, so that it never waits for it again.
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def deck_body(text):

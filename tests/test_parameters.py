@@ -1,0 +1,150 @@
+"""Tests of the block parameter writer"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
+import parameters  # noqa: E402
+
+KEYS = ["fref_hz", "vdd_v", "pump_vout_v", "pump_up_a", "pump_down_a", "pump_bit_a", "pump_step_gain", "pump_leak_a",
+        "filter_r_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "filter_vp_v", "filter_rp_ohm",
+        "pfd_reset_s", "pfd_skew_s", "pfd_window_s", "pfd_miss_s", "osc_vtune_v"] + \
+       [f"osc_band{band}_hz" for band in range(8)] + ["osc_input_f", "div_delay_s", "bias_start_s", "ring_start_s"]
+COUNTS = {"pump_vout_v": 13, "pump_up_a": 13, "pump_down_a": 13, "pump_bit_a": 5, "pump_step_gain": 4,
+          "filter_r_ohm": 4, "pfd_window_s": 2, "osc_vtune_v": 7, **{f"osc_band{band}_hz": 7 for band in range(8)}}
+
+
+def logs():
+    """Bench logs with a distinct value for every figure, so that a swap or a wrong scale shows."""
+    volts = [30 + 5 * k for k in range(13)]
+    cp = [f"iup_v{v:03d}_ua = {20 + k}" for k, v in enumerate(volts)]
+    cp += [f"idn_v{v:03d}_ua = {40 + k}" for k, v in enumerate(volts)]
+    cp += ["iup_c1_ua = 1.5", "iup_c2_ua = 3.1", "iup_c4_ua = 6.2", "iup_c8_ua = 12.5", "iup_c16_ua = 25.5",
+           "iup_ua = 25", "iup_s1_ua = 50", "iup_s2_ua = 75", "iup_s3_ua = 100", "ileak_na = 0.007", "ilock_na = 8"]
+    lpf = ["r_s0_kohm = 16", "r_s1_kohm = 11.5", "r_s2_kohm = 9.25", "r_s3_kohm = 8", "c1_pf = 38", "c2_pf = 0.7",
+           "r3_kohm = 10", "c3_pf = 0.3", "vp_mv = 401", "rp_kohm = 1.42", "vtest_v = 0.82"]
+    pfd = ["tpulse_ps = 197", "tfb_minus_ref_ps = -1.85", "skew_ps = 2.03", "thr_early_ns = 1.02", "thr_late_ns = 1.1",
+           "tmiss_ns = 16.3"]
+    vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
+    vco += ["cin_ff = 8.5", "ring_start_ns = 3.2"]
+    return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180"], "bias": ["tstart_ns = 35.7"]}
+
+
+def figures_of(logs):
+    return {bench: measure.figure_map("\n".join(lines)) for bench, lines in logs.items()}
+
+
+def read(path):
+    """Entries of a parameter file, checked against the file format's own rules."""
+    entries = {}
+    for line in Path(path).read_text().splitlines():
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        key, _, values = text.partition("=")
+        key = key.strip()
+        assert key in KEYS and key not in entries, f"unknown or repeated key {key}"
+        entries[key] = [float(value) for value in values.split()]
+    return entries
+
+
+def test_known_figures_give_known_file(tmp_path):
+    path = tmp_path / "hualock.params"
+    parameters.write(path, figures_of(logs()), "tt", 62.5e6, 1.2, "scripts/characterise blocks")
+    text = path.read_text()
+    print(text)
+
+    # check the header
+    lines = text.splitlines()
+    assert lines[0] == "# Hualock block parameters at corner tt"
+    assert "scripts/characterise blocks" in lines[1]
+
+    # check every key, in order, with its count
+    entries = read(path)
+    assert list(entries) == KEYS
+    for key, values in entries.items():
+        assert len(values) == COUNTS.get(key, 1), key
+
+    # check scales, order and signs
+    expected = [
+        "fref_hz = 62500000",
+        "vdd_v = 1.2",
+        "pump_vout_v = 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9",
+        "pump_up_a = 2e-05 2.1e-05 2.2e-05 2.3e-05 2.4e-05 2.5e-05 2.6e-05 2.7e-05 2.8e-05 2.9e-05 3e-05 3.1e-05 3.2e-05",
+        "pump_down_a = 4e-05 4.1e-05 4.2e-05 4.3e-05 4.4e-05 4.5e-05 4.6e-05 4.7e-05 4.8e-05 4.9e-05 5e-05 5.1e-05 5.2e-05",
+        "pump_bit_a = 1.5e-06 3.1e-06 6.2e-06 1.25e-05 2.55e-05",
+        "pump_step_gain = 1 2 3 4",
+        "pump_leak_a = 7e-12",
+        "filter_r_ohm = 16000 11500 9250 8000",
+        "filter_c1_f = 3.8e-11",
+        "filter_c2_f = 7e-13",
+        "filter_r3_ohm = 10000",
+        "filter_c3_f = 3e-13",
+        "filter_vp_v = 0.401",
+        "filter_rp_ohm = 1420",
+        "pfd_reset_s = 1.97e-10",
+        "pfd_skew_s = -1.85e-12",
+        "pfd_window_s = 1.02e-09 1.1e-09",
+        "pfd_miss_s = 1.63e-08",
+        "osc_vtune_v = 0.3 0.4 0.5 0.6 0.7 0.8 0.9",
+        "osc_band0_hz = 300000000 310000000 320000000 330000000 340000000 350000000 360000000",
+        "osc_band7_hz = 580000000 590000000 600000000 610000000 620000000 630000000 640000000",
+        "osc_input_f = 8.5e-15",
+        "div_delay_s = 1.8e-10",
+        "bias_start_s = 3.57e-08",
+        "ring_start_s = 3.2e-09",
+    ]
+    for line in expected:
+        assert line in lines
+
+
+@pytest.mark.parametrize("bench, name", [("cp", "iup_v065_ua"), ("cp", "idn_v090_ua"), ("cp", "iup_c16_ua"),
+                                         ("lpf", "c3_pf"), ("pfd", "tfb_minus_ref_ps"), ("vco", "f_b5_v070_mhz"),
+                                         ("vco", "ring_start_ns"), ("div", "tclk_fb_ps"), ("bias", "tstart_ns")])
+def test_missing_figure_fails_and_leaves_no_file(tmp_path, bench, name):
+    path = tmp_path / "hualock.params"
+    path.write_text("# left from an earlier run\n")
+    bench_logs = logs()
+    bench_logs[bench] = [line for line in bench_logs[bench] if not line.startswith(name + " ")]
+    with pytest.raises(measure.MeasureError, match=f"the {bench} bench printed no {name}"):
+        parameters.write(path, figures_of(bench_logs), "tt", 62.5e6, 1.2, "test")
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("line, message", [("iup_c4_ua = 6.2.1", "printed no iup_c4_ua"),
+                                           ("iup_c4_ua = nan", "printed no iup_c4_ua"),
+                                           ("iup_c4_ua = 1e999", "not a finite number"),
+                                           ("iup_c4_ua = -6.2", "must be above zero"),
+                                           ("iup_c4_ua = 0", "must be above zero")])
+def test_garbled_figure_fails(tmp_path, line, message):
+    bench_logs = logs()
+    bench_logs["cp"] = [item for item in bench_logs["cp"] if not item.startswith("iup_c4_ua ")] + [line]
+    with pytest.raises(measure.MeasureError, match=message):
+        parameters.write(tmp_path / "hualock.params", figures_of(bench_logs), "tt", 62.5e6, 1.2, "test")
+
+
+def test_zero_leakage_passes_and_negative_leakage_fails():
+    figures = figures_of(logs())
+    figures["cp"]["ileak_na"] = 0.0
+    assert dict(parameters.block_parameters(figures, 62.5e6, 1.2))["pump_leak_a"] == [0.0]
+    figures["cp"]["ileak_na"] = -0.5
+    with pytest.raises(measure.MeasureError, match="ileak_na"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+def test_value_that_is_not_a_number_fails():
+    figures = figures_of(logs())
+    figures["div"]["tclk_fb_ps"] = "180 ps"
+    with pytest.raises(measure.MeasureError, match="tclk_fb_ps"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+def test_signed_skew_keeps_its_sign():
+    for skew in (-3.0, 4.0):
+        figures = figures_of(logs())
+        figures["pfd"]["tfb_minus_ref_ps"] = skew
+        entries = dict(parameters.block_parameters(figures, 62.5e6, 1.2))
+        assert entries["pfd_skew_s"] == [pytest.approx(skew * 1e-12)]
