@@ -81,7 +81,8 @@ foreach code 0 1 2 3 4 5 6 7
   foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
     alterparam vtune_v = $v
     reset
-    tran 20p 20n
+    * 14 ns moves the frequency by 0.02% at most from a 20 ns run, and the 56 points are most of the bench
+    tran 20p 14n
 
     * measure over all whole periods after 4 ns
     let t_first = -1

@@ -3,8 +3,9 @@ Design review
 
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
-second gave cases S1 to S5, which are taken up here against the blocks as built. Each row names the test or run that covers it, or the
-later part that brings one. "Not built yet" rows are also on the open-items list (signoff/pending).
+second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
+loop a third review gave T1 to T9. Each row names the test or run that covers it, or the later part that
+brings one. "Not built yet" rows are also on the open-items list (signoff/pending).
 
 First review
 ------------
@@ -26,14 +27,17 @@ First review
        C2 0.7 pF, R3 10 k, C3 0.3 pF.
      - `blocks` bench prints ``lin_bw_low_n9_mhz``, ``lin_peaking_low_n9_db`` and the high-gain pair from the
        measured pump, filter and oscillator gain at each corner (untrimmed). The measurement has a known-answer
-       test on a second-order loop and on the example set of Hualock architecture, Loop budget (tests/test_measure.py). The model's rows
-       after trim come with the loop model.
+       test on a second-order loop and on the example set of Hualock architecture, Loop budget (tests/test_measure.py). The model's
+       rows after trim are printed by the same bench at every corner, and the model's own measurement has a
+       known-answer test on a second-order loop (``test_response``).
    * - R2
      - Calibration windows timed in the fb domain accept bands up to 12.5% fast and spread the trim code.
      - serious
      - Windows timed in the reference domain, Johnson prescaler and 10-bit counter, count rule 16 N - 2.
-     - Not built yet: the calibration logic and its logic-bench sweep come with the sequencer. The `loop`
-       bench already picks its band by the 16 N - 2 rule from the transistor ring at VP.
+     - RTL testbench case h sweeps the oscillator in 0.5% steps across a band edge, and case i sweeps ideal
+       codes 8 to 28 with 20 start phases each (the code is the rounded ideal). The logic bench around the
+       model repeats the band-edge sweep. The `loop` bench picks its band by the same rule from the transistor
+       ring at VP. The flow's ckosc constraint is not built yet.
    * - R3
      - A 3-bit bank with 15% steps cannot span ss to ff.
      - serious
@@ -55,8 +59,8 @@ First review
      - serious
      - ``miss`` in the PFD holds the pump within one cycle; a violated phase window raises the step.
      - `pfd` bench prints ``tmiss_ns``. The `pfd_cp_stop` bench stops the reference in lock and prints the
-       charge delivered before hold (``q_stop_fc``, 216 fC at tt, 5.7 mV on C1). The model's relock rows come
-       with the loop model.
+       charge delivered before hold (``q_stop_fc``, 216 fC at tt, 5.7 mV on C1). The model's relock row at
+       every corner and N with 16 return phases, with the pump held on the logic's hold or on ``miss``.
    * - R7
      - The fb domain sampled the reference Gray count as it changed.
      - serious
@@ -72,12 +76,15 @@ First review
      - A reference lost inside a count window stretched it silently.
      - serious
      - The open step aborts and repeats.
-     - Not built yet: comes with the calibration logic.
+     - RTL testbench case j: 0.1 us and 2 us dropouts in each of the six count windows leave band and code as
+       in the undisturbed run. The logic bench around the model repeats the case.
    * - R10
      - A calibration that cannot succeed was reported done.
      - serious
      - Band 0 counted when every step fails, cal_fail, 2 us lock time-out.
-     - Not built yet: comes with the calibration logic.
+     - RTL testbench case k (band 0 too fast, band 7 too slow, each beside a passing case, and the lock
+       time-out). The logic bench around the model runs a ring too slow in every band: cal_fail, one retry,
+       cal_fail held and the pump held.
    * - R11
      - The trim step is Itest (R + Rp), not Itest R.
      - serious
@@ -105,28 +112,112 @@ Second review
      - A repeated trim (restart, change of N, retry) runs at the code that the last trim set, so the new
        code is wrong by the ratio of the two codes and the low-gain bandwidth falls a third.
      - serious
-     - Not built yet. The trim must load one fixed code and gain step 0 before every trim.
-     - A logic-bench case that restarts twice and expects the same code comes with the trim.
+     - Fixed. The sequencer loads the fixed trim code (28) and gain step 0 before every trim, on restart,
+       change of N and retry too.
+     - Logic bench around the model: two restarts give the same code. The RTL testbench restarts and changes
+       N (case l).
    * - S2
      - The band chosen at start-up leaves about 5% of tuning for later drift, and nothing recalibrates.
      - serious
      - Still open. Ring drift over temperature and supply must stay below the tuning left on each side.
-     - A case that calibrates at one temperature extreme and holds lock at the other comes with the model.
+     - Row lock_hold_temperature on the temperature bench, which calibrates at one extreme and holds lock at
+       the other, is not built yet.
    * - S3
      - Lock stayed high through a reference dropout, so a relock time could read zero.
      - serious
      - Fixed in the logic: lock clears when the reference-loss detector asserts hold.
-     - Logic bench case d (lock cleared, relock only after the full lock conditions). The relock measurement
-       must start at the first returned reference edge and fail if lock never fell; it comes with the model.
+     - Logic bench case d (lock cleared, relock only after the full lock conditions). The model times relock
+       from the first returned reference edge and fails a run in which lock never fell (model tests,
+       ``test_measure``).
    * - S4
      - With ``test`` at code 16 the control node needs up to 1.05 V at fast, hot, low supply and low R.
      - serious
-     - Still open. Trim at a lower fixed code with K rescaled.
-     - `cp` and `lpf` benches: the test step reaches 0.89 V at ss. The trim and its headroom check come with the
-       calibration logic.
+     - Fixed with T5 below. The code unit was halved and the trim runs at code 28, or at 14 when a coarse
+       count shows a large step.
+     - `lpf` bench prints ``vtest_v``: 0.805 V at tt and ff and 0.859 V at ss. At ff, 125 C and 1.14 V the
+       full code reaches 0.953 V with up and down still within 2.6% (own deck outside CI), and the coarse
+       count halves the code there when the ring is fast.
    * - S5
      - Timing sign-off gave ``fb`` no overspeed period, though it runs above 62.5 MHz in calibration.
      - serious
      - Not built yet. The flow constrains ``fb`` at each timing corner to the fastest measured oscillator
        frequency over 6.
      - Comes with the flow.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was reviewed against the revised architecture and its measured figures. T1 and T2
+belong to the ring, whose repair for temperature is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - T1
+     - The ring runs 60 to 85% faster at 125 C than at -40 C at the same band and control voltage, which the
+       sign-off corners hide.
+     - serious
+     - Open. The starving current must be nearly flat over temperature.
+     - Rows osc_low_end_temperature, osc_high_end_temperature and band_overlap_temperature on the temperature
+       bench, which is not built yet (signoff/pending).
+   * - T2
+     - Switched-out band capacitors float, and the ring crept from 555 to 580 MHz at ss in the ten-cycle run.
+     - serious
+     - Open. Every switched-out bottom plate must be held.
+     - The ring bench prints ``ring_start_ns`` (69 ns at tt, 109 ns at ss). transistor_correction at ss stays
+       in signoff/pending.
+   * - T3
+     - Overlapping runs counted each other's CPU.
+     - minor
+     - Fixed. Each ngspice run's CPU is taken from its own process.
+     - tests/test_spice.py runs two overlapping children of 0.3 and 0.6 s and gets 0.315 and 0.618 s. Every
+       bench prints ``cpu_<run>_s``, and the README gives the CPU of each bench.
+   * - T4
+     - A 2.45 MHz trim target left 6% below the window, and codes near 8 step by 12.5%.
+     - serious
+     - Fixed. The trim targets 2.6 MHz and rounds to the nearest code. The pump's code unit was halved, so the
+       linear loop predicts trimmed codes of 13.7 to 26.5 over tt, ss and ff and N = 6 to 9.
+     - Model rows bandwidth_low_n6, bandwidth_low_n9, bandwidth_high_n6 and bandwidth_high_n9 on the `blocks`
+       bench at every corner, with the codes that the model's trim chose. The crossing corners wait for the
+       ring's repair.
+   * - T5
+     - The trim's test step left the pump's linear range, or left too few counts.
+     - serious
+     - Fixed. The trim runs at code 28 and halves it after a 16-cycle coarse count whose difference, scaled
+       to 64 cycles, is 192 or more. The linear loop predicts count differences of 91 or more.
+     - `lpf` bench ``vtest_v`` at every corner, the model's ``trim_diff_nN``, trim cases in the logic bench and
+       in the RTL testbench (case i, ideal codes 8 to 28 with 20 start phases).
+   * - T6
+     - A band nearest the target at a mid-range VP needs a fourth count and leaves the lock voltage at 0.34 V.
+     - serious
+     - Fixed in the logic and the filter. The search keeps the fastest band at or below 16 N - 2, and VP is
+       0.354 of the supply, 403 to 448 mV over the corners and supplies. Band 0 of the present ring runs
+       374.7 MHz at VP at ff, above the 367.2 MHz target of N = 6, so calibration fails there until the ring
+       is repaired (signoff/pending).
+     - `lpf` bench ``vp_mv``, ``vp_1v14_mv`` and ``vp_1v26_mv``. Row lock_hold_temperature waits for the
+       temperature bench.
+   * - T7
+     - The pump current doubles from -40 to 125 C, so a loop trimmed at one extreme misses its bandwidth at
+       the other.
+     - serious
+     - Open. The pump's current spans 7.3 to 20.7 uA at code 16 between the two crossings.
+     - Rows bandwidth_low_temperature and bandwidth_high_temperature, not built yet.
+   * - T8
+     - The benches would grow past the CPU budget.
+     - serious
+     - Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, and the phase steps
+       start in lock in short runs beside the settling run.
+     - The CPU of each bench in the README.
+   * - T9
+     - A cold start timed to the last rising edge of lock passed a run in which lock fell and never returned.
+     - minor
+     - Fixed. Lock must stay high for 2 us after the timed edge, or the run gives no figure and the model
+       exits non-zero.
+     - Model tests (``test_measure``): a lock that rises at 0.7 us and falls at 1.0 us fails, and the Verilated
+       cold start through a logic stub whose lock rises at 688 ns and falls at 992 ns fails.

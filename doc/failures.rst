@@ -101,6 +101,19 @@ Timescale through vlnggen
    Passing ``--timescale`` through ``ngspice vlnggen`` was read as a file name. The d_cosim wrapper is a ``.v``
    file with its own timescale and is listed first, so the SystemVerilog files inherit it.
 
+Reference check that lost a running reference
+   The calibration counter marks a count spoiled after five cycles of ckosc/4 without a change of the
+   reference phase. A window that opened with that phase low saw its first change a whole reference cycle
+   late, so above about 810 MHz a running reference was taken as lost. At an ideal code of 8 the coarse count
+   runs the ring at 915 MHz, and 6 of 20 start phases repeated the count until the logic bench gave up
+   (`logic-bench`, case i). The window timer now holds the phase high through its lead, so every window opens
+   on a known level, and the check holds up to 1 GHz.
+
+Second top level in the co-simulation build
+   Verilator took ``hualock_logic`` for a second top level when every RTL file was passed to
+   ``ngspice vlnggen``, and added its ports to the model. ngspice takes ``--top-module`` for an option of its
+   own, so the cosim build now lists the core's files alone.
+
 Closed loop
 -----------
 
