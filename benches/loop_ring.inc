@@ -1,4 +1,5 @@
 * Ring, buffers and divider on transistors, band from the logic, N = 9
+alogicband [d_band2 d_band1 d_band0] [l_band2 l_band1 l_band0] logic_out
 xband2 band2 l_band2 vdd 0 sg13g2_buf_2
 xband1 band1 l_band1 vdd 0 sg13g2_buf_2
 xband0 band0 l_band0 vdd 0 sg13g2_buf_2

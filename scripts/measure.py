@@ -2,6 +2,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -239,3 +240,108 @@ def bandwidth_and_peaking(pump, impedance, kvco_over_n, low=1e3, high=1e9, point
     target = 1 / math.sqrt(2)
     bandwidth = 10 ** (f0 + (target - m0) * (f1 - f0) / (m1 - m0))
     return bandwidth, 20 * math.log10(max(1.0, float(magnitude.max())))
+
+
+# Phase-step response
+
+def read_trace(path):
+    """Read a phase-error trace of `time_s error_s` lines, one per reference edge, with time increasing."""
+    try:
+        with open(path) as stream:
+            lines = [line.split("#")[0].split() for line in stream]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = [fields for fields in lines if fields]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds no trace")
+    try:
+        data = np.array([[float(value) for value in fields] for fields in rows if len(fields) == 2])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if len(data) != len(rows):
+        raise MeasureError(f"{path} has lines that are not two columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has time that does not increase")
+    return data[:, 0], data[:, 1]
+
+
+def write_trace(path, time, error):
+    """Write a phase-error trace in the form that read_trace reads."""
+    lines = [f"{when:.12e} {value:.6e}" for when, value in zip(time, error)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def step_response(time, error, step, hold=8):
+    """Error after a phase step as a fraction of the step, from the first reference edge that shows the step.
+
+    step is the size of the step in seconds. The step is found at the first edge whose error differs from the
+    edge before by more than half of it, and its sign is taken from that jump, so a step either way gives the
+    same response. The error before the step (the mean of up to four edges) is taken as zero. Returns the
+    time of the first edge after the step, and the times and fractions from that edge on.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.shape != error.shape or time.ndim != 1:
+        raise MeasureError("a trace needs equal time and error arrays")
+    if not step > 0:
+        raise MeasureError("the step must be above zero")
+    if np.any(~np.isfinite(error)):
+        raise MeasureError("the trace has an edge with no error")
+    jumps = np.nonzero(np.abs(np.diff(error)) > step / 2)[0]
+    if jumps.size == 0:
+        raise MeasureError("the trace shows no step")
+    first = jumps[0] + 1
+    if first < 2:
+        raise MeasureError("the trace needs two edges or more before the step")
+    before = float(np.mean(error[max(0, first - 4):first]))
+    jump = error[first] - before
+    if not 0.75 * step < abs(jump) < 1.25 * step:
+        raise MeasureError(f"the trace jumps by {jump * 1e12:.1f} ps at its step, not by {step * 1e12:.1f} ps")
+    fraction = math.copysign(1.0, jump) * (error[first:] - before) / step
+    if time.size - first < hold + 2:
+        raise MeasureError("the trace ends too soon after its step")
+    return time[first], time[first:], fraction
+
+
+def step_overshoot(time, error, step, band=0.05, hold=8):
+    """Peak excursion of the error past zero after a phase step, in percent of the step.
+
+    The trace must settle (see step_settling), so that the peak cannot lie beyond its end.
+    """
+    step_settling(time, error, step, band, hold)
+    _, _, fraction = step_response(time, error, step, hold)
+    return 100.0 * max(0.0, float(-fraction.min()))
+
+
+def step_settling(time, error, step, band=0.05, hold=8):
+    """Time from the step to the last time the error lies outside band times the step, in seconds.
+
+    The band crossing is interpolated between the last edge outside and the edge after it. The trace must end
+    with hold edges or more inside the band, or it is too short to show settling.
+    """
+    start, times, fraction = step_response(time, error, step, hold)
+    outside = np.nonzero(np.abs(fraction) > band)[0]
+    last = outside[-1]
+    if fraction.size - 1 - last < hold:
+        raise MeasureError(f"the error is not inside {100 * band:g}% of the step for {hold} edges before the trace ends")
+    level = math.copysign(band, fraction[last])
+    share = (fraction[last] - level) / (fraction[last] - fraction[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def disagreement(transistor, model):
+    """Magnitude of the model's difference from the transistor figure, in percent of the transistor figure."""
+    if not (math.isfinite(transistor) and math.isfinite(model)):
+        raise MeasureError("an agreement figure is not finite")
+    if transistor == 0:
+        raise MeasureError("the transistor figure is zero, so no percentage of it can be taken")
+    return 100.0 * abs(model - transistor) / abs(transistor)
+
+
+def worst_disagreement(pairs):
+    """Worst disagreement over (transistor, model) pairs, one for each gain mode."""
+    if not pairs:
+        raise MeasureError("no figures to compare")
+    return max(disagreement(transistor, model) for transistor, model in pairs)

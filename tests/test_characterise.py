@@ -3,6 +3,7 @@
 import importlib.machinery
 import importlib.util
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,9 @@ sys.path.insert(0, str(SCRIPTS))
 loader = importlib.machinery.SourceFileLoader("characterise", str(SCRIPTS / "characterise"))
 characterise = importlib.util.module_from_spec(importlib.util.spec_from_loader("characterise", loader))
 loader.exec_module(characterise)
+import measure  # noqa: E402
 import spice  # noqa: E402
+import test_parameters  # noqa: E402
 
 
 def test_lock_voltage_interpolates_the_right_segment():
@@ -67,3 +70,220 @@ def test_tuning_slope_of_the_segment():
     assert characterise.tuning_slope(curve, 0.65) == pytest.approx(400e6)
     with pytest.raises(spice.SimulationError):
         characterise.tuning_slope(curve, 0.95)
+
+
+# Loop model call, against a stand-in for the model's command line
+
+STAND_IN = Path(__file__).resolve().parent / "cases" / "model_stand_in"
+
+
+@pytest.fixture
+def model_run(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
+    parameter_file = tmp_path / "hualock.params"
+    parameter_file.write_text("# stand-in\nfref_hz = 62500000\n")
+    return corner, parameter_file
+
+
+def test_model_rows_and_own_cpu(model_run, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "pass")
+    figures, cpu, problem, misses = characterise.run_model(*model_run, STAND_IN)
+    assert problem is None and misses == []
+    assert set(characterise.MODEL_ROWS) <= set(figures)
+    assert figures["cold_lock_us"] == 4.1 and figures["bw_high_n9_mhz"] == 5.3 and figures["code_n9"] == 19
+    assert cpu == pytest.approx(0.25, abs=0.12)
+
+
+def test_failed_model_run_is_a_miss_with_its_message_and_passed_figures(model_run, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "fail")
+    figures, _, problem, misses = characterise.run_model(*model_run, STAND_IN)
+    assert problem is None
+    assert len(misses) == 1 and "lock lost 0.4 us after its first rise" in misses[0]
+    assert "cold_lock_us" not in figures and figures["relock_us"] == 0.72
+
+
+def test_failed_model_run_without_a_reason_fails(model_run, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "silent")
+    _, _, problem, _ = characterise.run_model(*model_run, STAND_IN)
+    assert "named no failed run" in problem
+
+
+def test_model_crash_fails(model_run, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "crash")
+    _, _, problem, _ = characterise.run_model(*model_run, STAND_IN)
+    assert "exited 3" in problem and "segmentation fault" in problem
+
+
+def test_model_leaving_a_row_out_fails(model_run, monkeypatch):
+    monkeypatch.setenv("STAND_IN_MODE", "partial")
+    _, _, problem, _ = characterise.run_model(*model_run, STAND_IN)
+    assert problem.startswith("the model printed no cold_lock_us")
+
+
+def test_model_rejecting_its_parameters_fails(model_run, monkeypatch):
+    corner, parameter_file = model_run
+    parameter_file.write_text("vdd_v = 1.2\n")
+    monkeypatch.setenv("STAND_IN_MODE", "pass")
+    _, _, problem, _ = characterise.run_model(corner, parameter_file, STAND_IN)
+    assert "exited 2" in problem and "no fref_hz" in problem
+
+
+def test_missing_model_fails(model_run):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        characterise.run_model(*model_run, model_run[0].folder / "nokit-model")
+
+
+# Block bench as a whole, with canned bench figures
+
+def canned_results():
+    """Bench figures as the block benches print them, from the typical corner's ring and a made-up pump."""
+    figures = {bench: measure.figure_map("\n".join(lines)) for bench, lines in test_parameters.logs().items()}
+    low = [298.2, 318.7, 341.7, 369.0, 400.0, 438.2, 483.7, 541.5]
+    high = [470.6, 502.3, 537.9, 579.9, 627.2, 685.3, 754.1, 840.7]
+    vco = figures["vco"]
+    for band in range(8):
+        curve = [low[band] + (high[band] - low[band]) * step / 6 for step in range(7)]
+        vco[f"f_b{band}_lo_mhz"], vco[f"f_b{band}_hi_mhz"] = low[band], high[band]
+        vco.update({f"f_b{band}_v{30 + 10 * step:03d}_mhz": value for step, value in enumerate(curve)})
+        if band == 5:
+            vco.update({f"f_tune_v{3 + step:02d}_mhz": value for step, value in enumerate(curve)})
+    return {bench: (values, 1.0) for bench, values in figures.items()}
+
+
+def run_blocks(tmp_path, monkeypatch, capsys, results, mode="pass"):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
+    monkeypatch.setattr(characterise, "run_benches", lambda *arguments: results)
+    monkeypatch.setattr(characterise, "MODEL", STAND_IN)
+    monkeypatch.setenv("STAND_IN_MODE", mode)
+    error = None
+    try:
+        characterise.blocks(corner)
+    except (spice.SimulationError, measure.MeasureError) as raised:
+        error = raised
+    captured = capsys.readouterr()
+    names = [name for name, _ in measure.parse_figures(captured.out) if name != "band_overlap_pct"]
+    assert len(names) == len(set(names)), "a figure printed twice"
+    run_blocks.messages = captured.err
+    return measure.figure_map(captured.out), error
+
+
+def test_blocks_writes_parameters_and_prints_model_rows(tmp_path, monkeypatch, capsys):
+    printed, error = run_blocks(tmp_path, monkeypatch, capsys, canned_results())
+    assert error is None
+    assert printed["cold_lock_us"] == 4.1 and printed["code_n6"] == 14
+    assert printed["cpu_model_s"] == pytest.approx(0.25, abs=0.12)
+    assert printed["cpu_vco_s"] == 1.0 and "lin_bw_low_n9_mhz" in printed
+    assert printed["osc_min_mhz"] == pytest.approx(298.2) and printed["osc_max_mhz"] == pytest.approx(840.7)
+    text = (tmp_path / "hualock.params").read_text()
+    assert text.startswith("# Hualock block parameters at corner tt\n")
+    assert "pfd_skew_s = -1.85e-12\n" in text
+
+
+def test_blocks_leaves_the_rows_of_a_failed_model_run_unmet(tmp_path, monkeypatch, capsys):
+    printed, error = run_blocks(tmp_path, monkeypatch, capsys, canned_results(), mode="fail")
+    assert error is None
+    assert "rows are left unmet: cold start failed: lock lost 0.4 us" in run_blocks.messages
+    assert "cold_lock_us" not in printed and printed["relock_us"] == 0.72 and "cpu_model_s" in printed
+
+
+def test_blocks_fails_when_the_model_crashes(tmp_path, monkeypatch, capsys):
+    printed, error = run_blocks(tmp_path, monkeypatch, capsys, canned_results(), mode="crash")
+    assert isinstance(error, spice.SimulationError) and "segmentation fault" in str(error)
+    assert "cold_lock_us" not in printed and "cpu_model_s" in printed
+
+
+def test_blocks_fails_on_a_missing_pump_figure_before_the_model(tmp_path, monkeypatch, capsys):
+    results = canned_results()
+    del results["cp"][0]["idn_v045_ua"]
+    printed, error = run_blocks(tmp_path, monkeypatch, capsys, results)
+    assert isinstance(error, measure.MeasureError) and "idn_v045_ua" in str(error)
+    assert "cpu_model_s" not in printed and not (tmp_path / "hualock.params").exists()
+
+
+# The loop bench's band and tuning curve from the ring bench, and its phase-step comparison
+
+def ring_figures():
+    """Band curves 40 MHz apart, each rising by 50 MHz for each 0.1 V, band 0 at 400 MHz at 0.3 V."""
+    return {f"f_b{band}_v{30 + 10 * k:03d}_mhz": 400 + 40 * band + 50 * k for band in range(8) for k in range(7)}
+
+
+def test_kept_band_is_the_fastest_at_or_below_the_target_at_vp():
+    # At 0.4 V the bands run at 450 + 40 b MHz, and the target at N = 9 is 62.5 (144 - 2) / 16 = 554.7 MHz.
+    vco = ring_figures()
+    assert characterise.kept_band(vco, 9) == 2
+    # raising band 3 to exactly the target keeps it; one kHz over does not
+    vco["f_b3_v040_mhz"] = 62.5 * 142 / 16
+    assert characterise.kept_band(vco, 9) == 3
+    vco["f_b3_v040_mhz"] += 0.001
+    assert characterise.kept_band(vco, 9) == 2
+
+
+def test_kept_band_fails_when_every_band_is_too_fast_or_one_is_missing():
+    vco = {key: value + 1000 for key, value in ring_figures().items()}
+    with pytest.raises(spice.SimulationError):
+        characterise.kept_band(vco, 9)
+    vco = ring_figures()
+    del vco["f_b5_v040_mhz"]
+    with pytest.raises(spice.SimulationError):
+        characterise.kept_band(vco, 9)
+
+
+def test_band_curve_in_hertz_in_voltage_order():
+    assert characterise.band_curve(ring_figures(), 2) == pytest.approx([480e6 + 50e6 * k for k in range(7)])
+    vco = ring_figures()
+    del vco["f_b2_v090_mhz"]
+    with pytest.raises(spice.SimulationError):
+        characterise.band_curve(vco, 2)
+
+
+class Done:
+    """A finished future."""
+
+    def __init__(self, value=None, error=None):
+        self.value, self.error = value, error
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def step_trace(path, overshoot, settle_edges):
+    """A 1.333 ns phase step whose error falls linearly to -overshoot of the step over settle_edges edges,
+    then returns to zero at once and stays for 16 edges."""
+    period, step = 16e-9, 1.333e-9
+    errors = [0.0] * 8 + [step]
+    errors += [step * (1 - (1 + overshoot) * k / settle_edges) for k in range(1, settle_edges + 1)]
+    errors += [0.0] * 16
+    measure.write_trace(path, [k * period for k in range(len(errors))], errors)
+    return path
+
+
+def test_compare_steps_prints_both_runs_and_the_worse_mode(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
+    spice_steps = {"low": Done((step_trace(tmp_path / "sl", 0.20, 20), 10.0)),
+                   "high": Done((step_trace(tmp_path / "sh", 0.10, 10), 11.0))}
+    model_steps = {"low": Done((step_trace(tmp_path / "ml", 0.20, 20), 0.1)),
+                   "high": Done((step_trace(tmp_path / "mh", 0.15, 10), 0.1))}
+    assert characterise.compare_steps(spice_steps, model_steps)
+    figures = measure.figure_map(capsys.readouterr().out)
+    assert figures["overshoot_low_spice_pct"] == pytest.approx(20.0, abs=0.5)
+    assert figures["overshoot_high_model_pct"] == pytest.approx(15.0, abs=0.5)
+    assert figures["cpu_step_high_spice_s"] == 11.0
+    # the high mode disagrees by 50% of the transistor value, the low mode not at all
+    assert figures["overshoot_error_pct"] == pytest.approx(50.0, abs=3)
+    assert figures["settling_error_pct"] < 5
+
+
+def test_compare_steps_leaves_the_agreement_rows_out_when_a_run_failed(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
+    spice_steps = {"low": Done(error=measure.MeasureError("too few edges")),
+                   "high": Done((step_trace(tmp_path / "sh", 0.10, 10), 11.0))}
+    model_steps = {"low": Done((step_trace(tmp_path / "ml", 0.20, 20), 0.1)),
+                   "high": Done((step_trace(tmp_path / "mh", 0.10, 10), 0.1))}
+    assert not characterise.compare_steps(spice_steps, model_steps)
+    captured = capsys.readouterr()
+    figures = measure.figure_map(captured.out)
+    assert "overshoot_error_pct" not in figures and "settling_error_pct" not in figures
+    assert "overshoot_high_spice_pct" in figures and "overshoot_low_model_pct" in figures
+    assert "too few edges" in captured.err

@@ -198,3 +198,91 @@ def test_read_wrdata(tmp_path):
 def test_oscillator_range_needs_slowest_band_first():
     with pytest.raises(measure.MeasureError):
         measure.oscillator_range([(480e6, 670e6), (300e6, 420e6)])
+
+
+STEP = 30 / 360 * PERIOD
+# Error after the step as a fraction of it: the peak past zero is 25% and the last edge outside 5% is the
+# seventh after the step (0.08), with 0.02 after it, so the band is crossed half an edge later.
+RESPONSE = [1.0, 0.6, 0.2, -0.15, -0.25, -0.1, 0.08, 0.02] + [0.01] * 10
+
+
+def phase_trace(response, sign=1.0, offset=20e-12, before=10):
+    fractions = np.concatenate((np.zeros(before), response))
+    time = (np.arange(fractions.size) + 3) * PERIOD
+    return time, offset + sign * STEP * fractions
+
+
+def test_phase_step_known_answer():
+    time, error = phase_trace(RESPONSE)
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+
+
+def test_phase_step_either_sign():
+    time, error = phase_trace(RESPONSE, sign=-1.0, offset=-35e-12)
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+
+
+def test_phase_step_exponential():
+    # A first-order response crosses 5% at tau ln 20 and never passes zero.
+    tau = 200e-9
+    response = np.exp(-np.arange(125) * PERIOD / tau)
+    time, error = phase_trace(response)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(tau * math.log(20), abs=0.5e-9)
+    assert measure.step_overshoot(time, error, STEP) == 0.0
+
+
+def test_phase_step_too_short_fails():
+    time, error = phase_trace(RESPONSE[:10])
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, error, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot(time, error, STEP)
+    time, error = phase_trace(RESPONSE[:6])
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, error, STEP)
+
+
+def test_phase_step_needs_the_step():
+    time, error = phase_trace(RESPONSE)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, np.full(time.size, 20e-12), STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, error, 2 * STEP)
+    error[14] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.step_settling(time, error, STEP)
+
+
+def test_trace_round_trip_and_garbled(tmp_path):
+    time, error = phase_trace(RESPONSE)
+    path = tmp_path / "trace.txt"
+    measure.write_trace(path, time, error)
+    read_time, read_error = measure.read_trace(path)
+    assert np.allclose(read_time, time, rtol=1e-12) and np.allclose(read_error, error, rtol=1e-6)
+    for text in ("0 1e-12\n1.6e-8 x\n", "0 1e-12\n1.6e-8\n", "0 1e-12\n0 2e-12\n", "0 1e-12\n1.6e-8 nan\n", ""):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_trace(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_trace(tmp_path / "missing.txt")
+
+
+def test_worst_disagreement_both_orders():
+    assert measure.disagreement(20.0, 23.0) == pytest.approx(15.0)
+    assert measure.disagreement(-20.0, -17.0) == pytest.approx(15.0)
+    assert measure.worst_disagreement([(10.0, 11.0), (20.0, 30.0)]) == pytest.approx(50.0)
+    assert measure.worst_disagreement([(20.0, 30.0), (10.0, 11.0)]) == pytest.approx(50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.disagreement(0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_disagreement([])
+
+
+def test_phase_step_zero_from_the_last_edges():
+    # The error before the step may still drift; zero is the mean of the last four edges before it.
+    time, error = phase_trace(RESPONSE)
+    error[:6] += 50e-12
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
