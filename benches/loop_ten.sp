@@ -1,5 +1,5 @@
 Hualock ten-cycle transistor run
-* Every analog block on transistors, started in lock at N = 9: code 18, low gain, lock flag high, pump
+* Every analog block on transistors, started in lock at N = 9: the preset code, low gain, lock flag high, pump
 * released just before the first reference edge, which leads the first feedback edge by the start offset. The
 * logic's steady outputs in lock come from sources through kit buffers; the hold input stands for the
 * logic's hold.
@@ -26,7 +26,7 @@ xlow low logic_low vdd 0 sg13g2_buf_2
 xbias high ibias_cp ibias_vco vdd 0 bias
 xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
 xholdpump hold_pump hold miss vdd 0 sg13g2_or2_1
-xcp up upb dn dnb high low low high low low low hold_pump low ibias_cp vctrl vdd 0 cp
+xcp up upb dn dnb {{CODE}} low low hold_pump low ibias_cp vctrl vdd 0 cp
 xlpf vctrl vtune low low low vdd 0 lpf
 xvco vtune {{BAND2}} {{BAND1}} {{BAND0}} ring_enable p0 p45 p90 p135 n0 n45 n90 n135 ibias_vco vdd 0 vco
 

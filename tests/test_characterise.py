@@ -287,3 +287,29 @@ def test_compare_steps_leaves_the_agreement_rows_out_when_a_run_failed(tmp_path,
     assert "overshoot_error_pct" not in figures and "settling_error_pct" not in figures
     assert "overshoot_high_spice_pct" in figures and "overshoot_low_model_pct" in figures
     assert "too few edges" in captured.err
+
+
+def test_ten_cycle_deck_runs_the_preset_code(monkeypatch):
+    monkeypatch.setattr(characterise, "PRESET_CODE", 18)
+    captured = {}
+
+    def fake_fill(template, values):
+        captured.update(values)
+        return ""
+
+    monkeypatch.setattr(characterise, "fill", fake_fill)
+    monkeypatch.setattr(characterise, "write_parameters", lambda *arguments: None)
+    class Stop(Exception):
+        pass
+
+    def stop(*arguments):
+        raise Stop
+
+    monkeypatch.setattr(characterise, "operating_point", stop)
+    with pytest.raises(Stop):
+        characterise.ten_cycle_deck(types.SimpleNamespace(netlist=None), 6, {}, "ten")
+    assert captured["CODE"] == "high low low high low"
+    assert (captured["BAND2"], captured["BAND1"], captured["BAND0"]) == ("high", "high", "low")
+    line = next(line for line in (SCRIPTS.parent / "benches" / "loop_ten.sp").read_text().splitlines()
+                if line.startswith("xcp "))
+    assert "{{CODE}} low low hold_pump" in line

@@ -77,6 +77,12 @@ ColdStartCase cold_start_case(const Parameters& parameters, const LogicFactory& 
   result.band = loop.band();
   result.code = loop.code();
   result.trim_difference = static_cast<int>(loop.read_register(TRIMDIFF));
+  if (!result.lock_time_s) {
+    // say what calibration left behind
+    unsigned status = loop.read_register(STATUS);
+    result.failure += std::string(" (cal_done ") + (status >> 2 & 1 ? "1" : "0") + ", cal_fail " +
+                      (status >> 3 & 1 ? "1" : "0") + ", band " + std::to_string(result.band) + ")";
+  }
   return result;
 }
 
