@@ -6,6 +6,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
@@ -313,3 +314,27 @@ def test_ten_cycle_deck_runs_the_preset_code(monkeypatch):
     line = next(line for line in (SCRIPTS.parent / "benches" / "loop_ten.sp").read_text().splitlines()
                 if line.startswith("xcp "))
     assert "{{CODE}} low low hold_pump" in line
+
+
+# The model's phase step, run on the hand-written typical parameters
+
+TYPICAL = Path(__file__).resolve().parent / "cases" / "typical.params"
+
+
+def test_model_phase_step_writes_a_trace_that_shows_the_step(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt")
+    trace, cpu = characterise.model_phase_step(corner, TYPICAL, 6, "low")
+    time, error = measure.read_trace(trace)
+    jumps = np.diff(error)
+    # the reference moves 30 degrees earlier, so the error jumps by about +T/12 = 1.333 ns once
+    assert jumps.max() == pytest.approx(1.333e-9, rel=0.1)
+    assert np.count_nonzero(np.abs(jumps) > 0.5e-9) == 1
+    assert 0 <= cpu < 5
+
+
+def test_model_phase_step_that_fails_raises(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt")
+    broken = tmp_path / "broken.params"
+    broken.write_text(TYPICAL.read_text().replace("fref_hz", "fref_mhz", 1))
+    with pytest.raises(spice.SimulationError, match="exited 2"):
+        characterise.model_phase_step(corner, broken, 6, "high")
