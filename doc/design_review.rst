@@ -211,9 +211,13 @@ belong to the ring, whose repair for temperature is not built yet.
    * - T8
      - The benches would grow past the CPU budget.
      - serious
-     - Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, and the phase steps
-       start in lock in short runs beside the settling run.
-     - The CPU of each bench in the README.
+     - Open. Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, the phase steps
+       start in lock in short runs beside the settling run, and the loop bench takes its band and tuning curve
+       from the ring bench that the model needs anyway. The sign-off run of the benches still took 442
+       CPU-minutes and 69 minutes on a clean clone: the settling deck costs about 600 s of CPU a
+       microsecond, its time points sitting at each cycle's switching edges (a larger largest step changed
+       nothing), and the ten-cycle run's two or three start-voltage searches run one after another.
+     - The CPU of each bench in the README; ``cpu-budget`` in signoff/pending.
    * - T9
      - A cold start timed to the last rising edge of lock passed a run in which lock fell and never returned.
      - minor

@@ -162,6 +162,23 @@ Loop deck too slow
    largest step. A 100 ps print step left the edges to the step control, and the behavioural loop's CPU time
    fell from 152 s to 59 s.
 
+Preset code left at the old unit
+   After the pump's code unit was halved, the settling and ten-cycle decks still ran at code 9, half the
+   current of the loop budget, and in a clean-clone sign-off run the settling run at tt held no lock at its
+   end (lock_typical 0 cycles). Both decks now run at the code that the trim picks at tt and N = 9 (18),
+   which the ten-cycle deck takes from the same constant as the settling deck.
+
+Loop bench over its time-out
+   In the same run the loop bench at ff had not finished after 60 minutes. It ran its own band search and
+   tuning curve, two start-voltage searches, the ten-cycle run, the 3 us settling run, the two phase steps
+   and the block benches for the model, some 7000 s of CPU a corner, with six benches sharing 8 cores. The
+   band and tuning curve now come from the ring bench that the model's parameters need anyway, and the
+   bench's time-out is 100 minutes. A larger largest step did not help: at 250 and 500 ps the settling deck
+   took 1118 and 1099 s for 1.8 us at tt, because its time points sit at the switching edges of each cycle
+   (about 280 a cycle), not between them. A 1.8 us settling run left the mean phase error at 92 ps at tt and
+   314 ps at ss, against 8.0 ps at tt in a 3 us run, since the error's slow tail through the filter's zero is still
+   decaying, so the run stays at 3 us. The benches stay over their CPU budget (signoff/pending).
+
 Sizing tables
 -------------
 
