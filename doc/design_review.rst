@@ -213,10 +213,10 @@ belong to the ring, whose repair for temperature is not built yet.
      - serious
      - Open. Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, the phase steps
        start in lock in short runs beside the settling run, and the loop bench takes its band and tuning curve
-       from the ring bench that the model needs anyway. The sign-off run of the benches still took 442
-       CPU-minutes and 69 minutes on a clean clone: the settling deck costs about 600 s of CPU a
+       from the ring bench that the model needs anyway. In ``.ci/run`` on a clean clone of 99fb08e the
+       benches still took 472 CPU-minutes and the whole run 77 minutes: the settling deck costs 720 to 790 s of CPU a
        microsecond, its time points sitting at each cycle's switching edges (a larger largest step changed
-       nothing), and the ten-cycle run's two or three start-voltage searches run one after another.
+       nothing), and the ten-cycle run's two to four start-voltage searches run one after another.
      - The CPU of each bench in the README; ``cpu-budget`` in signoff/pending.
    * - T9
      - A cold start timed to the last rising edge of lock passed a run in which lock fell and never returned.

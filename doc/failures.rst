@@ -173,10 +173,11 @@ Loop bench over its time-out
    tuning curve, two start-voltage searches, the ten-cycle run, the 3 us settling run, the two phase steps
    and the block benches for the model, some 7000 s of CPU a corner, with six benches sharing 8 cores. The
    band and tuning curve now come from the ring bench that the model's parameters need anyway, and the
-   bench's time-out is 100 minutes. A larger largest step did not help: at 250 and 500 ps the settling deck
-   took 1118 and 1099 s for 1.8 us at tt, because its time points sit at the switching edges of each cycle
-   (about 280 a cycle), not between them. A 1.8 us settling run left the mean phase error at 92 ps at tt and
-   314 ps at ss, against 8.0 ps at tt in a 3 us run, since the error's slow tail through the filter's zero is still
+   bench's time-out is 100 minutes. A larger largest step did not help: in standalone settling runs outside
+   signoff, at 250 and 500 ps the settling deck took 1118 and 1099 s for 1.8 us at tt, because its time
+   points sit at the switching edges of each cycle (about 280 a cycle), not between them. A 1.8 us settling
+   run left the mean phase error at 92 ps at tt and 314 ps at ss, against 8.0 ps at tt for 3 us in
+   ``.ci/run`` on a clean clone of 99fb08e, since the error's slow tail through the filter's zero is still
    decaying, so the run stays at 3 us. The benches stay over their CPU budget (signoff/pending).
 
 Sizing tables

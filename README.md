@@ -25,12 +25,9 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run A is `signoff run signoff/hualock.toml` after `make all` on a clean clone of commit daf7d12 with an empty
-HOME: its `blocks` and `loop` benches at tt, ss and ff and its `logic` bench. Run C is `make loop-full`. In
-run A the loop bench stopped with an error after its settling and ten-cycle runs and both phase steps of the
-settling deck (the characterise script had lost an import that the model's phase step needs, since fixed);
-the model's phase steps of its rows marked "A + model" were run afterwards on run A's own parameter files by
-the fixed script (`model_phase_step`), and compared with run A's phase-step traces.
+Run A is `.ci/run` on a clean clone of commit 99fb08e with an empty HOME. It calls `make test`, which ends
+with `signoff run signoff/hualock.toml` (its `blocks` and `loop` benches at tt, ss and ff and its `logic`
+bench), and its verdict was SIGNOFF OPEN. Run C is `make loop-full`.
 
 ### Specification rows
 
@@ -52,8 +49,8 @@ the fixed script (`model_phase_step`), and compared with run A's phase-step trac
 | Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | A, loop |
 | Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.23 | 2.91 (unmet) | 0.23 | schematic | A, loop |
 | Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.08 | 2.76 | 3.59 | schematic | A, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 4.9 | 3.8 | 10.1 | model and schematic | A + model, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 13.1 | 21.5 (unmet) | 6.3 | model and schematic | A + model, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 4.9 | 3.8 | 10.1 | model and schematic | A, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 13.1 | 21.5 (unmet) | 6.3 | model and schematic | A, loop |
 
 At ff the model's cold start at N = 6 fails: band 0 runs 374.7 MHz at VP, above the 367.2 MHz target, so
 calibration raises cal_fail, and the rows that need N = 6 give no figure there (signoff/pending).
@@ -66,10 +63,10 @@ calibration raises cal_fail, and the rows that need N = 6 give no figure there (
 | Trim count difference, smallest over N | 80 or more (design review T5) | 124 | 91 | 109 | model | A, blocks |
 | Control voltage of the trim's test step | pump's linear range (design review S4) | 0.805 V | 0.859 V | 0.805 V | schematic | A, blocks |
 | VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | A, blocks |
-| Phase step, low gain: overshoot, settling deck and model | | 10.6%, 10.4% | 11.0%, 11.4% | 10.7%, 9.7% | schematic; model | A + model, loop |
-| Phase step, low gain: 5% settling, settling deck and model | | 683, 773 ns | 907, 1102 ns | 541, 557 ns | schematic; model | A + model, loop |
-| Phase step, high gain: overshoot, settling deck and model | | 11.4%, 10.8% | 11.7%, 11.6% | 11.7%, 10.5% | schematic; model | A + model, loop |
-| Phase step, high gain: 5% settling, settling deck and model | | 346, 380 ns | 485, 535 ns | 259, 275 ns | schematic; model | A + model, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 10.6%, 10.4% | 11.0%, 11.4% | 10.7%, 9.7% | schematic; model | A, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 683, 773 ns | 907, 1102 ns | 541, 557 ns | schematic; model | A, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 11.4%, 10.8% | 11.7%, 11.6% | 11.7%, 10.5% | schematic; model | A, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 346, 380 ns | 485, 535 ns | 259, 275 ns | schematic; model | A, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 18, linear estimate | | 2.46 | 1.88 | 3.06 | schematic | A, blocks |
 | Peaking, low gain, N = 9, code 18, linear estimate | | 0.96 | 1.00 | 0.96 | schematic | A, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 18, linear estimate | | 4.99 | 3.81 | 6.20 | schematic | A, blocks |
@@ -88,30 +85,32 @@ count each other. In run A, with six benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 602 | 535 | 696 |
-| blocks | divider | 313 | 274 | 332 |
-| blocks | PFD | 220 | 175 | 190 |
-| blocks | PFD and pump, reference stopped | 147 | 138 | 132 |
-| blocks | pump | 64 | 68 | 64 |
-| blocks | filter | 27 | 28 | 28 |
-| blocks | pump in hold | 5 | 4 | 5 |
-| blocks | bias | 4 | 4 | 4 |
-| blocks | buffer | 2 | 2 | 2 |
+| blocks | ring with its buffers, 8 bands | 598 | 535 | 689 |
+| blocks | divider | 314 | 281 | 334 |
+| blocks | PFD | 210 | 169 | 186 |
+| blocks | PFD and pump, reference stopped | 153 | 136 | 135 |
+| blocks | pump | 72 | 66 | 72 |
+| blocks | filter | 30 | 29 | 31 |
+| blocks | pump in hold | 6 | 5 | 6 |
+| blocks | bias | 5 | 4 | 4 |
+| blocks | buffer | 2 | 3 | 2 |
 | blocks | loop model, all rows | 1.4 | 1.4 | 1.4 |
-| blocks | **total** (`cpu_total_s`) | 1386 | 1231 | 1455 |
-| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1231 | 1074 | 1311 |
-| loop | settling run, 3 us | 2182 | 2064 | 1985 |
-| loop | ten-cycle run with its start-voltage searches | 2642 | 1697 | 1892 |
-| loop | phase step, low gain, settling deck | 1195 | 1169 | 1226 |
-| loop | phase step, high gain, settling deck | 945 | 888 | 966 |
-| loop | **total** (sum of its runs) | 8194 | 6893 | 7380 |
+| blocks | **total** (`cpu_total_s`) | 1390 | 1228 | 1459 |
+| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1209 | 1067 | 1301 |
+| loop | settling run, 3 us | 2363 | 2278 | 2166 |
+| loop | ten-cycle run with its start-voltage searches | 2835 | 1903 | 2067 |
+| loop | phase step, low gain, settling deck | 1358 | 1267 | 1396 |
+| loop | phase step, high gain, settling deck | 1018 | 966 | 1061 |
+| loop | model phase steps, both gains | 0.03 | 0.03 | 0.03 |
+| loop | **total** (`cpu_total_s`) | 8783 | 7481 | 7992 |
 
-The logic bench took 4.7 s. The whole sign-off run took 442 CPU-minutes and 69 minutes of wall time, over
-the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`).
+The logic bench took 5.3 s. The benches together took 472 CPU-minutes, and the whole of run A 477
+CPU-minutes and 77 minutes, over the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`).
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
---loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1296 us of simulated loop time
-per CPU second for the model against 0.0014 us per CPU second for the settling run, a ratio of about 940,000.
+--loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1052 us of simulated loop time
+per CPU second for the model against 0.0013 us per CPU second for the settling run, a ratio of about 830,000
+(an earlier run of the same command gave 1296 us per CPU second for the model).
 
 The tuning curves of the eight bands at tt are plotted in `doc/plots/tuning_tt.png`, the settling run at tt
 in `doc/plots/lock_tt.png`, and the phase steps of the settling deck and the model at tt in
