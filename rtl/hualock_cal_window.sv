@@ -34,7 +34,7 @@ module hualock_cal_window (
   );
 
   // Mark every reference cycle for the counter's own check
-  // The mark is held high through the lead, because the counter restarts its
+  // The mark opens each window high, because the counter restarts its
   // check from low and must see a change early in the window. A mark that
   // opened low went unseen for a reference cycle plus the synchroniser, which
   // spoiled windows with the oscillator above 850 MHz.
