@@ -213,8 +213,8 @@ belong to the ring, whose repair for temperature is not built yet.
      - serious
      - Open. Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, the phase steps
        start in lock in short runs beside the settling run, and the loop bench takes its band and tuning curve
-       from the ring bench that the model needs anyway. In ``.ci/run`` on a clean clone of 99fb08e the
-       benches still took 472 CPU-minutes and the whole run 77 minutes: the settling deck costs 720 to 790 s of CPU a
+       from the ring bench that the model needs anyway. In ``.ci/run`` on a clean clone of f1018da the
+       benches still took 393 CPU-minutes and the whole run 62 minutes: the settling deck costs 550 to 790 s of CPU a
        microsecond, its time points sitting at each cycle's switching edges (a larger largest step changed
        nothing), and the ten-cycle run's two to four start-voltage searches run one after another.
      - The CPU of each bench in the README; ``cpu-budget`` in signoff/pending.

@@ -25,7 +25,7 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run A is `.ci/run` on a clean clone of commit 99fb08e with an empty HOME. It calls `make test`, which ends
+Run A is `.ci/run` on a clean clone of commit f1018da with an empty HOME. It calls `make test`, which ends
 with `signoff run signoff/hualock.toml` (its `blocks` and `loop` benches at tt, ss and ff and its `logic`
 bench), and its verdict was SIGNOFF OPEN. Run C is `make loop-full`.
 
@@ -85,32 +85,34 @@ count each other. In run A, with six benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 598 | 535 | 689 |
-| blocks | divider | 314 | 281 | 334 |
-| blocks | PFD | 210 | 169 | 186 |
-| blocks | PFD and pump, reference stopped | 153 | 136 | 135 |
-| blocks | pump | 72 | 66 | 72 |
-| blocks | filter | 30 | 29 | 31 |
-| blocks | pump in hold | 6 | 5 | 6 |
-| blocks | bias | 5 | 4 | 4 |
-| blocks | buffer | 2 | 3 | 2 |
-| blocks | loop model, all rows | 1.4 | 1.4 | 1.4 |
-| blocks | **total** (`cpu_total_s`) | 1390 | 1228 | 1459 |
-| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1209 | 1067 | 1301 |
-| loop | settling run, 3 us | 2363 | 2278 | 2166 |
-| loop | ten-cycle run with its start-voltage searches | 2835 | 1903 | 2067 |
-| loop | phase step, low gain, settling deck | 1358 | 1267 | 1396 |
-| loop | phase step, high gain, settling deck | 1018 | 966 | 1061 |
-| loop | model phase steps, both gains | 0.03 | 0.03 | 0.03 |
-| loop | **total** (`cpu_total_s`) | 8783 | 7481 | 7992 |
+| blocks | ring with its buffers, 8 bands | 612 | 553 | 695 |
+| blocks | divider | 321 | 277 | 338 |
+| blocks | PFD | 234 | 187 | 203 |
+| blocks | PFD and pump, reference stopped | 136 | 145 | 127 |
+| blocks | pump | 59 | 65 | 55 |
+| blocks | filter | 25 | 27 | 21 |
+| blocks | pump in hold | 4 | 4 | 4 |
+| blocks | bias | 4 | 5 | 3 |
+| blocks | buffer | 2 | 2 | 1 |
+| blocks | loop model, all rows | 1.2 | 1.3 | 1.4 |
+| blocks | **total** (`cpu_total_s`) | 1400 | 1266 | 1449 |
+| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1260 | 1110 | 1336 |
+| loop | settling run, 3 us | 1749 | 1740 | 1647 |
+| loop | ten-cycle run with its start-voltage searches | 2179 | 1461 | 1611 |
+| loop | phase step, low gain, settling deck | 1000 | 985 | 1055 |
+| loop | phase step, high gain, settling deck | 776 | 730 | 795 |
+| loop | model phase steps, both gains | 0.03 | 0.02 | 0.03 |
+| loop | **total** (`cpu_total_s`) | 6963 | 6027 | 6444 |
 
-The logic bench took 5.3 s. The benches together took 472 CPU-minutes, and the whole of run A 477
-CPU-minutes and 77 minutes, over the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`).
+The logic bench took 5.2 s. The benches together took 393 CPU-minutes, and the whole of run A 397
+CPU-minutes and 62 minutes, over the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`).
+The same run on commit 99fb08e, with the same figures, took 472 CPU-minutes for the benches and 77 minutes:
+the CPU of a run depends on the load of the machine.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
---loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1052 us of simulated loop time
-per CPU second for the model against 0.0013 us per CPU second for the settling run, a ratio of about 830,000
-(an earlier run of the same command gave 1296 us per CPU second for the model).
+--loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1226 us of simulated loop time
+per CPU second for the model against 0.0017 us per CPU second for the settling run, a ratio of about 710,000
+(earlier runs of the same command gave 1052 and 1296 us per CPU second for the model).
 
 The tuning curves of the eight bands at tt are plotted in `doc/plots/tuning_tt.png`, the settling run at tt
 in `doc/plots/lock_tt.png`, and the phase steps of the settling deck and the model at tt in
