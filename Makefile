@@ -10,7 +10,7 @@ COSIM := build/cosim/hualock_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test benchmark loop loop-full signoff test clean
+.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test budget benchmark loop loop-full signoff test clean
 
 all: cosim model
 
@@ -46,6 +46,10 @@ unit-test: model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C model test
 
+# The plan's loop budget at tt from a fresh pump and filter, with the rest of a whole tt run (tests/cases/tt.params)
+budget: model
+	scripts/characterise budget --corner tt --folder build/budget
+
 # Model speed beside the settling run's
 benchmark: model
 	scripts/benchmark
@@ -61,7 +65,7 @@ loop-full: cosim
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: all lint logic-bench unit-test signoff
+test: all lint logic-bench unit-test budget signoff
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
 clean:

@@ -23,15 +23,9 @@ def figure(figures, bench, name, scale=1.0, positive=True):
     return value * scale
 
 
-def block_parameters(figures, fref, vdd):
-    """Entries of the parameter file in file order, as (key, list of values) in SI units.
-
-    figures maps each bench name to the figures that it printed.
-    """
-    entries = [("fref_hz", [fref]), ("vdd_v", [vdd])]
-
-    # take the pump
-    entries.append(("pump_vout_v", PUMP_VOLTS))
+def pump_entries(figures):
+    """Pump entries of the parameter file from the cp bench's figures."""
+    entries = [("pump_vout_v", PUMP_VOLTS)]
     for key, prefix in (("pump_up_a", "iup"), ("pump_down_a", "idn")):
         entries.append((key, [figure(figures, "cp", f"{prefix}_v{round(volts * 100):03d}_ua", 1e-6)
                               for volts in PUMP_VOLTS]))
@@ -42,25 +36,31 @@ def block_parameters(figures, fref, vdd):
     if leakage < 0:
         raise MeasureError(f"the cp bench printed ileak_na = {leakage * 1e9!r}, a magnitude below zero")
     entries.append(("pump_leak_a", [leakage]))
+    return entries
 
-    # take the filter
-    entries.append(("filter_r_ohm", [figure(figures, "lpf", f"r_s{step}_kohm", 1e3) for step in range(4)]))
-    entries.append(("filter_c1_f", [figure(figures, "lpf", "c1_pf", 1e-12)]))
-    entries.append(("filter_c2_f", [figure(figures, "lpf", "c2_pf", 1e-12)]))
-    entries.append(("filter_r3_ohm", [figure(figures, "lpf", "r3_kohm", 1e3)]))
-    entries.append(("filter_c3_f", [figure(figures, "lpf", "c3_pf", 1e-12)]))
-    entries.append(("filter_vp_v", [figure(figures, "lpf", "vp_mv", 1e-3)]))
-    entries.append(("filter_rp_ohm", [figure(figures, "lpf", "rp_kohm", 1e3)]))
 
-    # take the phase detector
-    entries.append(("pfd_reset_s", [figure(figures, "pfd", "tpulse_ps", 1e-12)]))
-    entries.append(("pfd_skew_s", [figure(figures, "pfd", "tfb_minus_ref_ps", 1e-12, positive=False)]))
-    entries.append(("pfd_window_s", [figure(figures, "pfd", "thr_early_ns", 1e-9),
-                                     figure(figures, "pfd", "thr_late_ns", 1e-9)]))
-    entries.append(("pfd_miss_s", [figure(figures, "pfd", "tmiss_ns", 1e-9)]))
+def filter_entries(figures):
+    """Filter entries of the parameter file from the lpf bench's figures."""
+    return [("filter_r_ohm", [figure(figures, "lpf", f"r_s{step}_kohm", 1e3) for step in range(4)]),
+            ("filter_c1_f", [figure(figures, "lpf", "c1_pf", 1e-12)]),
+            ("filter_c2_f", [figure(figures, "lpf", "c2_pf", 1e-12)]),
+            ("filter_r3_ohm", [figure(figures, "lpf", "r3_kohm", 1e3)]),
+            ("filter_c3_f", [figure(figures, "lpf", "c3_pf", 1e-12)]),
+            ("filter_vp_v", [figure(figures, "lpf", "vp_mv", 1e-3)]),
+            ("filter_rp_ohm", [figure(figures, "lpf", "rp_kohm", 1e3)])]
 
-    # take the oscillator, divider and bias
-    entries.append(("osc_vtune_v", TUNE_VOLTS))
+
+def detector_entries(figures):
+    """Phase detector entries of the parameter file from the pfd bench's figures."""
+    return [("pfd_reset_s", [figure(figures, "pfd", "tpulse_ps", 1e-12)]),
+            ("pfd_skew_s", [figure(figures, "pfd", "tfb_minus_ref_ps", 1e-12, positive=False)]),
+            ("pfd_window_s", [figure(figures, "pfd", "thr_early_ns", 1e-9), figure(figures, "pfd", "thr_late_ns", 1e-9)]),
+            ("pfd_miss_s", [figure(figures, "pfd", "tmiss_ns", 1e-9)])]
+
+
+def oscillator_entries(figures):
+    """Oscillator, divider and bias entries of the parameter file from the vco, div and bias benches."""
+    entries = [("osc_vtune_v", TUNE_VOLTS)]
     for band in range(BANDS):
         entries.append((f"osc_band{band}_hz", [figure(figures, "vco", f"f_b{band}_v{round(volts * 100):03d}_mhz", 1e6)
                                                for volts in TUNE_VOLTS]))
@@ -71,6 +71,60 @@ def block_parameters(figures, fref, vdd):
     return entries
 
 
+def block_parameters(figures, fref, vdd):
+    """Entries of the parameter file in file order, as (key, list of values) in SI units.
+
+    figures maps each bench name to the figures that it printed.
+    """
+    return ([("fref_hz", [fref]), ("vdd_v", [vdd])] + pump_entries(figures) + filter_entries(figures)
+            + detector_entries(figures) + oscillator_entries(figures))
+
+
+def read(path):
+    """Entries of a parameter file, as (key, list of values), in file order.
+
+    A missing file, a line that is not key = numbers, or a key given twice stops with a MeasureError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing parameter file {path}")
+    entries, seen = [], set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        key, equals, rest = text.partition("=")
+        key = key.strip()
+        try:
+            values = [float(word) for word in rest.split()]
+        except ValueError:
+            values = []
+        if not equals or not key.isidentifier() or not values or not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{number}: not a key = numbers line: {line.strip()}")
+        if key in seen:
+            raise MeasureError(f"{path}:{number}: {key} is given twice")
+        seen.add(key)
+        entries.append((key, values))
+    return entries
+
+
+def replace(entries, fresh):
+    """entries with the values of every key in fresh replaced; each fresh key must be there already."""
+    known = {key for key, _ in entries}
+    unknown = [key for key, _ in fresh if key not in known]
+    if unknown:
+        raise MeasureError("the parameter file has no " + ", ".join(unknown))
+    values = dict(fresh)
+    return [(key, values.get(key, old)) for key, old in entries]
+
+
+def write_entries(path, entries, header):
+    """Write entries under header lines (each given without its '# ')."""
+    lines = [f"# {line}" for line in header]
+    lines += [f"{key} = " + " ".join(f"{value:.9g}" for value in values) for key, values in entries]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write(path, figures, corner, fref, vdd, generator):
     """Write the parameter file from the benches' figures and return its entries.
 
@@ -79,8 +133,6 @@ def write(path, figures, corner, fref, vdd, generator):
     path = Path(path)
     path.unlink(missing_ok=True)
     entries = block_parameters(figures, fref, vdd)
-    lines = [f"# Hualock block parameters at corner {corner}",
-             f"# Generated by {generator} from the block benches of the same run. Do not edit."]
-    lines += [f"{key} = " + " ".join(f"{value:.9g}" for value in values) for key, values in entries]
-    path.write_text("\n".join(lines) + "\n")
+    write_entries(path, entries, [f"Hualock block parameters at corner {corner}",
+                                  f"Generated by {generator} from the block benches of the same run. Do not edit."])
     return entries

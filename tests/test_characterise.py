@@ -338,3 +338,45 @@ def test_model_phase_step_that_fails_raises(tmp_path):
     broken.write_text(TYPICAL.read_text().replace("fref_hz", "fref_mhz", 1))
     with pytest.raises(spice.SimulationError, match="exited 2"):
         characterise.model_phase_step(corner, broken, 6, "high")
+
+
+def budget_figures(**changes):
+    figures = {"bw_low_n6_mhz": 2.6, "peaking_low_n6_db": 0.9, "code_n6": 17,
+               "bw_low_n9_mhz": 2.6, "peaking_low_n9_db": 0.9, "code_n9": 18}
+    figures.update(changes)
+    return figures
+
+
+def test_budget_met_at_its_centre():
+    assert characterise.budget_misses(budget_figures()) == []
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("bw_low_n9_mhz", 2.6 * 1.14, "N = 9: low-gain bandwidth"),
+    ("bw_low_n9_mhz", 2.6 * 0.86, "N = 9: low-gain bandwidth"),
+    ("bw_low_n6_mhz", 1.3, "N = 6: low-gain bandwidth"),
+    ("peaking_low_n6_db", 1.01, "N = 6: low-gain peaking"),
+    ("code_n9", 11, "N = 9: trimmed code 11"),
+])
+def test_budget_miss_is_named(name, value, words):
+    misses = characterise.budget_misses(budget_figures(**{name: value}))
+    assert len(misses) == 1 and misses[0].startswith(words)
+
+
+def test_budget_edges_hold():
+    assert characterise.budget_misses(budget_figures(bw_low_n9_mhz=2.6 * 1.12, bw_low_n6_mhz=2.6 * 0.88,
+                                                     peaking_low_n9_db=1.0, code_n6=12)) == []
+
+
+@pytest.mark.parametrize("changes", [{"code_n6": None}, {"bw_low_n9_mhz": float("nan")}, {"peaking_low_n9_db": "1.2"}])
+def test_budget_without_a_usable_figure_fails(changes):
+    figures = budget_figures(**changes)
+    figures = {key: value for key, value in figures.items() if value is not None}
+    with pytest.raises(measure.MeasureError):
+        characterise.budget_misses(figures)
+
+
+def test_budget_check_needs_the_typical_corner():
+    corner = types.SimpleNamespace(name="ss")
+    with pytest.raises(spice.SimulationError, match="typical"):
+        characterise.budget(corner)

@@ -148,3 +148,43 @@ def test_signed_skew_keeps_its_sign():
         figures["pfd"]["tfb_minus_ref_ps"] = skew
         entries = dict(parameters.block_parameters(figures, 62.5e6, 1.2))
         assert entries["pfd_skew_s"] == [pytest.approx(skew * 1e-12)]
+
+
+def test_file_read_back_equals_what_was_written(tmp_path):
+    path = tmp_path / "hualock.params"
+    written = parameters.write(path, figures_of(logs()), "tt", 62.5e6, 1.2, "test")
+    assert parameters.read(path) == [(key, [float(f"{v:.9g}") for v in values]) for key, values in written]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("filter_c1_f = 38e-12 pF", "not a key = numbers"),
+    ("filter_c1_f 38e-12", "not a key = numbers"),
+    ("filter_c1_f =", "not a key = numbers"),
+    ("filter_c1_f = nan", "not a key = numbers"),
+    ("fref_hz = 62.5e6", "given twice"),
+])
+def test_garbled_file_fails(tmp_path, line, message):
+    path = tmp_path / "bad.params"
+    path.write_text("# comment\nfref_hz = 62.5e6\n" + line + "\n")
+    with pytest.raises(measure.MeasureError, match=message):
+        parameters.read(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        parameters.read(tmp_path / "none.params")
+
+
+def test_replace_keeps_order_and_needs_known_keys():
+    entries = [("a", [1.0]), ("b", [2.0, 3.0]), ("c", [4.0])]
+    assert parameters.replace(entries, [("b", [5.0])]) == [("a", [1.0]), ("b", [5.0]), ("c", [4.0])]
+    with pytest.raises(measure.MeasureError, match="no d"):
+        parameters.replace(entries, [("d", [1.0])])
+
+
+def test_sections_make_up_the_whole_file():
+    figures = figures_of(logs())
+    whole = parameters.block_parameters(figures, 62.5e6, 1.2)
+    parts = (parameters.pump_entries(figures) + parameters.filter_entries(figures)
+             + parameters.detector_entries(figures) + parameters.oscillator_entries(figures))
+    assert whole == [("fref_hz", [62.5e6]), ("vdd_v", [1.2])] + parts
