@@ -1,6 +1,6 @@
 Hualock ten-cycle transistor run
 * Every analog block on transistors, started in lock at N = 9: the preset code, low gain, lock flag high, pump
-* released just before the first reference edge, which leads the first feedback edge by the start offset. The
+* released just before the first reference edge, which leads the next feedback edge by the start offset. The
 * logic's steady outputs in lock come from sources through kit buffers; the hold input stands for the
 * logic's hold.
 .include {{PARAMETERS}}
@@ -11,9 +11,29 @@ Hualock ten-cycle transistor run
 
 * Supply and reference
 vdd vdd 0 {vdd}
-vref refsource 0 pulse(0 {vdd} {tref} 100p 100p {0.5/fref-100p} {1/fref})
 rref refsource ref_in 50
-vhold hold 0 pwl(0 {vdd} {thold} {vdd} {thold+100p} 0)
+
+* Reference timed from the feedback. The first feedback rising edge after tarm sets the time of the first
+* reference edge (t0), one reference period later less the start offset, so that the reference leads the next
+* feedback edge by the offset whatever the ring's phase. The pump's hold falls 1 ns before t0, and with tarm
+* past the run's end the reference stays low and hold high. The capture is analog (armed by a low feedback
+* after tarm, set by the next high, each within a picosecond), because an XSPICE device would lower trtol to
+* 1 for the whole deck and more than double its CPU time. elapsed counts the nanoseconds from tarm to the edge.
+barm 0 armed i = 1m * u(time - {tarm}) * u({vdd / 2} - v(fb)) * (1 - v(armed))
+carm armed 0 1f
+rarm armed 0 1e12
+bcapture 0 captured i = 1m * u(v(armed) - 0.5) * u(v(fb) - {vdd / 2}) * (1 - v(captured))
+ccapture captured 0 1f
+rcapture captured 0 1e12
+belapsed 0 elapsed i = 1u * u(time - {tarm}) * u(0.5 - v(captured))
+celapsed elapsed 0 1f
+relapsed elapsed 0 1e15
+* t0 in nanoseconds
+bstart tstart 0 v = {(tarm + 1 / fref - toffset) * 1e9} + v(elapsed)
+rtstart tstart 0 1meg
+bref refsource 0 v = {vdd} * 0.25 * (1 + tanh((time - v(tstart) * 1e-9 + 0.25 / fref) / 50p))
++ * (1 + tanh(60 * sin(2 * pi * fref * (time - v(tstart) * 1e-9))))
+bhold hold 0 v = {vdd} * 0.5 * (1 - tanh((time - v(tstart) * 1e-9 + 1n) / 20p))
 venable ring_enable 0 pwl(0 0 0.5n 0 0.6n {vdd})
 
 * Logic outputs in lock

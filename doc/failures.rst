@@ -180,6 +180,32 @@ Loop bench over its time-out
    ``.ci/run`` on a clean clone of 99fb08e, since the error's slow tail through the filter's zero is still
    decaying, so the run stays at 3 us. The benches stay over their CPU budget (signoff/pending).
 
+Benches over their CPU budget
+   In ``.ci/run`` on a clean clone of f1018da the benches took 393 CPU-minutes against the plan's 240. Three
+   attempts on the settling deck's cost, each on 300 ns of the low-gain phase-step deck at tt from the loop
+   bench's folder of the clean-clone run of 99fb08e, run outside signoff with one ngspice thread:
+
+   * As it stands the run took 196 s: 2166 equations, 594 transistors, 5696 accepted and 1415 rejected time
+     points and 25,391 iterations, with 90% of the time in loading the matrix, that is in evaluating PSP.
+   * A largest step of 500 ps, or a print step of 1 ns, cut the accepted time points to 4023 and 3860 but
+     the CPU only to 185 and 182 s (iterations 21,985 and 21,428): the points between the edges converge in
+     one iteration each, and the edges take the rest.
+   * PSP compiled with OpenVAF from the kit's own Verilog-A without its operating-point derivatives took
+     195 s, against 196 s for the same source compiled as shipped and 199 s for the kit's library, run side
+     by side: the model's cost is its equations, not its outputs.
+   * Ending the settling run at 2.5 us (from the same run's 3 us traces) would leave a mean phase error of
+     24 ps at tt and 58 ps at ss that is still falling (8.0 and 11.5 ps at 3 us), a figure of the tail
+     through the filter's zero, not of the static error.
+
+   The cost sits in the PFD: 377 of the 594 transistors, of which the four flip-flops of the window, miss and
+   dummy paths and the twelve kit delay cells of the window clocks take 232, and every time point evaluates
+   them. The phase steps now end 1.2 and 0.7 us after their step instead of 1.5 and 0.8 us, 0.4 us less of the
+   deck a corner. A high-gain step at edge 28 instead of 40 would save 0.19 us more, but in a standalone run at
+   tt it moved the high-gain settling time from 346 to 376 ns, since the gain switch at edge 10 leaves a drift
+   of some 8 ps through the filter's zero until about edge 36, so the step stays at edge 40. The benches stay over their budget (signoff/pending): a leaner window detector in the PFD, and a
+   ten-cycle start whose reference follows the feedback edge so that the last start-voltage search is not
+   run twice, are the next steps.
+
 Sizing tables
 -------------
 

@@ -380,3 +380,24 @@ def test_budget_check_needs_the_typical_corner():
     corner = types.SimpleNamespace(name="ss")
     with pytest.raises(spice.SimulationError, match="typical"):
         characterise.budget(corner)
+
+
+def test_ten_cycle_start_takes_the_two_periods_around_the_capture():
+    feedback = np.array([144.0, 160.0, 176.0, 192.2, 208.2]) * 1e-9
+    reference = np.array([191.98, 207.98]) * 1e-9
+    edges, frequency = characterise.ten_cycle_start(feedback, reference, 170e-9)
+    assert edges[0] == pytest.approx(176e-9) and edges.size == 3
+    assert frequency == pytest.approx(18 / 32.2e-9)
+
+
+@pytest.mark.parametrize("reference", [[175.9e-9], [192.3e-9], []])
+def test_ten_cycle_start_needs_the_reference_after_the_capture(reference):
+    feedback = np.array([160.0, 176.0, 192.0, 208.0]) * 1e-9
+    with pytest.raises(measure.MeasureError, match="reference did not start"):
+        characterise.ten_cycle_start(feedback, reference, 170e-9)
+
+
+def test_ten_cycle_start_needs_an_edge_before_the_capture():
+    feedback = np.array([176.0, 192.0, 208.0]) * 1e-9
+    with pytest.raises(measure.MeasureError, match="before and two after"):
+        characterise.ten_cycle_start(feedback, [190e-9], 170e-9)

@@ -147,6 +147,7 @@ transistor run and the phase steps of the settling deck and the model):
 | `make reset-test` | The Icarus reset test of the whole logic with its register block |
 | `make logic-bench` | The RTL testbench of the logic in Verilator |
 | `make unit-test` | The Python unit tests and the model's own tests |
+| `make budget` | The plan's loop budget at tt: the pump and filter benches, then the model's trim and low-gain bandwidth on them with the rest of a whole tt run (`tests/cases/tt.params`) |
 | `make benchmark` | The model's simulated time per CPU second beside the settling run's, from the last loop bench log |
 | `make lint` | Verilator lint of the logic |
 | `make tables` | Regenerates the gm/ID and delay tables in `tables/` |
@@ -161,7 +162,8 @@ command line (`hualock-model --parameters FILE all`, `phase-step`, `benchmark`).
 model is the RTL in `rtl/`, Verilated, and the analog blocks follow a parameter file that the `blocks` and
 `loop` benches write in their run folders from the blocks they have just measured (`hualock.params`).
 `tests/cases/typical.params` is a hand-written test input near tt, for trying the model without a
-simulator; the logic bench runs on it.
+simulator; the logic bench runs on it. `tests/cases/tt.params` is the parameter file of a whole tt run, for the loop
+budget check.
 
 ## Registers
 
@@ -192,18 +194,37 @@ curve from the ring bench, writes the parameter file and then runs these side by
 The settling run starts from the band that the search rule keeps, code 18 (the code that the trim picks at
 tt and N = 9) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
 N = 9 with vctrl held at the lock voltage for the first 120 ns, and move the reference 30 degrees earlier
-at reference edge 22 (low gain) or 40 (high gain). The overshoot is the error's excursion past zero and the
+at reference edge 22 (low gain) or 40 (high gain), and run 1.2 us (low gain) or 0.7 us (high gain) past the step. The overshoot is the error's excursion past zero and the
 settling time the last time it lies outside 5% of the step; the agreement rows give the worse gain mode's
 difference in percent of the settling deck's figure. When a phase step cannot be measured, the bench says
 why and prints the other rows, and the two agreement rows are left unmeasured.
 
-The ten-cycle run starts at N = 9 with the control voltage that a short search on the same transistor deck
-finds for 562.5 MHz, and the reference 5 degrees ahead of the feedback. The whole transistor deck has no
+The ten-cycle run starts at N = 9 with the control voltage that up to two short searches on the same
+transistor deck find for 562.5 MHz (the second where the ring bench's slope points; unless one lands within
+100 ppm, the run goes to the voltage that the two predict), and with the reference 5 degrees ahead of the
+feedback: the deck times its first reference edge from its own first feedback edge after 160 ns, one
+reference period later less the offset. It prints the ring's mean frequency over the two feedback periods
+around that edge as `start_frequency_error_ppm` (the ring's period still wanders by some 0.1% from one feedback
+period to the next at 160 ns). The whole transistor deck has no
 reliable operating point (the TSPC divider and the idle preset ladder float at DC), so it starts from the
 operating point of the same deck without its ring, buffers and divider, which start from zero. A
 transmission gate in the testbench holds vctrl for the first 150 ns while the ring settles. The power figure
 is the supply power of every analog block and the kit buffers over the last four reference cycles. It does
 not include the logic, which runs in d_cosim.
+
+`make budget` (`scripts/characterise budget --corner tt`) is a short check of the loop filter and pump
+against the plan's "Loop budget": it runs the pump and filter benches at tt (about 80 s of CPU), writes a
+parameter file with their figures and the oscillator, divider, phase detector and bias of a whole tt run
+(`tests/cases/tt.params`, copied from a loop bench's run folder), and runs the model's trim and bandwidth
+scenario on it. It fails when the trimmed low-gain bandwidth at N = 6 or 9 lies more than 13% from 2.6 MHz,
+its peaking exceeds 1.0 dB, or a trimmed code is under 12. `make test` runs it.
+
+Two faults are planted by the sign-off in a copy of the project (`[[fault]]` in `signoff/hualock.toml`, patches
+in `tests/faults/`): `trim_rounds_down` (the trim rounds its code down, caught by the logic bench) and
+`c1_plate_missing` (one of the four plates of the filter's C1 left out, which raises the trimmed low-gain
+peaking at N = 9 from 0.90 to 1.17 dB and is caught by `make budget`; figures from the clean and planted
+runs of the check in `signoff run signoff/hualock.toml --only faults` on commit 7299828, stopped once this
+fault's runs had ended).
 
 The `logic` bench (`scripts/logic-check`) runs the logic bench around the model (the Verilated RTL in the
 event-driven loop on `tests/cases/typical.params`, 14 self-checking scenarios, `failures` and `cases`) and
