@@ -212,11 +212,13 @@ belong to the ring, whose repair for temperature is not built yet.
      - The benches would grow past the CPU budget.
      - serious
      - Open. Each run's CPU is its own (T3), the ring bench's 56 tuning points run 14 ns each, the phase steps
-       start in lock in short runs beside the settling run, and the loop bench takes its band and tuning curve
-       from the ring bench that the model needs anyway. In ``.ci/run`` on a clean clone of f1018da the
-       benches still took 393 CPU-minutes and the whole run 62 minutes: the settling deck costs 550 to 790 s of CPU a
-       microsecond, its time points sitting at each cycle's switching edges (a larger largest step changed
-       nothing), and the ten-cycle run's two to four start-voltage searches run one after another.
+       start in lock in short runs beside the settling run and end 1.2 and 0.7 us after their step, the loop
+       bench takes its band and tuning curve from the ring bench that the model needs anyway, and the
+       ten-cycle run times its reference from its own feedback edge after at most two start-voltage searches.
+       In ``.ci/run`` on a clean clone of 76c04c8 the benches still took 416 CPU-minutes and the whole run 65
+       minutes (393 and 62 on f1018da, on a machine then 25% faster for the same settling deck). Three attempts
+       on the settling deck's cost, recorded in doc/failures.rst, showed that PSP's evaluation at the
+       switching edges holds 90% of it, and that 377 of the deck's 594 transistors sit in the PFD.
      - The CPU of each bench in the README; ``cpu-budget`` in signoff/pending.
    * - T9
      - A cold start timed to the last rising edge of lock passed a run in which lock fell and never returned.

@@ -202,9 +202,36 @@ Benches over their CPU budget
    them. The phase steps now end 1.2 and 0.7 us after their step instead of 1.5 and 0.8 us, 0.4 us less of the
    deck a corner. A high-gain step at edge 28 instead of 40 would save 0.19 us more, but in a standalone run at
    tt it moved the high-gain settling time from 346 to 376 ns, since the gain switch at edge 10 leaves a drift
-   of some 8 ps through the filter's zero until about edge 36, so the step stays at edge 40. The benches stay over their budget (signoff/pending): a leaner window detector in the PFD, and a
-   ten-cycle start whose reference follows the feedback edge so that the last start-voltage search is not
-   run twice, are the next steps.
+   of some 8 ps through the filter's zero until about edge 36, so the step stays at edge 40.
+
+   The ten-cycle run needed two to four start-voltage searches and then ran again at the voltage of the
+   best one, because its reference was placed from that search's feedback edge. Its deck now times the
+   reference from its own first feedback edge after 160 ns, so it runs at the voltage that the searches
+   predict after at most two of them; in ``.ci/run`` on a clean clone of 76c04c8 it gave a correction of
+   0.22, 3.19 and 0.21 at tt, ss and ff (0.23, 2.91 and 0.23 on f1018da), with start offsets of 221, 225 and
+   241 ps. The capture is analog: an XSPICE trigger
+   lowered trtol to 1 for the whole deck and took a search from 411 to 961 s of CPU at ss.
+
+   In ``.ci/run`` on a clean clone of 76c04c8 the benches took 416 CPU-minutes and the whole run 65 minutes,
+   though they simulate less than on f1018da: the same 3 us settling run took 2190 s at tt against 1749 s,
+   so the machine ran 25% slower. The benches stay over their budget (signoff/pending); a leaner window
+   detector in the PFD is the next step.
+
+Model
+-----
+
+Slower tail after a phase step at ss
+   After the 30 degree phase step in low gain at ss the model settled within 5% in 1102 ns against the
+   settling deck's 907 ns, while the overshoots agreed (11.4 and 11.0%): the model's tail decayed with some
+   830 ns against the deck's 670 ns (clean-clone run of 99fb08e). Neither the ring's input capacitance nor
+   the divider's delay moves the model by 1%. A standalone PFD-and-pump run outside CI at the lock voltage
+   (code 18, low gain, vctrl held) showed the cause: the charge per reference cycle grows with the phase
+   offset at 20.5 uA (fC per ns) on average between -100 and +100 ps at ss and 17.8 uA at tt, against 16.2 and
+   14.3 uA between -300 and -150 ps and the 15.4 and 14.2 uA that the model takes from the pump bench's DC
+   currents. Near lock the loop gain on transistors is some 25 to 33% above the model's, and the tail through
+   the filter's zero is faster. The model on the same ss parameters with a pump 20% stronger settles in
+   949 ns. The fix, a bench of the charge per cycle against phase offset near lock and a model term from it,
+   is open (signoff/pending).
 
 Sizing tables
 -------------

@@ -25,32 +25,34 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run A is `.ci/run` on a clean clone of commit f1018da with an empty HOME. It calls `make test`, which ends
-with `signoff run signoff/hualock.toml` (its `blocks` and `loop` benches at tt, ss and ff and its `logic`
-bench), and its verdict was SIGNOFF OPEN. Run C is `make loop-full`.
+Run B is `.ci/run` on a clean clone of commit 76c04c8 with an empty HOME. It calls `make test`, which runs
+the loop budget check and ends with `signoff run signoff/hualock.toml` (its `blocks` and `loop` benches at tt,
+ss and ff, its `logic` bench and the two planted faults), and its verdict was SIGNOFF OPEN. Run A, the same on
+commit f1018da, gave the same figures except the ten-cycle run's, which started differently then (see "How
+the loop is verified"), and the CPU. Run C is `make loop-full`.
 
 ### Specification rows
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 298.2 | 296.8 | 314.3 | schematic | A, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 840.6 | 731.4 | 966.4 | schematic | A, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 39.2 | 17.0 | 61.9 | schematic | A, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.61 | 6.07 | none (unmet) | model | A, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.07 | 1.2009 (unmet) | none (unmet) | model | A, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.56 | 2.73 | none (unmet) | model | A, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.70 | 2.85 | 2.58 | model | A, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.94 | 0.79 | none (unmet) | model | A, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.90 | 0.76 | 1.08 | model | A, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.20 | 5.57 | none (unmet) | model | A, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.50 | 5.81 | 5.22 | model | A, blocks |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 131 | 98 | 154 | schematic, oscillator and divider behavioural | A, loop |
-| Static phase error, settling run | at most 100 ps | 8.0 | 11.2 | 0.77 | schematic, oscillator and divider behavioural | A, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | A, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.23 | 2.91 (unmet) | 0.23 | schematic | A, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.08 | 2.76 | 3.59 | schematic | A, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 4.9 | 3.8 | 10.1 | model and schematic | A, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 13.1 | 21.5 (unmet) | 6.3 | model and schematic | A, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 298.2 | 296.8 | 314.3 | schematic | B, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 840.6 | 731.4 | 966.4 | schematic | B, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 39.2 | 17.0 | 61.9 | schematic | B, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.61 | 6.07 | none (unmet) | model | B, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.07 | 1.2009 (unmet) | none (unmet) | model | B, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.56 | 2.73 | none (unmet) | model | B, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.70 | 2.85 | 2.58 | model | B, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.94 | 0.79 | none (unmet) | model | B, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.90 | 0.76 | 1.08 | model | B, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.20 | 5.57 | none (unmet) | model | B, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.50 | 5.81 | 5.22 | model | B, blocks |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 131 | 98 | 154 | schematic, oscillator and divider behavioural | B, loop |
+| Static phase error, settling run | at most 100 ps | 8.0 | 11.2 | 0.77 | schematic, oscillator and divider behavioural | B, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | B, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.22 | 3.19 (unmet) | 0.21 | schematic | B, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.08 | 2.76 | 3.59 | schematic | B, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 4.9 | 3.8 | 10.1 | model and schematic | B, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 13.1 | 21.5 (unmet) | 6.3 | model and schematic | B, loop |
 
 At ff the model's cold start at N = 6 fails: band 0 runs 374.7 MHz at VP, above the 367.2 MHz target, so
 calibration raises cal_fail, and the rows that need N = 6 give no figure there (signoff/pending).
@@ -59,55 +61,61 @@ calibration raises cal_fail, and the rows that need N = 6 give no figure there (
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Blocks and ports) | 17, 18, 17, 18 | 24, 24, 25, 26 | none, 14, 13, 14 | model | A, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 124 | 91 | 109 | model | A, blocks |
-| Control voltage of the trim's test step | pump's linear range (design review S4) | 0.805 V | 0.859 V | 0.805 V | schematic | A, blocks |
-| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | A, blocks |
-| Phase step, low gain: overshoot, settling deck and model | | 10.6%, 10.4% | 11.0%, 11.4% | 10.7%, 9.7% | schematic; model | A, loop |
-| Phase step, low gain: 5% settling, settling deck and model | | 683, 773 ns | 907, 1102 ns | 541, 557 ns | schematic; model | A, loop |
-| Phase step, high gain: overshoot, settling deck and model | | 11.4%, 10.8% | 11.7%, 11.6% | 11.7%, 10.5% | schematic; model | A, loop |
-| Phase step, high gain: 5% settling, settling deck and model | | 346, 380 ns | 485, 535 ns | 259, 275 ns | schematic; model | A, loop |
-| Closed-loop bandwidth, low gain, N = 9, code 18, linear estimate | | 2.46 | 1.88 | 3.06 | schematic | A, blocks |
-| Peaking, low gain, N = 9, code 18, linear estimate | | 0.96 | 1.00 | 0.96 | schematic | A, blocks |
-| Closed-loop bandwidth, high gain, N = 9, code 18, linear estimate | | 4.99 | 3.81 | 6.20 | schematic | A, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.99 | 1.36 | 1.06 | schematic | A, blocks |
-| Charge delivered after the reference stops, before hold | design review R6 | 217 fC | 227 fC | 234 fC | schematic | A, blocks |
-| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 197 | 248 | 153 | schematic | A, blocks |
-| PFD input path skew | design review R4 | 2.0 ps | 3.5 ps | 2.0 ps | schematic | A, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.16 | 0.12 | 0.09 | schematic | A, blocks |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Blocks and ports) | 17, 18, 17, 18 | 24, 24, 25, 26 | none, 14, 13, 14 | model | B, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 124 | 91 | 109 | model | B, blocks |
+| Control voltage of the trim's test step | pump's linear range (design review S4) | 0.805 V | 0.859 V | 0.805 V | schematic | B, blocks |
+| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | B, blocks |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 221 ps; -155 ppm; 2 | 225 ps; -1041 ppm; 2 | 241 ps; -1306 ppm; 2 | schematic | B, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 10.6%, 10.4% | 11.0%, 11.4% | 10.7%, 9.7% | schematic; model | B, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 683, 773 ns | 907, 1102 ns | 541, 557 ns | schematic; model | B, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 11.4%, 10.8% | 11.7%, 11.6% | 11.7%, 10.5% | schematic; model | B, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 346, 380 ns | 485, 535 ns | 259, 275 ns | schematic; model | B, loop |
+| Closed-loop bandwidth, low gain, N = 9, code 18, linear estimate | | 2.46 | 1.88 | 3.06 | schematic | B, blocks |
+| Peaking, low gain, N = 9, code 18, linear estimate | | 0.96 | 1.00 | 0.96 | schematic | B, blocks |
+| Closed-loop bandwidth, high gain, N = 9, code 18, linear estimate | | 4.99 | 3.81 | 6.20 | schematic | B, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.99 | 1.36 | 1.06 | schematic | B, blocks |
+| Charge delivered after the reference stops, before hold | design review R6 | 217 fC | 227 fC | 234 fC | schematic | B, blocks |
+| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 197 | 248 | 153 | schematic | B, blocks |
+| PFD input path skew | design review R4 | 2.0 ps | 3.5 ps | 2.0 ps | schematic | B, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.16 | 0.12 | 0.09 | schematic | B, blocks |
 
-The logic bench of run A ran 14 cases with 0 failures, and the Icarus reset test left 0 outputs unknown.
+The logic bench of run B ran 14 cases with 0 failures, and the Icarus reset test left 0 outputs unknown. The loop
+budget check of run B (`make budget`) found the budget met at tt: low gain trimmed to 2.56 and 2.70 MHz with
+0.94 and 0.90 dB of peaking at N = 6 and 9, codes 17 and 18.
 
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. In run A, with six benches sharing 8 cores:
+count each other. In run B, with six benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 612 | 553 | 695 |
-| blocks | divider | 321 | 277 | 338 |
-| blocks | PFD | 234 | 187 | 203 |
-| blocks | PFD and pump, reference stopped | 136 | 145 | 127 |
-| blocks | pump | 59 | 65 | 55 |
-| blocks | filter | 25 | 27 | 21 |
-| blocks | pump in hold | 4 | 4 | 4 |
-| blocks | bias | 4 | 5 | 3 |
-| blocks | buffer | 2 | 2 | 1 |
-| blocks | loop model, all rows | 1.2 | 1.3 | 1.4 |
-| blocks | **total** (`cpu_total_s`) | 1400 | 1266 | 1449 |
-| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1260 | 1110 | 1336 |
-| loop | settling run, 3 us | 1749 | 1740 | 1647 |
-| loop | ten-cycle run with its start-voltage searches | 2179 | 1461 | 1611 |
-| loop | phase step, low gain, settling deck | 1000 | 985 | 1055 |
-| loop | phase step, high gain, settling deck | 776 | 730 | 795 |
-| loop | model phase steps, both gains | 0.03 | 0.02 | 0.03 |
-| loop | **total** (`cpu_total_s`) | 6963 | 6027 | 6444 |
+| blocks | ring with its buffers, 8 bands | 564 | 485 | 642 |
+| blocks | divider | 275 | 248 | 300 |
+| blocks | PFD | 211 | 168 | 184 |
+| blocks | PFD and pump, reference stopped | 140 | 138 | 131 |
+| blocks | pump | 58 | 62 | 66 |
+| blocks | filter | 26 | 28 | 29 |
+| blocks | pump in hold | 5 | 4 | 5 |
+| blocks | bias | 5 | 5 | 4 |
+| blocks | buffer | 2 | 2 | 2 |
+| blocks | loop model, all rows | 1.4 | 1.4 | 1.4 |
+| blocks | **total** (`cpu_total_s`) | 1288 | 1141 | 1365 |
+| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1109 | 978 | 1208 |
+| loop | settling run, 3 us | 2190 | 2178 | 2077 |
+| loop | ten-cycle run with its two start-voltage searches | 1818 | 1494 | 2068 |
+| loop | phase step, low gain, settling deck (1.55 us) | 1076 | 1023 | 1144 |
+| loop | phase step, high gain, settling deck (1.34 us) | 928 | 871 | 946 |
+| loop | model phase steps, both gains | 0.02 | 0.04 | 0.03 |
+| loop | **total** (`cpu_total_s`) | 7122 | 6545 | 7443 |
 
-The logic bench took 5.2 s. The benches together took 393 CPU-minutes, and the whole of run A 397
-CPU-minutes and 62 minutes, over the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`).
-The same run on commit 99fb08e, with the same figures, took 472 CPU-minutes for the benches and 77 minutes:
-the CPU of a run depends on the load of the machine.
+The logic bench took 3.5 s and the loop budget check 75 s. The benches together took 416 CPU-minutes, and the
+whole of run B 423 CPU-minutes and 65 minutes, over the plan's 240 CPU-minutes and 30 minutes
+(signoff/pending, `cpu-budget`). Run B simulates less than run A (393 CPU-minutes for the benches, 62
+minutes): two start-voltage searches at tt and one at ss fewer, and 0.4 us less of the settling deck a corner
+in the phase steps. But the machine ran slower: the settling run, the same deck in both runs, took 2190,
+2178 and 2077 s against 1749, 1740 and 1647 s in run A, 25% more. The same run on commit 99fb08e, with the
+same figures as run A, took 472 CPU-minutes for the benches and 77 minutes.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
 --loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1226 us of simulated loop time
@@ -223,8 +231,7 @@ Two faults are planted by the sign-off in a copy of the project (`[[fault]]` in 
 in `tests/faults/`): `trim_rounds_down` (the trim rounds its code down, caught by the logic bench) and
 `c1_plate_missing` (one of the four plates of the filter's C1 left out, which raises the trimmed low-gain
 peaking at N = 9 from 0.90 to 1.17 dB and is caught by `make budget`; figures from the clean and planted
-runs of the check in `signoff run signoff/hualock.toml --only faults` on commit 7299828, stopped once this
-fault's runs had ended).
+runs of the check in the sign-off's fault check of run B).
 
 The `logic` bench (`scripts/logic-check`) runs the logic bench around the model (the Verilated RTL in the
 event-driven loop on `tests/cases/typical.params`, 14 self-checking scenarios, `failures` and `cases`) and
