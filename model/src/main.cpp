@@ -17,6 +17,7 @@ namespace {
 const char* usage =
     "usage: hualock-model --parameters FILE SCENARIO [options]\n"
     "scenarios: cold-start, relock, bandwidth, all, benchmark,\n"
+    "           linear --ratio N --band B --code C,\n"
     "           phase-step --gain low|high --ratio N --band B --code C [--step-deg 30] [--after-us 4] --trace FILE\n";
 
 class UsageError : public std::runtime_error {
@@ -43,6 +44,42 @@ std::string microseconds(double seconds) {
 }
 
 std::string suffix(int ratio) { return "_n" + std::to_string(ratio); }
+
+// Options of one scenario, as --key value pairs
+class Options {
+ public:
+  Options(std::string scenario, std::map<std::string, std::string> values)
+      : scenario_(std::move(scenario)), values_(std::move(values)) {}
+
+  bool has(const std::string& key) const { return values_.count(key) > 0; }
+
+  std::string text(const std::string& key) const {
+    auto found = values_.find(key);
+    if (found == values_.end()) throw UsageError(scenario_ + " needs --" + key);
+    return found->second;
+  }
+
+  double number(const std::string& key) const {
+    std::string value = text(key);
+    char* end = nullptr;
+    double result = std::strtod(value.c_str(), &end);
+    if (end == value.c_str() || *end || !std::isfinite(result))
+      throw UsageError("--" + key + " needs a number, got `" + value + "`");
+    return result;
+  }
+
+  int integer(const std::string& key, int low, int high) const {
+    double value = number(key);
+    if (value != std::floor(value)) throw UsageError("--" + key + " needs an integer");
+    if (value < low || value > high)
+      throw UsageError("--" + key + " must be " + std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+  }
+
+ private:
+  std::string scenario_;
+  std::map<std::string, std::string> values_;
+};
 
 struct Figures {
   bool failed = false;
@@ -126,7 +163,10 @@ void bandwidth(const Parameters& parameters, Figures& figures, bool print_codes)
       note("bandwidth at N = " + std::to_string(ratio) + " not given: its cold start failed: " + run.failure);
       continue;
     }
-    if (print_codes) emit("code" + suffix(ratio), run.code);
+    if (print_codes) {
+      emit("band" + suffix(ratio), run.band);
+      emit("code" + suffix(ratio), run.code);
+    }
     try {
       LinearLoop low = linear_loop(parameters, ratio, run.band, run.code, 0);
       LinearLoop high = linear_loop(parameters, ratio, run.band, run.code, 3);
@@ -143,35 +183,36 @@ void bandwidth(const Parameters& parameters, Figures& figures, bool print_codes)
   }
 }
 
+// Linear loop at a given band and code
+
+int linear_command(const Parameters& parameters, const Options& options) {
+  int ratio = options.integer("ratio", 6, 9), band = options.integer("band", 0, 7), code = options.integer("code", 1, 31);
+  try {
+    LinearLoop low = linear_loop(parameters, ratio, band, code, 0);
+    LinearLoop high = linear_loop(parameters, ratio, band, code, 3);
+    emit("vlock_v", low.lock_voltage_v);
+    emit("kvco_mhz_per_v", low.oscillator_gain_hz_per_v / 1e6);
+    emit("bw_low_mhz", low.response.bandwidth_hz / 1e6);
+    emit("peaking_low_db", low.response.peaking_db);
+    emit("bw_high_mhz", high.response.bandwidth_hz / 1e6);
+    emit("peaking_high_db", high.response.peaking_db);
+  } catch (const ModelError& error) {
+    note("linear loop at N = " + std::to_string(ratio) + ", band " + std::to_string(band) + ", code " +
+         std::to_string(code) + " failed: " + error.what());
+    return 1;
+  }
+  return 0;
+}
+
 // Phase step
 
-int phase_step_command(const Parameters& parameters, const std::map<std::string, std::string>& options) {
-  auto need = [&](const std::string& key) {
-    auto found = options.find(key);
-    if (found == options.end()) throw UsageError("phase-step needs --" + key);
-    return found->second;
-  };
-  auto number = [&](const std::string& key, const std::string& text) {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (end == text.c_str() || *end || !std::isfinite(value)) throw UsageError("--" + key + " needs a number, got `" + text + "`");
-    return value;
-  };
-  auto integer = [&](const std::string& key) {
-    double value = number(key, need(key));
-    if (value != std::floor(value)) throw UsageError("--" + key + " needs an integer");
-    return static_cast<int>(value);
-  };
-
-  std::string gain = need("gain");
+int phase_step_command(const Parameters& parameters, const Options& options) {
+  std::string gain = options.text("gain");
   if (gain != "low" && gain != "high") throw UsageError("--gain must be low or high");
-  int ratio = integer("ratio"), band = integer("band"), code = integer("code");
-  if (ratio < 6 || ratio > 9) throw UsageError("--ratio must be 6 to 9");
-  if (band < 0 || band > 7) throw UsageError("--band must be 0 to 7");
-  if (code < 1 || code > 31) throw UsageError("--code must be 1 to 31");
-  double step = options.count("step-deg") ? number("step-deg", options.at("step-deg")) : 30.0;
-  double after = options.count("after-us") ? number("after-us", options.at("after-us")) * 1e-6 : 4e-6;
-  std::string path = need("trace");
+  int ratio = options.integer("ratio", 6, 9), band = options.integer("band", 0, 7), code = options.integer("code", 1, 31);
+  double step = options.has("step-deg") ? options.number("step-deg") : 30.0;
+  double after = options.has("after-us") ? options.number("after-us") * 1e-6 : 4e-6;
+  std::string path = options.text("trace");
 
   PhaseStepTrace trace = phase_step(parameters, make_rtl_logic, ratio, band, code, gain == "high", step, after);
   if (!trace.failure.empty()) {
@@ -227,7 +268,8 @@ int main(int argc, char** argv) {
     }
     if (parameters_path.empty()) throw UsageError("--parameters FILE is required");
     if (scenario.empty()) throw UsageError("no scenario given");
-    if (scenario != "phase-step" && !options.empty())
+    bool with_options = scenario == "phase-step" || scenario == "linear";
+    if (!with_options && !options.empty())
       throw UsageError(scenario + " takes no option --" + options.begin()->first);
 
     Parameters parameters = load_parameters(parameters_path);
@@ -244,8 +286,10 @@ int main(int argc, char** argv) {
       cold_start(parameters, figures);
       relock(parameters, figures);
       bandwidth(parameters, figures, false);
+    } else if (scenario == "linear") {
+      return linear_command(parameters, Options(scenario, options));
     } else if (scenario == "phase-step") {
-      return phase_step_command(parameters, options);
+      return phase_step_command(parameters, Options(scenario, options));
     } else if (scenario == "benchmark") {
       return benchmark(parameters);
     } else {

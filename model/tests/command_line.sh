@@ -40,14 +40,34 @@ expect_error "unknown scenario" "unknown scenario" -- --parameters "$parameters"
 expect_error "phase step without a trace file" "--trace" -- --parameters "$parameters" phase-step --gain low --ratio 9 --band 6 --code 9
 expect_error "phase step with a bad gain" "--gain" -- --parameters "$parameters" phase-step --gain medium --ratio 9 --band 6 --code 9 --trace "$work/x.txt"
 expect_error "no parameter file" "--parameters" -- bandwidth
+expect_error "linear loop without a code" "linear needs --code" -- --parameters "$parameters" linear --ratio 9 --band 6
+expect_error "linear loop with a band out of range" "--band must be 0 to 7" -- --parameters "$parameters" linear --ratio 9 --band 8 --code 9
+expect_error "option on a scenario without options" "takes no option --ratio" -- --parameters "$parameters" bandwidth --ratio 9
 
 echo "bandwidth prints every figure"
 output=$("$model" --parameters "$parameters" bandwidth 2>/dev/null); status=$?
 [ $status -eq 0 ] && pass "bandwidth exits 0" || fail "bandwidth exits $status"
-for name in code_n6 code_n9 bw_low_n6_mhz bw_low_n9_mhz peaking_low_n6_db peaking_low_n9_db bw_high_n6_mhz \
+for name in band_n6 band_n9 code_n6 code_n9 bw_low_n6_mhz bw_low_n9_mhz peaking_low_n6_db peaking_low_n9_db bw_high_n6_mhz \
             bw_high_n9_mhz peaking_high_n6_db peaking_high_n9_db; do
   if grep -Eq "^$name = [-+0-9.eE]+$" <<< "$output"; then pass "$name printed"; else fail "$name missing"; fi
 done
+
+echo "linear loop at the trimmed band and code gives the bandwidth figures"
+band=$(sed -n 's/^band_n9 = //p' <<< "$output")
+code=$(sed -n 's/^code_n9 = //p' <<< "$output")
+linear=$("$model" --parameters "$parameters" linear --ratio 9 --band "$band" --code "$code" 2>/dev/null); status=$?
+[ $status -eq 0 ] && pass "linear exits 0" || fail "linear exits $status"
+for pair in vlock_n9_v:vlock_v kvco_n9_mhz_per_v:kvco_mhz_per_v bw_low_n9_mhz:bw_low_mhz peaking_low_n9_db:peaking_low_db \
+            bw_high_n9_mhz:bw_high_mhz peaking_high_n9_db:peaking_high_db; do
+  expected=$(sed -n "s/^${pair%%:*} = //p" <<< "$output")
+  value=$(sed -n "s/^${pair#*:} = //p" <<< "$linear")
+  if [ -n "$value" ] && [ "$value" = "$expected" ]; then pass "${pair#*:} = $value"; else fail "${pair#*:} is '$value', bandwidth gave '$expected'"; fi
+done
+
+echo "linear loop outside its band is a failed run"
+message=$("$model" --parameters "$parameters" linear --ratio 9 --band 0 --code 9 2>&1 >/dev/null); status=$?
+if [ $status -eq 1 ] && [[ "$message" == *"failed: band 0 cannot reach"* ]]; then pass "linear exits 1 ($message)"
+else fail "linear outside band 0 exits $status ($message)"; fi
 
 echo "phase step trace starts with the reference lead as late feedback"
 trace=$work/step.txt

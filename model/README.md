@@ -75,8 +75,9 @@ line exit with 2.
 |---|---|
 | `cold-start` | `cold_lock_us`, the worst of N = 6 to 9 and eight reference start phases, and for each N `cold_lock_nN_us`, `band_nN`, `code_nN` and `trim_diff_nN` (the trim's count difference, from the run at phase 0) |
 | `relock` | `relock_us`, the worst of N = 6 to 9 and 16 return phases, and `relock_nN_us` |
-| `bandwidth` | `code_n6`, `code_n9` and for N = 6 and 9 `bw_low_nN_mhz`, `peaking_low_nN_db`, `bw_high_nN_mhz`, `peaking_high_nN_db`, with `vlock_nN_v` and `kvco_nN_mhz_per_v` |
+| `bandwidth` | `band_n6`, `code_n6`, `band_n9`, `code_n9` and for N = 6 and 9 `bw_low_nN_mhz`, `peaking_low_nN_db`, `bw_high_nN_mhz`, `peaking_high_nN_db`, with `vlock_nN_v` and `kvco_nN_mhz_per_v` |
 | `all` | The three above |
+| `linear` | `--ratio N --band B --code C` prints `vlock_v`, `kvco_mhz_per_v`, `bw_low_mhz`, `peaking_low_db`, `bw_high_mhz` and `peaking_high_db` of the linear loop at that band and code. A band that cannot reach N times the reference is a failed run. |
 | `phase-step` | `--gain low\|high --ratio N --band B --code C --trace FILE [--step-deg 30] [--after-us 4]` writes one line `time_s error_s` per reference edge (feedback edge minus reference edge), and prints `step_time_s` |
 | `benchmark` | `simulated_us_per_cpu_s` over 200 us of a cold start at N = 9, from the process's own CPU time |
 
@@ -91,6 +92,9 @@ The figures are defined as follows.
 - Bandwidth and peaking come from the closed-loop transfer from reference phase to output phase, at the
   band and code that the model's own trim chose in the cold start at phase 0, the oscillator gain at the
   lock point of that band and the mean of the up and down currents there, at gain step 0 (low) and 3 (high).
+- The linear loop takes the band and code from the command line instead of a trim, so you can run a code
+  trimmed on one parameter file against another, for example one measured at the other temperature
+  extreme.
 - The phase step starts with band and code overrides in fixed low or high gain, waits for 3 us of lock,
   records 16 reference cycles and then moves the reference edges earlier by the step.
 
