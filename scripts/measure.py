@@ -109,6 +109,65 @@ def oscillator_range(bands):
     return bands[0][0], bands[-1][1], overlaps
 
 
+# Tuning curves over temperature
+
+def rising_curve(grid, curve):
+    """grid and curve as float arrays, checked to be of one length and both rising."""
+    grid = np.asarray(grid, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if grid.ndim != 1 or grid.shape != curve.shape or grid.size < 2:
+        raise MeasureError("a tuning curve needs equal voltage and frequency arrays of two points or more")
+    if not (np.all(np.isfinite(curve)) and np.all(np.diff(grid) > 0)):
+        raise MeasureError("a tuning curve needs finite frequencies on a rising voltage grid")
+    if np.any(np.diff(curve) <= 0):
+        raise MeasureError("the tuning curve does not rise with the control voltage")
+    return grid, curve
+
+
+def frequency_at(grid, curve, volts):
+    """Frequency of a tuning curve at a control voltage inside its grid, by linear interpolation."""
+    grid, curve = rising_curve(grid, curve)
+    if not grid[0] <= volts <= grid[-1]:
+        raise MeasureError(f"{volts:.3f} V lies outside the tuning grid of {grid[0]:g} to {grid[-1]:g} V")
+    return float(np.interp(volts, grid, curve))
+
+
+def holding_voltage(grid, curve, frequency):
+    """Control voltage at which a tuning curve reaches frequency, by linear interpolation.
+
+    Beyond the curve's ends its end segment is extended, so that the voltage tells how far outside the
+    curve the frequency lies.
+    """
+    grid, curve = rising_curve(grid, curve)
+    segment = int(np.clip(np.searchsorted(curve, frequency) - 1, 0, grid.size - 2))
+    slope = (grid[segment + 1] - grid[segment]) / (curve[segment + 1] - curve[segment])
+    return float(grid[segment] + (frequency - curve[segment]) * slope)
+
+
+def hold_margin(volts, low, high):
+    """Distance of a control voltage inside the range low to high, negative outside, in volts."""
+    return min(volts - low, high - volts)
+
+
+def drift_pct(cold, hot):
+    """Change of frequency from cold to hot at each point, in percent of the cold frequency."""
+    cold = np.asarray(cold, dtype=float)
+    hot = np.asarray(hot, dtype=float)
+    if cold.shape != hot.shape or cold.size == 0:
+        raise MeasureError("drift needs the same points at both temperatures")
+    if not (np.all(cold > 0) and np.all(hot > 0)):
+        raise MeasureError("drift needs frequencies above zero at both temperatures")
+    return 100.0 * (hot / cold - 1)
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise MeasureError("no values to take the largest of")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # Phase error at the PFD inputs
 
 def edge_offsets(reference_edges, feedback_edges, period):

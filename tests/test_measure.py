@@ -286,3 +286,51 @@ def test_phase_step_zero_from_the_last_edges():
     error[:6] += 50e-12
     assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
     assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+
+
+# Tuning curves over temperature
+
+GRID = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+CURVE = [400e6, 450e6, 500e6, 560e6, 600e6, 650e6, 700e6]
+
+
+def test_frequency_at_inside_the_grid():
+    assert measure.frequency_at(GRID, CURVE, 0.55) == pytest.approx(530e6)
+    assert measure.frequency_at(GRID, CURVE, 0.3) == pytest.approx(400e6)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_at(GRID, CURVE, 0.95)
+
+
+def test_holding_voltage_inside_and_beyond_the_curve():
+    assert measure.holding_voltage(GRID, CURVE, 530e6) == pytest.approx(0.55)
+    assert measure.holding_voltage(GRID, CURVE, 450e6) == pytest.approx(0.4)
+    # beyond the ends the end segments carry on, at 0.1 V for 50 MHz
+    assert measure.holding_voltage(GRID, CURVE, 725e6) == pytest.approx(0.95)
+    assert measure.holding_voltage(GRID, CURVE, 375e6) == pytest.approx(0.25)
+
+
+def test_holding_voltage_needs_a_rising_curve():
+    with pytest.raises(measure.MeasureError):
+        measure.holding_voltage(GRID, list(reversed(CURVE)), 500e6)
+    with pytest.raises(measure.MeasureError):
+        measure.holding_voltage(GRID, CURVE[:-1], 500e6)
+    with pytest.raises(measure.MeasureError):
+        measure.holding_voltage(GRID, CURVE[:-1] + [float("nan")], 500e6)
+
+
+def test_hold_margin_inside_and_outside():
+    assert measure.hold_margin(0.45, 0.3, 0.9) == pytest.approx(0.15)
+    assert measure.hold_margin(0.8, 0.3, 0.9) == pytest.approx(0.1)
+    assert measure.hold_margin(0.95, 0.3, 0.9) == pytest.approx(-0.05)
+    assert measure.hold_margin(0.25, 0.3, 0.9) == pytest.approx(-0.05)
+
+
+def test_drift_and_its_largest_either_way():
+    drift = measure.drift_pct([400e6, 500e6, 600e6], [404e6, 490e6, 606e6])
+    assert drift == pytest.approx([1.0, -2.0, 1.0])
+    assert measure.largest(drift) == pytest.approx(-2.0)
+    assert measure.largest([[1.0, 3.0], [-2.5, 0.0]]) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct([400e6, 0.0], [400e6, 500e6])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct([400e6], [400e6, 500e6])
