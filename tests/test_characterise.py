@@ -15,6 +15,7 @@ loader = importlib.machinery.SourceFileLoader("characterise", str(SCRIPTS / "cha
 characterise = importlib.util.module_from_spec(importlib.util.spec_from_loader("characterise", loader))
 loader.exec_module(characterise)
 import measure  # noqa: E402
+import parameters  # noqa: E402
 import spice  # noqa: E402
 import test_parameters  # noqa: E402
 
@@ -401,3 +402,224 @@ def test_ten_cycle_start_needs_an_edge_before_the_capture():
     feedback = np.array([176.0, 192.0, 208.0]) * 1e-9
     with pytest.raises(measure.MeasureError, match="before and two after"):
         characterise.ten_cycle_start(feedback, [190e-9], 170e-9)
+
+
+# Temperature swing after calibration
+
+def swing_curves(hot_scale=1.05):
+    """Tuning curves of the made-up ring of ring_figures at cold, and the same ring hot_scale faster hot."""
+    cold = [characterise.band_curve(ring_figures(), band) for band in range(8)]
+    return {"cold": cold, "hot": [[hot_scale * value for value in curve] for curve in cold]}
+
+
+def test_hold_margin_known_answer_in_both_directions():
+    # At N = 9 the search keeps bands up to 554.69 MHz at VP. Cold at 0.40 V band 2 runs 530 MHz, and hot
+    # band 2 reaches 562.5 MHz 6 MHz above its 556.5 MHz at 0.4 V, at 0.4 + 0.1 x 6 / 52.5 V. Hot at 0.42 V
+    # band 1 runs 525 MHz, and cold band 1 reaches 562.5 MHz at 0.5 + 0.1 x 22.5 / 50 = 0.545 V.
+    cases = characterise.hold_cases(swing_curves(), {"cold": 0.40, "hot": 0.42})
+    band, volts, margin = cases[9, "cold", "hot"]
+    assert band == 2 and volts == pytest.approx(0.4 + 0.1 * 6 / 52.5)
+    assert margin == pytest.approx(1e3 * 0.1 * 6 / 52.5 + 100, abs=1e-6)
+    band, volts, margin = cases[9, "hot", "cold"]
+    assert band == 1 and volts == pytest.approx(0.545) and margin == pytest.approx(245)
+
+    # At N = 8 the cold search keeps band 1 (490 MHz) and hot band 1 reaches 500 MHz at 0.3724 V.
+    band, volts, margin = cases[8, "cold", "hot"]
+    assert band == 1 and margin == pytest.approx(1e3 * 0.1 * 38 / 52.5, abs=1e-6)
+
+
+def test_hold_margin_outside_the_band_is_negative_by_the_distance():
+    # Hot band 2 runs 624 MHz at 0.3 V and rises 65 MHz for each 0.1 V, so 562.5 MHz lies 94.6 mV below it.
+    cases = characterise.hold_cases(swing_curves(hot_scale=1.3), {"cold": 0.40, "hot": 0.40}, ratios=(9,))
+    band, volts, margin = cases[9, "cold", "hot"]
+    assert band == 2 and margin == pytest.approx(-1e3 * 0.1 * 61.5 / 65, abs=1e-6)
+
+
+def test_hold_case_is_unmet_where_calibration_fails():
+    # At N = 6 every band runs faster than 367.2 MHz at VP, and at N = 9 a ring at 0.6 of its speed leaves
+    # band 7 (730 x 0.6 = 438 MHz at VP) under 7/8 of the target.
+    cases = characterise.hold_cases(swing_curves(), {"cold": 0.40, "hot": 0.40}, ratios=(6,))
+    assert isinstance(cases[6, "cold", "hot"], characterise.CalibrationFailed)
+    assert "faster than 367.2 MHz" in str(cases[6, "hot", "cold"])
+    slow = swing_curves(hot_scale=0.6)
+    cases = characterise.hold_cases(slow, {"cold": 0.40, "hot": 0.40}, ratios=(9,))
+    assert "band 7 runs 438.0 MHz at VP" in str(cases[9, "hot", "cold"])
+    assert cases[9, "cold", "hot"][0] == 2
+
+
+def test_hold_case_needs_vp_on_the_tuning_grid():
+    with pytest.raises(measure.MeasureError):
+        characterise.hold_cases(swing_curves(), {"cold": 0.25, "hot": 0.40})
+
+
+def ring_at(scale, bottom_0=None, top_7=None):
+    """Ring bench figures of ring_figures scaled, with the ends of each band and, if given, band 0's bottom
+    and band 7's top moved."""
+    figures = {key: scale * value for key, value in ring_figures().items()}
+    if bottom_0:
+        figures["f_b0_v030_mhz"] = bottom_0
+    if top_7:
+        figures["f_b7_v090_mhz"] = top_7
+    for band in range(8):
+        figures[f"f_b{band}_lo_mhz"] = figures[f"f_b{band}_v030_mhz"]
+        figures[f"f_b{band}_hi_mhz"] = figures[f"f_b{band}_v090_mhz"]
+    return figures
+
+
+def test_range_over_temperature_takes_the_worse_end_in_either_order():
+    first, second = ring_at(1.0, bottom_0=320, top_7=840), ring_at(1.0, bottom_0=300, top_7=800)
+    for cold, hot in ((first, second), (second, first)):
+        low, high, ranges = characterise.range_over_temperature({"cold": cold, "hot": hot})
+        assert low == pytest.approx(320e6) and high == pytest.approx(800e6)
+        assert len(ranges["cold"][2]) == 7 and len(ranges["hot"][2]) == 7
+    # band 0 tops out at 700 MHz, band 1 starts at 440 MHz
+    assert ranges["cold"][2][0] == pytest.approx(100 * 260 / 440)
+
+
+def test_ring_drift_by_band_and_point():
+    cold, hot = ring_at(1.0), ring_at(1.04)
+    hot["f_b5_v060_mhz"] = cold["f_b5_v060_mhz"] * 0.93
+    drifts = characterise.ring_drift({"cold": cold, "hot": hot})
+    assert len(drifts) == 8 and all(len(values) == 7 for values in drifts)
+    assert measure.largest(drifts[5]) == pytest.approx(-7.0)
+    assert measure.largest(drifts[0]) == pytest.approx(4.0)
+    assert abs(measure.largest(drifts)) == pytest.approx(7.0)
+
+
+def test_missing_ring_figure_stops_the_range_and_the_drift():
+    cold, hot = ring_at(1.0), ring_at(1.04)
+    del hot["f_b7_hi_mhz"]
+    with pytest.raises(spice.SimulationError, match="f_b7_hi_mhz"):
+        characterise.range_over_temperature({"cold": cold, "hot": hot})
+    del cold["f_b3_v050_mhz"]
+    with pytest.raises(spice.SimulationError, match="f_b3_v050_mhz"):
+        characterise.ring_drift({"cold": cold, "hot": hot})
+
+
+# Trim at one extreme and loop at the other, on the real model
+
+def pump_doubled(path):
+    """A copy of the typical parameters with every pump current doubled."""
+    entries = dict(parameters.read(TYPICAL))
+    doubled = [(key, [2 * value for value in entries[key]]) for key in ("pump_up_a", "pump_down_a", "pump_bit_a")]
+    parameters.write_entries(path, parameters.replace(parameters.read(TYPICAL), doubled), ["pump currents doubled"])
+    return path
+
+
+def test_trim_across_has_the_gain_of_twice_the_code(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt")
+    hot = pump_doubled(tmp_path / "hot.params")
+    cases, cpu = characterise.trim_across(corner, {"cold": TYPICAL, "hot": hot})
+    assert set(cases) == {(ratio, calibrated, running) for ratio in (6, 9)
+                          for calibrated, running in characterise.DIRECTIONS}
+    assert "model_trim_cold" in cpu and "model_linear_n9_hot_to_cold" in cpu
+    for ratio in (6, 9):
+        # trimmed cold and run hot, the pump gives the current of twice the cold code
+        case = cases[ratio, "cold", "hot"]
+        doubled, _, _ = characterise.linear_at(corner, TYPICAL, ratio, case["band"], 2 * case["code"], "check")
+        assert case["bw_low_mhz"] == pytest.approx(doubled["bw_low_mhz"], rel=0.01)
+        assert case["bw_high_mhz"] == pytest.approx(doubled["bw_high_mhz"], rel=0.01)
+
+        # trimmed hot, the loop runs cold at the hot code
+        back = cases[ratio, "hot", "cold"]
+        assert back["band"] == case["band"]
+        same, _, _ = characterise.linear_at(corner, TYPICAL, ratio, back["band"], back["code"], "check")
+        assert back["bw_low_mhz"] == pytest.approx(same["bw_low_mhz"], rel=1e-6)
+        assert case["bw_low_mhz"] > 1.5 * back["bw_low_mhz"]
+
+
+def test_linear_loop_outside_the_band_is_an_unmet_case(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt")
+    figures, failure, _ = characterise.linear_at(corner, TYPICAL, 9, 0, 9, "outside")
+    assert figures is None and "band 0 cannot reach" in failure
+
+
+def test_trim_without_a_parameter_file_fails(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt")
+    with pytest.raises(spice.SimulationError, match="exited 2"):
+        characterise.trim_across(corner, {"cold": TYPICAL, "hot": tmp_path / "absent.params"})
+
+
+# Temperature bench as a whole, with canned bench figures and model cases
+
+def canned_extremes():
+    cold = canned_results()
+    hot = {bench: (dict(values), 2.0) for bench, (values, _) in canned_results().items()}
+    for key in hot["vco"][0]:
+        if key.startswith("f_"):
+            hot["vco"][0][key] *= 1.04
+    hot["lpf"][0]["vp_mv"] = 420
+    return {"cold": cold, "hot": hot}
+
+
+def run_temperature(tmp_path, monkeypatch, capsys, extremes, cases):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
+    monkeypatch.setattr(characterise, "run_extremes", lambda *arguments: extremes)
+    monkeypatch.setattr(characterise, "trim_across", lambda *arguments: (cases, {"model_trim_cold": 0.01}))
+    error = None
+    try:
+        characterise.temperature(corner, model=STAND_IN)
+    except (spice.SimulationError, measure.MeasureError) as raised:
+        error = raised
+    captured = capsys.readouterr()
+    run_temperature.messages = captured.err
+    return measure.parse_figures(captured.out), error
+
+
+def linear_case(band, code, low, high):
+    return {"band": band, "code": code, "vlock_v": 0.5, "kvco_mhz_per_v": 300, "bw_low_mhz": low,
+            "peaking_low_db": 0.9, "bw_high_mhz": high, "peaking_high_db": 1.0}
+
+
+def test_temperature_prints_every_case_and_leaves_the_unmet_out(tmp_path, monkeypatch, capsys):
+    cases = {(6, "cold", "hot"): linear_case(1, 14, 2.9, 5.8), (6, "hot", "cold"): linear_case(1, 7, 2.1, 4.3),
+             (9, "cold", "hot"): linear_case(5, 18, 2.8, 5.6),
+             (9, "hot", "cold"): "the trim at hot failed (its cold start failed)"}
+    printed, error = run_temperature(tmp_path, monkeypatch, capsys, canned_extremes(), cases)
+    assert error is None
+    values = {}
+    for name, value in printed:
+        values.setdefault(name, []).append(value)
+    assert len(values["band_overlap_pct"]) == 14 and len(values["hold_margin_mv"]) == 8
+    assert values["bw_low_mhz"] == [2.9, 2.1, 2.8] and values["bw_high_mhz"] == [5.8, 4.3, 5.6]
+    assert values["bw_low_n6_hot_to_cold_mhz"] == [2.1] and "bw_low_n9_hot_to_cold_mhz" not in values
+    assert values["osc_min_mhz"] == [pytest.approx(298.2 * 1.04)] and values["osc_max_mhz"] == [pytest.approx(840.7)]
+    assert values["drift_pct"] == [pytest.approx(4.0)]
+    assert values["cpu_vco_hot_s"] == [2.0] and values["cpu_model_trim_cold_s"] == [0.01]
+    assert "unmet: no bandwidth at N = 9 trimmed at hot and run at cold" in run_temperature.messages
+    for extreme, celsius in (("cold", -40), ("hot", 125)):
+        text = (tmp_path / f"hualock_{extreme}.params").read_text()
+        assert text.startswith(f"# Hualock block parameters at corner tt and {celsius} C\n")
+        assert "scripts/characterise temperature" in text
+
+
+def test_temperature_stops_on_a_missing_filter_figure(tmp_path, monkeypatch, capsys):
+    extremes = canned_extremes()
+    del extremes["hot"]["lpf"][0]["vp_mv"]
+    printed, error = run_temperature(tmp_path, monkeypatch, capsys, extremes, {})
+    assert isinstance(error, measure.MeasureError) and "vp_mv" in str(error)
+    assert "hold_margin_mv" not in dict(printed) and not (tmp_path / "hualock_cold.params").exists()
+
+
+class Recorder:
+    """A corner that records the decks it is given to run."""
+
+    def __init__(self, netlist):
+        self.name, self.netlist, self.runs = "tt", netlist, {}
+
+    def run(self, name, body, required=(), title=None):
+        self.runs[name] = (body, title)
+        return {"f": 1.0}, "", 3.0
+
+
+def test_bench_at_an_extreme_sets_its_temperature_first(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    corner = Recorder(netlist)
+    results = characterise.run_extremes(corner, ("vco", "lpf"))
+    assert set(corner.runs) == {"vco_cold", "vco_hot", "lpf_cold", "lpf_hot"}
+    assert results["hot"]["lpf"] == ({"f": 1.0}, 3.0)
+    body, title = corner.runs["vco_cold"]
+    assert body.startswith(".temp -40\n") and title == "vco at tt and -40 C"
+    assert "tran 20p 20n" in body and "tran 20p 14n" not in body
+    assert corner.runs["lpf_hot"][0].startswith(".temp 125\n")
