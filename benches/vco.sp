@@ -18,9 +18,12 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 * band and tuning inputs
 .param vtune_v=0.6 band2_v=1 band1_v=1 band0_v=1
 .csparam supply={vdd}
-vband2 band2 0 {band2_v*vdd}
-vband1 band1 0 {band1_v*vdd}
-vband0 band0 0 {band0_v*vdd}
+
+* band change at tchange, beyond every run unless a run sets it
+.param tchange=1 band2_to=1 band1_to=1 band0_to=1
+vband2 band2 0 pwl(0 {band2_v*vdd} {tchange} {band2_v*vdd} {tchange+1e-10} {band2_to*vdd})
+vband1 band1 0 pwl(0 {band1_v*vdd} {tchange} {band1_v*vdd} {tchange+1e-10} {band1_to*vdd})
+vband0 band0 0 pwl(0 {band0_v*vdd} {tchange} {band0_v*vdd} {tchange+1e-10} {band0_to*vdd})
 vtune vtune 0 dc {vtune_v} ac 1
 
 * ring
@@ -65,6 +68,7 @@ let best = 0
 let nearest = 0
 let cin = 0
 let ring_start_ns = -1
+let band_settle_ns = -1
 let j = 0
 let k = 0
 let half = $&supply/2
@@ -84,7 +88,8 @@ foreach code 0 1 2 3 4 5 6 7
     * 14 ns moves the frequency by 0.02% at most from a 20 ns run, and the 56 points are most of the bench
     tran 20p 14n
 
-    * measure over all whole periods after 4 ns
+    * measure over all whole periods after 4 ns, one or more (band 0 at ss and -40 C has
+    * under three rising edges in the window)
     let t_first = -1
     let t_second = -1
     let t_last = -1
@@ -95,7 +100,7 @@ foreach code 0 1 2 3 4 5 6 7
     let i_run = 0
     let b_run = 0
     let q_run = 0
-    if t_first > 0 & t_second > t_first & t_last > t_second
+    if t_first > 0 & t_second > t_first & t_last >= t_second
       let periods = floor((t_last - t_first)/(t_second - t_first) + 0.5)
       let f_run = periods/(t_last - t_first)/1e6
 
@@ -214,6 +219,62 @@ if start_run < 0
   let const.failures = const.failures + 1
 end
 
+* Time the settling after a band change at 0.6 V, from band 0 to band 7, where every
+* switched-out plate must settle, and back. The frequency has settled from the first rising
+* edge of p0 after which every period stays within 0.5% of the mean of the last eight; one
+* count of the band search is about 0.7%.
+echo "band change"
+alterparam ring_from = 1
+alterparam vtune_v = 0.6
+alterparam tchange = 10e-9
+let const.band_settle_ns = -1
+foreach from 0 7
+  let from_bit = $from/7
+  let to_bit = 1 - from_bit
+  alterparam band2_v = $&from_bit
+  alterparam band1_v = $&from_bit
+  alterparam band0_v = $&from_bit
+  alterparam band2_to = $&to_bit
+  alterparam band1_to = $&to_bit
+  alterparam band0_to = $&to_bit
+  reset
+  tran 20p 60n
+  let t_change = 10.1e-9
+  let t_final = -1
+  meas tran t_final when v(p0)=$&half rise=last
+  let edges = vector(80)*0
+  let count = 0
+  let t_edge = t_change
+  while t_edge < t_final & count < 80
+    let t_from = t_edge + 1e-12
+    meas tran t_edge when v(p0)=$&half rise=1 td=$&t_from
+    let edges[count] = t_edge
+    let count = count + 1
+  end
+  let settle_run = -1
+  if count >= 16
+    let steady = (edges[count - 1] - edges[count - 9])/8
+    let s = count - 1
+    while s > 0
+      if abs(edges[s] - edges[s - 1] - steady) > 0.005*steady
+        break
+      end
+      let s = s - 1
+    end
+    if count - 1 - s >= 8
+      let settle_run = (edges[s] - t_change)*1e9
+    end
+  end
+  echo "band $from changed at 10 ns: settled after $&settle_run ns"
+  if settle_run < 0
+    let const.failures = const.failures + 1
+  end
+  if settle_run > const.band_settle_ns
+    let const.band_settle_ns = settle_run
+  end
+end
+alterparam tchange = 1
+
 * Take the vtune input capacitance from a small-signal run at 10 MHz at each tuning
 * voltage, and keep the largest.
 echo "vtune input"
@@ -268,6 +329,7 @@ else
   let value = q_grid[nearest]
   echo "spacing_error_deg = $&value"
   echo "ring_start_ns = $&ring_start_ns"
+  echo "band_settle_ns = $&band_settle_ns"
   echo "cin_ff = $&cin"
 end
 

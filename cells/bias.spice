@@ -22,7 +22,18 @@ xm9 start enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xm10 pgate start ncore vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; injects current into the core diode
 
 * outputs
-xm11 ibias_cp pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; 10 uA to the pump
-xm12 ibias_vco pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u ; 20 uA to the oscillator
+xm11 ibias_cp pgate vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 3 uA rising share of the pump current
+xm11c ibias_cp ctat vdd vdd sg13_lv_pmos w=2.8u l=1u ng=2 as=0.742p ad=0.742p ps=5.46u pd=5.46u ; 7 uA falling share, the sum is nearly flat
+xm12 ibias_vco ctat vdd vdd sg13_lv_pmos w=6.4u l=1u ng=4 as=1.472p ad=1.472p ps=10.4u pd=10.4u ; 17 uA to the oscillator, falls with temperature as the ring speeds up
+
+* falling current
+* Vgs of a device near weak inversion, forced across a resistor, falls about 28% from -40 to 125 C.
+xmfeed vgs_drain pgate vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA from the core keeps xmvgs near weak inversion
+xmvgs vgs_drain vgs vss vss sg13_lv_nmos w=7u l=1u ng=2 as=1.33p ad=1.19p ps=10.4u pd=7.4u ; width sets the slope over temperature
+xmfollow ctat vgs_drain vgs vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the resistor, closes the loop on xmvgs
+xrctat vgs vss vss rppd w=0.5u l=48u b=0 ; about 25 kohm, 10 uA at tt
+xmctat ctat ctat vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u ; mirror input for the falling current
+xcctat vgs_drain vss cap_cmim w=5u l=5u ; about 40 fF, keeps the local loop stable
+xmctat_off vgs_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the follower off when disabled
 
 .ends bias

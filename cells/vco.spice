@@ -12,8 +12,9 @@ xmband0_n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 xmband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; eight switch gates, static
 
 * tuning current
-xmtune ptune vtune tune_source vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; degenerated V-to-I
-xrtune tune_source tune_return vss rppd w=0.5u l=27u b=0 ; about 14 kohm, sets the tuning slope
+xmtune ptune vtune tune_source vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; degenerated V-to-I, near weak inversion at 0.3 V
+xrtune tune_source tune_mid vss rppd w=0.5u l=34u b=0 ; about 18 kohm, sets the tuning slope
+xrtune_rising tune_mid tune_return vss rsil w=0.5u l=340u b=0 ; about 5 kohm of silicided poly, whose rise with temperature flattens the drift over vtune
 xmtune_switch tune_return en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; enable, under 1% of the degeneration
 xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vsg keeps the V-to-I saturated at 0.9 V
 xmtune_copy ibias ptune vdd vdd sg13_lv_pmos w=3.6u l=0.26u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 0.9x the tuning current into the input diode
@@ -113,64 +114,82 @@ xmpark_p135 p135 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 xmpark_n135 n135 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
 
 * band bank
-* A band bit at 0 switches its capacitors in, so band k carries 7 - k units on every
-* output: band 0 (000) has 7 units and is the slowest, band 7 (111) has none and is the fastest.
-xcband0_p0 p0 bank0_p0 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+* A band bit at 0 switches its capacitors in: band 0 (000) carries all three and is the slowest,
+* band 7 (111) none and is the fastest. The two larger capacitors sit above their binary weight, which
+* keeps every band step under 15% at ss with a wider span than binary weights give. A switched-out
+* bottom plate is held near vdd, so it settles within a few nanoseconds instead of floating.
+xcband0_p0 p0 bank0_p0 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p0 bank0_p0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_p0 p0 bank1_p0 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_p0 bank1_p0 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_p0 p0 bank2_p0 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_p0 bank2_p0 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_p0 p0 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_n0 n0 bank0_n0 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_p0 bank0_p0 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_p0 p0 bank1_p0 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_p0 bank1_p0 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_p0 bank1_p0 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_p0 p0 bank2_p0 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_p0 bank2_p0 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_p0 bank2_p0 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_n0 n0 bank0_n0 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n0 bank0_n0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_n0 n0 bank1_n0 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_n0 bank1_n0 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_n0 n0 bank2_n0 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_n0 bank2_n0 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_n0 n0 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_p45 p45 bank0_p45 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_n0 bank0_n0 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_n0 n0 bank1_n0 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_n0 bank1_n0 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_n0 bank1_n0 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_n0 n0 bank2_n0 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_n0 bank2_n0 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_n0 bank2_n0 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_p45 p45 bank0_p45 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p45 bank0_p45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_p45 p45 bank1_p45 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_p45 bank1_p45 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_p45 p45 bank2_p45 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_p45 bank2_p45 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_p45 p45 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_n45 n45 bank0_n45 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_p45 bank0_p45 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_p45 p45 bank1_p45 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_p45 bank1_p45 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_p45 bank1_p45 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_p45 p45 bank2_p45 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_p45 bank2_p45 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_p45 bank2_p45 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_n45 n45 bank0_n45 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n45 bank0_n45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_n45 n45 bank1_n45 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_n45 bank1_n45 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_n45 n45 bank2_n45 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_n45 bank2_n45 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_n45 n45 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_p90 p90 bank0_p90 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_n45 bank0_n45 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_n45 n45 bank1_n45 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_n45 bank1_n45 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_n45 bank1_n45 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_n45 n45 bank2_n45 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_n45 bank2_n45 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_n45 bank2_n45 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_p90 p90 bank0_p90 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p90 bank0_p90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_p90 p90 bank1_p90 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_p90 bank1_p90 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_p90 p90 bank2_p90 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_p90 bank2_p90 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_p90 p90 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_n90 n90 bank0_n90 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_p90 bank0_p90 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_p90 p90 bank1_p90 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_p90 bank1_p90 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_p90 bank1_p90 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_p90 p90 bank2_p90 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_p90 bank2_p90 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_p90 bank2_p90 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_n90 n90 bank0_n90 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n90 bank0_n90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_n90 n90 bank1_n90 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_n90 bank1_n90 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_n90 n90 bank2_n90 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_n90 bank2_n90 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_n90 n90 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_p135 p135 bank0_p135 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_n90 bank0_n90 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_n90 n90 bank1_n90 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_n90 bank1_n90 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_n90 bank1_n90 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_n90 n90 bank2_n90 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_n90 bank2_n90 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_n90 bank2_n90 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_p135 p135 bank0_p135 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p135 bank0_p135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_p135 p135 bank1_p135 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_p135 bank1_p135 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_p135 p135 bank2_p135 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_p135 bank2_p135 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_p135 p135 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
-xcband0_n135 n135 bank0_n135 cap_cmim w=3.97u l=3.97u ; 1 unit, about 24 fF
+xmhold0_p135 bank0_p135 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_p135 p135 bank1_p135 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_p135 bank1_p135 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_p135 bank1_p135 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_p135 p135 bank2_p135 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_p135 bank2_p135 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_p135 bank2_p135 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband0_n135 n135 bank0_n135 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n135 bank0_n135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xcband1_n135 n135 bank1_n135 cap_cmim w=5.61u l=5.61u ; 2 units
-xmband1_n135 bank1_n135 band1_b vss vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; width scales with its capacitor
-xcband2_n135 n135 bank2_n135 cap_cmim w=7.94u l=7.94u ; 4 units
-xmband2_n135 bank2_n135 band2_b vss vss sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u ; width scales with its capacitor
-xcfix_n135 n135 vss cap_cmim w=4.3u l=4.3u ; fixed load, sets the top of band 7
+xmhold0_n135 bank0_n135 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband1_n135 n135 bank1_n135 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
+xmband1_n135 bank1_n135 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
+xmhold1_n135 bank1_n135 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xcband2_n135 n135 bank2_n135 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
+xmband2_n135 bank2_n135 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
+xmhold2_n135 bank2_n135 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
 
 * wire loads
 xwire_p0 p0 vss cparasitic c=5f

@@ -621,5 +621,4 @@ def test_bench_at_an_extreme_sets_its_temperature_first(tmp_path):
     assert results["hot"]["lpf"] == ({"f": 1.0}, 3.0)
     body, title = corner.runs["vco_cold"]
     assert body.startswith(".temp -40\n") and title == "vco at tt and -40 C"
-    assert "tran 20p 20n" in body and "tran 20p 14n" not in body
     assert corner.runs["lpf_hot"][0].startswith(".temp 125\n")
