@@ -622,3 +622,14 @@ def test_bench_at_an_extreme_sets_its_temperature_first(tmp_path):
     body, title = corner.runs["vco_cold"]
     assert body.startswith(".temp -40\n") and title == "vco at tt and -40 C"
     assert corner.runs["lpf_hot"][0].startswith(".temp 125\n")
+
+
+def test_bench_run_once_serves_both_extremes_at_the_corner_temperature(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    corner = Recorder(netlist)
+    results = characterise.run_extremes(corner, ("lpf",), ("pfd",))
+    assert set(corner.runs) == {"lpf_cold", "lpf_hot", "pfd"}
+    assert not corner.runs["pfd"][0].startswith(".temp")
+    assert results["cold"]["pfd"] == ({"f": 1.0}, 3.0)
+    assert results["hot"]["pfd"] == ({"f": 1.0}, 0.0)
