@@ -17,6 +17,8 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs"},
     "ff": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs"},
 }
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "wcs", "bcs")
 
 
 class SimulationError(Exception):
@@ -62,9 +64,26 @@ class Corner:
                    environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
 
     @classmethod
-    def standalone(cls, folder, name, cells):
-        """A corner for runs outside signoff: the kit's corner sections and the project's cells."""
-        corner = CORNERS[name]
+    def standalone(cls, folder, name, cells, process=None, vdd=None, temp=None, passives=None):
+        """A corner for runs outside signoff: the kit's corner sections and the project's cells.
+
+        name is a sign-off corner, whose process, supply, temperature and passive corner the other arguments
+        can each replace (passives sets the rppd and cap corners together), so that the same call gives the
+        crossings of process, supply and temperature.
+        """
+        if name in CORNERS:
+            corner = dict(CORNERS[name])
+        elif None in (process, vdd, temp, passives):
+            raise SimulationError(f"{name} is no sign-off corner, so it needs its process, supply, temperature "
+                                  "and passive corner")
+        else:
+            corner = {}
+        for key, value in (("process", process), ("vdd", vdd), ("temp", temp), ("res", passives), ("cap", passives)):
+            if value is not None:
+                corner[key] = value
+        if corner["process"] not in PROCESSES or corner["res"] not in PASSIVES or corner["cap"] not in PASSIVES:
+            raise SimulationError(f"{name}: no kit corner section for process {corner['process']}, "
+                                  f"rppd {corner['res']} or cap {corner['cap']}")
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         models = kit_root() / "libs.tech" / "ngspice" / "models"

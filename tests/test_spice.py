@@ -112,3 +112,31 @@ def test_corner_run_needs_every_required_figure(corner):
     with pytest.raises(spice.SimulationError, match="missing figures: figure_z"):
         corner.run("stand_in", "* plain", required=("figure_a", "figure_z"))
 
+
+
+# Standalone corners
+
+def test_standalone_sign_off_corner_keeps_its_sections(tmp_path):
+    corner = spice.Corner.standalone(tmp_path / "ss", "ss", ("bias",))
+    header = (tmp_path / "ss" / "header.spice").read_text()
+    assert "mos_ss" in header and "res_wcs" in header and "cap_wcs" in header
+    assert ".temp 125" in header and ".param vdd=1.14" in header
+    assert (corner.vdd, corner.temp) == (1.14, 125)
+
+
+def test_standalone_crossing_takes_every_setting(tmp_path):
+    corner = spice.Corner.standalone(tmp_path / "x", "ff_1v14_125_wcs", ("bias",), process="ff", vdd=1.14, temp=125,
+                                     passives="wcs")
+    header = (tmp_path / "x" / "header.spice").read_text()
+    assert "mos_ff" in header and "res_wcs" in header and "cap_wcs" in header
+    assert ".temp 125" in header and ".param vdd=1.14" in header
+    assert corner.name == "ff_1v14_125_wcs"
+    assert "set num_threads=1" in (tmp_path / "x" / ".spiceinit").read_text()
+
+
+def test_standalone_crossing_needs_every_setting_and_a_kit_section(tmp_path):
+    with pytest.raises(spice.SimulationError, match="needs its process"):
+        spice.Corner.standalone(tmp_path / "x", "crossing", ("bias",), process="ss", vdd=1.14, temp=-40)
+    with pytest.raises(spice.SimulationError, match="no kit corner section"):
+        spice.Corner.standalone(tmp_path / "y", "crossing", ("bias",), process="sf", vdd=1.14, temp=-40,
+                                passives="wcs")
