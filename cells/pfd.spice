@@ -22,9 +22,9 @@ xbothinvp both both_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 
 * delay the reset
 xresr both both_rc vss rppd w=0.5u l=19u b=0 ; sets the pulse width with the replica RC
-xresc both_rc vss cap_cmim w=4.1u l=4.08u ; sets the pulse width with the replica RC
-xres1n reset_x both_rc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sharp switching on the slow RC ramp
-xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sharp switching on the slow RC ramp
+xresc both_rc vss cap_cmim w=3.53u l=3.53u ; the whole RC difference, since the replica nodes carry no capacitor
+xres1n reset_x both_rc vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide and PMOS-heavy, so its delay on the slow ramp moves little with process and supply
+xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide and PMOS-heavy, two fingers to halve the drain load
 xres2n reset_p reset_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fans out to two drivers
 xres2p reset_p reset_x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fans out to two drivers
 xres3n reset_n reset_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives both gating stages
@@ -33,18 +33,18 @@ xres4n reset_b reset_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xres4p reset_b reset_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the reset inputs of both flip-flops
 
 * delay the up set edge
-* The set edges pass a copy of the reset path with a smaller RC. The output pulse is then the RC difference,
-* because the gate delays cancel, and it stays within 150 to 250 ps where plain gate delay spreads too far.
+* The set edges pass a copy of the reset path whose RC node carries only the detector's gate. The output pulse
+* is then the RC difference, because the gate delays cancel, and it stays within 150 to 250 ps where plain gate
+* delay spreads too far.
 xuprep1 up_r1 up_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep2 up_r1 high vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep3 up_r1 up_q uprep_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep4 uprep_s high vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep5n up_r2 up_r1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copies the reset path
 xuprep5p up_r2 up_r1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copies the reset path
-xuprepr up_r2 up_r3 vss rppd w=0.5u l=19u b=0 ; shorter than the reset RC by the pulse width
-xuprepc up_r3 vss cap_cmim w=2u l=2u ; shorter than the reset RC by the pulse width
-xuprep6n up_r4 up_r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
-xuprep6p up_r4 up_r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copies the reset path
+xuprepr up_r2 up_r3 vss rppd w=0.5u l=19u b=0 ; loaded by the detector gate alone, which the reset RC also carries
+xuprep6n up_r4 up_r3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same ramp detector as the reset path
+xuprep6p up_r4 up_r3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; same ramp detector as the reset path
 xuprep7n up_r5 up_r4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies the reset path
 xuprep7p up_r5 up_r4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep8 up_qd vdd up_r5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pass gate matches the reset driver delay
@@ -57,10 +57,9 @@ xdnrep3 dn_r1 dn_q dnrep_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xdnrep4 dnrep_s high vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xdnrep5n dn_r2 dn_r1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copies the reset path
 xdnrep5p dn_r2 dn_r1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copies the reset path
-xdnrepr dn_r2 dn_r3 vss rppd w=0.5u l=19u b=0 ; shorter than the reset RC by the pulse width
-xdnrepc dn_r3 vss cap_cmim w=2u l=2u ; shorter than the reset RC by the pulse width
-xdnrep6n dn_r4 dn_r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
-xdnrep6p dn_r4 dn_r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copies the reset path
+xdnrepr dn_r2 dn_r3 vss rppd w=0.5u l=19u b=0 ; loaded by the detector gate alone, which the reset RC also carries
+xdnrep6n dn_r4 dn_r3 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same ramp detector as the reset path
+xdnrep6p dn_r4 dn_r3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; same ramp detector as the reset path
 xdnrep7n dn_r5 dn_r4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies the reset path
 xdnrep7p dn_r5 dn_r4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xdnrep8 dn_qd vdd dn_r5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pass gate matches the reset driver delay
@@ -104,13 +103,15 @@ xrefdly2 ref_dly2 ref_dly1 vdd vss sg13g2_dlygate4sd3_1
 xrefdly3 ref_dly3 ref_dly2 vdd vss sg13g2_dlygate4sd3_1
 xrefdly4 ref_dly4 ref_dly3 vdd vss sg13g2_dlygate4sd3_1
 xrefdly5 ref_dly5 ref_dly4 vdd vss sg13g2_dlygate4sd3_1
-xrefdly6 ref_dly ref_dly5 vdd vss sg13g2_dlygate4sd2_1
+xrefdly6 ref_dly6 ref_dly5 vdd vss sg13g2_dlygate4sd2_1
+xrefdly7 ref_dly ref_dly6 vdd vss sg13g2_buf_1 ; makes up for the set path's longer latency
 xfbdly1 fb_dly1 fb_buf vdd vss sg13g2_dlygate4sd3_1
 xfbdly2 fb_dly2 fb_dly1 vdd vss sg13g2_dlygate4sd3_1
 xfbdly3 fb_dly3 fb_dly2 vdd vss sg13g2_dlygate4sd3_1
 xfbdly4 fb_dly4 fb_dly3 vdd vss sg13g2_dlygate4sd3_1
 xfbdly5 fb_dly5 fb_dly4 vdd vss sg13g2_dlygate4sd3_1
-xfbdly6 fb_dly fb_dly5 vdd vss sg13g2_dlygate4sd2_1
+xfbdly6 fb_dly6 fb_dly5 vdd vss sg13g2_dlygate4sd2_1
+xfbdly7 fb_dly fb_dly6 vdd vss sg13g2_buf_1 ; makes up for the set path's longer latency
 
 * sample the window
 * The window flip-flops take the active-low gated pulses, so early and late come from Q_N.
