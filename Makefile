@@ -10,7 +10,7 @@ COSIM := build/cosim/hualock_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test budget benchmark loop loop-full signoff test clean
+.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test budget benchmark loop loop-full crossings signoff test clean
 
 all: cosim model
 
@@ -61,6 +61,10 @@ loop: cosim
 # The whole transistor loop at the typical corner, N = 9
 loop-full: cosim
 	scripts/characterise loop-full --corner tt --folder build/loop-full
+
+# Every block bench once at the crossings of process, supply and temperature, outside signoff
+crossings: model
+	scripts/crossings --folder build/crossings
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
