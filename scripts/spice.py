@@ -22,7 +22,11 @@ PASSIVES = ("typ", "wcs", "bcs")
 
 
 class SimulationError(Exception):
-    """An ngspice run that failed or left no usable result."""
+    """An ngspice run that failed or left no usable result, with the CPU seconds of that run when it ran."""
+
+    def __init__(self, message, cpu=None):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def say(message):
@@ -130,13 +134,13 @@ class Corner:
         failure = FAILURE.search(text)
         if failure:
             line = text[failure.start():].splitlines()[0].strip()
-            raise SimulationError(f"{name}: {line}; see {log}")
+            raise SimulationError(f"{name}: {line}; see {log}", cpu)
         if status != 0:
-            raise SimulationError(f"{name}: ngspice exited {status}; see {log}")
+            raise SimulationError(f"{name}: ngspice exited {status}; see {log}", cpu)
         try:
             figures = figure_map(text, required)
         except MeasureError as error:
-            raise SimulationError(f"{name}: {error}; see {log}") from None
+            raise SimulationError(f"{name}: {error}; see {log}", cpu) from None
         say(f"finished {name} at {self.name} in {cpu:.1f} s of CPU")
         return figures, text, cpu
 

@@ -198,3 +198,9 @@ def test_failed_bench_shows_as_missed():
     assert crossings.cell_text(pulse, "bad") == "**missed** (pfd: ngspice exited 1)"
     plain = next(row for row in rows if row.label == "tpulse_ps")
     assert crossings.cell_text(plain, "bad").startswith("not given")
+
+
+def test_stopped_points_of_the_ring_bench():
+    log = "band 0 vtune 0.3: 0 MHz\nband 0 vtune 0.4: 0 MHz\nband 0 vtune 0.5: 222.6 MHz\nband 6 vtune 0.4: 0 MHz\n"
+    assert crossings.stopped_points(log) == " (no frequency measured at band 0 0.3, 0.4 V; band 6 0.4 V)"
+    assert crossings.stopped_points("band 0 vtune 0.3: 298.2 MHz\n") == ""

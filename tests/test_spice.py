@@ -104,8 +104,9 @@ def test_corner_run_returns_figures_and_own_cpu(corner):
 @pytest.mark.parametrize("body, message", [("* CRASH", "exited 2"), ("* FAIL", "no such vector"),
                                            ("* INFINITE", "not finite")])
 def test_corner_run_failures(corner, body, message):
-    with pytest.raises(spice.SimulationError, match=message):
+    with pytest.raises(spice.SimulationError, match=message) as caught:
         corner.run("stand_in", body, required=("figure_a", "figure_c"))
+    assert caught.value.cpu == pytest.approx(0.3, abs=0.12)
 
 
 def test_corner_run_needs_every_required_figure(corner):
