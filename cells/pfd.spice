@@ -22,7 +22,7 @@ xbothinvp both both_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 
 * delay the reset
 xresr both both_rc vss rppd w=0.5u l=19u b=0 ; sets the pulse width with the replica RC
-xresc both_rc vss cap_cmim w=3.53u l=3.53u ; the whole RC difference, since the replica nodes carry no capacitor
+xresc both_rc vss cap_cmim w=3.55u l=3.55u ; the whole RC difference, since the replica nodes carry no capacitor
 xres1n reset_x both_rc vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide and PMOS-heavy, so its delay on the slow ramp moves little with process and supply
 xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide and PMOS-heavy, two fingers to halve the drain load
 xres2n reset_p reset_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fans out to two drivers

@@ -47,6 +47,29 @@ Flags at zero offset
    With a 0.7 ns window delay, early and late fired at zero offset, because the set-path latency plus the
    pulse reached the sampling edge. The window delay is now five dlygate4sd3 and one dlygate4sd2.
 
+Pulse over 250 ps at the slow, cold crossing
+   At ss, 1.14 V and -40 C with rppd and cap_cmim at wcs the reset pulse was 260.6 ps, and over the three
+   corners and the eight crossings it spread from 153.0 to 260.6 ps (``pfd`` bench on standalone corners). The
+   passive corners alone move the RC difference by a factor of 1.49, which leaves a factor of 1.12 of the
+   150 to 250 ps window for process, supply and temperature. Most of the rest came from the inverter that
+   detects each slow RC ramp. From the ramp's half-supply point to its own output it took 160 ps in the reset
+   path and 100 ps in the replica at that crossing, against 90 and 63 ps at tt, because a narrow detector at
+   low supply and cold needs more overdrive before it swings, and the slower reset ramp takes longer to give
+   it. Both detectors are now 2 um NMOS and 8 um PMOS in two fingers, the replica nodes carry only the
+   detector's gate (the reset capacitor lost the replica's 6 fF), and a kit buffer on each window clock makes
+   up for part of the 70 ps that the set path gained. A second RC stage with a falling ramp, a PMOS gate
+   capacitor in place of cap_cmim, and detectors at L = 0.5 um each widened the spread instead.
+
+   The pulse is now 194.7, 244.6 and 155.7 ps at tt, ss and ff, and 152.3 to 245.8 ps at the crossings
+   (``pfd`` bench on standalone corners), so only 2 to 4 ps are left at each end, at ss and -40 C with the
+   passives at bcs and at wcs. The other figures moved by small amounts. The window threshold moved by one
+   53 ps step of the bench's search at tt and ff (0.964 and 0.645 ns against 1.017 and 0.698 ns), its late
+   side by one step at ss (1.548 ns), and by one step towards 1 ns at the four fast crossings. The skew rose at
+   tt (2.0 to 2.8 ps) and at three slow crossings (at most 4.2 to 5.2 ps) and fell at the other cases, and its
+   worst case over all eleven went from 5.9 to 5.7 ps. The miss delay did not change. The crossings page
+   (``make crossings``) comes from the run before the last 1% on the reset capacitor, in which ss, 1.14 V,
+   -40 C and bcs still gave 149.2 ps.
+
 Divider
 -------
 
