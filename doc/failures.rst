@@ -64,7 +64,8 @@ Pulse over 250 ps at the slow, cold crossing
    (``pfd`` bench on standalone corners), so only 2 to 4 ps are left at each end, at ss and -40 C with the
    passives at bcs and at wcs. The other figures moved by small amounts. The window threshold moved by one
    53 ps step of the bench's search at tt and ff (0.964 and 0.645 ns against 1.017 and 0.698 ns), its late
-   side by one step at ss (1.548 ns), and by one step towards 1 ns at the four fast crossings. The skew rose at
+   side by one step at ss (1.548 ns), and one step lower at the four fast crossings, closer to 1 ns at three of
+   them. The skew rose at
    tt (2.0 to 2.8 ps) and at three slow crossings (at most 4.2 to 5.2 ps) and fell at the other cases, and its
    worst case over all eleven went from 5.9 to 5.7 ps. The miss delay did not change. The crossings page
    (``make crossings``) comes from the run before the last 1% on the reset capacitor, in which ss, 1.14 V,
