@@ -60,16 +60,15 @@ Pulse over 250 ps at the slow, cold crossing
    up for part of the 70 ps that the set path gained. A second RC stage with a falling ramp, a PMOS gate
    capacitor in place of cap_cmim, and detectors at L = 0.5 um each widened the spread instead.
 
-   The pulse is now 194.7, 244.6 and 155.7 ps at tt, ss and ff, and 152.3 to 245.8 ps at the crossings
-   (``pfd`` bench on standalone corners), so only 2 to 4 ps are left at each end, at ss and -40 C with the
-   passives at bcs and at wcs. The other figures moved by small amounts. The window threshold moved by one
-   53 ps step of the bench's search at tt and ff (0.964 and 0.645 ns against 1.017 and 0.698 ns), its late
-   side by one step at ss (1.548 ns), and one step lower at the four fast crossings, closer to 1 ns at three of
-   them. The skew rose at
+   The pulse is now 194.7, 244.6 and 155.7 ps at tt, ss and ff, and 152.3 to 245.8 ps at the crossings (``pfd``
+   bench on standalone corners), so only 2 to 4 ps are left at each end, at ss and -40 C with the passives at bcs
+   and at wcs. The other figures moved by small amounts. The window threshold moved by one 53 ps step of the
+   bench's search at tt and ff (0.964 and 0.645 ns against 1.017 and 0.698 ns), its late side by one step at ss
+   (1.548 ns), and one step lower at the four fast crossings, closer to 1 ns at three of them. The skew rose at
    tt (2.0 to 2.8 ps) and at three slow crossings (at most 4.2 to 5.2 ps) and fell at the other cases, and its
-   worst case over all eleven went from 5.9 to 5.7 ps. The miss delay did not change. The crossings page
-   (``make crossings``) comes from the run before the last 1% on the reset capacitor, in which ss, 1.14 V,
-   -40 C and bcs still gave 149.2 ps.
+   worst case over all eleven went from 5.9 to 5.7 ps. The miss delay did not change. The crossings page (``make
+   crossings``) comes from the run before the last 1% on the reset capacitor, in which ss, 1.14 V, -40 C and bcs
+   still gave 149.2 ps.
 
 Divider
 -------
