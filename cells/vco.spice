@@ -17,7 +17,7 @@ xrtune tune_source tune_mid vss rppd w=0.5u l=34u b=0 ; about 18 kohm, sets the 
 xrtune_rising tune_mid tune_return vss rsil w=0.5u l=340u b=0 ; about 5 kohm of silicided poly, whose rise with temperature flattens the drift over vtune
 xmtune_switch tune_return en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; enable, under 1% of the degeneration
 xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vsg keeps the V-to-I saturated at 0.9 V
-xmtune_copy ibias ptune vdd vdd sg13_lv_pmos w=3.6u l=0.26u as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 0.9x the tuning current into the input diode
+xmtune_copy ibias ptune vdd vdd sg13_lv_pmos w=2.9u l=0.26u as=0.986p ad=0.986p ps=6.48u pd=6.48u ; 0.73x the tuning current into the input diode
 
 * starving references
 xmbias_in ibias ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u ; input diode, 0.5 um fingers as in the starving NMOS
