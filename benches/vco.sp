@@ -220,7 +220,8 @@ if start_run < 0
 end
 
 * Time the settling after a band change at 0.6 V, from band 0 to band 7, where every
-* switched-out plate must settle, and back. The frequency has settled from the first rising
+* switched-out plate must settle, and back. The runs last 100 ns so that band 0 at ss and
+* -40 C still gives sixteen edges after the change. The frequency has settled from the first rising
 * edge of p0 after which every period stays within 0.5% of the mean of the last eight; one
 * count of the band search is about 0.7%.
 echo "band change"
@@ -238,7 +239,7 @@ foreach from 0 7
   alterparam band1_to = $&to_bit
   alterparam band0_to = $&to_bit
   reset
-  tran 20p 60n
+  tran 20p 100n
   let t_change = 10.1e-9
   let t_final = -1
   meas tran t_final when v(p0)=$&half rise=last

@@ -119,9 +119,9 @@ Second review
    * - S2
      - The band chosen at start-up leaves about 5% of tuning for later drift, and nothing recalibrates.
      - serious
-     - Still open. Ring drift over temperature and supply must stay below the tuning left on each side.
-     - Row lock_hold_temperature on the temperature bench, which calibrates at one extreme and holds lock at
-       the other, is not built yet.
+     - Closed by the `temperature` bench. The band that calibration picks at one extreme must hold N times
+       62.5 MHz inside 0.3 to 0.9 V at the other, for N = 6 to 9 and both directions.
+     - Row lock_hold_temperature (``hold_margin_mv``) at every corner.
    * - S3
      - Lock stayed high through a reference dropout, so a relock time could read zero.
      - serious
@@ -147,8 +147,9 @@ Second review
 Review of the first transistor loop
 -----------------------------------
 
-The first transistor loop was reviewed against the revised architecture and its measured figures. T1 and T2
-belong to the ring, whose repair for temperature is not built yet.
+The first transistor loop was reviewed against the revised architecture and its measured figures. T1, T2
+and T7 were answered by a bias that is nearly flat over temperature, held band-bank plates and the
+`temperature` bench.
 
 .. list-table::
    :header-rows: 1
@@ -163,15 +164,20 @@ belong to the ring, whose repair for temperature is not built yet.
      - The ring runs 60 to 85% faster at 125 C than at -40 C at the same band and control voltage, which the
        sign-off corners hide.
      - serious
-     - Open. The starving current must be nearly flat over temperature.
-     - Rows osc_low_end_temperature, osc_high_end_temperature and band_overlap_temperature on the temperature
-       bench, which is not built yet (signoff/pending).
+     - Fixed in the bias and the ring. The ring's fixed current is a Vgs over rppd that falls 28% from -40 to
+       125 C, and the V-to-I's degeneration has a share of rsil. The drift at a fixed band and control voltage
+       is now -6.6 to +6.7% over process and supply (1.8% or less at tt), against the plan's 5%, because the
+       ring's own drift follows the supply (signoff/pending, ``ring-drift``).
+     - Rows osc_low_end_temperature, osc_high_end_temperature, band_overlap_temperature and
+       lock_hold_temperature on the `temperature` bench at every corner, which also prints ``drift_pct``.
+       ``make crossings`` gives the range at the eight crossing cases.
    * - T2
      - Switched-out band capacitors float, and the ring crept from 555 to 580 MHz at ss in the ten-cycle run.
      - serious
-     - Open. Every switched-out bottom plate must be held.
-     - The ring bench prints ``ring_start_ns`` (69 ns at tt, 109 ns at ss). transistor_correction at ss stays
-       in signoff/pending.
+     - Fixed. A weak PMOS holds every switched-out bottom plate near vdd.
+     - The ring bench prints ``band_settle_ns``, the settling within 0.5% after a change from band 0 to band 7
+       and back, and row transistor_correction at every corner. The start from enable (``ring_start_ns``)
+       is still slower than 20 ns (signoff/pending, ``ring-enable``).
    * - T3
      - Overlapping runs counted each other's CPU.
      - minor
@@ -206,8 +212,10 @@ belong to the ring, whose repair for temperature is not built yet.
      - The pump current doubles from -40 to 125 C, so a loop trimmed at one extreme misses its bandwidth at
        the other.
      - serious
-     - Open. The pump's current spans 7.3 to 20.7 uA at code 16 between the two crossings.
-     - Rows bandwidth_low_temperature and bandwidth_high_temperature, not built yet.
+     - Fixed. The pump takes 0.3 of the beta multiplier's rising current and 0.7 of the falling current, and
+       moves by under 2% from -40 to 125 C at tt.
+     - Rows bandwidth_low_temperature and bandwidth_high_temperature on the `temperature` bench: the model trims
+       at one extreme and the linear loop runs at the other, N = 6 and 9, both directions.
    * - T8
      - The benches would grow past the CPU budget.
      - serious

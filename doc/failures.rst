@@ -15,6 +15,12 @@ Slow start
    With W = 8 um, L = 2 um mirrors the gates carried about 0.7 pF and start-up took 86 ns at tt and 127 ns at
    ss. L = 1 um brought it to 27 to 45 ns over the corners (`bias` bench).
 
+Pump current over temperature
+   From the beta multiplier alone the pump's current rose 79% from -40 to 125 C, so a loop trimmed at one
+   extreme left its bandwidth window at the other. The pump now takes 0.3 of the beta multiplier's rising
+   current and 0.7 of the falling current of the ring's bias: 13.87 and 14.11 uA up current at 0.6 V and -40
+   and 125 C at tt (temperature bench, ``signoff sim`` of commit 05d3046, whose bias feeds the pump as now).
+
 Charge pump
 -----------
 
@@ -102,10 +108,50 @@ Weak tuning at ss
    the cost of 55 to 58% tuning at tt.
 
 Range lost at the crossing corners
-   The ring's frequency follows its starving current almost one to one, and the bias gives 12.6 uA at ss
-   and -40 C and 32.0 uA at ff, 125 C and 1.14 V, so band 7 tops out at 551.4 MHz in the first and band 0
-   bottoms out at 505.1 MHz in the second (vco bench outside CI). A flatter ring bias is needed and the item
-   is open.
+   The ring's frequency followed its starving current almost one to one, and the beta multiplier gave
+   12.6 uA at ss and -40 C and 32.0 uA at ff, 125 C and 1.14 V, so band 7 topped out at 551.4 MHz in the first
+   and band 0 bottomed out at 505.1 MHz in the second (vco bench outside CI). The bias now gives the ring a
+   current that falls slightly with temperature (next entry), and the crossings page (``make crossings``)
+   gives the range at every crossing.
+
+Frequency drift over temperature
+   At a fixed band and control voltage the ring ran 60 to 85% faster at 125 C than at -40 C. The beta
+   multiplier's current rose 79% over that range, the V-to-I's current at 0.6 V rose 23% as its threshold
+   fell, and the ring itself, fed from a fixed 30 uA, still ran 6 to 13% faster when hot (ff at 1.26 V to ss
+   at 1.14 V). The ring's fixed current now comes from the Vgs of a near-weak-inversion device forced across
+   rppd (xmvgs, xmfollow and xrctat in the bias), which falls 28% from -40 to 125 C and hardly moves with
+   process, because Vgs and rppd rise together at ss. The V-to-I has 5 kohm of its 23 kohm degeneration in
+   rsil, whose +3100 ppm/K takes the drift at 0.9 V down to that at 0.3 V. Ring points of the ring bench at
+   -40 and 125 C on commit 3de0081 (outside CI) now drift from -6.6% (band 7, ff, 1.26 V) to +6.7% (band 0 at
+   VP, ss, 1.14 V), and by 1.8% or less at tt. That is over the plan's 5%. The sign follows the supply at both
+   processes, +4 to +7% at 1.14 V and -7 to -3% at 1.26 V, because the four-device stack of each half stage
+   has less headroom when cold. A regulated ring supply would remove that term and is the next step.
+
+Floating band-bank plates
+   A switched-out band capacitor left its bottom plate on the off switch alone, so the plate's voltage was set
+   by junction leakage. From the operating point of a deck without the ring, the ring at ss crept from 555 to
+   580 MHz over 150 ns with vtune nearly still, and the ten-cycle run's correction read 2.81. A weak PMOS
+   (xmhold) now holds each switched-out plate near vdd, which also keeps the switch's junction reverse-biased.
+   After a change from band 0 to band 7 and back at 0.6 V the frequency stays within 0.5% after 8 to 10 ns
+   (``band_settle_ns``).
+
+Band 0 above the N = 6 target at VP
+   The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
+   411 MHz at VP, above the 367.2 MHz that the band search needs for N = 6, so calibration would fail there.
+   The ring now runs 13% slower, with 18% less fixed and tuning current: 356 MHz at VP at ff, 1.26 V and
+   -40 C. Band 7 at 0.9 V still reaches 664 MHz at ss, 1.14 V and -40 C, but that is under the 703 MHz that the
+   plan keeps for extraction. Both ends cannot hold with a binary bank whose steps stay under 15%.
+
+Tuning spread over process
+   Each band tunes 39 to 43% at ss and 1.14 V, 48 to 53% at tt and 61 to 62% at ff and 1.26 V, against the
+   plan's 35 to 45%. The V-to-I's current at 0.9 V is 1.6 times larger at ff than at ss (its threshold and
+   rppd), while the fixed current hardly moves with process. A fixed current that tracked the V-to-I would
+   need a Vth-free V-to-I, which an input range of 0.3 to 0.9 V on 1.14 V does not allow without a
+   rail-to-rail amplifier.
+
+Ring bench window
+   Band 0 at ss and -40 C runs below 280 MHz, so the 14 ns tuning runs saw only two rising edges after their
+   4 ns start, and the bench printed an error. It now measures over one whole period or more.
 
 Logic
 -----
