@@ -46,11 +46,12 @@ module hualock_sequencer (
   // TRIM_K N fine / (TRIM_FIXED_CODE difference) with TRIM_K =
   // 64 TRIM_FIXED_CODE G (1 + Rp/R) / fref. TRIM_K is held in sixteenths.
   // G = 1.185e7 Hz with the nominal filter, Rp/R = 0.0929 and a fixed code
-  // of 28 give 371.36, which is set 3% lower, to 360, because the large test
-  // step reads the tuning curve's mean slope above VP, and at ss that is up to
-  // 9.6% steeper than the slope at the lock point.
+  // of 28 give 371.36, which is set 9% lower, to 337.5, because the large test
+  // step reads the tuning curve's mean slope above VP, which is steeper than
+  // the slope at the lock point. That value centres the trimmed low gain of
+  // N = 6 and 9 at tt on 2.6 MHz with the ring that is flat over temperature.
   localparam int TRIM_FIXED_CODE   = 28;
-  localparam int TRIM_K_SIXTEENTHS = 5760;
+  localparam int TRIM_K_SIXTEENTHS = 5400;
 
   // Four coarse differences of 192 counts or more mark a test step near the
   // top of the pump's linear range, and the fine pair then runs at half the
