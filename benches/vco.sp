@@ -178,7 +178,8 @@ end
 * Time the ring's start from its own enable with the bias already running, at band 4
 * and 0.4 V, where calibration starts. The ring runs from the first rising edge of p0
 * after which every period stays within 1% of the mean of the last four. The starving
-* gates charge slowly from the input diode (about 70 ns at tt), so the run lasts 150 ns.
+* gates charge slowly from the input diode (about 70 ns at tt, longer at ss and -40 C),
+* so the run lasts 250 ns.
 echo "ring start"
 alterparam band2_v = 1
 alterparam band1_v = 0
@@ -186,15 +187,15 @@ alterparam band0_v = 0
 alterparam vtune_v = 0.4
 alterparam ring_from = 0
 reset
-tran 40p 150n
+tran 40p 250n
 let t_enable = -1
 let t_final = -1
 meas tran t_enable when v(ring_en)=$&half rise=1
 meas tran t_final when v(p0)=$&half rise=last
-let edges = vector(60)*0
+let edges = vector(100)*0
 let count = 0
 let t_edge = t_enable
-while t_edge < t_final & count < 60
+while t_edge < t_final & count < 100
   let t_from = t_edge + 1e-12
   meas tran t_edge when v(p0)=$&half rise=1 td=$&t_from
   let edges[count] = t_edge
