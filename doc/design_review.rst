@@ -134,7 +134,7 @@ Second review
      - serious
      - Fixed with T5 below. The code unit was halved and the trim runs at code 28, or at 14 when a coarse
        count shows a large step.
-     - `lpf` bench prints ``vtest_v``: 0.805 V at tt and ff and 0.859 V at ss. At ff, 125 C and 1.14 V the
+     - `lpf` bench prints ``vtest_v``: 0.837, 0.815 and 0.875 V at tt, ss and ff (run D in the README). At ff, 125 C and 1.14 V the
        full code reaches 0.953 V with up and down still within 2.6% (own deck outside CI), and the coarse
        count halves the code there when the ring is fast.
    * - S5
@@ -187,16 +187,17 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
    * - T4
      - A 2.45 MHz trim target left 6% below the window, and codes near 8 step by 12.5%.
      - serious
-     - Fixed. The trim targets 2.6 MHz and rounds to the nearest code. The pump's code unit was halved, so the
-       linear loop predicts trimmed codes of 13.7 to 26.5 over tt, ss and ff and N = 6 to 9.
+     - Fixed. The trim targets 2.6 MHz and rounds to the nearest code. The pump's code unit was halved, and the
+       model's trim chooses codes of 13 to 22 over tt, ss and ff and N = 6 to 9 (run D in the README).
      - Model rows bandwidth_low_n6, bandwidth_low_n9, bandwidth_high_n6 and bandwidth_high_n9 on the `blocks`
-       bench at every corner, with the codes that the model's trim chose. The crossing corners wait for the
-       ring's repair.
+       bench at every corner, with the codes that the model's trim chose. ``make crossings`` has not yet run on
+       the ring that is flat over temperature (signoff/pending, ``crossings``).
    * - T5
      - The trim's test step left the pump's linear range, or left too few counts.
      - serious
      - Fixed. The trim runs at code 28 and halves it after a 16-cycle coarse count whose difference, scaled
-       to 64 cycles, is 192 or more. The linear loop predicts count differences of 91 or more.
+       to 64 cycles, is 192 or more. The model's trim gives count differences of 101 or more at tt, ss and ff
+       (run D).
      - `lpf` bench ``vtest_v`` at every corner, the model's ``trim_diff_nN``, trim cases in the logic bench and
        in the RTL testbench (case i, ideal codes 8 to 28 with 20 start phases).
    * - T6

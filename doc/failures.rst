@@ -143,8 +143,8 @@ Band 0 above the N = 6 target at VP
    plan keeps for extraction. Both ends cannot hold with a binary bank whose steps stay under 15%.
 
 Tuning spread over process
-   Each band tunes 39 to 43% at ss and 1.14 V, 48 to 53% at tt and 61 to 62% at ff and 1.26 V, against the
-   plan's 35 to 45%. The V-to-I's current at 0.9 V is 1.6 times larger at ff than at ss (its threshold and
+   Each band tunes 39 to 43% at ss, 49 to 53% at tt and 61 to 64% at ff (blocks bench, run D in the README),
+   against the plan's 35 to 45%, and the largest band step is 15.4% at ss against 15%. The V-to-I's current at 0.9 V is 1.6 times larger at ff than at ss (its threshold and
    rppd), while the fixed current hardly moves with process. A fixed current that tracked the V-to-I would
    need a Vth-free V-to-I, which an input range of 0.3 to 0.9 V on 1.14 V does not allow without a
    rail-to-rail amplifier.
