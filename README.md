@@ -91,9 +91,9 @@ is `make loop-full`, which predates the ring that is flat over temperature.
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
 calibrated at one extreme is taken from the model's cold start on that extreme's parameter file, and its
-bandwidth from the model's linear loop at the other extreme with that band and code. The ring's drift at
-tt is 2.3% at most. At ss and 1.14 V it runs up to 6.7% faster when hot, and at ff and 1.26 V up to 6.6%
-slower (signoff/pending, `ring-drift`).
+bandwidth from the model's linear loop at the other extreme with that band and code. The ring's drift is
+2.3% at most at tt, but 7.5% at ss, where it runs faster when hot, and 6.4% at ff, where it runs slower when
+hot (signoff/pending, `ring-drift`).
 
 ### CPU
 
@@ -217,8 +217,8 @@ curve from the ring bench, writes the parameter file and then runs these side by
 | Phase steps, low and high gain | as the settling run | as the settling run | d_cosim, fixed low or fixed high gain | `overshoot_<gain>_spice_pct`, `settling_<gain>_spice_ns` |
 | Model phase steps | none | the model on the bench's own parameter file | Verilated RTL, fixed low or fixed high gain | `overshoot_<gain>_model_pct`, `settling_<gain>_model_ns`, `overshoot_error_pct`, `settling_error_pct` |
 
-The settling run starts from the band that the search rule keeps, code 18 (the code that the trim picks at
-tt and N = 9) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
+The settling run starts from the band that the search rule keeps, code 18 (among the codes that the trim
+picks at N = 9, 13 at ff to 22 at ss) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
 N = 9 with vctrl held at the lock voltage for the first 120 ns, and move the reference 30 degrees earlier
 at reference edge 22 (low gain) or 40 (high gain), and run 1.2 us (low gain) or 0.7 us (high gain) past the step. The overshoot is the error's excursion past zero and the
 settling time the last time it lies outside 5% of the step; the agreement rows give the worse gain mode's
