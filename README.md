@@ -29,8 +29,11 @@ Run D is `signoff sim signoff/hualock.toml blocks temperature loop` at tt, ss an
 cells of this revision (commit 3de0081 for tt and ff, and the same cells with the ring bench's longer
 band-change and start runs for ss). The model rows come from the model of this revision, whose trim constant
 is 6% lower than in the model that the benches of run D called, run on the parameter files that run D's
-benches wrote (`hualock.params`, `hualock_cold.params` and `hualock_hot.params` in their run folders). Run C
-is `make loop-full`, which predates the ring that is flat over temperature.
+benches wrote (`hualock.params`, `hualock_cold.params` and `hualock_hot.params` in their run folders). The
+loop benches of run D at ss and ff were stopped before their settling runs ended, to free the cores for CI,
+so their figures there come from the phase-step and ten-cycle traces that they had written, read with the
+bench's own measurement code, and the settling run's rows at ss and ff are not given (n/a). Run C is
+`make loop-full`, which predates the ring that is flat over temperature.
 
 ### Specification rows
 
@@ -47,19 +50,19 @@ is `make loop-full`, which predates the ring that is flat over temperature.
 | Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.55 | 2.68 | 2.45 | model | D, blocks |
 | Peaking, low gain, N = 9 | at most 1.5 dB | 0.94 | 0.80 | 1.12 | model | D, blocks |
 | Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.17 | 5.47 | 4.92 | model | D, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 270.9 | n/a | 315.3 | schematic | D, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 823.9 | n/a | 912.5 | schematic | D, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 31.0 | n/a | 44.2 | schematic | D, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 145 | n/a | 137 | schematic | D, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.50 to 2.66 | n/a | 2.42 to 2.60 | model | D, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.06 to 5.39 | n/a | 4.79 to 5.15 | model | D, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | n/a | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
-| Static phase error, settling run | at most 100 ps | n/a | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | n/a | n/a | n/a | schematic | D, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | n/a | n/a | n/a | schematic | D, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | n/a | n/a | n/a | schematic | D, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | n/a | n/a | n/a | model and schematic | D, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | n/a | n/a | n/a | model and schematic | D, loop |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 270.9 | 229.7 | 315.3 | schematic | D, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 823.9 | 664.1 | 912.5 | schematic | D, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 31.0 | 21.2 | 44.2 | schematic | D, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 145 | 150 | 137 | schematic | D, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.50 to 2.66 | 2.41 to 2.82 | 2.42 to 2.60 | model | D, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.06 to 5.39 | 4.89 to 5.76 | 4.79 to 5.15 | model | D, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 131 | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
+| Static phase error, settling run | at most 100 ps | 8.8 | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | n/a | schematic | D, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.15 | 0.40 | n/a | schematic | D, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 2.98 | 2.43 | n/a | schematic | D, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 5.9 | 4.5 | 9.2 | model and schematic | D, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 8.9 | 18.8 | 2.7 | model and schematic | D, loop |
 
 ### Codes, phase steps and other figures
 
@@ -71,14 +74,14 @@ is `make loop-full`, which predates the ring that is flat over temperature.
 | VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | D, blocks |
 | Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 49 to 53% | 39 to 43% | 61 to 64% | schematic | D, blocks |
 | Largest band step at 0.3 V | 15% or less (same) | 14.3% | 15.4% | 12.8% | schematic | D, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 2.3 | n/a | 6.4 | schematic | D, temperature |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 2.3 | 7.5 | 6.4 | schematic | D, temperature |
 | Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 70.6 ns | 95.3 ns | 53.9 ns | schematic | D, blocks |
 | Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 11.7 ns | 13.3 ns | 10.5 ns | schematic | D, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | n/a ps; n/a ppm; n/a | n/a ps; n/a ppm; n/a | n/a ps; n/a ppm; n/a | schematic | D, loop |
-| Phase step, low gain: overshoot, settling deck and model |  | n/a%, n/a% | n/a%, n/a% | n/a%, n/a% | schematic; model | D, loop |
-| Phase step, low gain: 5% settling, settling deck and model |  | n/a, n/a ns | n/a, n/a ns | n/a, n/a ns | schematic; model | D, loop |
-| Phase step, high gain: overshoot, settling deck and model |  | n/a%, n/a% | n/a%, n/a% | n/a%, n/a% | schematic; model | D, loop |
-| Phase step, high gain: 5% settling, settling deck and model |  | n/a, n/a ns | n/a, n/a ns | n/a, n/a ns | schematic; model | D, loop |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 250 ps; -736 ppm; 2 | 225 ps; -752 ppm; n/a | n/a ps; n/a ppm; n/a | schematic | D, loop |
+| Phase step, low gain: overshoot, settling deck and model |  | 10.6%, 10.3% | 10.6%, 10.7% | 10.8%, 10.1% | schematic; model | D, loop |
+| Phase step, low gain: 5% settling, settling deck and model |  | 703, 765 ns | 847, 1007 ns | 601, 598 ns | schematic; model | D, loop |
+| Phase step, high gain: overshoot, settling deck and model |  | 11.5%, 10.8% | 11.5%, 11.0% | 11.9%, 10.8% | schematic; model | D, loop |
+| Phase step, high gain: 5% settling, settling deck and model |  | 361, 380 ns | 424, 485 ns | 305, 297 ns | schematic; model | D, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 18, linear estimate |  | 2.22 | 2.12 | 3.03 | schematic | D, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 18, linear estimate |  | 4.49 | 4.31 | 6.11 | schematic | D, blocks |
 | Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | D, blocks |
@@ -141,10 +144,10 @@ per CPU second for the model against 0.0017 us per CPU second for the settling r
 
 The tuning curves of the eight bands at tt are plotted in `doc/plots/tuning_tt.png`, the settling run at tt
 in `doc/plots/lock_tt.png`, and the phase steps of the settling deck and the model at tt in
-`doc/plots/step_tt.png`. They are generated by `scripts/plots` from the logs and traces of run A
-(`scripts/plots --blocks-log build/signoff/hualock/spec/blocks/tt/command.log --settle-data
-build/signoff/hualock/spec/loop/tt/loop_settle.txt --step-folder build/signoff/hualock/spec/loop/tt --run ...`),
-which needs matplotlib.
+`doc/plots/step_tt.png`. They are generated by `scripts/plots` from the logs and traces of run D
+(`scripts/plots --blocks-log build/campaign/spec/blocks/tt/command.log --settle-data
+build/campaign/spec/loop/tt/loop_settle.txt --step-folder build/campaign/spec/loop/tt --run ...`), which needs
+matplotlib.
 
 ## Tools
 
