@@ -81,6 +81,18 @@ class Options {
   std::map<std::string, std::string> values_;
 };
 
+// Linear loop in low and high gain at a band and code, each name carrying tail before its unit
+void emit_linear_loop(const Parameters& parameters, int ratio, int band, int code, const std::string& tail) {
+  LinearLoop low = linear_loop(parameters, ratio, band, code, 0);
+  LinearLoop high = linear_loop(parameters, ratio, band, code, 3);
+  emit("vlock" + tail + "_v", low.lock_voltage_v);
+  emit("kvco" + tail + "_mhz_per_v", low.oscillator_gain_hz_per_v / 1e6);
+  emit("bw_low" + tail + "_mhz", low.response.bandwidth_hz / 1e6);
+  emit("peaking_low" + tail + "_db", low.response.peaking_db);
+  emit("bw_high" + tail + "_mhz", high.response.bandwidth_hz / 1e6);
+  emit("peaking_high" + tail + "_db", high.response.peaking_db);
+}
+
 struct Figures {
   bool failed = false;
   std::map<int, ColdStartCase> first_case;   // phase 0 at each ratio
@@ -168,14 +180,7 @@ void bandwidth(const Parameters& parameters, Figures& figures, bool print_codes)
       emit("code" + suffix(ratio), run.code);
     }
     try {
-      LinearLoop low = linear_loop(parameters, ratio, run.band, run.code, 0);
-      LinearLoop high = linear_loop(parameters, ratio, run.band, run.code, 3);
-      emit("vlock" + suffix(ratio) + "_v", low.lock_voltage_v);
-      emit("kvco" + suffix(ratio) + "_mhz_per_v", low.oscillator_gain_hz_per_v / 1e6);
-      emit("bw_low" + suffix(ratio) + "_mhz", low.response.bandwidth_hz / 1e6);
-      emit("peaking_low" + suffix(ratio) + "_db", low.response.peaking_db);
-      emit("bw_high" + suffix(ratio) + "_mhz", high.response.bandwidth_hz / 1e6);
-      emit("peaking_high" + suffix(ratio) + "_db", high.response.peaking_db);
+      emit_linear_loop(parameters, ratio, run.band, run.code, suffix(ratio));
     } catch (const ModelError& error) {
       figures.failed = true;
       note("bandwidth at N = " + std::to_string(ratio) + " not given: " + error.what());
@@ -188,14 +193,7 @@ void bandwidth(const Parameters& parameters, Figures& figures, bool print_codes)
 int linear_command(const Parameters& parameters, const Options& options) {
   int ratio = options.integer("ratio", 6, 9), band = options.integer("band", 0, 7), code = options.integer("code", 1, 31);
   try {
-    LinearLoop low = linear_loop(parameters, ratio, band, code, 0);
-    LinearLoop high = linear_loop(parameters, ratio, band, code, 3);
-    emit("vlock_v", low.lock_voltage_v);
-    emit("kvco_mhz_per_v", low.oscillator_gain_hz_per_v / 1e6);
-    emit("bw_low_mhz", low.response.bandwidth_hz / 1e6);
-    emit("peaking_low_db", low.response.peaking_db);
-    emit("bw_high_mhz", high.response.bandwidth_hz / 1e6);
-    emit("peaking_high_db", high.response.peaking_db);
+    emit_linear_loop(parameters, ratio, band, code, "");
   } catch (const ModelError& error) {
     note("linear loop at N = " + std::to_string(ratio) + ", band " + std::to_string(band) + ", code " +
          std::to_string(code) + " failed: " + error.what());
