@@ -101,8 +101,8 @@ hot (signoff/pending, `ring-drift`).
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. Run B ran the ring before its repair for temperature and had no `temperature` bench. In run B,
-with six benches sharing 8 cores:
+count each other. Run B, `.ci/run` on a clean clone of commit 76c04c8, ran the ring before its repair for
+temperature and had no `temperature` bench. In run B, with six benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
