@@ -10,7 +10,7 @@ COSIM := build/cosim/hualock_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test budget benchmark loop loop-full crossings signoff test clean
+.PHONY: all tables cosim model lint logic-bench logic-check reset-test unit-test budget benchmark loop loop-full crossings mismatch signoff test clean
 
 all: cosim model
 
@@ -65,6 +65,10 @@ loop-full: cosim
 # Every block bench once at the crossings of process, supply and temperature, outside signoff
 crossings: model
 	scripts/crossings --folder build/crossings
+
+# The ring's quadrature spacing and frequency spread over seeded mismatch samples at tt, outside signoff
+mismatch:
+	scripts/mismatch --folder build/mismatch
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done

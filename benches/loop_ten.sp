@@ -5,8 +5,9 @@ Hualock ten-cycle transistor run
 * logic's hold.
 .include {{PARAMETERS}}
 * The whole deck finds no reliable operating point, so the run starts (uic) from the operating point of
-* the deck without its ring, buffers and divider, which start from zero. A transmission gate holds vctrl
-* at the start voltage while the ring starts, and opens before the measurement.
+* the deck without its buffers and divider, which start from zero, and the ring from its parked pattern. A
+* transmission gate holds vctrl at the start voltage while the ring starts, and opens before the
+* measurement.
 .options method=trap klu
 
 * Supply and reference
@@ -34,7 +35,7 @@ rtstart tstart 0 1meg
 bref refsource 0 v = {vdd} * 0.25 * (1 + tanh((time - v(tstart) * 1e-9 + 0.25 / fref) / 50p))
 + * (1 + tanh(60 * sin(2 * pi * fref * (time - v(tstart) * 1e-9))))
 bhold hold 0 v = {vdd} * 0.5 * (1 - tanh((time - v(tstart) * 1e-9 + 1n) / 20p))
-venable ring_enable 0 pwl(0 0 0.5n 0 0.6n {vdd})
+venable ring_enable 0 {vdd}
 
 * Logic outputs in lock
 vlogic_high logic_high 0 {vdd}

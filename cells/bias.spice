@@ -24,7 +24,8 @@ xm10 pgate start ncore vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u 
 * outputs
 xm11 ibias_cp pgate vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; 3 uA rising share of the pump current
 xm11c ibias_cp ctat vdd vdd sg13_lv_pmos w=2.8u l=1u ng=2 as=0.742p ad=0.742p ps=5.46u pd=5.46u ; 7 uA falling share, the sum is nearly flat
-xm12 ibias_vco ctat vdd vdd sg13_lv_pmos w=5.2u l=1u ng=4 as=1.196p ad=1.196p ps=8.99u pd=8.99u ; 14 uA to the oscillator, falls with temperature as the ring speeds up
+xm12 ibias_vco ctat vdd vdd sg13_lv_pmos w=31.2u l=1u ng=24 as=7.176p ad=7.176p ps=53.8u pd=53.8u ; 78 uA falling share of the oscillator's fixed current
+xm12r ibias_vco pgate vdd vdd sg13_lv_pmos w=4.8u l=1u ng=6 as=1.104p ad=1.104p ps=9.2u pd=9.2u ; 12 uA rising share, which sets the ring's drift over temperature
 
 * falling current
 * Vgs of a device near weak inversion, forced across a resistor, falls about 28% from -40 to 125 C.

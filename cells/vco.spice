@@ -12,92 +12,131 @@ xmband0_n band0_b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 xmband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; eight switch gates, static
 
 * tuning current
-xmtune ptune vtune tune_source vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; degenerated V-to-I, near weak inversion at 0.3 V
-xrtune tune_source tune_mid vss rppd w=0.5u l=34u b=0 ; about 18 kohm, sets the tuning slope
-xrtune_rising tune_mid tune_return vss rsil w=0.5u l=340u b=0 ; about 5 kohm of silicided poly, whose rise with temperature flattens the drift over vtune
-xmtune_switch tune_return en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; enable, under 1% of the degeneration
-xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low Vsg keeps the V-to-I saturated at 0.9 V
-xmtune_copy ibias ptune vdd vdd sg13_lv_pmos w=2.9u l=0.26u as=0.986p ad=0.986p ps=6.48u pd=6.48u ; 0.73x the tuning current into the input diode
+* The tuning path is the one share of the starving current that cannot be filtered, so it runs
+* at 16 times the first ring's current, which puts its noise referred to vtune four times lower.
+xmtune ptune vtune tune_source vss sg13_lv_nmos w=48u l=0.3u ng=12 as=8.16p ad=8.16p ps=61.1u pd=61.1u ; degenerated V-to-I at 16x the current of the first ring's, which quiets the tuning path, short to keep the vtune load small
+xrtune tune_source tune_return vss rppd w=8u l=44u b=0 ; about 1.4 kohm, sets the tuning slope
+xmtune_switch tune_return en vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.88p ad=10.88p ps=81.44u pd=81.44u ; enable, under 1% of the degeneration
+xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=32 as=10.88p ad=10.88p ps=85.44u pd=85.44u ; 5 uA/um at 0.9 V like the fixed PMOS reference
+xmtune_copy ntune ptune vdd vdd sg13_lv_pmos w=32u l=0.26u ng=16 as=5.44p ad=5.44p ps=42.72u pd=42.72u ; half the tuning current to the NMOS side
+xmntune_diode ntune ntune vss vss sg13_lv_nmos w=8u l=0.26u ng=16 as=1.36p ad=1.36p ps=18.72u pd=18.72u ; NMOS tuning reference
+xmntune_off ntune en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned NMOS off while disabled
+xmptune_off ptune en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned PMOS off while disabled
 
-* starving references
-xmbias_in ibias ibias vss vss sg13_lv_nmos w=1u l=0.26u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u ; input diode, 0.5 um fingers as in the starving NMOS
-xmnbias_pass ibias en nbias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; passes the gate voltage, no DC current
-xmnbias_off nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the starving NMOS off while disabled
-xmpbias_sink pbias ibias mirror_source vss sg13_lv_nmos w=12u l=0.26u ng=24 as=2.21p ad=2.04p ps=21.84u pd=20.16u ; 12x the input diode
-xmpbias_switch mirror_source en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; enable
-xmpbias pbias pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; reference of the starving PMOS
-xmpbias_off pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the starving PMOS off while disabled
+* fixed references
+xmbias_in ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u ; fixed NMOS reference, 90 uA from the bias block charges the filter fast
+xmpbias_sink pref ibias vss vss sg13_lv_nmos w=4.12u l=0.26u ng=8 as=0.876p ad=0.70p ps=8.64u pd=6.96u ; about the fixed NMOS reference
+xmpbias pref pref vdd vdd sg13_lv_pmos w=36u l=0.26u ng=16 as=6.63p ad=6.12p ps=44.84u pd=41.44u ; fixed PMOS reference, 5 uA/um
+
+* reference filters
+* The fixed share needs no speed, so each of its gate lines is filtered at about 40 kHz, far
+* below the loop bandwidth, and the reference devices' noise never reaches the ring. A
+* switch shorts each filter resistor for about 0.3 us after enable so that the ring starts fast.
+xrfilter_n ibias nbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
+xcfilter_n nbias vss cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
+xmbypass_n ibias settled_b nbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; shorts the filter at start, wide enough to charge it within some 20 ns
+xmnbias_off nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving NMOS off while disabled
+xrfilter_p pref pbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
+xcfilter_p vdd pbias cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
+xmbypass_p pref settled_buf pbias vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; shorts the filter at start, wide enough to charge it within some 20 ns
+xmpbias_off pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving PMOS off while disabled
+
+* start release
+* settled follows en through about 0.4 us and opens the filter switches 0.28 us after enable. A deck
+* that starts from zero (uic) starts with the switches closed, so its filters charge at once.
+xrsettle en settled vss rhigh w=0.5u l=135u b=0 ; about 400 kohm
+xmcsettle vss settled vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 1 pF of gate
+xmsettle_n settled_b settled vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, since its input ramps slowly
+xmsettle_p settled_b settled vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, since its input ramps slowly
+xmsettle_buf_n settled_buf settled_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only
+xmsettle_buf_p settled_buf settled_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only
 
 * Every half-stage inverts, and the return from stage 3 to stage 0 is crossed (p0 is driven
 * from p135), which gives the ring its odd inversion. Outputs are named by phase, 45 degrees apart.
 
 * stage 0
-xmstarve_p_p0 top_p0 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_p0 top_p0 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_p0 top_p0 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_p0 p0 p135 top_p0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p0 p0 p135 bottom_p0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p0 bottom_p0 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_p0 bottom_p0 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_p0 bottom_p0 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_p0 latch_top_p0 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_p0 p0 n0 latch_top_p0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p0 p0 n0 latch_bottom_p0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p0 latch_bottom_p0 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
-xmstarve_p_n0 top_n0 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_n0 top_n0 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_n0 top_n0 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_n0 n0 n135 top_n0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n0 n0 n135 bottom_n0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n0 bottom_n0 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_n0 bottom_n0 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_n0 bottom_n0 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_n0 latch_top_n0 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_n0 n0 p0 latch_top_n0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n0 n0 p0 latch_bottom_n0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n0 latch_bottom_n0 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
 
 * stage 1
-xmstarve_p_n45 top_n45 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_n45 top_n45 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_n45 top_n45 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_n45 n45 p0 top_n45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n45 n45 p0 bottom_n45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n45 bottom_n45 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_n45 bottom_n45 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_n45 bottom_n45 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_n45 latch_top_n45 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_n45 n45 p45 latch_top_n45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n45 n45 p45 latch_bottom_n45 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n45 latch_bottom_n45 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
-xmstarve_p_p45 top_p45 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_p45 top_p45 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_p45 top_p45 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_p45 p45 n0 top_p45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p45 p45 n0 bottom_p45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p45 bottom_p45 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_p45 bottom_p45 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_p45 bottom_p45 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_p45 latch_top_p45 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_p45 p45 n45 latch_top_p45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p45 p45 n45 latch_bottom_p45 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p45 latch_bottom_p45 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
 
 * stage 2
-xmstarve_p_p90 top_p90 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_p90 top_p90 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_p90 top_p90 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_p90 p90 n45 top_p90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p90 p90 n45 bottom_p90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p90 bottom_p90 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_p90 bottom_p90 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_p90 bottom_p90 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_p90 latch_top_p90 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_p90 p90 n90 latch_top_p90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p90 p90 n90 latch_bottom_p90 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p90 latch_bottom_p90 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
-xmstarve_p_n90 top_n90 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_n90 top_n90 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_n90 top_n90 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_n90 n90 p45 top_n90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n90 n90 p45 bottom_n90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n90 bottom_n90 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_n90 bottom_n90 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_n90 bottom_n90 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_n90 latch_top_n90 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_n90 n90 p90 latch_top_n90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n90 n90 p90 latch_bottom_n90 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n90 latch_bottom_n90 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
 
 * stage 3
-xmstarve_p_n135 top_n135 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_n135 top_n135 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_n135 top_n135 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_n135 n135 p90 top_n135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n135 n135 p90 bottom_n135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n135 bottom_n135 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_n135 bottom_n135 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_n135 bottom_n135 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_n135 latch_top_n135 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_n135 n135 p135 latch_top_n135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n135 n135 p135 latch_bottom_n135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n135 latch_bottom_n135 nbias vss vss sg13_lv_nmos w=14u l=0.26u ng=28 as=2.55p ad=2.38p ps=25.2u pd=23.52u ; latch current, a third of the stage
-xmstarve_p_p135 top_p135 pbias vdd vdd sg13_lv_pmos w=162u l=0.26u ng=72 as=28.31p ad=27.54p ps=191.7u pd=186.5u ; 3x the PMOS reference, 2x Lmin for flicker noise
+xmstarve_p_p135 top_p135 pbias vdd vdd sg13_lv_pmos w=108u l=0.26u ng=48 as=18.88p ad=18.36p ps=127.8u pd=124.3u ; fixed share, 3x the PMOS reference
+xmstarve_tune_p_p135 top_p135 ptune vdd vdd sg13_lv_pmos w=42u l=0.26u ng=18 as=7.46p ad=7.14p ps=51.3u pd=49.2u ; tuned share, 0.66x the tuning diode
 xminv_p_p135 p135 n90 top_p135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p135 p135 n90 bottom_p135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p135 bottom_p135 nbias vss vss sg13_lv_nmos w=42u l=0.26u ng=84 as=7.31p ad=7.14p ps=72.24u pd=70.56u ; 42x the input diode, 2x Lmin for flicker noise
+xmstarve_n_p135 bottom_p135 nbias vss vss sg13_lv_nmos w=41u l=0.26u ng=82 as=7.14p ad=6.97p ps=70.5u pd=68.9u ; 10x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_tune_n_p135 bottom_p135 ntune vss vss sg13_lv_nmos w=10.5u l=0.26u ng=21 as=1.79p ad=1.79p ps=24.6u pd=24.6u ; tuned share, 1.3x the NMOS tuning reference
 xmlatch_starve_p_p135 latch_top_p135 pbias vdd vdd sg13_lv_pmos w=54u l=0.26u ng=24 as=9.945p ad=9.18p ps=67.34u pd=62.16u ; latch current, a third of the stage
 xmlatch_p_p135 p135 n135 latch_top_p135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p135 p135 n135 latch_bottom_p135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
@@ -202,4 +241,6 @@ xwire_p135 p135 vss cparasitic c=5f
 xwire_n135 n135 vss cparasitic c=5f
 xwire_pbias pbias vss cparasitic c=5f
 xwire_nbias nbias vss cparasitic c=5f
+xwire_ptune ptune vss cparasitic c=5f
+xwire_ntune ntune vss cparasitic c=5f
 .ends vco

@@ -153,6 +153,36 @@ Ring bench window
    Band 0 at ss and -40 C runs below 280 MHz, so the 14 ns tuning runs saw only two rising edges after their
    4 ns start, and the bench printed an error. It now measures over one whole period or more.
 
+Bias chain noise, first ring
+   The first ring's starving current came from one 1 um by 0.26 um input diode at 24 uA, which summed the
+   bias block's fixed current and a 0.73 copy of the V-to-I's current and was mirrored 42 times into every
+   starving NMOS. Its noise, the tuning diode's, the nbias pass switch's and the bias block's reached every
+   stage at once. `.noise` of the ring with its bias and its nodes held, with vtune as the input, gave
+   354 nV/rtHz at 1 MHz and 210 nV/rtHz white, and 34.8 ps in a 2.6 MHz low-gain loop at 370 MHz/V
+   (deck outside CI on commit d87e7bc, tt). This is the first recorded attempt on the jitter row.
+
+Tuning on one side only
+   The second attempt split the starving current into a filtered fixed share on both sides and a tuned share
+   on the PMOS side alone, from a V-to-I at 8 and then 16 times the first one's current. The bias chain fell
+   to about 19 nV/rtHz white, but the oscillator gain fell 16 to 18% from -40 to 125 C at every process
+   and the drift at 0.3 V reached +10% at ss, because the V-to-I's weak-inversion rise with temperature at
+   low vtune then landed on one side of every stage. Both sides tune again, the NMOS side through a copy of
+   the tuning current, and the degeneration is rppd alone, which leaves the gain within 3% at tt, 1% at ss
+   and 7% at ff over temperature (ring points outside CI).
+
+Filter capacitors with long fingers
+   With 5 um fingers, the channel resistance of the MOS filter capacitors put a noise floor on the filtered
+   lines above their pole, and the PMOS one gave 8% of the held ring's noise from 1 to 30 MHz. Fingers of
+   1 um removed it.
+
+Slow ring start behind the filters
+   The fixed lines' capacitors charged through 2 um bypass switches and from a 45 uA reference, so the ring
+   took 182 ns at tt and more than the bench's 250 ns window at ss to settle after its enable. A 90 uA
+   reference and bypass switches of 10 and 20 um charge them in about 80 ns at ss. The bypass opens about
+   0.28 us after enable. Gate leakage of the filter capacitors and starving gates then drops 4 to 10 mV across
+   each 1.6 Mohm resistor, which the lines follow with the filter's 8 us time constant, a ring drift of a few
+   tenths of a percent over the first microseconds of calibration.
+
 Logic
 -----
 

@@ -3,6 +3,7 @@
 ROOT := ..
 BUILD := $(ROOT)/build/model
 PARAMETERS := $(ROOT)/tests/cases/typical.params
+NOISE := $(ROOT)/tests/cases/typical.noise
 
 CXX := g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Iinclude
@@ -11,14 +12,14 @@ VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 VERILATED := $(BUILD)/verilated
 RTL := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 
-CORE := parameters blocks loop scenarios
+CORE := parameters blocks loop scenarios jitter
 CORE_OBJECTS := $(CORE:%=$(BUILD)/obj/%.o)
 RTL_OBJECT := $(BUILD)/obj/rtl_logic.o
 LIBRARY := $(BUILD)/libhualock-model.a
 VERILATED_LIBRARIES := $(VERILATED)/Vhualock_logic__ALL.a $(VERILATED)/libverilated.a
 LIBS := -pthread
 
-ANALOG_TESTS := test_parameters test_filter test_response test_measure test_loop
+ANALOG_TESTS := test_parameters test_filter test_response test_measure test_loop test_jitter
 RTL_TESTS := test_trim
 
 .PHONY: all test analog-test rtl-test cli-test bench run-bench clean
@@ -79,7 +80,7 @@ rtl-test: $(RTL_TESTS:%=$(BUILD)/tests/%)
 
 cli-test: $(BUILD)/hualock-model
 	@echo "== command line"
-	@tests/command_line.sh $(BUILD)/hualock-model $(PARAMETERS) $(BUILD)/tests
+	@tests/command_line.sh $(BUILD)/hualock-model $(PARAMETERS) $(BUILD)/tests $(NOISE)
 
 test: analog-test rtl-test cli-test
 

@@ -68,12 +68,13 @@ class Corner:
                    environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
 
     @classmethod
-    def standalone(cls, folder, name, cells, process=None, vdd=None, temp=None, passives=None):
+    def standalone(cls, folder, name, cells, process=None, vdd=None, temp=None, passives=None, mismatch=False):
         """A corner for runs outside signoff: the kit's corner sections and the project's cells.
 
         name is a sign-off corner, whose process, supply, temperature and passive corner the other arguments
         can each replace (passives sets the rppd and cap corners together), so that the same call gives the
-        crossings of process, supply and temperature.
+        crossings of process, supply and temperature. mismatch selects the kit's mos_<process>_mismatch
+        section, whose draws change on every run unless the deck sets its own seed.
         """
         if name in CORNERS:
             corner = dict(CORNERS[name])
@@ -91,8 +92,9 @@ class Corner:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         models = kit_root() / "libs.tech" / "ngspice" / "models"
+        transistors = f"mos_{corner['process']}_mismatch" if mismatch else f"mos_{corner['process']}"
         lines = [f"* {name}",
-                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerMOSlv.lib {transistors}",
                  f".lib {models}/cornerRES.lib res_{corner['res']}",
                  f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
                  f".temp {corner['temp']}",
@@ -170,6 +172,16 @@ def deck_body(text):
     """A deck's text without its title line and .end, ready to follow a corner header."""
     lines = text.splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def fill(template, values):
+    """A deck template in benches/ with each {{KEY}} replaced; a placeholder left unfilled fails."""
+    text = (ROOT / "benches" / template).read_text()
+    for key, value in values.items():
+        text = text.replace("{{" + key + "}}", str(value))
+    if "{{" in text:
+        raise SimulationError(f"{template} has a placeholder left unfilled")
+    return text
 
 
 def bench_body(path):

@@ -135,6 +135,16 @@ def test_standalone_crossing_takes_every_setting(tmp_path):
     assert "set num_threads=1" in (tmp_path / "x" / ".spiceinit").read_text()
 
 
+def test_standalone_mismatch_selects_the_kit_mismatch_section(tmp_path):
+    spice.Corner.standalone(tmp_path / "plain", "tt", ("bias",))
+    spice.Corner.standalone(tmp_path / "drawn", "ss", ("bias",), mismatch=True)
+    plain = (tmp_path / "plain" / "header.spice").read_text()
+    drawn = (tmp_path / "drawn" / "header.spice").read_text()
+    assert "cornerMOSlv.lib mos_tt\n" in plain and "mismatch" not in plain
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in drawn
+    assert "res_wcs" in drawn and "cap_wcs" in drawn and ".temp 125" in drawn
+
+
 def test_standalone_crossing_needs_every_setting_and_a_kit_section(tmp_path):
     with pytest.raises(spice.SimulationError, match="needs its process"):
         spice.Corner.standalone(tmp_path / "x", "crossing", ("bias",), process="ss", vdd=1.14, temp=-40)

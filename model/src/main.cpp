@@ -1,11 +1,14 @@
 // Hualock model command line
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
+#include <initializer_list>
 #include <iostream>
 #include <map>
+#include <set>
 #include <string>
 
 #include "hualock/model.hpp"
@@ -18,7 +21,8 @@ const char* usage =
     "usage: hualock-model --parameters FILE SCENARIO [options]\n"
     "scenarios: cold-start, relock, bandwidth, all, benchmark,\n"
     "           linear --ratio N --band B --code C,\n"
-    "           phase-step --gain low|high --ratio N --band B --code C [--step-deg 30] [--after-us 4] --trace FILE\n";
+    "           phase-step --gain low|high --ratio N --band B --code C [--step-deg 30] [--after-us 4] --trace FILE,\n"
+    "           jitter --noise FILE [--ratio 9] [--spectra FILE]\n";
 
 class UsageError : public std::runtime_error {
  public:
@@ -66,6 +70,12 @@ class Options {
     if (end == value.c_str() || *end || !std::isfinite(result))
       throw UsageError("--" + key + " needs a number, got `" + value + "`");
     return result;
+  }
+
+  void allow(std::initializer_list<const char*> keys) const {
+    for (const auto& [key, value] : values_)
+      if (std::find_if(keys.begin(), keys.end(), [&](const char* known) { return key == known; }) == keys.end())
+        throw UsageError(scenario_ + " takes no option --" + key);
   }
 
   int integer(const std::string& key, int low, int high) const {
@@ -228,6 +238,74 @@ int phase_step_command(const Parameters& parameters, const Options& options) {
   return 0;
 }
 
+// Jitter at the model's own trim
+
+void write_spectra(const std::string& path, const JitterEstimate& estimate) {
+  std::ofstream file(path);
+  if (!file) throw ModelError("cannot write " + path);
+  file << "frequency_hz";
+  for (const SourceJitter& source : estimate.sources) file << " " << noise_kind_name(source.kind) << "." << source.name;
+  file << " total\n";
+  file.precision(6);
+  file << std::scientific;
+  for (std::size_t k = 0; k < estimate.frequency_hz.size(); ++k) {
+    file << estimate.frequency_hz[k];
+    for (const SourceJitter& source : estimate.sources) file << " " << source.output[k];
+    file << " " << estimate.total[k] << "\n";
+  }
+  file.close();
+  if (!file) throw ModelError("cannot write " + path);
+}
+
+int jitter_command(const Parameters& parameters, const Options& options) {
+  options.allow({"noise", "ratio", "spectra"});
+  int ratio = options.has("ratio") ? options.integer("ratio", 6, 9) : 9;
+  NoiseSources noise = load_noise(options.text("noise"));
+
+  // Figure names carry the source name alone, so it must not repeat under another kind
+  std::set<std::string> names;
+  for (const NoiseSource& source : noise.sources)
+    if (!names.insert(source.name).second)
+      throw ParameterError(noise.file + ": source name " + source.name + " is given under two kinds");
+  note("noise file " + noise.file + ": " + std::to_string(noise.sources.size()) + " sources");
+
+  // Trim at reference phase 0
+  ColdStartCase run = cold_start_case(parameters, make_rtl_logic, ratio, 0);
+  std::string name = label("cold start", ratio, run.phase_deg);
+  if (!run.lock_time_s) {
+    note(name + " failed: " + run.failure);
+    note("jitter not given: its cold start failed");
+    return 1;
+  }
+  note(name + ": " + microseconds(*run.lock_time_s) + ", band " + std::to_string(run.band) + ", code " +
+       std::to_string(run.code));
+  emit("band" + suffix(ratio), run.band);
+  emit("code" + suffix(ratio), run.code);
+
+  // Shape the sources by the low-gain loop
+  JitterEstimate estimate;
+  try {
+    estimate = jitter_estimate(noise, parameters, ratio, run.band, run.code, 0);
+  } catch (const ModelError& error) {
+    note(std::string("jitter not given: ") + error.what());
+    return 1;
+  }
+  if (options.has("spectra")) {
+    std::string path = options.text("spectra");
+    write_spectra(path, estimate);
+    note("shaped spectra written to " + path);
+  }
+
+  emit("kvco_jitter_mhz_per_v", estimate.loop.oscillator_gain_hz_per_v / 1e6);
+  emit("bw_jitter_mhz", estimate.loop.response.bandwidth_hz / 1e6);
+  emit("jitter_ps", estimate.jitter_s * 1e12);
+  for (const SourceJitter& source : estimate.sources) {
+    emit("jitter_" + source.name + "_ps", source.jitter_s * 1e12);
+    emit("jitter_" + source.name + "_pct", source.share * 100);
+  }
+  return 0;
+}
+
 // Benchmark
 
 int benchmark(const Parameters& parameters) {
@@ -266,7 +344,7 @@ int main(int argc, char** argv) {
     }
     if (parameters_path.empty()) throw UsageError("--parameters FILE is required");
     if (scenario.empty()) throw UsageError("no scenario given");
-    bool with_options = scenario == "phase-step" || scenario == "linear";
+    bool with_options = scenario == "phase-step" || scenario == "linear" || scenario == "jitter";
     if (!with_options && !options.empty())
       throw UsageError(scenario + " takes no option --" + options.begin()->first);
 
@@ -288,6 +366,8 @@ int main(int argc, char** argv) {
       return linear_command(parameters, Options(scenario, options));
     } else if (scenario == "phase-step") {
       return phase_step_command(parameters, Options(scenario, options));
+    } else if (scenario == "jitter") {
+      return jitter_command(parameters, Options(scenario, options));
     } else if (scenario == "benchmark") {
       return benchmark(parameters);
     } else {

@@ -4,6 +4,7 @@ set -u
 model=$1
 parameters=$2
 work=$3
+noise=$4
 mkdir -p "$work"
 failures=0
 
@@ -43,6 +44,13 @@ expect_error "no parameter file" "--parameters" -- bandwidth
 expect_error "linear loop without a code" "linear needs --code" -- --parameters "$parameters" linear --ratio 9 --band 6
 expect_error "linear loop with a band out of range" "--band must be 0 to 7" -- --parameters "$parameters" linear --ratio 9 --band 8 --code 9
 expect_error "option on a scenario without options" "takes no option --ratio" -- --parameters "$parameters" bandwidth --ratio 9
+expect_error "jitter without a noise file" "jitter needs --noise" -- --parameters "$parameters" jitter
+expect_error "jitter with a missing noise file" "missing noise file $work/absent.noise" -- --parameters "$parameters" jitter --noise "$work/absent.noise"
+expect_error "jitter with an unknown option" "jitter takes no option --spectrum" -- --parameters "$parameters" jitter --noise "$noise" --spectrum "$work/x.txt"
+garbled_noise=$work/garbled.noise
+sed 's/^\(vtune\.[a-z_]* = [^ ]*\) /\1x /' "$noise" > "$garbled_noise"
+line=$(grep -n '^vtune\.' "$garbled_noise" | head -1 | cut -d: -f1)
+expect_error "jitter with a garbled noise file" "$garbled_noise:$line: not a key = numbers line" -- --parameters "$parameters" jitter --noise "$garbled_noise"
 
 echo "bandwidth prints every figure"
 output=$("$model" --parameters "$parameters" bandwidth 2>/dev/null); status=$?
@@ -68,6 +76,48 @@ echo "linear loop outside its band is a failed run"
 message=$("$model" --parameters "$parameters" linear --ratio 9 --band 0 --code 9 2>&1 >/dev/null); status=$?
 if [ $status -eq 1 ] && [[ "$message" == *"failed: band 0 cannot reach"* ]]; then pass "linear exits 1 ($message)"
 else fail "linear outside band 0 exits $status ($message)"; fi
+
+echo "jitter at the trimmed code matches the bandwidth scenario's loop"
+spectra=$work/spectra.txt
+rm -f "$spectra"
+jitter=$("$model" --parameters "$parameters" jitter --noise "$noise" --spectra "$spectra" 2>/dev/null); status=$?
+[ $status -eq 0 ] && pass "jitter exits 0" || fail "jitter exits $status"
+for pair in band_n9:band_n9 code_n9:code_n9 kvco_n9_mhz_per_v:kvco_jitter_mhz_per_v bw_low_n9_mhz:bw_jitter_mhz; do
+  expected=$(sed -n "s/^${pair%%:*} = //p" <<< "$output")
+  value=$(sed -n "s/^${pair#*:} = //p" <<< "$jitter")
+  if [ -n "$value" ] && [ "$value" = "$expected" ]; then pass "${pair#*:} = $value"; else fail "${pair#*:} is '$value', bandwidth gave '$expected'"; fi
+done
+total=$(sed -n 's/^jitter_ps = //p' <<< "$jitter")
+if awk -v value="$total" 'BEGIN { exit !(value ~ /^[-+0-9.eE]+$/ && value + 0 > 0) }'; then pass "jitter_ps = $total"
+else fail "jitter_ps is '$total'"; fi
+names=$(sed -n 's/^[a-z]*\.\([a-z0-9_]*\) = .*/\1/p' "$noise")
+shares=0
+for name in $names; do
+  picoseconds=$(sed -n "s/^jitter_${name}_ps = //p" <<< "$jitter")
+  percent=$(sed -n "s/^jitter_${name}_pct = //p" <<< "$jitter")
+  if [ -n "$picoseconds" ] && [ -n "$percent" ]; then pass "jitter_${name}: $picoseconds ps, $percent%"
+  else fail "jitter_${name}_ps or _pct missing"; fi
+  shares=$(awk -v sum="$shares" -v value="${percent:-0}" 'BEGIN { print sum + value }')
+done
+awk -v sum="$shares" 'BEGIN { exit !(sum > 99.99 && sum < 100.01) }' && pass "shares add up to $shares%" || fail "shares add up to $shares%"
+columns=$(( $(wc -w <<< "$names") + 2 ))
+verdict=$(awk -v columns="$columns" '
+  NR == 1 { if ($1 != "frequency_hz" || $NF != "total" || NF != columns) bad = 1; next }
+  NF != columns { bad = 1 }
+  { for (k = 1; k <= NF; ++k) if ($k !~ /^[-+0-9.eE]+$/) bad = 1; rows++ }
+  END { print (bad || rows < 100 ? "bad" : "ok") " " rows }' "$spectra" 2>/dev/null)
+[[ "$verdict" == ok* ]] && pass "spectra file holds ${verdict#ok } rows of $columns columns" || fail "spectra file ($verdict)"
+
+echo "jitter after a failed cold start is a failed run"
+slow=$work/slow.params
+awk '/^osc_band[0-7]_hz/ { printf "%s =", $1; for (k = 3; k <= NF; ++k) printf " %g", $k * 0.5; print ""; next } { print }' \
+  "$parameters" > "$slow"
+printed=$("$model" --parameters "$slow" jitter --noise "$noise" 2>"$work/slow.log"); status=$?
+if [ $status -eq 1 ] && grep -q "jitter not given" "$work/slow.log" && ! grep -q '^jitter' <<< "$printed"; then
+  pass "jitter exits 1 without jitter figures ($(tail -1 "$work/slow.log"))"
+else
+  fail "jitter with a ring too slow in every band exits $status ($printed)"
+fi
 
 echo "phase step trace starts with the reference lead as late feedback"
 trace=$work/step.txt

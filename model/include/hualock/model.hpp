@@ -145,6 +145,74 @@ struct LinearLoop {
 // Linear loop at the lock point of a band, at a pump code and gain step.
 LinearLoop linear_loop(const Parameters& parameters, int ratio, int band, int code, int step);
 
+// Noise and jitter
+
+// Where a noise source enters the loop, and its unit:
+//   oscillator  rad^2/Hz, single-sided phase noise of the free-running ring
+//   vtune       V^2/Hz at the ring's control input with the pump's output open
+//   pump        A^2/Hz at the pump's output, averaged over the reference cycle
+//   input       rad^2/Hz of reference-cycle phase at the PFD's input
+enum class NoiseKind { oscillator, vtune, pump, input };
+
+const char* noise_kind_name(NoiseKind kind);
+
+struct NoiseSource {
+  NoiseKind kind = NoiseKind::oscillator;
+  std::string name;
+  std::vector<double> density;   // on NoiseSources::frequency_hz
+};
+
+struct NoiseSources {
+  std::string file;
+  std::vector<double> frequency_hz;
+  std::vector<NoiseSource> sources;
+};
+
+// Read a noise file: `frequency_hz = ...` first, then one `kind.name = ...` line a source. A missing or
+// garbled file, an unknown kind or a source given twice throws ParameterError naming the file and line.
+NoiseSources load_noise(const std::string& path);
+
+// Read noise sources from text; name is used in messages only.
+NoiseSources parse_noise(const std::string& text, const std::string& name);
+
+// Jitter band
+constexpr double jitter_low_hz = 10e3;
+constexpr double jitter_high_hz = 31.25e6;
+
+// Density at a frequency, interpolated on log-log axes. A frequency outside the grid throws ModelError.
+double noise_density(const std::vector<double>& frequency_hz, const std::vector<double>& density, double at);
+
+// rms jitter in s of a phase-noise density S_phi (rad^2/Hz) integrated from low_hz to high_hz at a
+// carrier. The band must lie inside the grid.
+double integrated_jitter(const std::vector<double>& frequency_hz, const std::vector<double>& density,
+                         double low_hz, double high_hz, double carrier_hz);
+
+// Output phase noise in rad^2/Hz that a source of a kind and density gives at a frequency in a linear loop.
+double shaped_noise(const Parameters& parameters, const LinearLoop& loop, NoiseKind kind, double density,
+                    double frequency_hz);
+
+struct SourceJitter {
+  NoiseKind kind = NoiseKind::oscillator;
+  std::string name;
+  double jitter_s = 0;
+  double share = 0;              // of the total variance, 0 to 1
+  std::vector<double> output;    // shaped output phase noise on the integration grid, rad^2/Hz
+};
+
+struct JitterEstimate {
+  LinearLoop loop;
+  double carrier_hz = 0;              // N times the reference
+  std::vector<double> frequency_hz;   // integration grid, 200 points a decade over the jitter band
+  std::vector<SourceJitter> sources;
+  std::vector<double> total;          // sum of the shaped sources, rad^2/Hz
+  double jitter_s = 0;
+};
+
+// Shape every source by the linear loop at the lock point of a band, code and gain step, and integrate
+// over the jitter band. Throws ModelError when the band leaves the noise grid or nothing is integrated.
+JitterEstimate jitter_estimate(const NoiseSources& noise, const Parameters& parameters, int ratio, int band,
+                               int code, int step);
+
 // Logic
 
 struct LogicInputs {

@@ -59,6 +59,9 @@ unsigned status = loop.read_register(hualock::STATUS);
 | `lock_edges`, `output_changes`, `on_phase_error` | Records of lock, of every output change and of each paired reference and feedback edge |
 | `linear_loop(parameters, ratio, band, code, step)` | Bandwidth and peaking at the lock point of a band |
 | `cold_start_case`, `relock_case`, `phase_step` | The scenarios of the command line, one case each |
+| `load_noise(path)` | Read and check a noise file |
+| `jitter_estimate(noise, parameters, ratio, band, code, step)` | Jitter of each source and of their sum in the linear loop at the lock point of a band |
+| `shaped_noise`, `integrated_jitter` | Output phase noise of one source at one frequency, and rms jitter of a tabulated phase-noise spectrum |
 
 Every scenario takes a logic factory, so you can run it with your own `Logic` in place of the RTL.
 Parameter errors throw `ParameterError` and run errors throw `ModelError`.
@@ -79,6 +82,7 @@ line exit with 2.
 | `all` | The three above |
 | `linear` | `--ratio N --band B --code C` prints `vlock_v`, `kvco_mhz_per_v`, `bw_low_mhz`, `peaking_low_db`, `bw_high_mhz` and `peaking_high_db` of the linear loop at that band and code. A band that cannot reach N times the reference is a failed run. |
 | `phase-step` | `--gain low\|high --ratio N --band B --code C --trace FILE [--step-deg 30] [--after-us 4]` writes one line `time_s error_s` per reference edge (feedback edge minus reference edge), and prints `step_time_s` |
+| `jitter` | `--noise FILE [--ratio 9] [--spectra FILE]` prints `band_nN`, `code_nN`, `kvco_jitter_mhz_per_v`, `bw_jitter_mhz`, `jitter_ps` and for each source `jitter_<name>_ps` and `jitter_<name>_pct`. `--spectra` writes the shaped output phase noise of each source and the total. |
 | `benchmark` | `simulated_us_per_cpu_s` over 200 us of a cold start at N = 9, from the process's own CPU time |
 
 The figures are defined as follows.
@@ -95,6 +99,12 @@ The figures are defined as follows.
 - The linear loop takes the band and code from the command line instead of a trim, so you can run a code
   trimmed on one parameter file against another, for example one measured at the other temperature
   extreme.
+- Jitter is the rms time jitter of the output clock from 10 kHz to 31.25 MHz, at the band and code that the
+  model's own trim chose in the cold start at phase 0 and at gain step 0, where the loop sits in lock. Each
+  source is shaped by the loop as given under "Noise file" and integrated on 200 points a decade, and its
+  share is its part of the total variance. The figure is an estimate, because ngspice has no periodic noise
+  analysis and its devices are silent in a transient, so the sources come from the ring's impulse
+  sensitivity and from `.noise` of the block benches. A failed cold start is a failed run.
 - The phase step starts with band and code overrides in fixed low or high gain, waits for 3 us of lock,
   records 16 reference cycles and then moves the reference edges earlier by the step.
 
@@ -125,6 +135,34 @@ the model with a message that names the file, the line and the key.
 
 The pump current is the sum of `pump_bit_a` over the set bits of the code, times the step gain, times the
 up (or down) curve at vctrl over the up curve at 0.6 V.
+
+## Noise file
+
+The jitter scenario reads the noise sources from a file of the same `key = values` form, with `#` starting a
+comment. `scripts/noise.py` writes and reads it. The first key is `frequency_hz = f1 f2 ...`, positive and
+rising (the benches use 1 kHz to 100 MHz, ten points a decade). Every other line is one source,
+`kind.name = d1 d2 ...`, with a finite, non-negative density at each frequency. The name must start with a
+lowercase letter and hold only lowercase letters, digits and underscores, and it names the source's figures,
+so it must not repeat under another kind. A missing file, a garbled line, an unknown kind or a source given
+twice stops the model with a message that names the file and the line.
+
+The kind says where the source enters the loop. With the open-loop gain G = Icp Z(s) Kvco / (N s), where Z is
+the filter's transimpedance to vtune at the gain step, Kvco is in Hz/V and s = j 2 pi f, each kind is shaped
+to output phase noise as follows.
+
+| Kind | Density | Output phase noise |
+|---|---|---|
+| `oscillator` | rad^2/Hz, single-sided phase noise S_phi = 2 L(f) of the free-running ring at its 562.5 MHz point | S \|1 / (1 + G)\|^2 |
+| `vtune` | V^2/Hz at the ring's control input, with the pump's output open | S (Kvco / f)^2 \|1 / (1 + G)\|^2 |
+| `pump` | A^2/Hz at the pump's output, averaged over the reference cycle | S (Kvco \|Z\| / f)^2 \|1 / (1 + G)\|^2 |
+| `input` | rad^2/Hz of reference-cycle phase at the PFD's input | S N^2 \|G / (1 + G)\|^2 |
+
+The densities are interpolated on log-log axes between grid points, and the jitter band must lie inside the
+grid, because a density is never extrapolated. The jitter is sqrt(integral S df) / (2 pi N fref), and the carrier
+N fref is 562.5 MHz at N = 9. The `oscillator` and `vtune` sources describe the ring at 562.5 MHz, so another
+ratio needs a noise file measured at its own frequency. The spectra file starts with a line of column names
+(`frequency_hz`, one `kind.name` a source, and `total`), and each following line gives the output phase noise
+in rad^2/Hz at one frequency of the integration grid.
 
 ## Logic bench
 
