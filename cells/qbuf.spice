@@ -1,8 +1,8 @@
 * Quadrature buffer
 .subckt qbuf in out vdd vss
 
-xmn1 stage1 in vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; low threshold offsets the ring's slower rising edge
-xmp1 stage1 in vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; low threshold offsets the ring's slower rising edge
+xmn1 stage1 in vss vss sg13_lv_nmos w=2.4u l=0.39u as=0.816p ad=0.816p ps=5.48u pd=5.48u ; low threshold offsets the ring's slower rising edge, large since its offset shifts the lane's phase
+xmp1 stage1 in vdd vdd sg13_lv_pmos w=1.65u l=0.195u as=0.561p ad=0.561p ps=3.98u pd=3.98u ; low threshold offsets the ring's slower rising edge, large since its offset shifts the lane's phase
 xmn2 stage2 stage1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; taper 2
 xmp2 stage2 stage1 vdd vdd sg13_lv_pmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u ; taper 2
 xmn3 stage3 stage2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; taper 2
