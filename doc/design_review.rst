@@ -4,8 +4,10 @@ Design review
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
 second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
-loop a third review gave T1 to T9. Each row names the test or run that covers it, or the later part that
-brings one. "Not built yet" rows are also on the open-items list (signoff/pending).
+loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12. U11 and U12, on the
+ring's noise and matching, are below; U1 to U10 are not in this page yet and are on the open-items list.
+Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
+also on the open-items list (signoff/pending).
 
 First review
 ------------
@@ -236,3 +238,42 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
        exits non-zero.
      - Model tests (``test_measure``): a lock that rises at 0.7 us and falls at 1.0 us fails, and the Verilated
        cold start through a logic stub whose lock rises at 688 ns and falls at 992 ns fails.
+
+Review of ring noise and matching
+---------------------------------
+
+Before the ring is drawn, its random jitter was estimated on the schematic at tt from the impulse
+sensitivity of a ring node, the noise of every device at that node and the bias chain's noise referred to
+vtune, and its quadrature spacing was run over seeded mismatch samples. U11 and U12 came from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U11
+     - The jitter row (14 ps) failed by about 2.4 times: 34.8 ps at tt, 98% of it from the ring's shared
+       bias chain (354 nV/rtHz referred to vtune at 1 MHz, 210 nV/rtHz white), whose largest sources were
+       the 1 um by 0.26 um input diode mirrored 42 times into every starving NMOS, the tuning diode and its
+       copy, the nbias pass switch and the bias block.
+     - serious
+     - Fixed. The fixed share of the starving current reaches the ring through two RC filters of 400 kohm
+       and 10 pF (about 40 kHz), shorted for 0.28 us after enable, and the tuned share comes from a V-to-I at
+       16 times the first one's current. No switch sits in series with a bias line. The bias chain gives
+       about 17 nV/rtHz white and 38 nV/rtHz at 1 MHz referred to vtune at tt.
+     - `blocks` bench ``jitter_ps`` at every corner with each source's share
+       (``jitter_<source>_ps``, ``jitter_<source>_pct``) and the bias chain's ``chain_white_nv`` and
+       ``chain_1mhz_nv``, the phase-noise plot by source (doc/plots/phase_noise_tt.png), and the unit tests
+       of the noise file, the bias chain reading, the kick sensitivity and the model's integration.
+   * - U12
+     - The quadrature spacing error reached 3.41 degrees over 12 seeded samples at tt (4 allowed), and the
+       frequency at fixed band and vtune spread by 4.8%, from the small input diode that set the current of
+       the whole ring.
+     - serious
+     - See the README for the sizes and the 20-sample run.
+     - ``make mismatch`` (outside CI): 20 seeded samples at tt with each sample's spacing error and
+       frequency, the worst and the spread. The quadrature row waits for the extracted ring.

@@ -332,6 +332,16 @@ Slower tail after a phase step at ss
    949 ns. The fix, a bench of the charge per cycle against phase offset near lock and a model term from it,
    is open (signoff/pending).
 
+Pump driving vctrl past the rails
+   After a 2 us dropout, a reference that returned almost a whole period late (N = 7, return phase 247.5
+   degrees) drove vctrl in high gain to -0.12 V in the model, since its pump curves were held at their end
+   values outside 0.3 to 0.9 V. The charge taken from C1 on the way then set a slow tail, and the relock at ss
+   took 1.23 us on the quiet ring (blocks bench at ss outside CI). A cp bench swept to the rails at ss
+   (outside CI) holds the down current to 0.1 V and the up current to 1.0 V, and both fall to zero at the
+   rail, so the model now stops each source at its rail: 1.18 us for the same case. The relock time at ss
+   stays close to its limit and moves from 0.96 to 1.25 us when the ring's frequencies are scaled by 0.97 to
+   1.03 in the model, because the worst return phase makes the loop take the long way round.
+
 Sizing tables
 -------------
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -12,14 +11,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import parameters  # noqa: E402
-from measure import MeasureError, bandwidth_and_peaking, crossings, filter_impedance, read_wrdata  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from noise import FREQUENCIES, Source, device_parts, interpolate, output_totals, write_sources  # noqa: E402
-from spice import ROOT, Corner, SimulationError, bench_body, kit_cells, say  # noqa: E402
+from spice import ROOT, Corner, SimulationError, bench_body, say, with_kit_cells  # noqa: E402
 
 CELLS = ("bias", "cp", "lpf", "pfd", "div")
-JITTER_BAND = (10e3, 31.25e6)
-OUTPUT_FREQUENCY = 562.5e6
 SPOTS = {"10khz": 1e4, "1mhz": 1e6, "10mhz": 1e7}
 
 # The pump is also run to 100 GHz, which covers the inverse of a reset pulse, and so are the edge stages,
@@ -171,42 +167,7 @@ def flicker_phase(coefficient, fref, frequencies=FREQUENCIES):
     return (2 * math.pi * fref) ** 2 * coefficient / np.asarray(frequencies, dtype=float)
 
 
-def loop_jitter(kind, frequencies, densities, pump, impedance, kvco, ratio, band=JITTER_BAND, points=4001):
-    """Integrated jitter in s at the output of a source shaped by the loop G = Icp Z kvco / (N s)."""
-    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
-    s = 2j * math.pi * grid
-    z = impedance(s)
-    gain = pump * z * kvco / (ratio * s)
-    error = np.abs(1 / (1 + gain)) ** 2
-    shapes = {"oscillator": error,
-              "vtune": (kvco / grid) ** 2 * error,
-              "pump": (kvco * np.abs(z) / grid) ** 2 * error,
-              "input": ratio ** 2 * np.abs(gain / (1 + gain)) ** 2}
-    if kind not in shapes:
-        raise MeasureError(f"{kind} is no kind of noise source")
-    phase = shapes[kind] * interpolate(frequencies, densities, grid)
-    variance = float(np.sum(np.diff(grid) * (phase[1:] + phase[:-1]) / 2))
-    return math.sqrt(variance) / (2 * math.pi * OUTPUT_FREQUENCY)
-
-
-def pump_for_bandwidth(impedance, kvco_over_n, target, low=1e-7, high=1e-3, rounds=40):
-    """Pump current whose closed loop has the target -3 dB bandwidth, by bisection on a log scale."""
-    for _ in range(rounds):
-        middle = math.sqrt(low * high)
-        bandwidth, _ = bandwidth_and_peaking(middle, impedance, kvco_over_n, points=20001)
-        if bandwidth < target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
 # Runs
-
-def with_kit_cells(corner, body):
-    used = set(re.findall(r"\bsg13g2_[a-z0-9_]+", body, re.IGNORECASE))
-    return kit_cells(used, corner.netlist) + "\n" + body
-
 
 def clear(folder, names):
     """Remove the output files that a run is about to write, so that a run that fails to write one never
@@ -397,34 +358,14 @@ def divider(corner, fref):
 
 # Command line
 
-def loop_setup(path, kvco, ratio, bandwidth):
-    """Filter impedance, fref, reset pulse and the pump current for the bandwidth, from a parameter file."""
-    entries = dict(parameters.read(path))
-    try:
-        resistor = entries["filter_r_ohm"][0]
-        c1, c2 = entries["filter_c1_f"][0], entries["filter_c2_f"][0]
-        r3, c3 = entries["filter_r3_ohm"][0], entries["filter_c3_f"][0]
-        fref, reset = entries["fref_hz"][0], entries["pfd_reset_s"][0]
-    except KeyError as error:
-        raise MeasureError(f"{path} has no {error.args[0]}") from None
-
-    def impedance(s):
-        return filter_impedance(s, resistor, c1, c2, r3, c3)
-
-    return impedance, fref, reset, pump_for_bandwidth(impedance, kvco / ratio, bandwidth)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Noise of the pump, filter, reference input and divider")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--code", type=int, default=17, help="trimmed pump code")
     parser.add_argument("--vctrl", type=float, default=0.6, help="control voltage in lock, V")
-    parser.add_argument("--parameters", default=str(ROOT / "tests" / "cases" / "tt.params"),
-                        help="parameter file with the filter, fref and reset pulse")
-    parser.add_argument("--kvco", type=float, default=370e6, help="oscillator gain, Hz/V")
-    parser.add_argument("--ratio", type=int, default=9)
-    parser.add_argument("--bandwidth", type=float, default=2.6e6, help="closed-loop bandwidth, Hz")
+    parser.add_argument("--reset", type=float, default=195e-12, help="PFD reset pulse, s")
+    parser.add_argument("--fref", type=float, default=62.5e6, help="reference frequency, Hz")
     parser.add_argument("--output", default="loopnoise.noise", help="noise file, in the run folder")
     options = parser.parse_args(argv)
 
@@ -433,35 +374,25 @@ def main(argv=None):
             corner = Corner.standalone(options.folder, options.corner, CELLS)
         else:
             corner = Corner.from_signoff()
-        impedance, fref, reset, current = loop_setup(options.parameters, options.kvco, options.ratio,
-                                                     options.bandwidth)
 
         # run two benches at a time
-        jobs = [lambda: pump(corner, options.code, options.vctrl, reset, fref),
+        jobs = [lambda: pump(corner, options.code, options.vctrl, options.reset, options.fref),
                 lambda: filter_resistors(corner, options.vctrl),
-                lambda: reference(corner, fref),
-                lambda: divider(corner, fref)]
+                lambda: reference(corner, options.fref),
+                lambda: divider(corner, options.fref)]
         with ThreadPoolExecutor(2) as pool:
             sources = list(pool.map(lambda job: job(), jobs))
     except (MeasureError, SimulationError) as error:
         say(f"loopnoise: {error}")
         return 1
 
-    # print each source and its jitter in the loop
-    print(f"loop_pump_ua = {1e6 * current:.4g}")
-    total = 0.0
+    # print each source's figures and write the noise file for the model's jitter scenario
     for source in sources:
         for key, value in source.figures.items():
             print(f"{key} = {value:.6g}")
-        jitter = loop_jitter(source.kind, FREQUENCIES, source.densities, current, impedance, options.kvco,
-                             options.ratio)
-        total += jitter ** 2
-        print(f"jitter_{source.name}_ps = {1e12 * jitter:.4g}")
         print(f"cpu_{source.name}_s = {source.cpu:.1f}")
-    print(f"jitter_loop_blocks_ps = {1e12 * math.sqrt(total):.4g}")
-
     header = [f"Noise of the pump, filter, reference input and divider at {corner.name}, from scripts/loopnoise.py",
-              f"code {options.code}, control voltage {options.vctrl} V, reset pulse {reset:.4g} s"]
+              f"code {options.code}, control voltage {options.vctrl} V, reset pulse {options.reset:.4g} s"]
     path = write_sources(corner.folder / options.output, FREQUENCIES,
                          {(source.kind, source.name): source.densities for source in sources}, header)
     say(f"wrote {path}")

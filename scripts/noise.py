@@ -268,3 +268,25 @@ def output_totals(text):
     if not total > 0 or flicker > total * (1 + 1e-9):
         raise MeasureError(f"the noise listing's total {total:g} does not hold its flicker parts {flicker:g}")
     return max(total - flicker, 0.0), flicker
+
+
+# Summary of the jitter rows
+
+def largest_shares(figures, count=3):
+    """The sources with the largest shares of the jitter variance, from a run's figures, largest first."""
+    shares = [(key[len("jitter_"):-len("_pct")], value) for key, value in figures.items()
+              if key.startswith("jitter_") and key.endswith("_pct")]
+    if not shares:
+        raise MeasureError("the figures hold no jitter shares")
+    return sorted(shares, key=lambda item: -item[1])[:count]
+
+
+def worst_corner(jitters):
+    """The corner with the largest jitter of a map from corner to jitter; a missing or bad figure fails."""
+    if not jitters:
+        raise MeasureError("no corner has a jitter figure")
+    for corner, value in jitters.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the jitter at {corner} is {value!r}, not a positive number")
+    corner = max(jitters, key=lambda name: jitters[name])
+    return corner, jitters[corner]

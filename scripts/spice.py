@@ -192,6 +192,12 @@ def bench_body(path):
     return deck_body(text)
 
 
+def with_kit_cells(corner, body):
+    """Add the kit cells that a bench uses and the cell netlist lacks, as signoff does for a deck."""
+    used = set(re.findall(r"\bsg13g2_[a-z0-9_]+", body, re.IGNORECASE))
+    return kit_cells(used, corner.netlist) + "\n" + body
+
+
 def kit_cells(names, netlist):
     """Subcircuits of the kit's standard cells that a deck uses and the cell netlist does not hold."""
     library = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"

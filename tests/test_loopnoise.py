@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import loopnoise  # noqa: E402
 import noise  # noqa: E402
-from measure import MeasureError, filter_impedance  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 FREF = 62.5e6
 DUTY = 195e-12 * FREF
@@ -202,38 +202,6 @@ def test_listing_without_a_usable_total_fails(tmp_path, text):
 def test_missing_listing_fails(tmp_path):
     with pytest.raises(MeasureError):
         loopnoise.read_listing(tmp_path / "absent.txt")
-
-
-# Loop shaping
-
-def test_loop_passes_input_noise_times_n_squared_in_band():
-    # Z of 1 Gohm makes the loop gain huge over the whole jitter band.
-    density = np.full(noise.FREQUENCIES.size, 1e-16)
-    jitter = loopnoise.loop_jitter("input", noise.FREQUENCIES, density, 1e-3, lambda s: 1e9 + 0 * s, 1e9, 9)
-    expected = math.sqrt(81 * 1e-16 * (31.25e6 - 10e3)) / (2 * math.pi * 562.5e6)
-    assert jitter == pytest.approx(expected, rel=1e-4)
-
-
-def test_loop_passes_oscillator_noise_unshaped_without_gain():
-    density = np.full(noise.FREQUENCIES.size, 1e-14)
-    jitter = loopnoise.loop_jitter("oscillator", noise.FREQUENCIES, density, 1e-15, lambda s: 1.0 + 0 * s, 1.0, 9)
-    expected = math.sqrt(1e-14 * (31.25e6 - 10e3)) / (2 * math.pi * 562.5e6)
-    assert jitter == pytest.approx(expected, rel=1e-4)
-
-
-def test_loop_rejects_an_unknown_kind():
-    density = np.full(noise.FREQUENCIES.size, 1e-14)
-    with pytest.raises(MeasureError):
-        loopnoise.loop_jitter("supply", noise.FREQUENCIES, density, 1e-5, lambda s: 1.0 + 0 * s, 1.0, 9)
-
-
-def test_pump_current_lands_on_the_bandwidth():
-    def impedance(s):
-        return filter_impedance(s, 16e3, 38e-12, 0.73e-12, 10e3, 0.3e-12)
-
-    current = loopnoise.pump_for_bandwidth(impedance, 370e6 / 9, 2.6e6)
-    bandwidth, _ = loopnoise.bandwidth_and_peaking(current, impedance, 370e6 / 9)
-    assert bandwidth == pytest.approx(2.6e6, rel=1e-3)
 
 
 # Stage runs

@@ -105,3 +105,23 @@ def test_ring_devices_are_told_from_the_chain():
     assert noise.in_ring("xvco.xmlatch_n_p0")
     assert not noise.in_ring("xvco.xmtune_diode")
     assert not noise.in_ring("xbias.xm12")
+
+
+def test_largest_shares_in_order():
+    figures = {"jitter_ps": 6.2, "jitter_ring_devices_pct": 35.6, "jitter_bias_chain_pct": 52.0,
+               "jitter_filter_pct": 9.1, "jitter_pump_pct": 3.3, "jitter_filter_ps": 1.9}
+    assert noise.largest_shares(figures) == [("bias_chain", 52.0), ("ring_devices", 35.6), ("filter", 9.1)]
+    with pytest.raises(MeasureError):
+        noise.largest_shares({"jitter_ps": 6.2})
+
+
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt"), ("ss", "ff", "tt")])
+def test_worst_corner_in_any_order(order):
+    values = {"tt": 6.2, "ss": 7.9, "ff": 5.1}
+    assert noise.worst_corner({corner: values[corner] for corner in order}) == ("ss", 7.9)
+
+
+@pytest.mark.parametrize("jitters", [{}, {"tt": float("nan")}, {"tt": 6.2, "ss": None}, {"tt": -1.0}])
+def test_worst_corner_fails_on_a_missing_figure(jitters):
+    with pytest.raises(MeasureError):
+        noise.worst_corner(jitters)

@@ -30,12 +30,16 @@ double code_current(const Parameters& p, int code, int step) {
 
 }  // namespace
 
+// The pump's output devices run out of headroom at the rails (the cp bench holds the measured current to
+// within about 0.1 V of each rail), so neither source drives vctrl past its rail.
 double pump_up_current(const Parameters& p, int code, int step, double volts) {
+  if (volts >= p.vdd_v) return 0;
   return code_current(p, code, step) * interpolate(p.pump_vout_v, p.pump_up_a, volts) /
          interpolate(p.pump_vout_v, p.pump_up_a, 0.6);
 }
 
 double pump_down_current(const Parameters& p, int code, int step, double volts) {
+  if (volts <= 0) return 0;
   return code_current(p, code, step) * interpolate(p.pump_vout_v, p.pump_down_a, volts) /
          interpolate(p.pump_vout_v, p.pump_up_a, 0.6);
 }

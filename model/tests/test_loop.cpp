@@ -31,6 +31,15 @@ int main(int argc, char** argv) {
   check::near(pump_down_current(parameters, 16, 0, 0.6), 25.22e-6, 1e-12, "down at code 16, step 0");
   check::near(pump_up_current(parameters, 0, 2, 0.6), 0, 0, "nothing at code 0", false);
 
+  check::say("pump current held below the grid and stopped at the rails");
+  check::near(pump_down_current(parameters, 16, 0, 0.05), pump_down_current(parameters, 16, 0, 0.3), 1e-12,
+              "down held between 0 and 0.3 V");
+  check::near(pump_down_current(parameters, 16, 3, -0.01), 0, 0, "no down current below 0 V", false);
+  check::near(pump_up_current(parameters, 16, 0, parameters.vdd_v - 0.05), pump_up_current(parameters, 16, 0, 0.9),
+              1e-12, "up held between 0.9 V and the supply");
+  check::near(pump_up_current(parameters, 16, 3, parameters.vdd_v + 0.01), 0, 0, "no up current above the supply",
+              false);
+
   check::say("tuning curve interpolation, held outside the grid");
   check::near(oscillator_frequency(parameters, 6, 0.35), 506.5e6, 1e-12, "band 6 at 0.35 V");
   check::near(oscillator_frequency(parameters, 6, 0.1), 484e6, 1e-12, "band 6 below the grid");

@@ -210,6 +210,24 @@ the plan's "Model" table: cold start and relock (worst of N = 6 to 9 and of 8 st
 and the bandwidth and peaking in low and high gain at N = 6 and 9 with the code that the model's own trim
 chose (`code_n6`, `code_n9`).
 
+The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
+at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the figure is an estimate from the impulse sensitivity function and `.noise`,
+never a simulated random jitter. Each source is written to `hualock.noise` in the run folder, and the model's
+`jitter` scenario shapes it by the loop and integrates from 10 kHz to 31.25 MHz.
+
+| Source | Bench | Method |
+|---|---|---|
+| `ring_devices` | `vco_isf.sp`, `vco_node_noise.sp` | 20 charge kicks of 3 fC spread over one cycle of p0, each read against an unkicked copy of the ring, and one repeated at 6 fC (`isf_linearity`); the ring's own devices' noise into p0 from `.noise` with the ring held at 24 instants of the cycle; eight equal nodes |
+| `bias_chain` | `vco_chain_noise.sp` | `.noise` of the ring with its bias, its nodes held in one static state, vtune as the input and the stage's pull-up and pull-down currents as the output, the ring's own devices left out |
+| `pump` | `cp_noise.sp` | `.noise` of the pump at the trimmed code with up and down on, seen through the reset pulse's window |
+| `filter` | `lpf_noise.sp` | `.noise` at vtune with the pump's output open |
+| `reference`, `divider` | `pfd_noise.sp`, `div_noise.sp` | `.noise` of each gate on the edge's path at its switching point over its slew, as sampled timing noise at 62.5 MHz |
+
+The bench prints each source's jitter and share of the variance (`jitter_<source>_ps`, `jitter_<source>_pct`),
+and `jitter_spectra.txt` in the run folder holds the shaped spectra that `scripts/plots --jitter-spectra`
+draws.
+
 The `loop` bench (`scripts/characterise loop`) measures the blocks that the model reads (ring, divider, PFD,
 pump, filter and bias), takes the band that the 16 N - 2 search rule keeps at VP (0.4 V) and its tuning
 curve from the ring bench, writes the parameter file and then runs these side by side:

@@ -10,7 +10,7 @@ benches measure at one corner, read from a parameter file.
 |---|---|
 | Reference | 62.5 MHz rising and falling edges on a grid with a chosen start phase. It can stop after its present cycle, return on its grid at any phase, or step its phase. |
 | PFD | Up and down set by the reference and feedback edges (feedback delayed by the measured skew) and reset together after the measured reset pulse. `early` and `late` are sampled one window after the reference and feedback edges. `miss` samples a down pulse still set at the next feedback edge while lock is high, after the measured delay less one reference period. |
-| Pump | Up and down currents of the code and gain step at the present vctrl, interpolated on the measured curves. `hold`, or the PFD's `miss` through the top level's OR gate, turns both off, and `test` turns the up source on and overrides both. The magnitude of the measured leakage is drawn from vctrl while the pump is held. |
+| Pump | Up and down currents of the code and gain step at the present vctrl, interpolated on the measured curves and held at their end values outside them, except that the down source stops at 0 V and the up source at the supply. `hold`, or the PFD's `miss` through the top level's OR gate, turns both off, and `test` turns the up source on and overrides both. The magnitude of the measured leakage is drawn from vctrl while the pump is held. |
 | Filter | C2 on vctrl, R of the gain step to C1, R3 to vtune with C3 and the ring's input. Under `preset` the C1 node goes to VP through Rp. Between events the network advances by its exact solution for a constant pump current. |
 | Oscillator | Phase integrates the tuning curve of the present band at vtune, interpolated linearly and held at the end values outside the grid. Its own edges drive `ckosc`. |
 | Divider | One feedback edge every N oscillator periods, after the measured delay, with N decoded from the logic's `divider` output. |
