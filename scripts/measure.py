@@ -41,6 +41,32 @@ def figure_map(text, required=()):
     return values
 
 
+# Files of key = numbers lines
+
+def key_lines(path, what):
+    """(line number, key, values) of each `key = numbers` line of a file, comments and blank lines left out.
+
+    A missing file or a line that is not a key and one or more numbers fails; what names the file's kind.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {what} {path}")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        key, equals, rest = text.partition("=")
+        try:
+            values = [float(word) for word in rest.split()]
+        except ValueError:
+            values = []
+        if not equals or not key.strip() or not values:
+            raise MeasureError(f"{path}:{number}: not a key = numbers line: {line.strip()}")
+        lines.append((number, key.strip(), values))
+    return lines
+
+
 # Waveforms written by wrdata
 
 def read_wrdata(path, names):

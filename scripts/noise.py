@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, NUMBER
+from measure import MeasureError, NUMBER, key_lines
 from spice import deck_body, fill, say
 
 # Every source is given on one grid, ten points a decade from 1 kHz to 100 MHz, which holds the jitter
@@ -73,22 +73,9 @@ def check_source(kind, name, frequencies, densities):
 
 def read_sources(path):
     """Frequencies and the sources by (kind, name) of a noise file; a missing or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing noise file {path}")
     frequencies, sources = None, {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#")[0].strip()
-        if not text:
-            continue
-        key, equals, rest = text.partition("=")
-        key = key.strip()
-        try:
-            values = np.array([float(word) for word in rest.split()])
-        except ValueError:
-            values = np.array([])
-        if not equals or values.size == 0:
-            raise MeasureError(f"{path}:{number}: not a key = numbers line")
+    for number, key, values in key_lines(path, "noise file"):
+        values = np.array(values)
         if key == "frequency_hz":
             if frequencies is not None:
                 raise MeasureError(f"{path}:{number}: frequency_hz is given twice")

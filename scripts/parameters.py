@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from measure import MeasureError
+from measure import MeasureError, key_lines
 
 PUMP_VOLTS = [round(0.30 + 0.05 * k, 2) for k in range(13)]
 TUNE_VOLTS = [round(0.3 + 0.1 * k, 1) for k in range(7)]
@@ -85,22 +85,10 @@ def read(path):
 
     A missing file, a line that is not key = numbers, or a key given twice stops with a MeasureError.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing parameter file {path}")
     entries, seen = [], set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#")[0].strip()
-        if not text:
-            continue
-        key, equals, rest = text.partition("=")
-        key = key.strip()
-        try:
-            values = [float(word) for word in rest.split()]
-        except ValueError:
-            values = []
-        if not equals or not key.isidentifier() or not values or not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{number}: not a key = numbers line: {line.strip()}")
+    for number, key, values in key_lines(path, "parameter file"):
+        if not key.isidentifier() or not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{number}: not a key = numbers line: {key}")
         if key in seen:
             raise MeasureError(f"{path}:{number}: {key} is given twice")
         seen.add(key)
