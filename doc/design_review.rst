@@ -136,7 +136,7 @@ Second review
      - serious
      - Fixed with T5 below. The code unit was halved and the trim runs at code 28, or at 14 when a coarse
        count shows a large step.
-     - `lpf` bench prints ``vtest_v``: 0.837, 0.815 and 0.875 V at tt, ss and ff (run D in the README). At ff, 125 C and 1.14 V the
+     - `lpf` bench prints ``vtest_v``: 0.837, 0.815 and 0.875 V at tt, ss and ff (run G in the README). At ff, 125 C and 1.14 V the
        full code reaches 0.953 V with up and down still within 2.6% (own deck outside CI), and the coarse
        count halves the code there when the ring is fast.
    * - S5
@@ -190,16 +190,17 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
      - A 2.45 MHz trim target left 6% below the window, and codes near 8 step by 12.5%.
      - serious
      - Fixed. The trim targets 2.6 MHz and rounds to the nearest code. The pump's code unit was halved, and the
-       model's trim chooses codes of 13 to 22 over tt, ss and ff and N = 6 to 9 (run D in the README).
+       model's trim chooses codes of 18 to 26 over tt, ss and ff and N = 6 to 9 (run G in the README).
      - Model rows bandwidth_low_n6, bandwidth_low_n9, bandwidth_high_n6 and bandwidth_high_n9 on the `blocks`
        bench at every corner, with the codes that the model's trim chose. ``make crossings`` has not yet run on
        the ring that is flat over temperature (signoff/pending, ``crossings``).
    * - T5
      - The trim's test step left the pump's linear range, or left too few counts.
      - serious
-     - Fixed. The trim runs at code 28 and halves it after a 16-cycle coarse count whose difference, scaled
-       to 64 cycles, is 192 or more. The model's trim gives count differences of 101 or more at tt, ss and ff
-       (run D).
+     - Fixed for the first ring. The trim runs at code 28 and halves it after a 16-cycle coarse count whose
+       difference, scaled to 64 cycles, is 192 or more. With the quiet ring, whose oscillator gain at ss is
+       lower, the model's trim gives count differences of 94, 79 and 106 or more at tt, ss and ff (run G),
+       so ss sits one count under the budget (signoff/pending, ``trim-count``).
      - `lpf` bench ``vtest_v`` at every corner, the model's ``trim_diff_nN``, trim cases in the logic bench and
        in the RTL testbench (case i, ideal codes 8 to 28 with 20 start phases).
    * - T6
@@ -264,7 +265,8 @@ vtune, and its quadrature spacing was run over seeded mismatch samples. U11 and 
      - Fixed. The fixed share of the starving current reaches the ring through two RC filters of 400 kohm
        and 10 pF (about 40 kHz), shorted for 0.28 us after enable, and the tuned share comes from a V-to-I at
        16 times the first one's current. No switch sits in series with a bias line. The bias chain gives
-       about 17 nV/rtHz white and 38 nV/rtHz at 1 MHz referred to vtune at tt.
+       16 nV/rtHz white and 39 nV/rtHz at 1 MHz referred to vtune at tt, and the estimate is 7.50, 6.76 and
+       6.58 ps at tt, ss and ff, of which the bias chain gives 4.74, 4.91 and 5.05 ps (run G in the README).
      - `blocks` bench ``jitter_ps`` at every corner with each source's share
        (``jitter_<source>_ps``, ``jitter_<source>_pct``) and the bias chain's ``chain_white_nv`` and
        ``chain_1mhz_nv``, the phase-noise plot by source (doc/plots/phase_noise_tt.png), and the unit tests

@@ -143,11 +143,13 @@ Band 0 above the N = 6 target at VP
    plan keeps for extraction. Both ends cannot hold with a binary bank whose steps stay under 15%.
 
 Tuning spread over process
-   Each band tunes 39 to 43% at ss, 49 to 53% at tt and 61 to 64% at ff (blocks bench, run D in the README),
-   against the plan's 35 to 45%, and the largest band step is 15.4% at ss against 15%. The V-to-I's current at 0.9 V is 1.6 times larger at ff than at ss (its threshold and
-   rppd), while the fixed current hardly moves with process. A fixed current that tracked the V-to-I would
-   need a Vth-free V-to-I, which an input range of 0.3 to 0.9 V on 1.14 V does not allow without a
-   rail-to-rail amplifier.
+   Each band of the ring before its noise repair tuned 39 to 43% at ss, 49 to 53% at tt and 61 to 64% at ff
+   (blocks bench on commit 3de0081) against the plan's 35 to 45%, and the largest band step was 15.4% at ss
+   against 15%. The V-to-I's current at 0.9 V is 1.6 times larger at ff than at ss (its threshold and rppd),
+   while the fixed current hardly moves with process. The quiet ring tunes 31 to 35% at ss, 36 to 40% at tt
+   and 43 to 45% at ff, with steps of 14.5% or less (run G in the README). A fixed current that tracked the
+   V-to-I would need a Vth-free V-to-I, which an input range of 0.3 to 0.9 V on 1.14 V does not allow without
+   a rail-to-rail amplifier.
 
 Ring bench window
    Band 0 at ss and -40 C runs below 280 MHz, so the 14 ns tuning runs saw only two rising edges after their

@@ -25,117 +25,163 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run D is `signoff sim signoff/hualock.toml blocks temperature loop` at tt, ss and ff, outside CI, on the
-cells of this revision (commit 3de0081 for tt and ff, and the same cells with the ring bench's longer
-band-change and start runs for ss). The model rows come from the model of this revision, whose trim constant
-is 6% lower than in the model that the benches of run D called, run on the parameter files that run D's
-benches wrote (`hualock.params`, `hualock_cold.params` and `hualock_hot.params` in their run folders). The
-loop benches of run D at ss and ff were stopped before their settling runs ended, to free the cores for CI,
-so their figures there come from the phase-step and ten-cycle traces that they had written, read with the
-bench's own measurement code, and the settling run's rows at ss and ff are not given (n/a). Run C is
-`make loop-full`, which predates the ring that is flat over temperature.
+Run G is `.ci/run` on a clean clone of commit 4313e61 with an empty HOME and nothing else running on the
+machine. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
+step at ss had not settled for eight edges when the deck ended, so its agreement rows at ss went unmeasured
+and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the preset code plays no part. Run H is
+`make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI.
 
 ### Specification rows
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 271.0 | 229.7 | 315.3 | schematic | D, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 836.1 | 695.5 | 971.9 | schematic | D, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 31.6 | 21.4 | 44.2 | schematic | D, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.63 | 6.03 | 5.73 | model | D, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.07 | 1.09 | 0.90 | model | D, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.51 | 2.58 | 2.55 | model | D, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.95 | 0.82 | 1.09 | model | D, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.10 | 5.26 | 5.12 | model | D, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.55 | 2.68 | 2.45 | model | D, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.94 | 0.80 | 1.12 | model | D, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.17 | 5.47 | 4.92 | model | D, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 270.9 | 229.7 | 315.3 | schematic | D, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 823.9 | 664.1 | 912.5 | schematic | D, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 31.0 | 21.2 | 44.2 | schematic | D, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 145 | 150 | 137 | schematic | D, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.50 to 2.66 | 2.41 to 2.82 | 2.42 to 2.60 | model | D, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.06 to 5.39 | 4.89 to 5.76 | 4.79 to 5.15 | model | D, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 131 | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
-| Static phase error, settling run | at most 100 ps | 8.8 | n/a | n/a | schematic, oscillator and divider behavioural | D, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | n/a | schematic | D, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.15 | 0.40 | n/a | schematic | D, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 2.98 | 2.43 | n/a | schematic | D, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 5.9 | 4.5 | 9.2 | model and schematic | D, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 8.9 | 18.8 | 2.7 | model and schematic | D, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 283.2 | 248.1 | 322.9 | schematic | G, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 774.0 | 682.6 | 857.9 | schematic | G, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.2 | 15.5 | 28.2 | schematic | G, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.68 | 6.06 | 5.89 | model | G, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.09 | 1.18 | 0.96 | model | G, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.55 | 2.51 | 2.47 | model | G, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.96 | 0.85 | 1.14 | model | G, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.20 | 5.13 | 4.98 | model | G, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.57 | 2.51 | 2.49 | model | G, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.95 | 0.85 | 1.13 | model | G, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.24 | 5.14 | 5.02 | model | G, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 7.50 | 6.76 | 6.58 | model on schematic noise | G, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 288.3 | 248.1 | 322.9 | schematic | G, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 759.9 | 651.2 | 823.5 | schematic | G, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 20.8 | 15.5 | 27.8 | schematic | G, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 125 | 82 | 192 | schematic | G, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.43 to 2.51 | 2.36 to 2.51 | 2.47 to 2.53 | model | G, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.93 to 5.10 | 4.83 to 5.14 | 4.93 to 5.03 | model | G, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 106 | 149 | schematic, oscillator and divider behavioural | G, loop |
+| Static phase error, settling run | at most 100 ps | 6.0 | 21.3 | 0.4 | schematic, oscillator and divider behavioural | G, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | G, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.02 | 0.11 | 0.01 | schematic | G, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.38 | 2.73 | 4.22 | schematic | G, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 1.6 | 1.3 | 5.2 | model and schematic | G, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 5.2 | 16.4 | 1.1 | model and schematic | G, loop |
+
+The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
+jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run G,
+blocks):
+
+| Jitter source | tt | ss | ff |
+|---|---|---|---|
+| Ring devices (ISF and .noise at 24 instants) | 5.40 ps (52%) | 4.03 ps (36%) | 3.69 ps (32%) |
+| Ring bias chain (.noise referred to vtune) | 4.74 ps (40%) | 4.91 ps (53%) | 5.05 ps (59%) |
+| Filter resistors | 1.83 ps (6%) | 1.95 ps (8%) | 1.73 ps (7%) |
+| Pump and its mirrors | 1.11 ps (2%) | 1.19 ps (3%) | 1.05 ps (3%) |
+| Divider and PFD feedback buffer | 0.19 ps (0%) | 0.32 ps (0%) | 0.13 ps (0%) |
+| Reference source and PFD input buffer | 0.08 ps (0%) | 0.13 ps (0%) | 0.06 ps (0%) |
+| **Total** (`jitter_ps`) | **7.50 ps** | **6.76 ps** | **6.58 ps** |
+| Loop: oscillator gain, low-gain bandwidth | 325 MHz/V, 2.57 MHz | 277 MHz/V, 2.51 MHz | 369 MHz/V, 2.49 MHz |
+| ISF: rms, mean, doubled-kick linearity | 1.22, 0.77, 1.014 | 0.95, 0.24, 0.998 | 0.90, 0.46, 1.006 |
+| Free-running ring, L(1 MHz) | -97.4 dBc/Hz | -100.4 dBc/Hz | -100.6 dBc/Hz |
+| Bias chain referred to vtune, white and at 1 MHz | 16, 39 nV/rtHz | 19, 41 nV/rtHz | 15, 39 nV/rtHz |
+
+The phase noise of each source at tt is plotted in `doc/plots/phase_noise_tt.png`. Below about 0.6 MHz the bias
+chain leads, from the fixed references' noise that passes under the filters' 40 kHz pole and is only partly
+suppressed by the loop. Above it the ring's own devices lead.
+
+### Ring reference
+
+The ring's starving current has a fixed share and a tuned share on both sides of every half stage. The fixed
+share comes from the bias block (90 uA nominal, 78 uA falling and 12 uA rising with temperature) through an
+NMOS reference and an NMOS sink into a PMOS reference, and each of the two gate lines is filtered at about
+40 kHz by 400 kohm of rhigh and 10 pF of MIM. A switch shorts each filter resistor until 0.28 us after
+enable. The tuned share comes from a V-to-I degenerated by 1.4 kohm of rppd into a PMOS reference, which tunes
+the PMOS side, and a copy of half its current into an NMOS reference, which tunes the NMOS side. At tt and
+27 C the fixed references carry 100 and 108 uA and the V-to-I 24, 149 and 298 uA at 0.3, 0.6 and 0.9 V
+(operating point outside CI, cells of run G).
+
+| Reference device | Size | Area |
+|---|---|---|
+| Fixed NMOS reference `xmbias_in` | 4 um by 0.26 um | 1.0 um2 |
+| PMOS sink `xmpbias_sink` and fixed PMOS reference `xmpbias` | 4.12 and 36 um by 0.26 um | 1.1 and 9.4 um2 |
+| V-to-I `xmtune` | 48 um by 0.3 um | 14.4 um2 |
+| Tuning references `xmtune_diode`, `xmtune_copy`, `xmntune_diode` | 64, 32 and 8 um by 0.26 um | 16.6, 8.3 and 2.1 um2 |
+| Filter capacitors `xcfilter_n`, `xcfilter_p` | cap_cmim, 81.6 um square | 6660 um2 each |
+| Filter resistors `xrfilter_n`, `xrfilter_p` | rhigh, 0.5 um by 135 um | 68 um2 each |
+
+Over the 20 seeded mismatch samples of run H (tt, band 5 at 0.727 V, 562.4 MHz and 0.009 degrees without
+mismatch), the quadrature spacing error and the frequency of each sample are:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Spacing error (deg) | 0.61 | 2.08 | 1.44 | 0.83 | 1.11 | 1.11 | 1.16 | 0.85 | 0.56 | 1.25 |
+| Frequency (MHz) | 562.1 | 563.1 | 575.3 | 572.2 | 574.3 | 562.5 | 576.0 | 581.5 | 539.8 | 560.3 |
+
+| Seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Spacing error (deg) | 2.51 | 1.44 | 1.57 | 1.73 | 0.57 | 0.92 | 1.58 | 0.96 | 1.21 | 0.44 |
+| Frequency (MHz) | 564.7 | 562.3 | 563.6 | 556.5 | 561.3 | 578.2 | 556.4 | 566.8 | 566.8 | 581.3 |
+
+The worst spacing error is 2.51 degrees (seed 11) and the mean 1.20 degrees, against the plan's 2.5 degrees
+on the schematic. The frequency spreads by 7.4% (539.8 to 581.5 MHz) against the plan's 2%, mostly from the
+fixed references and the bias block's core (signoff/pending, `ring-spread`). Run H took 621 s of CPU.
 
 ### Codes, phase steps and other figures
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 17, 18, 17, 17 | 20, 21, 22, 22 | 14, 14, 15, 13 | model | D, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 119 | 101 | 116 | model | D, blocks |
-| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | D, blocks |
-| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | D, blocks |
-| Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 49 to 53% | 39 to 43% | 61 to 64% | schematic | D, blocks |
-| Largest band step at 0.3 V | 15% or less (same) | 14.3% | 15.4% | 12.8% | schematic | D, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 2.3 | 7.5 | 6.4 | schematic | D, temperature |
-| Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 70.6 ns | 95.3 ns | 53.9 ns | schematic | D, blocks |
-| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 11.7 ns | 13.3 ns | 10.5 ns | schematic | D, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 250 ps; -736 ppm; 2 | 225 ps; -752 ppm; n/a | n/a ps; n/a ppm; n/a | schematic | D, loop |
-| Phase step, low gain: overshoot, settling deck and model |  | 10.6%, 10.3% | 10.6%, 10.7% | 10.8%, 10.1% | schematic; model | D, loop |
-| Phase step, low gain: 5% settling, settling deck and model |  | 703, 765 ns | 847, 1007 ns | 601, 598 ns | schematic; model | D, loop |
-| Phase step, high gain: overshoot, settling deck and model |  | 11.5%, 10.8% | 11.5%, 11.0% | 11.9%, 10.8% | schematic; model | D, loop |
-| Phase step, high gain: 5% settling, settling deck and model |  | 361, 380 ns | 424, 485 ns | 305, 297 ns | schematic; model | D, loop |
-| Closed-loop bandwidth, low gain, N = 9, code 18, linear estimate |  | 2.22 | 2.12 | 3.03 | schematic | D, blocks |
-| Closed-loop bandwidth, high gain, N = 9, code 18, linear estimate |  | 4.49 | 4.31 | 6.11 | schematic | D, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | D, blocks |
-| Charge delivered after the reference stops, before hold | design review R6 | 235 fC | 203 fC | 283 fC | schematic | D, blocks |
-| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 194.7 | 244.6 | 155.7 | schematic | D, blocks |
-| PFD input path skew | design review R4 | 2.8 ps | 3.2 ps | 1.7 ps | schematic | D, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.12 | 0.58 | 0.08 | schematic | D, blocks |
-| Ring supply current at the point nearest 562.5 MHz |  | 1.66 mA | 1.29 mA | 2.09 mA | schematic | D, blocks |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 23, 22, 23 | 26, 25, 25, 26 | 19, 19, 18, 19 | model | G, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 79 | 106 | model | G, blocks |
+| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | G, blocks |
+| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | G, blocks |
+| Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 36 to 40% | 31 to 35% | 43 to 45% | schematic | G, blocks |
+| Largest band step at 0.3 V | 15% or less (same) | 13.6% | 14.5% | 12.2% | schematic | G, blocks |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 4.9 | 7.6 | 4.0 | schematic | G, temperature |
+| Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 131 ns | 140 ns | 112 ns | schematic | G, blocks |
+| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 6.3 ns | 4.8 ns | 6.3 ns | schematic | G, blocks |
+| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | G, blocks |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 220 ps; -219 ppm; 2 | 210 ps; -425 ppm; 2 | 220 ps; -205 ppm; 2 | schematic | G, loop |
+| Phase step, low gain: overshoot, settling deck and model |  | 10.9%, 10.9% | 10.7%, 10.6% | 11.5%, 11.1% | schematic; model | G, loop |
+| Phase step, low gain: 5% settling, settling deck and model |  | 771, 811 ns | 913, 966 ns | 666, 673 ns | schematic; model | G, loop |
+| Phase step, high gain: overshoot, settling deck and model |  | 11.6%, 11.5% | 11.3%, 11.1% | 12.5%, 11.8% | schematic; model | G, loop |
+| Phase step, high gain: 5% settling, settling deck and model |  | 384, 401 ns | 410, 477 ns | 337, 334 ns | schematic; model | G, loop |
+| Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
+| Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | G, blocks |
+| Charge delivered after the reference stops, before hold | design review R6 | 235 fC | 203 fC | 283 fC | schematic | G, blocks |
+| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 194.7 | 244.6 | 155.7 | schematic | G, blocks |
+| PFD input path skew | design review R4 | 2.8 ps | 3.2 ps | 1.7 ps | schematic | G, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.63 | 0.04 | schematic | G, blocks |
+| Ring supply current at the point nearest 562.5 MHz |  | 1.77 mA | 1.48 mA | 2.14 mA | schematic | G, blocks |
 
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
 calibrated at one extreme is taken from the model's cold start on that extreme's parameter file, and its
-bandwidth from the model's linear loop at the other extreme with that band and code. The ring's drift is
-2.3% at most at tt, but 7.5% at ss, where it runs faster when hot, and 6.4% at ff, where it runs slower when
-hot (signoff/pending, `ring-drift`).
+bandwidth from the model's linear loop at the other extreme with that band and code. The ring runs faster
+when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. Run B, `.ci/run` on a clean clone of commit 76c04c8, ran the ring before its repair for
-temperature and had no `temperature` bench. In run B, with six benches sharing 8 cores:
+count each other. In run G, with ten benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 564 | 485 | 642 |
-| blocks | divider | 275 | 248 | 300 |
-| blocks | PFD | 211 | 168 | 184 |
-| blocks | PFD and pump, reference stopped | 140 | 138 | 131 |
-| blocks | pump | 58 | 62 | 66 |
-| blocks | filter | 26 | 28 | 29 |
-| blocks | pump in hold | 5 | 4 | 5 |
-| blocks | bias | 5 | 5 | 4 |
-| blocks | buffer | 2 | 2 | 2 |
-| blocks | loop model, all rows | 1.4 | 1.4 | 1.4 |
-| blocks | **total** (`cpu_total_s`) | 1288 | 1141 | 1365 |
-| loop | block benches for the model (ring, divider, PFD, pump, filter, bias) | 1109 | 978 | 1208 |
-| loop | settling run, 3 us | 2190 | 2178 | 2077 |
-| loop | ten-cycle run with its two start-voltage searches | 1818 | 1494 | 2068 |
-| loop | phase step, low gain, settling deck (1.55 us) | 1076 | 1023 | 1144 |
-| loop | phase step, high gain, settling deck (1.34 us) | 928 | 871 | 946 |
-| loop | model phase steps, both gains | 0.02 | 0.04 | 0.03 |
-| loop | **total** (`cpu_total_s`) | 7122 | 6545 | 7443 |
+| blocks | ring with its buffers, 8 bands | 443 | 381 | 489 |
+| blocks | divider | 119 | 103 | 133 |
+| blocks | PFD | 118 | 110 | 113 |
+| blocks | PFD and pump, reference stopped | 73 | 69 | 67 |
+| blocks | pump | 30 | 31 | 27 |
+| blocks | filter | 13 | 14 | 13 |
+| blocks | ring devices noise: kick transient and held instants | 558 | 534 | 573 |
+| blocks | divider noise | 169 | 152 | 148 |
+| blocks | reference input noise | 46 | 50 | 54 |
+| blocks | bias chain noise | 8 | 4 | 3 |
+| blocks | pump noise | 3 | 2 | 2 |
+| blocks | **total** (`cpu_total_s`) | 1588 | 1457 | 1630 |
+| temperature | **total** (`cpu_total_s`) | 1156 | 1058 | 1300 |
+| loop | ring bench for the model | 454 | 370 | 459 |
+| loop | settling run, 3 us | 994 | 936 | 971 |
+| loop | ten-cycle run with its start-voltage searches | 1041 | 794 | 1161 |
+| loop | phase step, low gain, settling deck | 556 | 537 | 527 |
+| loop | phase step, high gain, settling deck | 434 | 423 | 404 |
+| loop | **total** (`cpu_total_s`) | 3770 | 3324 | 3830 |
 
-The logic bench took 3.5 s and the loop budget check 75 s. The benches together took 416 CPU-minutes, and the
-whole of run B 423 CPU-minutes and 65 minutes, over the plan's 240 CPU-minutes and 30 minutes
-(signoff/pending, `cpu-budget`). Run B simulates less than run A (393 CPU-minutes for the benches, 62
-minutes): two start-voltage searches at tt and one at ss fewer, and 0.4 us less of the settling deck a corner
-in the phase steps. But the machine ran slower: the settling run, the same deck in both runs, took 2190,
-2178 and 2077 s against 1749, 1740 and 1647 s in run A, 25% more. The same run on commit 99fb08e, with the
-same figures as run A, took 472 CPU-minutes for the benches and 77 minutes.
-
-The `temperature` bench took 2315 and 2531 s of CPU at tt and ff in run D (`cpu_total_s`), with seven benches
-and `make crossings` sharing 8 cores, and the `blocks` bench 1597, 1376 and 1761 s at tt, ss and ff. The two
-ring runs of the temperature bench take about two thirds of it.
+The logic bench and the reset test took a few seconds and the loop budget check 34 s. The benches together took 319 CPU-minutes, and the whole of run G 323 CPU-minutes and 51 minutes, against the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). The jitter estimate adds about 13 CPU-minutes a corner to the `blocks` bench, most of it in the kick transient of the ring and its quiet copy. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B 423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
 --loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1226 us of simulated loop time
@@ -143,11 +189,14 @@ per CPU second for the model against 0.0017 us per CPU second for the settling r
 (earlier runs of the same command gave 1052 and 1296 us per CPU second for the model).
 
 The tuning curves of the eight bands at tt are plotted in `doc/plots/tuning_tt.png`, the settling run at tt
-in `doc/plots/lock_tt.png`, and the phase steps of the settling deck and the model at tt in
-`doc/plots/step_tt.png`. They are generated by `scripts/plots` from the logs and traces of run D
-(`scripts/plots --blocks-log build/campaign/spec/blocks/tt/command.log --settle-data
-build/campaign/spec/loop/tt/loop_settle.txt --step-folder build/campaign/spec/loop/tt --run ...`), which needs
-matplotlib.
+in `doc/plots/lock_tt.png`, the phase steps of the settling deck and the model at tt in
+`doc/plots/step_tt.png`, and the phase noise by source at tt in `doc/plots/phase_noise_tt.png`. They are
+generated by `scripts/plots` from the logs and traces of run G (`scripts/plots --blocks-log
+build/signoff/hualock/spec/blocks/tt/command.log --settle-data build/signoff/hualock/spec/loop/tt/loop_settle.txt
+--step-folder build/signoff/hualock/spec/loop/tt --jitter-spectra
+build/signoff/hualock/spec/blocks/tt/jitter_spectra.txt --run ...`), which needs matplotlib.
+`--jitter-logs tt=LOG ss=LOG ff=LOG` prints each corner's jitter with its three largest sources and the
+worst corner.
 
 ## Tools
 
@@ -239,10 +288,10 @@ curve from the ring bench, writes the parameter file and then runs these side by
 | Phase steps, low and high gain | as the settling run | as the settling run | d_cosim, fixed low or fixed high gain | `overshoot_<gain>_spice_pct`, `settling_<gain>_spice_ns` |
 | Model phase steps | none | the model on the bench's own parameter file | Verilated RTL, fixed low or fixed high gain | `overshoot_<gain>_model_pct`, `settling_<gain>_model_ns`, `overshoot_error_pct`, `settling_error_pct` |
 
-The settling run starts from the band that the search rule keeps, code 18 (among the codes that the trim
-picks at N = 9, 13 at ff to 22 at ss) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
+The settling run starts from the band that the search rule keeps, code 23 (among the codes that the trim
+picks at N = 9, 19 at ff to 26 at ss) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
 N = 9 with vctrl held at the lock voltage for the first 120 ns, and move the reference 30 degrees earlier
-at reference edge 22 (low gain) or 40 (high gain), and run 1.2 us (low gain) or 0.7 us (high gain) past the step. The overshoot is the error's excursion past zero and the
+at reference edge 22 (low gain) or 40 (high gain), and run 1.4 us (low gain) or 0.7 us (high gain) past the step. The overshoot is the error's excursion past zero and the
 settling time the last time it lies outside 5% of the step; the agreement rows give the worse gain mode's
 difference in percent of the settling deck's figure. When a phase step cannot be measured, the bench says
 why and prints the other rows, and the two agreement rows are left unmeasured.
@@ -255,7 +304,8 @@ reference period later less the offset. It prints the ring's mean frequency over
 around that edge as `start_frequency_error_ppm` (the ring's period still wanders by some 0.1% from one feedback
 period to the next at 160 ns). The whole transistor deck has no
 reliable operating point (the TSPC divider and the idle preset ladder float at DC), so it starts from the
-operating point of the same deck without its ring, buffers and divider, which start from zero. A
+operating point of the same deck without its buffers and divider, which start from zero, and its ring nodes
+start from the ring bench's parked pattern, so the ring's filtered references start settled. A
 transmission gate in the testbench holds vctrl for the first 150 ns while the ring settles. The power figure
 is the supply power of every analog block and the kit buffers over the last four reference cycles. It does
 not include the logic, which runs in d_cosim.
@@ -311,7 +361,7 @@ because the whole deck has no reliable operating point.
 | `rtl/` | Gain-control logic, sequencer, calibration and APB register block in SystemVerilog, and the d_cosim wrapper |
 | `tb/` | RTL testbench of the logic and the Icarus reset test |
 | `model/` | The C++17 loop model: library, header, command line, logic bench around it and its tests |
-| `scripts/` | `characterise`, `crossings`, `parameters.py` (the model's parameter file), `logic-check`, `reset-test`, `benchmark`, `plots`, `tables`, `logic-bench` and the measurement library |
+| `scripts/` | `characterise`, `crossings`, `mismatch`, `parameters.py` (the model's parameter file), `noise.py` (noise sources, their file and the ring's bias chain), `isf.py` (the ring's impulse sensitivity and node noise), `loopnoise.py` (pump, filter, reference and divider noise), `quadrature.py`, `logic-check`, `reset-test`, `benchmark`, `plots`, `tables`, `logic-bench` and the measurement library |
 | `tables/` | gm/ID and delay tables, generated by `scripts/tables` |
 | `signoff/` | Sign-off configuration, the locked limits and the open-items list |
 | `doc/` | Design review, register map, design failure notes and the crossings page (generated by `scripts/crossings`) |
