@@ -271,7 +271,7 @@ def ring_parts(section, low, high):
     devices = {}
     for instance, (white, flicker) in noise.device_parts(section).items():
         if noise.in_ring(instance):
-            devices[instance] = (white / (high - low), flicker / math.log(high / low))
+            devices[instance] = noise.per_hertz(white, flicker, low, high)
     if not devices:
         raise MeasureError("the noise listing holds none of the ring's own devices")
     return devices

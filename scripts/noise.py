@@ -105,15 +105,15 @@ def interpolate(frequencies, densities, at):
     return np.exp(np.interp(np.log(at), np.log(frequencies), np.log(floor)))
 
 
-def white_and_flicker(white, flicker, low, high, frequencies=FREQUENCIES):
-    """Density on frequencies of a source whose thermal and flicker parts were integrated from low to high.
+def per_hertz(white, flicker, low, high):
+    """Thermal density and flicker coefficient of a source whose parts were integrated from low to high.
 
-    The thermal part is flat and the flicker part falls as 1/f, as in PSP and the kit's resistors.
+    The thermal part is flat and the flicker part falls as 1/f, as in PSP and the kit's resistors, so the
+    density at f is the first plus the second over f.
     """
     if not (0 < low < high) or white < 0 or flicker < 0:
-        raise MeasureError("white_and_flicker needs 0 < low < high and non-negative parts")
-    frequencies = np.asarray(frequencies, dtype=float)
-    return white / (high - low) + flicker / math.log(high / low) / frequencies
+        raise MeasureError("per_hertz needs 0 < low < high and non-negative parts")
+    return white / (high - low), flicker / math.log(high / low)
 
 
 OUTPUT_PART = re.compile(r"^\s*onoise_total_(\S[^=\n]*?)\s*=\s*(" + NUMBER + r")\s*$", re.MULTILINE)

@@ -62,10 +62,13 @@ def test_interpolate_follows_a_power_law_and_stays_on_the_grid():
         noise.interpolate(frequencies, densities, [2e5])
 
 
-def test_white_and_flicker_known_answer():
+def test_per_hertz_known_answer():
     # 1e-18 V^2 of thermal noise over 1 MHz is 1e-24 V^2/Hz; a flicker total of ln(1000) 1e-12 is 1e-12/f
-    density = noise.white_and_flicker(1e-18, 1e-12 * math.log(1000), 1e3, 1e3 + 1e6, frequencies=np.array([1e4]))
-    assert density[0] == pytest.approx(1e-24 + 1e-16, rel=1e-6)
+    white, flicker = noise.per_hertz(1e-18, 1e-12 * math.log(1000), 1e3, 1e6 + 1e3)
+    assert white == pytest.approx(1e-24, rel=1e-9)
+    assert flicker == pytest.approx(1e-12 * math.log(1000) / math.log(1001), rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.per_hertz(1e-18, 1e-12, 1e3, 1e3)
 
 
 def test_chain_densities_keep_the_bias_chain_alone():
