@@ -85,6 +85,9 @@ struct Loop::Impl {
   bool early = false, late = false, miss = false, miss_value = false;
   double phase_error = 0;
 
+  // Time outside the tuning grid
+  double extrapolated = 0, extrapolated_trim = 0;
+
   // Records
   std::vector<LockEdge> lock_edges;
   std::vector<OutputChange> changes;
@@ -178,6 +181,11 @@ struct Loop::Impl {
 
   double frequency() const { return ring_on ? oscillator_frequency(p, out.band, filter.vtune()) : 0; }
 
+  bool off_grid() const {
+    double vtune = filter.vtune();
+    return vtune < p.osc_vtune_v.front() || vtune > p.osc_vtune_v.back();
+  }
+
   // The top level holds the pump on the logic's hold or on the PFD's miss, which acts at once
   bool held() const { return out.hold || miss; }
   bool up_on() const { return bias_on && ((up && !held()) || out.test); }
@@ -196,6 +204,10 @@ struct Loop::Impl {
     if (seconds <= 0) return;
     double before = frequency();
     filter.advance(seconds, pump_current(), out.step, out.preset);
+    if (ring_on && off_grid()) {
+      extrapolated += seconds;
+      if (out.test) extrapolated_trim += seconds;
+    }
     if (ring_on) {
       double after = frequency();
       phase += 0.5 * (before + after) * seconds;
@@ -505,6 +517,8 @@ double Loop::oscillator_hz() const { return impl_->frequency(); }
 bool Loop::ckosc() const { return impl_->in.ckosc; }
 std::uint64_t Loop::oscillator_cycles() const { return impl_->cycles; }
 double Loop::phase_error() const { return impl_->phase_error; }
+double Loop::extrapolated_s() const { return impl_->extrapolated; }
+double Loop::extrapolated_trim_s() const { return impl_->extrapolated_trim; }
 bool Loop::early() const { return impl_->early; }
 bool Loop::late() const { return impl_->late; }
 bool Loop::miss() const { return impl_->miss; }

@@ -116,8 +116,10 @@ void cold_start(const Parameters& parameters, Figures& figures) {
   std::vector<ColdStartCase> cases;
   for (int ratio = 6; ratio <= 9; ++ratio) {
     std::vector<std::optional<double>> at_ratio;
+    double extrapolated = 0;
     for (int k = 0; k < 8; ++k) {
       ColdStartCase run = cold_start_case(parameters, logic, ratio, 45.0 * k);
+      extrapolated = std::max(extrapolated, run.extrapolated_trim_s);
       std::string name = label("cold start", ratio, run.phase_deg);
       if (run.lock_time_s)
         note(name + ": " + microseconds(*run.lock_time_s) + ", band " + std::to_string(run.band) + ", code " +
@@ -130,6 +132,13 @@ void cold_start(const Parameters& parameters, Figures& figures) {
       if (k == 0) figures.first_case[ratio] = run;
     }
     if (auto worst = worst_of(at_ratio)) emit("cold_lock" + suffix(ratio) + "_us", worst->value * 1e6);
+
+    // Flag a trim whose test step left the measured tuning curves
+    emit("trim_extrapolated" + suffix(ratio) + "_ns", extrapolated * 1e9);
+    if (extrapolated > 0)
+      note("flag: the trim's test step at N = " + std::to_string(ratio) + " ran vtune outside the tuning curves' " +
+           "grid for " + std::to_string(extrapolated * 1e9) + " ns, where the model holds their end values, so " +
+           "its count difference reads low and its code high");
     const ColdStartCase& first = figures.first_case[ratio];
     if (first.lock_time_s) {
       emit("band" + suffix(ratio), first.band);

@@ -77,6 +77,7 @@ ColdStartCase cold_start_case(const Parameters& parameters, const LogicFactory& 
   result.band = loop.band();
   result.code = loop.code();
   result.trim_difference = static_cast<int>(loop.read_register(TRIMDIFF));
+  result.extrapolated_trim_s = loop.extrapolated_trim_s();
   if (!result.lock_time_s) {
     // say what calibration left behind
     unsigned status = loop.read_register(STATUS);

@@ -108,6 +108,31 @@ int main(int argc, char** argv) {
                                      std::to_string(rounded) + ")");
     check::that(code == static_cast<int>(std::lround(c.ideal)), "code rounds the ideal code to " +
                                                                     std::to_string(std::lround(c.ideal)));
+    check::that(loop.extrapolated_trim_s() == 0, "test step stays on the tuning grid");
+  }
+
+  // Flag a tuning grid that ends below the test step's voltage
+  {
+    const Case c = cases[0];
+    double current = pump_up_current(base, trim.fixed_code, 0, 0.6);
+    double difference = trim.k() * c.ratio / c.ideal;
+    double gain = difference * base.fref_hz / (reference_cycles * current * resistance);
+    double target = (16.0 * c.ratio - 2) / 16 * base.fref_hz;
+    double top = vp + 0.25 * room;
+    Parameters parameters = base;
+    for (std::size_t k = 0; k < parameters.osc_vtune_v.size(); ++k)
+      parameters.osc_vtune_v[k] = base.osc_vtune_v.front() + (top - base.osc_vtune_v.front()) * k /
+                                                                  (parameters.osc_vtune_v.size() - 1);
+    for (int band = 0; band < 8; ++band)
+      for (std::size_t k = 0; k < parameters.osc_vtune_v.size(); ++k)
+        parameters.osc_band_hz[band][k] = 0.97 * target * std::pow(1.1, band - 5) + gain * (parameters.osc_vtune_v[k] - vp);
+    check::say("trim with the tuning grid ending at " + std::to_string(top) + " V, half way to the test step");
+    Loop loop(parameters, make_rtl_logic());
+    loop.start(c.ratio);
+    loop.run_until(7e-6);
+    check::that(loop.extrapolated_trim_s() > 100e-9, "test step off the grid for " +
+                                                        std::to_string(loop.extrapolated_trim_s() * 1e9) + " ns");
+    check::that(loop.extrapolated_s() >= loop.extrapolated_trim_s(), "trim's share within the whole");
   }
   return check::finish("test_trim");
 }

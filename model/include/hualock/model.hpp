@@ -320,6 +320,10 @@ class Loop {
   bool ckosc() const;
   std::uint64_t oscillator_cycles() const;
   double phase_error() const;          // last feedback edge minus its reference edge, s
+  // Time that the ring ran with vtune outside the measured tuning grid, where its frequency is held at the
+  // curve's end value and its gain at zero, in all and with the trim's test current on
+  double extrapolated_s() const;
+  double extrapolated_trim_s() const;
   bool early() const;
   bool late() const;
   bool miss() const;
@@ -357,6 +361,7 @@ struct ColdStartCase {
   std::optional<double> lock_time_s;   // from the release of reset
   std::string failure;
   int band = -1, code = -1, trim_difference = -1;
+  double extrapolated_trim_s = 0;   // see Loop::extrapolated_trim_s
 };
 
 // Cold start from the release of reset with the bias off, run for run_s; lock must then hold 2 us.
