@@ -571,12 +571,13 @@ def linear_case(band, code, low, high):
             "peaking_low_db": 0.9, "bw_high_mhz": high, "peaking_high_db": 1.0}
 
 
-def test_temperature_prints_every_case_and_leaves_the_unmet_out(tmp_path, monkeypatch, capsys):
+def test_temperature_prints_every_case_then_fails_on_the_unmet(tmp_path, monkeypatch, capsys):
     cases = {(6, "cold", "hot"): linear_case(1, 14, 2.9, 5.8), (6, "hot", "cold"): linear_case(1, 7, 2.1, 4.3),
              (9, "cold", "hot"): linear_case(5, 18, 2.8, 5.6),
              (9, "hot", "cold"): "the trim at hot failed (its cold start failed)"}
     printed, error = run_temperature(tmp_path, monkeypatch, capsys, canned_extremes(), cases)
-    assert error is None
+    assert isinstance(error, spice.SimulationError) and "1 temperature case(s)" in str(error)
+    assert "N = 9 trimmed at hot and run at cold" in str(error)
     values = {}
     for name, value in printed:
         values.setdefault(name, []).append(value)
@@ -591,6 +592,25 @@ def test_temperature_prints_every_case_and_leaves_the_unmet_out(tmp_path, monkey
         text = (tmp_path / f"hualock_{extreme}.params").read_text()
         assert text.startswith(f"# Hualock block parameters at corner tt and {celsius} C\n")
         assert "scripts/characterise temperature" in text
+
+
+def test_temperature_passes_when_every_case_is_computed(tmp_path, monkeypatch, capsys):
+    cases = {(ratio, calibrated, running): linear_case(1, 14, 2.5, 5.2)
+             for ratio in (6, 9) for calibrated, running in characterise.DIRECTIONS}
+    printed, error = run_temperature(tmp_path, monkeypatch, capsys, canned_extremes(), cases)
+    assert error is None and len([name for name, _ in printed if name == "bw_low_mhz"]) == 4
+
+
+def test_temperature_fails_where_calibration_at_one_extreme_fails(tmp_path, monkeypatch, capsys):
+    extremes = canned_extremes()
+    for key in extremes["hot"]["vco"][0]:
+        if key.startswith("f_"):
+            extremes["hot"]["vco"][0][key] *= 3
+    cases = {(ratio, calibrated, running): linear_case(1, 14, 2.5, 5.2)
+             for ratio in (6, 9) for calibrated, running in characterise.DIRECTIONS}
+    printed, error = run_temperature(tmp_path, monkeypatch, capsys, extremes, cases)
+    assert isinstance(error, spice.SimulationError) and "since calibration at hot fails" in str(error)
+    assert "hold_margin_n6_cold_to_hot_mv" in dict(printed) and "hold_margin_n6_hot_to_cold_mv" not in dict(printed)
 
 
 def test_temperature_stops_on_a_missing_filter_figure(tmp_path, monkeypatch, capsys):
@@ -633,3 +653,37 @@ def test_bench_run_once_serves_both_extremes_at_the_corner_temperature(tmp_path)
     assert not corner.runs["pfd"][0].startswith(".temp")
     assert results["cold"]["pfd"] == ({"f": 1.0}, 3.0)
     assert results["hot"]["pfd"] == ({"f": 1.0}, 0.0)
+
+
+# Loop bench as a whole, with canned blocks and loop runs
+
+def run_loop(tmp_path, monkeypatch, low_step):
+    corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
+    monkeypatch.setattr(characterise, "COSIM", STAND_IN)
+    monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
+    monkeypatch.setattr(characterise, "run_benches", lambda *arguments: canned_results())
+    monkeypatch.setattr(characterise, "settling_run", lambda *arguments: (40, 5e-12, None, 1.0))
+    monkeypatch.setattr(characterise, "ten_cycle_run", lambda *arguments: {"count_errors": 0})
+    steps = {"low": low_step, "high": (step_trace(tmp_path / "sh", 0.10, 10), 1.0)}
+
+    def phase_step(corner, curve, band, gain):
+        if isinstance(steps[gain], Exception):
+            raise steps[gain]
+        return steps[gain]
+
+    monkeypatch.setattr(characterise, "phase_step_run", phase_step)
+    monkeypatch.setattr(characterise, "model_phase_step",
+                        lambda corner, path, band, gain, model=None: (step_trace(tmp_path / f"m{gain}", 0.10, 10), 0.1))
+    characterise.loop(corner)
+
+
+def test_loop_passes_when_both_phase_steps_are_measured(tmp_path, monkeypatch, capsys):
+    run_loop(tmp_path, monkeypatch, (step_trace(tmp_path / "sl", 0.10, 10), 1.0))
+    figures = measure.figure_map(capsys.readouterr().out)
+    assert figures["lock_cycles"] == 40 and "settling_error_pct" in figures
+
+
+def test_loop_fails_when_a_phase_step_simulation_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(spice.SimulationError, match="phase step was not measured"):
+        run_loop(tmp_path, monkeypatch, spice.SimulationError("loop_step_low: timestep too small"))
+    assert "timestep too small" in capsys.readouterr().err
