@@ -81,14 +81,25 @@ def sample_figures(edges):
                   max(abs(value) for value in steps))
 
 
-def frequency_spread_pct(frequencies):
-    """Highest less lowest frequency over their mean, in percent."""
+def usable_frequencies(frequencies):
     values = np.asarray(list(frequencies), dtype=float)
     if values.size < 2:
         raise MeasureError("a frequency spread needs two samples or more")
     if not (np.all(np.isfinite(values)) and np.all(values > 0)):
         raise MeasureError("a frequency spread needs finite frequencies above zero")
+    return values
+
+
+def frequency_spread_pct(frequencies):
+    """Highest less lowest frequency over their mean, in percent."""
+    values = usable_frequencies(frequencies)
     return 100.0 * float(values.max() - values.min()) / float(values.mean())
+
+
+def frequency_deviation_pct(frequencies):
+    """Sample standard deviation of the frequencies over their mean, in percent."""
+    values = usable_frequencies(frequencies)
+    return 100.0 * float(np.std(values, ddof=1)) / float(values.mean())
 
 
 def worst(figures):
@@ -118,4 +129,5 @@ def summary(samples):
         "frequency_highest_mhz": max(frequencies),
         "frequency_mean_mhz": float(np.mean(frequencies)),
         "frequency_spread_pct": frequency_spread_pct(frequencies),
+        "frequency_deviation_pct": frequency_deviation_pct(frequencies),
     }

@@ -169,10 +169,18 @@ def test_frequency_spread_known_answer():
     assert quadrature.frequency_spread_pct([560.0, 540.0]) == pytest.approx(100 * 20 / 550)
 
 
+def test_frequency_deviation_known_answer():
+    # 540, 560 and 550 MHz: a sample deviation of 10 MHz on a mean of 550
+    assert quadrature.frequency_deviation_pct([540.0, 560.0, 550.0]) == pytest.approx(100 * 10 / 550)
+    assert quadrature.frequency_deviation_pct([560.0, 540.0]) == pytest.approx(100 * 10 * 2 ** 0.5 / 550)
+
+
 @pytest.mark.parametrize("frequencies", [[550.0], [550.0, math.nan], [550.0, 0.0], []])
 def test_frequency_spread_needs_two_usable_samples(frequencies):
     with pytest.raises(MeasureError):
         quadrature.frequency_spread_pct(frequencies)
+    with pytest.raises(MeasureError):
+        quadrature.frequency_deviation_pct(frequencies)
 
 
 def test_summary_in_both_orders():
@@ -183,6 +191,7 @@ def test_summary_in_both_orders():
         assert figures["step_error_worst_deg"] == 2.5 and figures["step_error_worst_seed"] == 1
         assert figures["spacing_error_mean_deg"] == pytest.approx(2.0)
         assert figures["frequency_spread_pct"] == pytest.approx(100 * 20 / 550)
+        assert figures["frequency_deviation_pct"] == pytest.approx(100 * 10 / 550)
         assert figures["samples"] == 3
 
 
