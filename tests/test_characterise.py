@@ -662,11 +662,12 @@ def run_loop(tmp_path, monkeypatch, low_step):
     monkeypatch.setattr(characterise, "COSIM", STAND_IN)
     monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
     monkeypatch.setattr(characterise, "run_benches", lambda *arguments: canned_results())
-    monkeypatch.setattr(characterise, "settling_run", lambda *arguments: (40, 5e-12, None, 1.0))
+    monkeypatch.setattr(characterise, "settling_run", lambda corner, curve, band, cin: (40, 5e-12, None, 1.0))
     monkeypatch.setattr(characterise, "ten_cycle_run", lambda *arguments: {"count_errors": 0})
     steps = {"low": low_step, "high": (step_trace(tmp_path / "sh", 0.10, 10), 1.0)}
 
-    def phase_step(corner, curve, band, gain):
+    def phase_step(corner, curve, band, cin, gain):
+        assert cin == pytest.approx(8.5e-15, rel=1e-9, abs=0)
         if isinstance(steps[gain], Exception):
             raise steps[gain]
         return steps[gain]
