@@ -215,6 +215,25 @@ Second top level in the co-simulation build
    ``ngspice vlnggen``, and added its ports to the model. ngspice takes ``--top-module`` for an option of its
    own, so the cosim build now lists the core's files alone.
 
+Stale register set after wake
+   With band and trim overrides set in lock and both cleared during power-down, the cold start after wake
+   skipped the band search and the trim and raised cal_done at the override band and code. Power-down reset
+   the receive side of the register crossing but left its send side with the request toggled and the set
+   from before power-down held, so after an odd number of transfers the fb domain took that set first. The
+   present set followed a few cycles later and found the sequencer already acquiring. On the RTL of commit
+   2971299, the logic bench around the model (``scripts/logic-check``, no corner) handed over after wake at
+   the overrides' band 5 and code 13 with no trim after five transfers, and at the calibrated band 6 and
+   code 9 after four. The RTL testbench (``scripts/logic-bench``, case m) opened no count window after wake
+   after three transfers and six after four. The send side is now cleared while bias_en is low, and both
+   benches calibrate again after wake at either parity.
+
+Restart writes that cancelled
+   A restart crossed as a toggle of the register set, so two restart writes before the next set was sent
+   toggled it back and nothing restarted. After a PHASE write and two restart writes on a 200 MHz bus, the
+   logic bench around the model saw preset rise 0 times, and the RTL testbench (case n, 9.7 ns bus clock)
+   found no cold start, both on the RTL of commit 2971299. A restart write is now held as a request, which
+   changes the toggle once in the next set sent, and both benches see one cold start with one trim.
+
 Closed loop
 -----------
 

@@ -81,7 +81,9 @@ test step past the pump's linear range, the fine counts run at half the fixed tr
 preset and hold fall and acquisition begins, and lock follows once the loop has locked.
 
 A write of a new nsel, or a write of 1 to CTRL.restart, repeats the cold start. The trim always starts again
-from the fixed code. CTRL.restart reads 1 until the logic has taken it. A change of mode between 0, 1 and 2
+from the fixed code. CTRL.restart reads 1 until the logic has taken it. A restart is held as a request until
+the next register set starts across to the fb domain, so several restart writes before then give one
+restart, and a restart written after that set has started gives another. A change of mode between 0, 1 and 2
 takes effect within a few fb cycles and does not restart anything.
 
 Calibration failures
@@ -123,7 +125,9 @@ Power-down
 Write mode 3 to power down. bias_en falls straight from the register flop, the fb domain and the reference side
 of the calibration counter are held in reset, and STATUS reads 0. The registers keep their values. Write any
 other mode to leave power-down, and the logic runs a full cold start once the oscillator and fb are running
-again. Power-down has its own register flop, so a write from mode 1 to mode 2 never passes through it.
+again. That cold start uses the registers as they are at wake, so an override that you set or clear during
+power-down takes effect in it, and it also serves a restart written before or during power-down. Power-down
+has its own register flop, so a write from mode 1 to mode 2 never passes through it.
 
 Clock-domain crossings
 ----------------------
@@ -136,8 +140,10 @@ sampled while it changes, so timing analysis can treat the paths from it as fals
 Crossing                             Scheme
 ===================================  ========================================================================
 Control registers, pclk to fb        Toggle handshake carrying CTRL, BAND, TRIM, the rule table, PHASE and a
-                                     restart toggle as one held set. A write marks the set pending, and it is
-                                     sent again after power-down.
+                                     restart toggle as one held set. A write marks the set pending, and a
+                                     restart request changes the toggle once, in the next set sent. While
+                                     bias_en is low the send side is cleared and the receive side is held in
+                                     reset, so the first set after wake is the present one.
 Status, fb to pclk                   Toggle handshake carrying lock, ref_lost, cal_done, cal_fail, step, d and
                                      the trim difference, the band and code in use, sent again as soon as the
                                      last set was taken

@@ -6,6 +6,7 @@ module hualock_handshake #(
 ) (
   input  logic             send_clock,
   input  logic             send_reset_n,
+  input  logic             send_clear,
   input  logic             start,
   input  logic [WIDTH-1:0] send_data,
   output logic             idle,
@@ -25,8 +26,15 @@ module hualock_handshake #(
   // Hold the bundle and toggle the request
   // The held bits stay still from the toggle until the acknowledge returns,
   // so the receiver may take them as a whole once the toggle is synchronised.
+  // Hold a clear only while the receive side is in reset, and for at least two
+  // send clocks, so that both sides start again level. The acknowledge
+  // synchroniser is not cleared, because the reset holds the acknowledge low
+  // and those two clocks bring it across.
   always_ff @(posedge send_clock or negedge send_reset_n) begin
     if (!send_reset_n) begin
+      request <= 1'b0;
+      held    <= RESET;
+    end else if (send_clear) begin
       request <= 1'b0;
       held    <= RESET;
     end else if (start && idle) begin

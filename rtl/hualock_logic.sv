@@ -121,13 +121,18 @@ module hualock_logic (
 
   // Carry the control registers from pclk to fb
   // Toggle handshake for the whole set, so that a multi-bit field and the
-  // restart pulse arrive together and whole.
+  // restart arrive together and whole. The send side is cleared while the
+  // bias is off, when the fb side is held in reset. Otherwise a request left
+  // toggled at power-down would hand the fb side the set from before it as
+  // the first one after wake. Power-down lasts at least the two pclk cycles
+  // of the write that ends it, as the clear needs.
   assign config_send = {restart_toggle, phase_step, rules, trim_override, code_value,
                         band_override, band_value, nsel, mode};
 
   hualock_handshake #(.WIDTH(CONFIG_WIDTH), .RESET(CONFIG_RESET)) config_cross (
     .send_clock      (pclk),
     .send_reset_n    (presetn),
+    .send_clear      (!bias_en),
     .start           (config_start),
     .send_data       (config_send),
     .idle            (config_idle),
@@ -191,6 +196,7 @@ module hualock_logic (
   hualock_handshake #(.WIDTH(STATUS_WIDTH)) status_cross (
     .send_clock      (fb),
     .send_reset_n    (fb_reset_n),
+    .send_clear      (1'b0),
     .start           (1'b1),
     .send_data       (status_send),
     .idle            (status_idle),

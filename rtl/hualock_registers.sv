@@ -49,13 +49,16 @@ module hualock_registers (
 
   logic write;
   logic control_write;
+  logic restart_write;
   logic pending;
+  logic restart_request;
   logic restart_sent;
   logic restart_taken;
   logic restart_busy;
 
   assign write         = psel && penable && pwrite;
   assign control_write = write && (paddr != STATUS) && (paddr <= PHASE) && (paddr != COUNT);
+  assign restart_write = write && (paddr == CTRL) && pwdata[4];
 
   // Write the registers
   // Power-down has its own flop, set from the written mode, so that bias_en and
@@ -65,7 +68,6 @@ module hualock_registers (
       mode           <= 2'd0;
       nsel           <= 2'd3;
       bias_en        <= 1'b1;
-      restart_toggle <= 1'b0;
       band_override  <= 1'b0;
       band_value     <= 3'd4;
       trim_override  <= 1'b0;
@@ -78,7 +80,6 @@ module hualock_registers (
           mode    <= pwdata[1:0];
           nsel    <= pwdata[3:2];
           bias_en <= (pwdata[1:0] != MODE_POWER_DOWN);
-          if (pwdata[4]) restart_toggle <= !restart_toggle;
         end
         BAND: begin
           band_override <= pwdata[7];
@@ -102,16 +103,24 @@ module hualock_registers (
   // reset, so the set is marked pending again for the first fb cycles after it.
   assign config_start = pending && bias_en && config_idle;
 
+  // Send a restart once
+  // A restart write is held as a request, and the set that next starts across
+  // carries it as one change of the restart toggle. Writes before that set
+  // starts join the same restart instead of cancelling each other.
+  assign restart_toggle = restart_sent ^ restart_request;
+
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      pending       <= 1'b1;
-      restart_sent  <= 1'b0;
-      restart_taken <= 1'b0;
+      pending         <= 1'b1;
+      restart_request <= 1'b0;
+      restart_sent    <= 1'b0;
+      restart_taken   <= 1'b0;
     end else begin
       if (control_write || !bias_en) pending <= 1'b1;
       else if (config_start)         pending <= 1'b0;
       if (config_start) restart_sent <= restart_toggle;
-      if (config_idle)  restart_taken <= restart_sent;
+      restart_request <= restart_write || (restart_request && !config_start);
+      if (config_idle) restart_taken <= restart_sent;
     end
   end
 

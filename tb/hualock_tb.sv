@@ -982,6 +982,128 @@ module hualock_tb;
     ideal_loop = 1'b0;
   endtask
 
+  // Register sets sent to the fb domain since reset
+  int config_transfers = 0;
+
+  always @(posedge pclk or negedge presetn) begin
+    if (!presetn)               config_transfers <= 0;
+    else if (dut.config_start) config_transfers <= config_transfers + 1;
+  end
+
+  // Case m: both overrides cleared in power-down
+  // The set held by the crossing at power-down carries the overrides, and the
+  // receive side takes it at wake if the request was left toggled.
+  task automatic wake_case(input bit odd, input bit brief);
+    int    mark;
+    int    cycles;
+    int    band_ref;
+    int    code_ref;
+    int    forced_band;
+    int    forced_code;
+    int    windows_ref;
+    int    transfers;
+    bit    acquired;
+    real   released_at;
+    real   woken_at;
+    string when;
+
+    mark              = failures;
+    ideal_loop        = 1'b1;
+    test_mhz_per_code = step_for_code(20.0, 9);
+    cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+    wait_lock(400, cycles);
+    band_ref    = int'(band);
+    code_ref    = int'(code);
+    forced_band = (band_ref > 0) ? band_ref - 1 : 1;
+    forced_code = code_ref + 4;
+
+    // Lock on both overrides, with the chosen parity of transfers
+    apb_write(BAND, {1'b1, 4'b0000, 3'(forced_band)});
+    wait_config();
+    apb_write(TRIM, {1'b1, 2'b00, 5'(forced_code)});
+    wait_config();
+    if (config_transfers % 2 != int'(odd)) begin
+      apb_write(PHASE, 8'h03);
+      wait_config();
+    end
+    repeat (20) tick();
+    expect_true(lock && int'(band) == forced_band && int'(code) == forced_code,
+                $sformatf("lock on the overrides, band %0d code %0d", band, code));
+
+    // Clear both in power-down and wake
+    // The brief variant clears them just ahead of a power-down that lasts one
+    // write, with their sets still crossing.
+    windows_ref = windows_opened;
+    if (brief) begin
+      apb_write(BAND, 8'h04);
+      apb_write(TRIM, 8'h10);
+    end
+    transfers = config_transfers;
+    expect_true(dut.config_cross.request == 1'(transfers % 2), "request follows the count of transfers");
+    apb_write(CTRL, control(3, 3, 1'b0));
+    if (!brief) begin
+      apb_write(BAND, 8'h04);
+      apb_write(TRIM, 8'h10);
+    end
+    apb_write(CTRL, control(0, 3, 1'b0));
+    woken_at = $realtime;
+    while (preset && $realtime - woken_at < 12000.0) tick();
+    expect_true(!preset && windows_opened == windows_ref + 6,
+                $sformatf("wake: band search and trim ran, %0d count windows", windows_opened - windows_ref));
+    expect_true(int'(band) == band_ref && int'(code) == code_ref && cal_done && !cal_fail,
+                $sformatf("wake: acquisition at band %0d code %0d", band, code));
+    wait_lock(400, cycles);
+    repeat (20) tick();
+    expect_true(lock && int'(band) == band_ref && int'(code) == code_ref,
+                $sformatf("wake: lock at band %0d code %0d", band, code));
+    when = brief ? "just ahead of a power-down of one write" : "in power-down";
+    $display("case m: lock on band %0d and code %0d, power-down after %0d transfers, both overrides cleared %s, wake calibrates again to band %0d and code %0d: %s",
+             forced_band, forced_code, transfers, when, band_ref, code_ref, verdict(mark));
+    ideal_loop = 1'b0;
+  endtask
+
+  // Case n: two restart writes inside one transfer
+  task automatic double_restart_case();
+    int  mark;
+    int  cycles;
+    int  band_ref;
+    int  rises;
+    int  windows_ref;
+    int  transfers;
+    bit  acquired;
+    real released_at;
+    real written_at;
+
+    mark       = failures;
+    ideal_loop = 1'b1;
+    cold_start(3, 8'h04, 8'h10, 0.0, acquired, released_at);
+    wait_lock(400, cycles);
+    band_ref    = int'(band);
+    rises       = preset_rises;
+    windows_ref = windows_opened;
+    wait (dut.config_idle && !dut.registers.pending);
+
+    // A PHASE write starts a transfer, and both restarts land inside it
+    transfers = config_transfers;
+    apb_write(PHASE, 8'h03);
+    apb_write(CTRL, control(0, 3, 1'b1));
+    apb_write(CTRL, control(0, 3, 1'b1));
+    expect_true(config_transfers == transfers + 1,
+                $sformatf("both restarts written inside one transfer (%0d started)", config_transfers - transfers));
+    written_at = $realtime;
+    while (!preset && $realtime - written_at < 500.0) tick();
+    while (!lock && $realtime - written_at < 10000.0) tick();
+    expect_true(lock && int'(band) == band_ref, "lock after the restart");
+    repeat (200) tick();
+    expect_true(preset_rises == rises + 1 && windows_opened == windows_ref + 6,
+                $sformatf("one cold start (%0d) with six count windows (%0d)", preset_rises - rises,
+                          windows_opened - windows_ref));
+    expect_true(lock, "lock held");
+    $display("case n: PHASE and two restarts written inside one transfer, %0d cold start with %0d count windows: %s",
+             preset_rises - rises, windows_opened - windows_ref, verdict(mark));
+    ideal_loop = 1'b0;
+  endtask
+
   // Wait until the registers have reached the fb domain
   task automatic wait_config();
     wait (dut.registers.config_idle && !dut.registers.pending);
@@ -1218,6 +1340,11 @@ module hualock_tb;
 
     registers_case();
     calibration_cases();
+    wake_case(1'b0, 1'b0);
+    wake_case(1'b1, 1'b0);
+    wake_case(1'b1, 1'b1);
+    wake_case(1'b0, 1'b1);
+    double_restart_case();
 
     $display("synchroniser model: %0d samples resolved at random", resolutions());
 

@@ -109,6 +109,30 @@ int rounded_code(int ratio, int fine, int difference) {
   return static_cast<int>(std::floor(exact + 0.5));
 }
 
+// Band and code at the first handover after a time, and how many calibrations used the test current
+struct Restarted {
+  Handover first;
+  int presets = 0, trims = 0;
+};
+
+Restarted restarted_after(const Loop& loop, double after) {
+  Restarted result;
+  bool preset = true, test = false;
+  for (const OutputChange& change : loop.output_changes()) {
+    if (change.time > after) {
+      if (!preset && change.outputs.preset) ++result.presets;
+      if (!test && change.outputs.test) ++result.trims;
+      if (preset && !change.outputs.preset && result.first.count++ == 0) {
+        result.first.band = change.outputs.band;
+        result.first.code = change.outputs.code;
+      }
+    }
+    preset = change.outputs.preset;
+    test = change.outputs.test;
+  }
+  return result;
+}
+
 // Code loaded for the fine count: half the fixed code when the coarse count found a large step
 int fine_code(const Loop& loop) {
   int code = trim.fixed_code;
@@ -380,6 +404,75 @@ void power_down(Case& c, const Parameters& p) {
   c.expect(loop->band() == band && loop->code() == code, "same band and code as before power-down");
 }
 
+void wake_without_overrides(Case& c, const Parameters& p, bool odd_transfers) {
+  auto loop = started(p, 9);
+  if (!c.expect(loop->run_until_locked_for(2e-6, 20e-6), "calibrated lock")) return;
+  int band = loop->band(), code = loop->code();
+
+  // Lock on overrides away from the calibrated band and code
+  // Each write is left 0.5 us to cross alone. The set sent at reset, the CTRL
+  // write of the start and the two overrides make four transfers before
+  // power-down, and a PHASE write makes five.
+  int forced_band = band > 0 ? band - 1 : 1, forced_code = code + 4;
+  loop->write_register(BAND, 0x80u | static_cast<unsigned>(forced_band));
+  loop->run_for(0.5e-6);
+  loop->write_register(TRIM, 0x80u | static_cast<unsigned>(forced_code));
+  loop->run_for(0.5e-6);
+  if (odd_transfers) {
+    loop->write_register(PHASE, 3);
+    loop->run_for(0.5e-6);
+  }
+  bool forced = loop->run_until_locked_for(2e-6, loop->time() + 20e-6);
+  c.note(format("calibrated band %d, code %d; overrides band %d, code %d", band, code, forced_band, forced_code));
+  c.expect(forced && loop->band() == forced_band && loop->code() == forced_code, "lock on both overrides");
+
+  // Clear both overrides while powered down, then wake
+  loop->write_register(CTRL, control_word(Mode::power_down, 9));
+  loop->run_for(0.5e-6);
+  loop->write_register(BAND, 0x04);
+  loop->write_register(TRIM, 0x10);
+  loop->run_for(0.5e-6);
+  double woken = loop->time();
+  loop->write_register(CTRL, control_word(Mode::automatic, 9));
+  bool locked = loop->run_until_locked_for(2e-6, woken + 20e-6);
+
+  Restarted after = restarted_after(*loop, woken);
+  unsigned status = loop->read_register(STATUS);
+  c.note(format("after wake: first handover band %d, code %d, %d trims, STATUS 0x%02x", after.first.band,
+                after.first.code, after.trims, status));
+  c.expect(after.trims == 1, "wake runs the band search and the trim once");
+  c.expect(after.first.count == 1 && after.first.band == band && after.first.code == code,
+           format("first handover after wake at the calibrated band %d and code %d", band, code));
+  c.expect(locked && loop->band() == band && loop->code() == code, "lock after wake at the calibrated band and code");
+  c.expect((status & cal_done_bit) && !(status & cal_fail_bit), "cal_done high, cal_fail low");
+}
+
+void restart_written_twice(Case& c, const Parameters& p) {
+  // Run the bus at 200 MHz, so that both restart writes land while the
+  // transfer that the PHASE write starts is still in flight.
+  LoopSettings settings;
+  settings.pclk_hz = 200e6;
+  auto loop = std::make_unique<Loop>(p, make_rtl_logic(), settings);
+  loop->start(9);
+  if (!c.expect(loop->run_until_locked_for(2e-6, 20e-6), "first lock")) return;
+  int band = loop->band(), code = loop->code();
+
+  double written = loop->time();
+  loop->write_register(PHASE, 3);
+  loop->write_register(CTRL, control_word(Mode::automatic, 9, true));
+  loop->write_register(CTRL, control_word(Mode::automatic, 9, true));
+  c.note(format("three writes in %.0f ns", (loop->time() - written) * 1e9));
+  loop->run_for(0.5e-6);
+  c.expect((loop->read_register(CTRL) & 0x10) == 0, "restart bit has cleared");
+  bool locked = loop->run_until_locked_for(2e-6, loop->time() + 20e-6);
+
+  Restarted after = restarted_after(*loop, written);
+  c.note(format("preset rose %d times and the trim ran %d times after the writes", after.presets, after.trims));
+  c.expect(after.presets == 1 && after.trims == 1, "one restart");
+  c.expect(locked && loop->band() == band && loop->code() == code,
+           format("lock again at band %d, code %d", loop->band(), loop->code()));
+}
+
 void registers(Case& c, const Parameters& p) {
   struct Entry {
     const char* name;
@@ -481,6 +574,9 @@ int main(int argc, char** argv) {
         {"fixed low gain", [&](Case& c) { fixed_gain(c, p, Mode::fixed_low); }},
         {"fixed high gain", [&](Case& c) { fixed_gain(c, p, Mode::fixed_high); }},
         {"power-down and wake", [&](Case& c) { power_down(c, p); }},
+        {"overrides cleared in power-down after four transfers", [&](Case& c) { wake_without_overrides(c, p, false); }},
+        {"overrides cleared in power-down after five transfers", [&](Case& c) { wake_without_overrides(c, p, true); }},
+        {"two restart writes inside one transfer", [&](Case& c) { restart_written_twice(c, p); }},
         {"registers", [&](Case& c) { registers(c, p); }},
     };
 
