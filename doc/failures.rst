@@ -234,6 +234,12 @@ Restart writes that cancelled
    found no cold start, both on the RTL of commit 2971299. A restart write is now held as a request, which
    changes the toggle once in the next set sent, and both benches see one cold start with one trim.
 
+Logic check that passed missed cases
+   ``scripts/logic-check`` took the logic bench's exit status 1, which the bench gives when a case missed,
+   for a finished run and exited 0. On a copy of the project with the RTL of commit 2971299 and the bench
+   cases above, it printed ``failures = 2`` and exited 0. It now exits 1 when the bench missed a case, could
+   not run or printed no ``failures`` figure, after it has run the reset test, and the same copy exits 1.
+
 Closed loop
 -----------
 
