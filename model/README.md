@@ -181,6 +181,8 @@ it case by case. Each case prints its checks as it runs, and the bench ends with
 | Ring too slow in every band, ring 25% fast at N = 6 | `cal_fail` within 7 us, exactly one retry, `cal_fail` held with `cal_done` low, pump held, no lock |
 | Fixed low gain, fixed high gain | Lock with the gain step at 0 or 3 throughout |
 | Power-down and wake | Bias and ring off, lock low and STATUS cleared in power-down, then lock within 6.5 us of wake with the same band and code |
+| Overrides cleared in power-down, after four and after five transfers | Lock on band and trim overrides one band and four codes from the calibrated ones, power down, clear both overrides and wake: one band search and trim, the first handover at the calibrated band and code, `cal_done` high and `cal_fail` low. The two runs leave the register crossing's request at both levels at power-down. |
+| Two restart writes inside one transfer | On a 200 MHz bus, a PHASE write and two restart writes within 45 ns give exactly one rise of preset and one trim, then lock at the same band and code |
 | Registers | Reset values, write and read-back of every writable field, read-only registers unchanged by writes, the restart bit clearing itself and CAL matching the band and code in use |
 
 A dropout can only lengthen a count, so it changes the result only at a search step whose band would
