@@ -1015,7 +1015,7 @@ module hualock_tb;
     band_ref    = int'(band);
     code_ref    = int'(code);
     forced_band = (band_ref > 0) ? band_ref - 1 : 1;
-    forced_code = code_ref + 4;
+    forced_code = (code_ref <= 27) ? code_ref + 4 : code_ref - 4;
 
     // Lock on both overrides, with the chosen parity of transfers
     apb_write(BAND, {1'b1, 4'b0000, 3'(forced_band)});

@@ -109,7 +109,7 @@ int rounded_code(int ratio, int fine, int difference) {
   return static_cast<int>(std::floor(exact + 0.5));
 }
 
-// Band and code at the first handover after a time, and how many calibrations used the test current
+// First handover after a time, with the rises of preset and of test after it
 struct Restarted {
   Handover first;
   int presets = 0, trims = 0;
@@ -413,7 +413,7 @@ void wake_without_overrides(Case& c, const Parameters& p, bool odd_transfers) {
   // Each write is left 0.5 us to cross alone. The set sent at reset, the CTRL
   // write of the start and the two overrides make four transfers before
   // power-down, and a PHASE write makes five.
-  int forced_band = band > 0 ? band - 1 : 1, forced_code = code + 4;
+  int forced_band = band > 0 ? band - 1 : 1, forced_code = code <= 27 ? code + 4 : code - 4;
   loop->write_register(BAND, 0x80u | static_cast<unsigned>(forced_band));
   loop->run_for(0.5e-6);
   loop->write_register(TRIM, 0x80u | static_cast<unsigned>(forced_code));
