@@ -337,8 +337,11 @@ and the bandwidths of a loop whose code the model trims at one extreme and which
 opposite one, runs the model's trim and bandwidth at each case and writes `doc/crossings.rst`.
 
 The `logic` bench (`scripts/logic-check`) runs the logic bench around the model (the Verilated RTL in the
-event-driven loop on `tests/cases/typical.params`, 14 self-checking scenarios, `failures` and `cases`) and
-the Icarus reset test of the whole logic with its register block (`reset_unknowns`).
+event-driven loop on `tests/cases/typical.params`, 17 self-checking scenarios, `failures` and `cases`) and
+the Icarus reset test of the whole logic with its register block (`reset_unknowns`). It exits non-zero when a
+scenario is missed or the bench cannot run. The scenarios include a wake from power-down after the band and
+trim overrides were cleared, after an odd and an even number of register transfers, and two restart writes
+inside one transfer, which must give one restart.
 
 ## The whole transistor loop
 
