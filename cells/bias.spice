@@ -37,4 +37,20 @@ xmctat ctat ctat vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.06p ad=1.06p ps=7.06u 
 xcctat vgs_drain vss cap_cmim w=5u l=5u ; about 40 fF, keeps the local loop stable
 xmctat_off vgs_drain enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the follower off when disabled
 
+* wire loads
+* The bias block sits under the PFD, beside the filter's lower left corner. ibias_cp runs up past the PFD to the
+* pump, and ibias_vco under the filter to the ring's reference. Lengths are from that floorplan, on Metal2 or
+* Metal3 at 0.2 fF/um like the pump's.
+xwire_ibias_cp ibias_cp vss cparasitic c=16f ; 80 um at 0.2 fF/um, to the pump
+xwire_ibias_vco ibias_vco vss cparasitic c=64f ; 320 um at 0.2 fF/um, to the ring
+xwire_en en vss cparasitic c=8f ; 40 um at 0.2 fF/um, from the logic
+xwire_enb enb vss cparasitic c=4f ; 20 um at 0.2 fF/um
+xwire_pgate pgate vss cparasitic c=6f ; 30 um at 0.2 fF/um, core mirror to the outputs and the feed
+xwire_ctat ctat vss cparasitic c=6f ; 30 um at 0.2 fF/um, falling-current mirror to the outputs
+xwire_ncore ncore vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_nres nres vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_start start vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_vgs_drain vgs_drain vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_vgs vgs vss cparasitic c=2f ; 10 um at 0.2 fF/um
+
 .ends bias

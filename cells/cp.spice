@@ -104,4 +104,55 @@ xm61 fold fold vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8 as=4.175p ad=4.175p ps=25.
 xm62 dump fold vdd vdd sg13_lv_pmos w=20u l=0.5u ng=8 as=4.175p ad=4.175p ps=25.84u pd=25.84u ; load
 xc1 dump vss cap_cmim w=30u l=30u ; 1.35 pF holds dump through single-sided pulses
 
+* wire loads
+* The pump sits left of the filter's vctrl edge, with the PFD and the bias block below it and the logic under
+* both. Lengths are from that floorplan, on Metal2 or Metal3 0.2 um wide with neighbours at 0.6 um, which the
+* kit's extraction rules put at 0.2 fF/um. The run of ibias from the bias block is in the bias cell, and the
+* up and down lines are in the PFD.
+xwire_out out vss cparasitic c=14f ; 70 um at 0.2 fF/um, steering pair to both amplifiers and the follower, on to the filter
+xwire_code4 code4 vss cparasitic c=28f ; 140 um at 0.2 fF/um, from the logic past the PFD
+xwire_code3 code3 vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_code2 code2 vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_code1 code1 vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_code0 code0 vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_step1 step1 vss cparasitic c=28f ; 140 um at 0.2 fF/um, the filter's branch is in the filter
+xwire_step0 step0 vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_hold hold vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_test test vss cparasitic c=28f ; 140 um at 0.2 fF/um
+xwire_ibias ibias vss cparasitic c=4f ; 20 um at 0.2 fF/um, over the receiver diode, xm2 and the NMOS tail
+
+* gating outputs
+* The down switches have half the gate load of the up switches, and that 2:1 ratio is what gives both paths
+* equal edges. The down gating cells therefore sit beside their switches on lines half as long. Equal 15 um
+* lines raised the net current in lock at ss from 17 to 67 nA.
+xwire_upon upon vss cparasitic c=3f ; 15 um at 0.2 fF/um
+xwire_upoff upoff vss cparasitic c=3f ; 15 um at 0.2 fF/um
+xwire_dnon dnon vss cparasitic c=1.5f ; 7.5 um at 0.2 fF/um, half the up line
+xwire_dnoff dnoff vss cparasitic c=1.5f ; 7.5 um at 0.2 fF/um, half the up line
+xwire_holdb holdb vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_testb testb vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_step0b step0b vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_step1b step1b vss cparasitic c=2f ; 10 um at 0.2 fF/um
+
+* mirror and replica lines
+xwire_pbias pbias vss cparasitic c=8f ; 40 um at 0.2 fF/um, over the step legs to the PMOS tail
+xwire_casb casb vss cparasitic c=8f ; 40 um at 0.2 fF/um, along the code legs
+xwire_nstep nstep vss cparasitic c=8f ; 40 um at 0.2 fF/um, along the code legs
+xwire_pref pref vss cparasitic c=12f ; 60 um at 0.2 fF/um, code switches to the up source, feedforward and replica gates
+xwire_ngate ngate vss cparasitic c=10f ; 50 um at 0.2 fF/um, both amplifiers to the down source, replica and follower tail
+xwire_rep rep vss cparasitic c=6f ; 30 um at 0.2 fF/um, replica to both amplifiers and the loop capacitor
+xwire_dump dump vss cparasitic c=6f ; 30 um at 0.2 fF/um, steering pairs to the follower and xc1
+xwire_upsrc upsrc vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_dnsrc dnsrc vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_tail tail vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_fold fold vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_ntail ntail vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_ptail ptail vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_na na vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_nb nb vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_pc pc vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_pd pd vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_nsub nsub vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_psub psub vss cparasitic c=2f ; 10 um at 0.2 fF/um
+
 .ends cp

@@ -16,7 +16,26 @@ xcell2 clk2 vdd p2 clk3 mod2 mod2_n vdd vss div_cell
 xload clk3 vss cparasitic c=2f ; stands in for a next cell
 
 * buffer the output pulse
-xoutbuf fb mod0 vdd vss sg13g2_buf_2
+xoutbuf fb mod0 vdd vss sg13g2_buf_8 ; drives the 300 um fb line with a 74 ps edge at ss, near the reference's at the PFD
+
+* wire loads
+* The divider sits under the ring's lower left corner beside the buffer that clocks it, its cells in a row at
+* a 22 um pitch, and fb runs under the filter to the PFD with a branch down to the logic's clock root. Lengths
+* are from that floorplan at 0.2 fF/um, Metal1 inside a cell and Metal2 or Metal3 between cells. The run of
+* clk from the buffer is the buffer's load.
+xwire_clk clk vss cparasitic c=4f ; 20 um at 0.2 fF/um, over cell 0's three flip-flops
+xwire_clk1 clk1 vss cparasitic c=6f ; 30 um at 0.2 fF/um, cell 0's clock inverter over cell 1's flip-flops
+xwire_clk2 clk2 vss cparasitic c=6f ; 30 um at 0.2 fF/um
+xwire_mod0 mod0 vss cparasitic c=4f ; 20 um at 0.2 fF/um, cell 0 to the output buffer
+xwire_mod1 mod1 vss cparasitic c=5f ; 25 um at 0.2 fF/um, cell 1 back to cell 0
+xwire_mod_in1 mod_in1 vss cparasitic c=4f ; 20 um at 0.2 fF/um, range NAND to cell 1
+xwire_mod2_n mod2_n vss cparasitic c=5f ; 25 um at 0.2 fF/um, cell 2 back to the range NAND
+xwire_ext_n ext_n vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_p0 p0 vss cparasitic c=6f ; 30 um at 0.2 fF/um, from the logic
+xwire_p1 p1 vss cparasitic c=6f ; 30 um at 0.2 fF/um
+xwire_p2 p2 vss cparasitic c=6f ; 30 um at 0.2 fF/um
+xwire_ext ext vss cparasitic c=6f ; 30 um at 0.2 fF/um
+xwire_fb fb vss cparasitic c=60f ; 300 um at 0.2 fF/um, to the PFD and the logic
 
 .ends
 
@@ -92,5 +111,16 @@ xbufq state_q_n state_q vdd vss div_inv
 xbufclk out state_q_n vdd vss div_clkinv
 xbuff1 mod_n state_f vdd vss div_inv
 xbuff2 mod mod_n vdd vss div_inv
+
+* wire loads, Metal1 between the cell's gates
+xwire_swallow_n swallow_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_next_q_n next_q_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_next_r next_r vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_next_f_n next_f_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_state_q state_q vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_state_q_n state_q_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_state_r_n state_r_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_state_f state_f vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
+xwire_mod_n mod_n vss cparasitic c=1.6f ; 8 um at 0.2 fF/um
 
 .ends

@@ -45,4 +45,31 @@ xr7 vp ladbot vss rppd w=1u l=8.25u b=0 ; 2.2 k, VP at 0.354 of the supply, 0.40
 xm8 ladbot preset vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u ; small against 2.2 k, since its spread over corners moves VP
 xm9 zero preset vp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u ; preset switch, 37 to 96 ohm over the corners and crossings, under 0.6% of R at step 0
 
+* wire loads
+* The filter sits between the pump on its left and the ring on its right, with C1 as two by two plates, C2,
+* R1 and R3 in a strip along the top, the tap chain and decode down the left edge and C3 at the ring. Lengths
+* are from that floorplan, on Metal2 or Metal3 at 0.2 fF/um like the pump's. The pump's output run is in the
+* pump.
+xwire_vctrl vctrl vss cparasitic c=22f ; 110 um at 0.2 fF/um, pump edge past C2 and R1 to R3
+xwire_vtune vtune vss cparasitic c=6f ; 30 um at 0.2 fF/um, C3 to the ring's V-to-I
+xwire_zero zero vss cparasitic c=32f ; 160 um at 0.2 fF/um, over the four C1 plates to the tap and preset switches
+xwire_tap1 tap1 vss cparasitic c=4f ; 20 um at 0.2 fF/um
+xwire_tap2 tap2 vss cparasitic c=4f ; 20 um at 0.2 fF/um
+xwire_tap3 tap3 vss cparasitic c=4f ; 20 um at 0.2 fF/um
+xwire_step1 step1 vss cparasitic c=12f ; 60 um at 0.2 fF/um, branch from the logic
+xwire_step0 step0 vss cparasitic c=12f ; 60 um at 0.2 fF/um, branch from the logic
+xwire_preset preset vss cparasitic c=12f ; 60 um at 0.2 fF/um, from the logic
+xwire_step1b step1b vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_step0b step0b vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_sel1 sel1 vss cparasitic c=8f ; 40 um at 0.2 fF/um, decode to the tap switches
+xwire_sel2 sel2 vss cparasitic c=8f ; 40 um at 0.2 fF/um
+xwire_sel3 sel3 vss cparasitic c=8f ; 40 um at 0.2 fF/um
+xwire_sel1b sel1b vss cparasitic c=8f ; 40 um at 0.2 fF/um
+xwire_sel2b sel2b vss cparasitic c=8f ; 40 um at 0.2 fF/um
+xwire_sel3b sel3b vss cparasitic c=8f ; 40 um at 0.2 fF/um
+xwire_presetb presetb vss cparasitic c=4f ; 20 um at 0.2 fF/um
+xwire_ladtop ladtop vss cparasitic c=2f ; 10 um at 0.2 fF/um
+xwire_vp vp vss cparasitic c=4f ; 20 um at 0.2 fF/um, ladder tap to the preset switch
+xwire_ladbot ladbot vss cparasitic c=2f ; 10 um at 0.2 fF/um
+
 .ends lpf
