@@ -37,6 +37,17 @@ Down current sag after long pulses
    With the replica capacitor returned to vss, the down gate fell from 0.312 to 0.255 V for about 30 ns after
    5 ns up pulses. Returning that capacitor to the output removed the sag.
 
+Net current in lock after the wire loads
+   With 15 um of estimated wire (3 fF) on each of the four gating outputs, the net current of overlapping
+   250 ps up and down pulses at 0.6 V and code 16 (`ilock_na`) rose from 17.1 to 67.1 nA at ss, as much
+   charge a cycle as 88 ps of the 12.2 uA up current. The down switches carry half the gate load of the up
+   switches, and the two paths have equal edges only at that 2:1 ratio, so equal wires slowed the down edges
+   more. The down gating cells now sit beside their switches on 7.5 um lines, which gives 6.3, 22.7 and
+   12.9 nA at tt, ss and ff against 11.9, 17.1 and 19.8 nA before the wire loads. At ss the figure still
+   moves by about 28 nA for each femtofarad on a down gating line, so the drawn pump must keep the ratio
+   (`cp` bench outside signoff at each corner: commit 2971299, then commit 5d3432c with equal lines and as
+   committed).
+
 PFD
 ---
 
@@ -83,6 +94,23 @@ Wrong ratios at ss and 1.6 GHz
    N = 6, 7 and 15 came out wrong when each 2/3 cell sampled the next cell's registered modulus one input
    period after clocking it: 277 ps of clock ripple and 190 ps clock-to-output left no setup time in 625 ps.
    Each cell now samples the modulus when it leaves its second state, two input periods later.
+
+Slow fb edge on the feedback line
+   The fb line runs 300 um to the PFD and the logic (60 fF). From the kit's buf_2 its edge took 253 ps from
+   20 to 80% at ss, against 69 ps with the bench's own 10 fF alone, so the PFD's fb input buffer would lag
+   its reference buffer, whose input edge is about 60 ps. The output buffer is now a buf_8, which gives
+   74 ps at ss (the `div` bench's 562.5 MHz run at ss with a 20 to 80% rise measurement added, outside
+   signoff: commit 2971299, then commit 5d3432c with the buf_2 and as committed).
+
+Ratio 4 past the end of the bench at the hot ff crossings
+   From the bench's zero start, the first fb pulse at N = 4 comes about 7 input periods in at ff, 1.14
+   and 1.26 V, 125 C, so the fourth rising edge falls after the run ends at 0.2 ns plus 4.6 N periods and
+   the bench prints an error at 1.6 GHz and at 200 MHz. The edges that it does find are exactly 4 periods
+   apart. Before the wire loads a start-up glitch of the buf_2 on fb crossed half the supply and counted as
+   the first edge, so the bench measured the first three real pulses and ended in time. At tt, ss and ff the
+   fourth edge still comes 0.7 to 0.9 ns before the end. This is open: the bench needs about one more output
+   period (0.2 ns plus 5.6 N periods) to measure N = 4 at those crossings (`div` bench outside signoff at the
+   eight crossing cases, cells of commit 5d3432c).
 
 Ring
 ----
