@@ -37,7 +37,7 @@ xwfb fb vss cparasitic c=10f
 set num_threads=1
 save v(vdd) v(vdd_div) v(clk) v(fb) i(vdivider)
 
-* measure the fb period over two cycles after one settling cycle
+* measure the fb period over two cycles after one and a half output periods
 foreach speed 1.6e9 0.2e9
   alterparam fclk = $speed
   foreach setting 6 7 8 9 4 15
@@ -65,9 +65,12 @@ foreach speed 1.6e9 0.2e9
     let r2 = -1
     let r3 = -1
     let r4 = -1
-    meas tran r2 when v(fb)=half rise=2
-    meas tran r3 when v(fb)=half rise=3
-    meas tran r4 when v(fb)=half rise=4
+
+    * take three edges after 1.5 output periods, so that a start-up glitch on fb is never counted
+    let settle = 1.5 * $setting * tclk
+    meas tran r2 when v(fb)=half rise=1 td=$&settle
+    meas tran r3 when v(fb)=half rise=2 td=$&settle
+    meas tran r4 when v(fb)=half rise=3 td=$&settle
     if (r2 lt 0) | (r3 lt 0) | (r4 lt 0)
       echo "error = 1"
     else

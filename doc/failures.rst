@@ -108,9 +108,10 @@ Ratio 4 past the end of the bench at the hot ff crossings
    the bench prints an error at 1.6 GHz and at 200 MHz. The edges that it does find are exactly 4 periods
    apart. Before the wire loads a start-up glitch of the buf_2 on fb crossed half the supply and counted as
    the first edge, so the bench measured the first three real pulses and ended in time. At tt, ss and ff the
-   fourth edge still comes 0.7 to 0.9 ns before the end. This is open: the bench needs about one more output
-   period (0.2 ns plus 5.6 N periods) to measure N = 4 at those crossings (`div` bench outside signoff at the
-   eight crossing cases, cells of commit 5d3432c).
+   fourth edge still comes 0.7 to 0.9 ns before the end (`div` bench outside signoff at the eight crossing
+   cases, cells of commit 5d3432c). The bench now takes the first three rising edges after 1.5 output
+   periods, so no start-up glitch is ever counted and the run keeps its length. Every ratio then divides
+   right at 1.6 GHz and 200 MHz at tt, ss and the four ff, 125 C crossings (`div` bench outside signoff).
 
 Ring
 ----
