@@ -4,9 +4,7 @@ Design review
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
 second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
-loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12. U11 and U12, on the
-ring's noise and matching, are below; U1 to U10 are not in this page yet and are on the open-items list.
-Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
+loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
 also on the open-items list (signoff/pending).
 
 First review
@@ -284,3 +282,97 @@ vtune, and its quadrature spacing was run over seeded mismatch samples. U11 and 
        (signoff/pending, ``ring-spread``).
      - ``make mismatch`` (outside CI): 20 seeded samples at tt with each sample's spacing error and
        frequency, the worst and the spread. The quadrature row waits for the extracted ring.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was reviewed before its blocks were drawn, on its CPU in CI and on the checks that could
+pass by leaving a case out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - U1
+     - An extracted ring at 0.8 of the schematic's speed loses band 7 at ss, since the schematic carried only
+       about 5 fF of wire per node.
+     - serious
+     - Open until the ring is drawn. The starving current is the ring's one re-centring knob, and band 7 tops
+       out at 651 MHz at ss and -40 C (signoff/pending, ``range-margin``).
+     - Row ring_top on the extracted ring, and the temperature rows with the extracted ring in every bench.
+   * - U2
+     - A switched-out band plate swings to 1.6 to 1.8 V, above the supply, around a hold device that centres
+       it on vdd.
+     - serious
+     - Open. Switched-out plates are still held near vdd (signoff/pending, ``review-u1-u10``).
+     - The ring bench is to print the plates' lowest and highest voltage in band 0 and band 7.
+   * - U3
+     - Only the ring and the buffers carried estimated wire loads, and 1 fF on the PFD's RC node moves its
+       reset pulse by about 7 ps.
+     - serious
+     - In part. The pump, filter, divider and bias carry wire loads sized from a floorplan of the blocks at
+       0.2 fF/um, with the basis beside each. The pump's down gating lines are half the length of its up lines,
+       since the two paths have equal edges only at that load ratio, and the divider's output is a buf_8 for
+       its 300 um fb line. The PFD's wire loads and its re-centred reset capacitor are not in yet
+       (signoff/pending, ``review-u1-u10``).
+     - `cp`, `lpf`, `div` and `bias` benches at every corner (`blocks` bench), and the `div` bench at the eight
+       crossings outside CI.
+   * - U4
+     - A temperature case that could not be computed was left out, so its row passed on the other cases.
+     - serious
+     - Fixed. The `temperature` bench prints every case it can compute and then exits non-zero, naming each
+       case that it could not.
+     - Unit tests in tests/test_characterise.py: one with a trim that failed at one extreme, one with every
+       band too fast at one extreme, and one in which every case is computed and the bench passes.
+   * - U5
+     - At wake, the register crossing's send side still held its request and the set from before power-down,
+       so after an odd number of transfers the sequencer took the old overrides and skipped calibration.
+     - serious
+     - Fixed. The send side is cleared while bias_en is low.
+     - Logic bench cases (model and RTL testbench case m): lock on band and trim overrides, power down, clear
+       both, wake, after an odd and an even number of transfers. The odd case failed on the RTL before the
+       fix; the even one passed before it too and guards a fix that would depend on parity.
+   * - U6
+     - CI would approach its two hours with the layout, and 382 of the settling deck's 594 transistors sat in
+       the PFD.
+     - serious
+     - In part. The loop bench's ten-cycle run makes one start-voltage search instead of two. The lean PFD is
+       not in yet (signoff/pending, ``review-u1-u10`` and ``cpu-budget``).
+     - The CPU of each bench in the README.
+   * - U7
+     - The model holds the ring's frequency at its end values outside 0.3 to 0.9 V, so a trim step past
+       0.9 V reads too small a count difference.
+     - moderate
+     - In part. The model measures the time that vtune spends outside the tuning grid while the trim's test
+       current is on and prints it as ``trim_extrapolated_nN_ns`` with a note, which is 0 at every N on the
+       whole tt run's parameters (``tests/cases/tt.params``). The tuning curves are still measured from 0.3
+       to 0.9 V only (signoff/pending, ``review-u1-u10``).
+     - Model test ``test_trim``: every trim case stays on the grid, and a grid that ends half way to the test
+       step is flagged for some 1.7 us.
+   * - U8
+     - Restart crossed as a toggle, so two restart writes inside one transfer cancelled.
+     - minor
+     - Fixed. A restart write is held as a request and sent once with the next set.
+     - Logic bench cases (model and RTL testbench case n): two restart writes inside one transfer give one
+       cold start. Both failed before the fix.
+   * - U9
+     - The settling deck loaded vtune with 50 fF against the ring's 60 fF, drove the PFD from an ideal divider
+       with no delay, and the model lacks the pump's extra charge per cycle near lock, so settling agreement
+       read 18.8% at ss.
+     - moderate
+     - In part. The settling deck takes the ring's measured input capacitance at the corner. The divider's
+       delay and output buffer in the deck and the pump's charge per cycle in the model are open
+       (signoff/pending, ``settle-deck-fit``).
+     - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner.
+   * - U10
+     - ``make logic-check`` exited 0 when cases failed, and the loop bench exited 0 when a phase-step
+       simulation failed.
+     - minor
+     - Fixed. Both exit non-zero.
+     - tests/test_logic_check.py runs a copy of the check on stand-ins whose bench misses a case, and
+       tests/test_characterise.py runs the loop bench with a phase step whose simulation fails.
