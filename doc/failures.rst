@@ -269,6 +269,14 @@ Logic check that passed missed cases
    cases above, it printed ``failures = 2`` and exited 0. It now exits 1 when the bench missed a case, could
    not run or printed no ``failures`` figure, after it has run the reset test, and the same copy exits 1.
 
+Planted logic fault that the sign-off could not judge
+   With the check above as the sign-off's ``logic`` bench, the planted trim fault (tests/faults) made the
+   bench exit 1, and the sign-off's fault check of the clean-clone CI run of commit 1cfcdfa read that as a
+   bench with no value, not as the ``logic_bench`` row going from pass to fail, so the fault counted as not
+   caught. The sign-off now runs ``scripts/logic-check --figures``, which prints the same figures and exits 0
+   when the bench ran and counted its missed cases, and exits 1 when it could not run, printed no figure or
+   contradicts its exit status; ``make logic-check`` still exits 1 on a missed case.
+
 Closed loop
 -----------
 

@@ -15,7 +15,7 @@ def executable(path, text):
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
 
 
-def run_check(tmp_path, bench_output, bench_status, reset_status=0, build_status=0):
+def run_check(tmp_path, bench_output, bench_status, reset_status=0, build_status=0, arguments=()):
     """Run a copy of scripts/logic-check with a stand-in model build, bench and reset test."""
     check = tmp_path / "scripts" / "logic-check"
     executable(check, (ROOT / "scripts" / "logic-check").read_text())
@@ -25,7 +25,7 @@ def run_check(tmp_path, bench_output, bench_status, reset_status=0, build_status
                f"#!/bin/sh\nprintf '%b' '{bench_output}'\nexit {bench_status}\n")
     executable(tmp_path / "scripts" / "reset-test",
                f"#!/bin/sh\necho 'reset stand-in ran'\necho 'reset_unknowns = 0'\nexit {reset_status}\n")
-    result = subprocess.run([str(check)], capture_output=True, text=True, check=False)
+    result = subprocess.run([str(check), *arguments], capture_output=True, text=True, check=False)
     print(result.stdout)
     return result
 
@@ -76,3 +76,37 @@ def test_build_failure_fails(tmp_path):
     assert result.returncode != 0
     assert "build failed" in result.stdout
     assert "reset stand-in ran" not in result.stdout
+
+
+def test_figures_mode_exits_zero_on_a_counted_miss(tmp_path):
+    # The sign-off bench: the printed failures figure fails the logic_bench row, so the run itself succeeds
+    result = run_check(tmp_path, MISSED, 1, arguments=("--figures",))
+    assert result.returncode == 0
+    assert "failures = 2" in result.stdout
+    assert "reset_unknowns = 0" in result.stdout
+    assert "logic check passed" not in result.stdout
+
+
+def test_figures_mode_passes_a_clean_bench(tmp_path):
+    result = run_check(tmp_path, PASSED, 0, arguments=("--figures",))
+    assert result.returncode == 0
+    assert "logic check passed" in result.stdout
+
+
+@pytest.mark.parametrize("output, status", [
+    (PASSED, 2),                                     # bench could not run
+    (MISSED, 139),                                   # bench crashed
+    ("case 1: stand-in\\n  MISSED\\n", 1),          # no failures figure
+    ("failures = two\\n", 1),                        # garbled figure
+    ("cases = 17\\nfailures = 1\\n", 0),             # figure and exit status disagree
+    (PASSED, 1),                                     # exit status and figure disagree
+])
+def test_figures_mode_fails_a_bench_that_did_not_run(tmp_path, output, status):
+    result = run_check(tmp_path, output, status, arguments=("--figures",))
+    assert result.returncode != 0
+    assert "logic check failed" in result.stdout
+
+
+def test_unknown_argument_fails(tmp_path):
+    result = run_check(tmp_path, PASSED, 0, arguments=("--quiet",))
+    assert result.returncode != 0

@@ -338,8 +338,11 @@ opposite one, runs the model's trim and bandwidth at each case and writes `doc/c
 
 The `logic` bench (`scripts/logic-check`) runs the logic bench around the model (the Verilated RTL in the
 event-driven loop on `tests/cases/typical.params`, 17 self-checking scenarios, `failures` and `cases`) and
-the Icarus reset test of the whole logic with its register block (`reset_unknowns`). It exits non-zero when a
-scenario is missed or the bench cannot run. The scenarios include a wake from power-down after the band and
+the Icarus reset test of the whole logic with its register block (`reset_unknowns`). `make logic-check`
+exits non-zero when a scenario is missed or the bench cannot run. The sign-off runs it as
+`scripts/logic-check --figures`, which exits non-zero only when the bench cannot run, prints no `failures`
+figure or contradicts its own exit status, so that a missed scenario reaches the `logic_bench` row as its
+figure. The scenarios include a wake from power-down after the band and
 trim overrides were cleared, after an odd and an even number of register transfers, and two restart writes
 inside one transfer, which must give one restart.
 
