@@ -39,6 +39,30 @@ def pump_entries(figures):
     return entries
 
 
+CHARGE_CYCLES = range(2, 11)
+
+
+def charge_entries(figures):
+    """Charge-per-cycle entries of the parameter file from the pfd_cp_gain bench's figures: the held vctrl,
+    the phase offset at the PFD's pins of each measured cycle, and the net charge into vctrl of each cycle at
+    code 16 in step 0 (low) and in step 3 (high). Both runs must hold the same vctrl and offsets."""
+    def series(name, scale):
+        return [figure(figures, "pfd_cp_gain", f"{name}_c{cycle}", scale, positive=False) for cycle in CHARGE_CYCLES]
+
+    offsets, repeated = series("offset_low_ps", 1e-12), series("offset_high_ps", 1e-12)
+    if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
+        raise MeasureError("the pfd_cp_gain bench's offsets do not increase from cycle to cycle")
+    if any(abs(a - b) > 2e-12 for a, b in zip(offsets, repeated)):
+        raise MeasureError("the pfd_cp_gain bench's two runs have offsets more than 2 ps apart")
+    volts = figure(figures, "pfd_cp_gain", "vctrl_low_v")
+    if abs(figure(figures, "pfd_cp_gain", "vctrl_high_v") - volts) > 1e-3:
+        raise MeasureError("the pfd_cp_gain bench's two runs held vctrl more than 1 mV apart")
+    return [("pump_charge_v", [volts]),
+            ("pump_charge_offset_s", offsets),
+            ("pump_charge_low_c", series("charge_low_fc", 1e-15)),
+            ("pump_charge_high_c", series("charge_high_fc", 1e-15))]
+
+
 def filter_entries(figures):
     """Filter entries of the parameter file from the lpf bench's figures."""
     return [("filter_r_ohm", [figure(figures, "lpf", f"r_s{step}_kohm", 1e3) for step in range(4)]),
@@ -76,7 +100,7 @@ def block_parameters(figures, fref, vdd):
 
     figures maps each bench name to the figures that it printed.
     """
-    return ([("fref_hz", [fref]), ("vdd_v", [vdd])] + pump_entries(figures) + filter_entries(figures)
+    return ([("fref_hz", [fref]), ("vdd_v", [vdd])] + pump_entries(figures) + charge_entries(figures) + filter_entries(figures)
             + detector_entries(figures) + oscillator_entries(figures))
 
 

@@ -10,10 +10,11 @@ import measure  # noqa: E402
 import parameters  # noqa: E402
 
 KEYS = ["fref_hz", "vdd_v", "pump_vout_v", "pump_up_a", "pump_down_a", "pump_bit_a", "pump_step_gain", "pump_leak_a",
+        "pump_charge_v", "pump_charge_offset_s", "pump_charge_low_c", "pump_charge_high_c",
         "filter_r_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "filter_vp_v", "filter_rp_ohm",
         "pfd_reset_s", "pfd_skew_s", "pfd_window_s", "pfd_miss_s", "osc_vtune_v"] + \
        [f"osc_band{band}_hz" for band in range(8)] + ["osc_input_f", "div_delay_s", "bias_start_s", "ring_start_s"]
-COUNTS = {"pump_vout_v": 13, "pump_up_a": 13, "pump_down_a": 13, "pump_bit_a": 5, "pump_step_gain": 4,
+COUNTS = {"pump_vout_v": 13, "pump_up_a": 13, "pump_charge_offset_s": 9, "pump_charge_low_c": 9, "pump_charge_high_c": 9, "pump_down_a": 13, "pump_bit_a": 5, "pump_step_gain": 4,
           "filter_r_ohm": 4, "pfd_window_s": 2, "osc_vtune_v": 7, **{f"osc_band{band}_hz": 7 for band in range(8)}}
 
 
@@ -30,7 +31,13 @@ def logs():
            "tmiss_ns = 16.3"]
     vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
     vco += ["cin_ff = 8.5", "ring_start_ns = 3.2"]
-    return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180"], "bias": ["tstart_ns = 35.7"]}
+    gain = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5004"]
+    gain += [f"offset_{run}_ps_c{cycle} = {-270 + 45 * cycle + shift}" for cycle in range(2, 11)
+             for run, shift in (("low", 0), ("high", 0.5))]
+    gain += [f"charge_low_fc_c{cycle} = {-3.2 + 0.5 * cycle}" for cycle in range(2, 11)]
+    gain += [f"charge_high_fc_c{cycle} = {-12 + 2 * cycle}" for cycle in range(2, 11)]
+    return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180"], "bias": ["tstart_ns = 35.7"],
+            "pfd_cp_gain": gain}
 
 
 def figures_of(logs):
@@ -78,6 +85,10 @@ def test_known_figures_give_known_file(tmp_path):
         "pump_bit_a = 1.5e-06 3.1e-06 6.2e-06 1.25e-05 2.55e-05",
         "pump_step_gain = 1 2 3 4",
         "pump_leak_a = 7e-12",
+        "pump_charge_v = 0.5",
+        "pump_charge_offset_s = -1.8e-10 -1.35e-10 -9e-11 -4.5e-11 0 4.5e-11 9e-11 1.35e-10 1.8e-10",
+        "pump_charge_low_c = -2.2e-15 -1.7e-15 -1.2e-15 -7e-16 -2e-16 3e-16 8e-16 1.3e-15 1.8e-15",
+        "pump_charge_high_c = -8e-15 -6e-15 -4e-15 -2e-15 0 2e-15 4e-15 6e-15 8e-15",
         "filter_r_ohm = 16000 11500 9250 8000",
         "filter_c1_f = 3.8e-11",
         "filter_c2_f = 7e-13",
@@ -103,7 +114,10 @@ def test_known_figures_give_known_file(tmp_path):
 
 @pytest.mark.parametrize("bench, name", [("cp", "iup_v065_ua"), ("cp", "idn_v090_ua"), ("cp", "iup_c16_ua"),
                                          ("lpf", "c3_pf"), ("pfd", "tfb_minus_ref_ps"), ("vco", "f_b5_v070_mhz"),
-                                         ("vco", "ring_start_ns"), ("div", "tclk_fb_ps"), ("bias", "tstart_ns")])
+                                         ("vco", "ring_start_ns"), ("div", "tclk_fb_ps"), ("bias", "tstart_ns"),
+                                         ("pfd_cp_gain", "offset_low_ps_c7"), ("pfd_cp_gain", "offset_high_ps_c2"),
+                                         ("pfd_cp_gain", "charge_low_fc_c10"), ("pfd_cp_gain", "charge_high_fc_c5"),
+                                         ("pfd_cp_gain", "vctrl_high_v")])
 def test_missing_figure_fails_and_leaves_no_file(tmp_path, bench, name):
     path = tmp_path / "hualock.params"
     path.write_text("# left from an earlier run\n")
@@ -185,6 +199,30 @@ def test_replace_keeps_order_and_needs_known_keys():
 def test_sections_make_up_the_whole_file():
     figures = figures_of(logs())
     whole = parameters.block_parameters(figures, 62.5e6, 1.2)
-    parts = (parameters.pump_entries(figures) + parameters.filter_entries(figures)
+    parts = (parameters.pump_entries(figures) + parameters.charge_entries(figures) + parameters.filter_entries(figures)
              + parameters.detector_entries(figures) + parameters.oscillator_entries(figures))
     assert whole == [("fref_hz", [62.5e6]), ("vdd_v", [1.2])] + parts
+
+
+def test_charge_offsets_out_of_order_fail():
+    figures = figures_of(logs())
+    figures["pfd_cp_gain"]["offset_low_ps_c6"], figures["pfd_cp_gain"]["offset_low_ps_c7"] = 45.0, 0.0
+    with pytest.raises(measure.MeasureError, match="offsets do not increase"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+@pytest.mark.parametrize("name, value, message", [("offset_high_ps_c5", 48.0, "offsets more than 2 ps apart"),
+                                                  ("vctrl_high_v", 0.52, "held vctrl more than 1 mV apart")])
+def test_charge_runs_that_disagree_fail(name, value, message):
+    figures = figures_of(logs())
+    figures["pfd_cp_gain"][name] = value
+    with pytest.raises(measure.MeasureError, match=message):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+def test_negative_charge_and_offset_pass_with_their_sign():
+    entries = dict(parameters.block_parameters(figures_of(logs()), 62.5e6, 1.2))
+    assert entries["pump_charge_offset_s"][0] == pytest.approx(-180e-12)
+    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15)
+    assert entries["pump_charge_high_c"][0] == pytest.approx(-8e-15)
+    assert entries["pump_charge_high_c"][-1] == pytest.approx(8e-15)

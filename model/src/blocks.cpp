@@ -44,6 +44,28 @@ double pump_down_current(const Parameters& p, int code, int step, double volts) 
          interpolate(p.pump_vout_v, p.pump_up_a, 0.6);
 }
 
+double pump_ideal_charge(const Parameters& p, int code, int step, double volts, double offset_s) {
+  double lead = offset_s + p.pfd_skew_s;  // down minus up at the flip-flops
+  double up_width = p.pfd_reset_s + std::max(lead, 0.0);
+  double down_width = p.pfd_reset_s + std::max(-lead, 0.0);
+  return pump_up_current(p, code, step, volts) * up_width - pump_down_current(p, code, step, volts) * down_width;
+}
+
+double pump_excess_charge(const Parameters& p, int code, int step, double volts, double offset_s) {
+  const int bench_code = 16, low_step = 0, high_step = 3;
+  const double vb = p.pump_charge_v;
+  double at = std::clamp(offset_s, p.pump_charge_offset_s.front(), p.pump_charge_offset_s.back());
+  double low = interpolate(p.pump_charge_offset_s, p.pump_charge_low_c, at) -
+               pump_ideal_charge(p, bench_code, low_step, vb, at);
+  double high = interpolate(p.pump_charge_offset_s, p.pump_charge_high_c, at) -
+                pump_ideal_charge(p, bench_code, high_step, vb, at);
+  auto total = [&](int c, int s, double v) { return pump_up_current(p, c, s, v) + pump_down_current(p, c, s, v); };
+  double low_current = total(bench_code, low_step, vb), high_current = total(bench_code, high_step, vb);
+  double current = total(code, step, volts);
+  if (current <= low_current) return low * current / low_current;
+  return low + (high - low) * (current - low_current) / (high_current - low_current);
+}
+
 // Oscillator
 
 double oscillator_frequency(const Parameters& p, int band, double vtune) {
@@ -114,7 +136,7 @@ void symmetric_eigen(Matrix a, std::array<double, 3>& values, Matrix& vectors) {
 
 }  // namespace
 
-LoopFilter::LoopFilter(const Parameters& p) : vp_(p.filter_vp_v), rp_(p.filter_rp_ohm) {
+LoopFilter::LoopFilter(const Parameters& p) : vp_(p.filter_vp_v), rp_(p.filter_rp_ohm), c2_(p.filter_c2_f) {
   std::array<double, 3> capacitance = {p.filter_c2_f, p.filter_c1_f, p.filter_c3_f + p.osc_input_f};
   for (int step = 0; step < 4; ++step) {
     for (int preset = 0; preset < 2; ++preset) {
@@ -148,6 +170,8 @@ LoopFilter::LoopFilter(const Parameters& p) : vp_(p.filter_vp_v), rp_(p.filter_r
     }
   }
 }
+
+void LoopFilter::inject(double charge) { state_[0] += charge / c2_; }
 
 void LoopFilter::set_state(double vctrl, double vzero, double vtune) { state_ = {vctrl, vzero, vtune}; }
 

@@ -310,6 +310,9 @@ struct Loop::Impl {
     reset_at = never;
     double reference = up_time - reference_delay, feedback = down_time - feedback_delay;
     phase_error = feedback - reference;
+    // The pump's switching charge beyond its DC current over the two pulses just ended
+    if (bias_on && !held() && !out.test)
+      filter.inject(pump_excess_charge(p, out.code, out.step, filter.vctrl(), phase_error));
     up = down = false;
     if (phase_callback) phase_callback(reference, phase_error);
   }

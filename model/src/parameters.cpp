@@ -29,6 +29,10 @@ std::vector<Field> fields(Parameters& p) {
       {"pump_bit_a", 5, nullptr, &p.pump_bit_a},
       {"pump_step_gain", 4, nullptr, &p.pump_step_gain},
       {"pump_leak_a", 1, &p.pump_leak_a, nullptr},
+      {"pump_charge_v", 1, &p.pump_charge_v, nullptr},
+      {"pump_charge_offset_s", 9, nullptr, &p.pump_charge_offset_s},
+      {"pump_charge_low_c", 9, nullptr, &p.pump_charge_low_c},
+      {"pump_charge_high_c", 9, nullptr, &p.pump_charge_high_c},
       {"filter_r_ohm", 4, nullptr, &p.filter_r_ohm},
       {"filter_c1_f", 1, &p.filter_c1_f, nullptr},
       {"filter_c2_f", 1, &p.filter_c2_f, nullptr},
@@ -144,6 +148,9 @@ Parameters parse_parameters(const std::string& text, const std::string& name) {
   all_positive("pump_bit_a", p.pump_bit_a);
   all_positive("pump_step_gain", p.pump_step_gain);
   if (std::fabs(p.pump_step_gain[0] - 1) > 1e-6) fail(name, line_of("pump_step_gain"), "pump_step_gain", "first value must be 1");
+  if (!(p.pump_step_gain[3] > 1)) fail(name, line_of("pump_step_gain"), "pump_step_gain", "step 3 must be above step 0");
+  positive("pump_charge_v", p.pump_charge_v);
+  increasing("pump_charge_offset_s", p.pump_charge_offset_s);
   all_positive("filter_r_ohm", p.filter_r_ohm);
   for (const char* key : {"filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "filter_vp_v", "filter_rp_ohm",
                           "pfd_reset_s"})

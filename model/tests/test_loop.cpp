@@ -40,6 +40,57 @@ int main(int argc, char** argv) {
   check::near(pump_up_current(parameters, 16, 3, parameters.vdd_v + 0.01), 0, 0, "no up current above the supply",
               false);
 
+  check::say("charge per cycle beyond the DC currents, from the bench's tables");
+  {
+    // Tables equal to the ideal PFD's charge leave no excess. With 1 fC more in step 0 and 3 fC more in
+    // step 3 at every offset, the excess is 1 and 3 fC at the bench's two currents, 2 fC half way between,
+    // in proportion to the current below the first, and held past the last offset.
+    Parameters q = parameters;
+    const double vb = q.pump_charge_v;
+    for (std::size_t k = 0; k < q.pump_charge_offset_s.size(); ++k) {
+      q.pump_charge_low_c[k] = pump_ideal_charge(q, 16, 0, vb, q.pump_charge_offset_s[k]);
+      q.pump_charge_high_c[k] = pump_ideal_charge(q, 16, 3, vb, q.pump_charge_offset_s[k]);
+    }
+    check::near(pump_excess_charge(q, 16, 0, vb, 37e-12), 0, 1e-21, "no excess for ideal tables in step 0", false);
+    check::near(pump_excess_charge(q, 23, 3, 0.7, -37e-12), 0, 1e-21, "no excess for ideal tables at code 23, step 3",
+                false);
+    for (double& charge : q.pump_charge_low_c) charge += 1e-15;
+    for (double& charge : q.pump_charge_high_c) charge += 3e-15;
+    auto total = [&](int code, int step, double v) { return pump_up_current(q, code, step, v) + pump_down_current(q, code, step, v); };
+    check::near(pump_excess_charge(q, 16, 0, vb, -37e-12), 1e-15, 1e-9, "1 fC at code 16, step 0");
+    check::near(pump_excess_charge(q, 16, 3, vb, 37e-12), 3e-15, 1e-9, "3 fC at code 16, step 3");
+    double middle = 0.5 * (total(16, 0, vb) + total(16, 3, vb));
+    int code = 0;
+    double best = 1;
+    for (int c = 1; c < 32; ++c)
+      for (int step = 0; step < 4; ++step) {
+        double share = (total(c, step, vb) - middle) / middle;
+        if (std::fabs(share) < std::fabs(best)) best = share, code = c * 4 + step;
+      }
+    double at = total(code / 4, code % 4, vb);
+    double expected = 1e-15 + 2e-15 * (at - total(16, 0, vb)) / (total(16, 3, vb) - total(16, 0, vb));
+    check::that(expected > 1.6e-15 && expected < 2.4e-15, "a code and step near half way between the bench's currents");
+    check::near(pump_excess_charge(q, code / 4, code % 4, vb, q.pump_charge_offset_s[4]), expected, 1e-9,
+                "linear in the current between them");
+    check::near(pump_excess_charge(q, 8, 0, 0.7, 50e-12), 1e-15 * total(8, 0, 0.7) / total(16, 0, vb), 1e-9,
+                "in proportion to the current at code 8, step 0");
+    check::near(pump_excess_charge(q, 16, 0, vb, 5e-9), 1e-15, 1e-9, "held past the last offset");
+    check::near(pump_ideal_charge(q, 16, 0, vb, 100e-12 - q.pfd_skew_s),
+                pump_up_current(q, 16, 0, vb) * (q.pfd_reset_s + 100e-12) - pump_down_current(q, 16, 0, vb) * q.pfd_reset_s,
+                1e-9, "ideal charge of a 100 ps reference lead at the flip-flops");
+    check::near(pump_ideal_charge(q, 16, 0, vb, -100e-12 - q.pfd_skew_s),
+                pump_up_current(q, 16, 0, vb) * q.pfd_reset_s - pump_down_current(q, 16, 0, vb) * (q.pfd_reset_s + 100e-12),
+                1e-9, "ideal charge of a 100 ps feedback lead at the flip-flops");
+    // Tables twice as steep as the DC current give an excess of the offset's own sign
+    Parameters steep = parameters;
+    for (std::size_t k = 0; k < steep.pump_charge_offset_s.size(); ++k) {
+      steep.pump_charge_low_c[k] = 2 * pump_ideal_charge(steep, 16, 0, vb, steep.pump_charge_offset_s[k]);
+      steep.pump_charge_high_c[k] = 2 * pump_ideal_charge(steep, 16, 3, vb, steep.pump_charge_offset_s[k]);
+    }
+    check::that(pump_excess_charge(steep, 16, 0, vb, 60e-12) > 0 && pump_excess_charge(steep, 16, 0, vb, -60e-12) < 0,
+                "a steeper table adds charge of the offset's sign");
+  }
+
   check::say("tuning curve interpolation, held outside the grid");
   check::near(oscillator_frequency(parameters, 6, 0.35), 506.5e6, 1e-12, "band 6 at 0.35 V");
   check::near(oscillator_frequency(parameters, 6, 0.1), 484e6, 1e-12, "band 6 below the grid");
@@ -71,7 +122,18 @@ int main(int argc, char** argv) {
   double frequency = (loop.oscillator_cycles() - before) / (160 * period);
   check::near(frequency, 562.5e6, 1e-3, "ring frequency over 160 reference cycles");
   check::near(loop.vtune(), 0.3 + (562.5 - 484) / 450.0, 2e-3, "vtune at the lock point");
-  check::near(loop.phase_error(), 0, 20e-12, "static phase error in s", false);
+  // The loop settles where the measured charge per cycle crosses zero, not at zero offset
+  // (code 9 in step 0 lies below the bench's first current, where the excess scales with the current, so
+  // the balance is that of the step 0 table)
+  double balance = 0;
+  for (std::size_t k = 0; k + 1 < parameters.pump_charge_low_c.size(); ++k) {
+    double a = parameters.pump_charge_low_c[k], b = parameters.pump_charge_low_c[k + 1];
+    if (a <= 0 && b > 0)
+      balance = parameters.pump_charge_offset_s[k] +
+                (parameters.pump_charge_offset_s[k + 1] - parameters.pump_charge_offset_s[k]) * -a / (b - a);
+  }
+  check::that(balance > 20e-12 && balance < 40e-12, "the typical table balances between 20 and 40 ps");
+  check::near(loop.phase_error(), balance, 3e-12, "static phase error in s", false);
 
   // A reference lead shows as late feedback and raises early
   check::say("30 degree reference lead gives a positive error and early");
@@ -86,7 +148,7 @@ int main(int argc, char** argv) {
   if (!errors.empty()) check::near(errors.back().second - static_error, period / 12, 1e-3, "first error after the step");
   check::that(loop.early() && !loop.late(), "early high, late low");
   loop.run_until(stepped + 5e-6);
-  check::near(loop.phase_error(), 0, 20e-12, "error after 5 us in s", false);
+  check::near(loop.phase_error(), balance, 3e-12, "error after 5 us in s", false);
 
   check::say("30 degree reference lag gives a negative error and late");
   loop.run_until(loop.next_reference_edge() + 1e-9);

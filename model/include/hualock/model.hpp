@@ -42,6 +42,10 @@ struct Parameters {
   std::vector<double> pump_bit_a;       // up current of code 1, 2, 4, 8 and 16 alone, step 0, 0.6 V
   std::vector<double> pump_step_gain;   // current at step 0..3 over step 0
   double pump_leak_a = 0;               // leakage with hold high, drawn from vctrl as a magnitude
+  double pump_charge_v = 0;             // vctrl of the charge-per-cycle bench, at code 16
+  std::vector<double> pump_charge_offset_s;  // its phase offsets, feedback minus reference at the PFD pins
+  std::vector<double> pump_charge_low_c;     // net charge into vctrl per reference cycle there, step 0
+  std::vector<double> pump_charge_high_c;    // the same in step 3
 
   std::vector<double> filter_r_ohm;     // zero resistor at step 0..3
   double filter_c1_f = 0;
@@ -83,6 +87,18 @@ double interpolate(const std::vector<double>& grid, const std::vector<double>& v
 double pump_up_current(const Parameters& parameters, int code, int step, double volts);
 double pump_down_current(const Parameters& parameters, int code, int step, double volts);
 
+// Net charge in C that the pump's DC currents deliver in one comparison of an ideal PFD, at a phase offset
+// (feedback minus reference at the PFD's pins): the leading side's pulse lasts the offset plus the skew
+// more than the reset pulse.
+double pump_ideal_charge(const Parameters& parameters, int code, int step, double volts, double offset_s);
+
+// Charge in C that the pump delivers in one comparison beyond pump_ideal_charge. The bench measures the
+// charge per cycle at code 16 in step 0 and step 3; less the ideal charge, that gives the excess at two pump
+// currents. The excess grows less than in proportion to the current, so it is taken linear in the current
+// through those two points, and in proportion to it below the first. Outside the bench's offsets it is held
+// at its end values, so that a wide pulse adds its DC current alone.
+double pump_excess_charge(const Parameters& parameters, int code, int step, double volts, double offset_s);
+
 // Ring frequency in Hz of a band at a control voltage.
 double oscillator_frequency(const Parameters& parameters, int band, double vtune);
 
@@ -102,6 +118,9 @@ class LoopFilter {
   // Advance by seconds with current amps into vctrl.
   void advance(double seconds, double current, int step, bool preset);
 
+  // Put a charge in C onto vctrl at once, on C2.
+  void inject(double charge);
+
   void set_state(double vctrl, double vzero, double vtune);
   double vctrl() const { return state_[0]; }
   double vzero() const { return state_[1]; }
@@ -118,6 +137,7 @@ class LoopFilter {
   std::array<double, 3> state_{};
   double vp_ = 0;
   double rp_ = 0;
+  double c2_ = 0;
 };
 
 // Filter transimpedance in ohm from pump current to vtune at omega rad/s.
