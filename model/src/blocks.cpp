@@ -66,6 +66,24 @@ double pump_excess_charge(const Parameters& p, int code, int step, double volts,
   return low + (high - low) * (current - low_current) / (high_current - low_current);
 }
 
+double pump_charge_per_cycle(const Parameters& p, int code, int step, double volts, double offset_s) {
+  return pump_ideal_charge(p, code, step, volts, offset_s) + pump_excess_charge(p, code, step, volts, offset_s);
+}
+
+double pump_small_signal_current(const Parameters& p, int code, int step, double volts) {
+  auto charge = [&](double offset) { return pump_charge_per_cycle(p, code, step, volts, offset); };
+  // The charge rises with the offset; find its zero by bisection over a period either side
+  double below = -1 / p.fref_hz, above = 1 / p.fref_hz;
+  if (!(charge(below) < 0 && charge(above) > 0)) throw ModelError("the pump's charge per cycle has no zero");
+  for (int k = 0; k < 60; ++k) {
+    double middle = 0.5 * (below + above);
+    (charge(middle) < 0 ? below : above) = middle;
+  }
+  const double half = 10e-12;
+  double balance = 0.5 * (below + above);
+  return (charge(balance + half) - charge(balance - half)) / (2 * half);
+}
+
 // Oscillator
 
 double oscillator_frequency(const Parameters& p, int band, double vtune) {
@@ -271,10 +289,15 @@ LinearLoop linear_loop(const Parameters& p, int ratio, int band, int code, int s
   loop.pump_current_a = 0.5 * (pump_up_current(p, code, step, *volts) + pump_down_current(p, code, step, *volts));
   if (!(loop.pump_current_a > 0) || !(loop.oscillator_gain_hz_per_v > 0))
     throw ModelError("pump current and oscillator gain must be positive at the lock point");
-  double gain = loop.pump_current_a * loop.oscillator_gain_hz_per_v / ratio;
-  loop.response = closed_loop_response([&](double omega) {
-    return gain * filter_impedance(p, step, omega) / std::complex<double>(0, omega);
-  });
+  auto response = [&](double current) {
+    double gain = current * loop.oscillator_gain_hz_per_v / ratio;
+    return closed_loop_response([&](double omega) {
+      return gain * filter_impedance(p, step, omega) / std::complex<double>(0, omega);
+    });
+  };
+  loop.response = response(loop.pump_current_a);
+  loop.pump_small_signal_a = pump_small_signal_current(p, code, step, *volts);
+  loop.near_lock = response(loop.pump_small_signal_a);
   return loop;
 }
 

@@ -91,6 +91,32 @@ int main(int argc, char** argv) {
                 "a steeper table adds charge of the offset's sign");
   }
 
+  check::say("small-signal pump gain at the balance point");
+  {
+    // With equal up and down currents and ideal tables the charge per cycle is the DC current times the
+    // offset from the skew, so the gain is that current; tables twice the ideal charge double it.
+    Parameters q = parameters;
+    q.pump_down_a = q.pump_up_a;
+    const double vb = q.pump_charge_v;
+    for (std::size_t k = 0; k < q.pump_charge_offset_s.size(); ++k) {
+      q.pump_charge_low_c[k] = pump_ideal_charge(q, 16, 0, vb, q.pump_charge_offset_s[k]);
+      q.pump_charge_high_c[k] = pump_ideal_charge(q, 16, 3, vb, q.pump_charge_offset_s[k]);
+    }
+    check::near(pump_small_signal_current(q, 16, 0, vb), pump_up_current(q, 16, 0, vb), 1e-6,
+                "ideal tables give the DC current at code 16, step 0");
+    check::near(pump_small_signal_current(q, 23, 3, 0.6), pump_up_current(q, 23, 3, 0.6), 1e-6,
+                "and at code 23, step 3");
+    for (std::size_t k = 0; k < q.pump_charge_offset_s.size(); ++k) {
+      q.pump_charge_low_c[k] *= 2;
+      q.pump_charge_high_c[k] *= 2;
+    }
+    check::near(pump_small_signal_current(q, 16, 0, vb), 2 * pump_up_current(q, 16, 0, vb), 1e-6,
+                "tables of twice the ideal charge double it");
+    LinearLoop doubled = linear_loop(q, 9, 6, 16, 0);
+    check::that(doubled.near_lock.bandwidth_hz > 1.5 * doubled.response.bandwidth_hz,
+                "twice the small-signal gain widens the near-lock bandwidth");
+  }
+
   check::say("tuning curve interpolation, held outside the grid");
   check::near(oscillator_frequency(parameters, 6, 0.35), 506.5e6, 1e-12, "band 6 at 0.35 V");
   check::near(oscillator_frequency(parameters, 6, 0.1), 484e6, 1e-12, "band 6 below the grid");

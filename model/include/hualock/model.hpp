@@ -99,6 +99,13 @@ double pump_ideal_charge(const Parameters& parameters, int code, int step, doubl
 // at its end values, so that a wide pulse adds its DC current alone.
 double pump_excess_charge(const Parameters& parameters, int code, int step, double volts, double offset_s);
 
+// Net charge per comparison in C: pump_ideal_charge plus pump_excess_charge.
+double pump_charge_per_cycle(const Parameters& parameters, int code, int step, double volts, double offset_s);
+
+// Small-signal pump gain in A (C per second of phase offset): the slope of pump_charge_per_cycle over
+// plus and minus 10 ps around the offset where it is zero, which is where the loop settles.
+double pump_small_signal_current(const Parameters& parameters, int code, int step, double volts);
+
 // Ring frequency in Hz of a band at a control voltage.
 double oscillator_frequency(const Parameters& parameters, int band, double vtune);
 
@@ -160,6 +167,8 @@ struct LinearLoop {
   double oscillator_gain_hz_per_v = 0;
   double pump_current_a = 0;      // mean of up and down at the lock voltage
   LoopResponse response;
+  double pump_small_signal_a = 0; // pump_small_signal_current at the lock voltage
+  LoopResponse near_lock;         // the same loop with that gain in place of the DC current
 };
 
 // Linear loop at the lock point of a band, at a pump code and gain step.
