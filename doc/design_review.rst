@@ -4,7 +4,7 @@ Design review
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
 second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
-loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
+loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12; U13 was found while fitting the model to the settling deck. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
 also on the open-items list (signoff/pending).
 
 First review
@@ -365,14 +365,32 @@ pass by leaving a case out.
        with no delay, and the model lacks the pump's extra charge per cycle near lock, so settling agreement
        read 18.8% at ss.
      - moderate
-     - In part. The settling deck takes the ring's measured input capacitance at the corner. The divider's
-       delay and output buffer in the deck and the pump's charge per cycle in the model are open
-       (signoff/pending, ``settle-deck-fit``).
-     - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner.
+     - In part. The settling deck takes the ring's measured input capacitance at the corner, and the model
+       takes the pump's charge per cycle against phase offset near lock from the ``pfd_cp_gain`` bench at two
+       pump currents and adds what it delivers beyond the DC currents at each PFD reset. On the loop bench's
+       phase steps the settling-time difference is then 3 to 8% and the overshoot difference 3 to 13% at every
+       corner (doc/failures.rst, "Settling agreement of 57% at ss"). The divider's delay and output buffer in
+       the deck are open (signoff/pending, ``settle-deck-fit``).
+     - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner; model test
+       ``test_loop`` (charge per cycle, small-signal gain).
    * - U10
      - ``make logic-check`` exited 0 when cases failed, and the loop bench exited 0 when a phase-step
        simulation failed.
      - minor
-     - Fixed. Both exit non-zero.
-     - tests/test_logic_check.py runs a copy of the check on stand-ins whose bench misses a case, and
-       tests/test_characterise.py runs the loop bench with a phase step whose simulation fails.
+     - Fixed. Both exit non-zero. The sign-off's own ``logic`` bench runs ``scripts/logic-check --figures``,
+       which exits 0 on a miss that the bench counted, so that the miss reaches the ``logic_bench`` row as
+       its figure and the planted trim fault is judged.
+     - tests/test_logic_check.py runs a copy of the check on stand-ins whose bench misses a case, in both
+       modes, and tests/test_characterise.py runs the loop bench with a phase step whose simulation fails.
+   * - U13
+     - Found while fitting the model to the settling deck: the pump's net charge per reference cycle grows
+       with the phase offset near lock 1.4 to 1.7 times as fast as its DC current in step 0 and 1.3 to 1.5
+       times in step 3 (``pump_gain_near_lock_*`` of the model on the ``pfd_cp_gain`` bench's tables), so the
+       trimmed loop's small-signal bandwidth on transistors is about 3.7 to 4.5 MHz in low gain and 6.7 to 8.1
+       MHz in high gain (``bw_*_near_lock_*``; the model on the parameter files of the loop bench at tt and ff
+       and of the blocks bench at ss, outside CI, commit 5e92f10), over the 2 to 3 and 4.5 to 6 MHz of the
+       bandwidth rows, whose figures take the DC current.
+     - serious
+     - Open (signoff/pending, ``pump-near-lock-gain``). Faster steering-gate drive alone did not remove it
+       (doc/failures.rst, "Pump gain near lock above its DC current").
+     - The blocks bench's ``bw_low_near_lock_n6_mhz`` to ``bw_high_near_lock_n9_mhz`` at every corner.

@@ -394,7 +394,45 @@ Slower tail after a phase step at ss
    currents. Near lock the loop gain on transistors is some 25 to 33% above the model's, and the tail through
    the filter's zero is faster. The model on the same ss parameters with a pump 20% stronger settles in
    949 ns. The fix, a bench of the charge per cycle against phase offset near lock and a model term from it,
-   is open (signoff/pending).
+   followed (next entry).
+
+Settling agreement of 57% at ss
+   The clean-clone CI run of commit 1cfcdfa, the first with wire loads on the pump, filter, divider and bias,
+   ended with settling agreement at 56.8% at ss, over its 20%: in low gain the model settled in 998 ns against
+   the settling deck's 636 ns, and the same model on the same parameter file of the commit before gave 998 ns
+   too, so the change lay in the blocks and not in the model. A PFD-and-pump bench with vctrl held at 0.5 V (benches/pfd_cp_gain.sp,
+   outside CI at ss) gave the charge per cycle against the phase offset at the PFD's pins: near lock it grows
+   at 22 uA at code 16 in step 0, against the pump's DC current of 12.3 uA, and at 71 against 48 uA in step 3;
+   past 150 ps it returns to within 30% of the DC current. The wire loads on the pump's gating lines raised it
+   from the 18 uA of the cells before them. A first model term, the excess over the ideal PFD's charge in
+   proportion to the pump current, overshot (low-gain settling 526 against 636 ns, high gain 250 against
+   373 ns), because at code 23 the excess slope is 12.9 uA, not 14.4. The bench now measures the charge at
+   code 16 in step 0 and in step 3, and the model takes the excess linear in the pump current through those
+   two points and adds it at each PFD reset. Settling then agrees within 3.4 and 7.6% at tt, 7.7 and 5.3% at
+   ss and 2.2 and 2.5% at ff (low and high gain), and overshoot within 7.4 and 8.8%, 12.8 and 12.8%, and 3.1
+   and 5.8% (loop bench at tt and ff and the loop bench's traces at ss, outside CI, commit 6e138a6). The
+   model's static phase error follows the table's zero, some 25 to 30 ps, as the deck's does.
+
+Relock over its limit at ss
+   The same CI run gave relock 1.249 us at ss (N = 7), over the 1.2 us row, which had been met at 1.18 us in
+   run G. With the pump's charge per cycle in the model it is 1.2005 us (N = 9, return phase 225 degrees;
+   blocks bench at ss outside CI, commit 5e92f10). A trace of that case shows the cause: over the dropout the
+   PFD's down flip-flop stays set, so the first returning reference edge pairs with a feedback edge from
+   before the dropout and every later one with the feedback edge before it. The error then starts between
+   minus one period and zero whatever the return phase, here -14.9 ns where +1.1 ns was the short way; the
+   loop slews at 1.26 ns a cycle, overshoots by 3.3 ns, and the tail through the zero resistor and C1 keeps
+   the error near the 1.55 ns late threshold until 0.9 us, after which lock needs its 16 quiet cycles and two
+   windows. Return phases from 247.5 to 337.5 degrees relock in 0.32 to 0.40 us. The fix, clearing the PFD
+   at the reference's return so that it pairs each edge the short way (or restarting the divider on the
+   returning edge), changes the PFD or the divider and is open (signoff/pending).
+
+Pump gain near lock above its DC current
+   The same bench shows that the trimmed loop's small-signal gain near lock is 1.4 to 1.7 times what the
+   bandwidth rows take (design review U13). Across a cycle near zero offset at ss the steering gates swing in
+   about 200 ps against the PFD's 250 ps pulse, and the up source's node moves by 20 mV while its current is
+   steered from the dump node to vctrl. Attempt 1: two inverters (inv_2, inv_4) after each of the four gating
+   cells, outside CI at ss, left the slope near zero at 19 to 20 uA against 12.3 uA, so the gate edges are not
+   the whole cause. Open (signoff/pending, ``pump-near-lock-gain``).
 
 Pump driving vctrl past the rails
    After a 2 us dropout, a reference that returned almost a whole period late (N = 7, return phase 247.5

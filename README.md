@@ -259,6 +259,15 @@ the plan's "Model" table: cold start and relock (worst of N = 6 to 9 and of 8 st
 and the bandwidth and peaking in low and high gain at N = 6 and 9 with the code that the model's own trim
 chose (`code_n6`, `code_n9`).
 
+The PFD-and-pump bench `pfd_cp_gain.sp` holds vctrl at 0.5 V and slides the feedback 45 ps a cycle past
+the reference, at code 16 in step 0 and again in step 3, and prints the net charge of each reference cycle
+at nine offsets from about -180 to +180 ps at the PFD's pins. Near lock that charge grows 1.4 to 1.7 times as
+fast as the pump's DC current (design review U13). The model adds, at each PFD reset, the measured charge
+beyond what the DC currents give over the ideal PFD's pulses, linear in the pump current through the two
+runs. The bandwidth rows still take the DC current; beside them the bench prints the same trimmed loops with
+the small-signal gain at the lock point (`pump_gain_near_lock_<gain>_n<N>`, `bw_<gain>_near_lock_n<N>_mhz`),
+which lie over the rows (signoff/pending, `pump-near-lock-gain`).
+
 The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
 at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure is an estimate from the impulse sensitivity function and `.noise`,
@@ -278,7 +287,7 @@ and `jitter_spectra.txt` in the run folder holds the shaped spectra that `script
 draws.
 
 The `loop` bench (`scripts/characterise loop`) measures the blocks that the model reads (ring, divider, PFD,
-pump, filter and bias), takes the band that the 16 N - 2 search rule keeps at VP (0.4 V) and its tuning
+the PFD with the pump near lock, pump, filter and bias), takes the band that the 16 N - 2 search rule keeps at VP (0.4 V) and its tuning
 curve from the ring bench, writes the parameter file and then runs these side by side:
 
 | Run | Blocks on transistors | Behavioural | Logic | Figures |
@@ -325,8 +334,8 @@ the same check on a patched copy, both outside CI on commit 9e200b9).
 
 The `temperature` bench (`scripts/characterise temperature`) runs the ring with its buffers, the pump, the
 filter and the bias at -40 and at 125 C at the corner's process and supply (a `.temp` line ahead of each
-deck overrides the corner's), and the PFD and divider once at the corner, and writes a parameter file for
-each extreme. It prints the range and band overlap at both extremes, the ring's drift, the lock-voltage
+deck overrides the corner's), and the PFD, the PFD with the pump near lock and the divider once at the
+corner, and writes a parameter file for each extreme. It prints the range and band overlap at both extremes, the ring's drift, the lock-voltage
 margin after a swing (`hold_margin_mv`: the band that the search rule keeps at VP at one extreme, and the
 control voltage that holds N times 62.5 MHz in that band at the other, for N = 6 to 9 and both directions),
 and the bandwidths of a loop whose code the model trims at one extreme and which runs at the other
