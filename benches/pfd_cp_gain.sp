@@ -4,9 +4,8 @@ PFD and pump: charge per reference cycle against phase offset near lock, at two 
 * short, and the pump's switching charge makes the net charge per cycle grow faster with the offset than
 * that, by less than in proportion to the current. This bench gives the model the measured charge per cycle
 * at code 16 in step 0 and in step 3 (the basis of the pump bench's curves, and the top of its gain steps)
-* with vctrl held at 0.5 V, over nine offsets from about -180 to +180 ps at the PFD's pins.
-
-.param stepin_v = 0
+* with vctrl held at 0.5 V, over nine offsets from about -180 to +180 ps at the PFD's pins. Both currents
+* come from one transient, so that no second operating point is needed.
 
 * Supply and bias
 vsupply vdd 0 {vdd}
@@ -21,15 +20,19 @@ vref refsource 0 pulse(0 {vdd} 8n 100p 100p 7.9n 16n)
 rref refsource ref_in 50
 
 * Feedback from a kit buffer, as from the divider, 45 ps slower a cycle than the reference: at the pins the
-* offset ramps by 45 ps a cycle from about -180 ps at cycle 2 (the buffer adds some 90 ps at ss)
-vfb fbsource 0 pulse(0 {vdd} 7.639n 100p 100p 7.9n 16.045n)
+* offset ramps by 45 ps a cycle from about -180 ps at cycle 2 (the buffer adds some 90 ps at ss). The ramp
+* starts again at reference cycle 13 for step 3; the switch at 212 ns falls where both sources are low.
+vfblow fblow 0 pulse(0 {vdd} 7.639n 100p 100p 7.9n 16.045n)
+vfbhigh fbhigh 0 pulse(0 {vdd} 215.639n 100p 100p 7.9n 16.045n)
+bfb fbsource 0 v = time < 212n ? v(fblow) : v(fbhigh)
 xfb fb fbsource vdd 0 sg13g2_buf_2
 
-* Logic outputs in lock: code 16 (code4 high), arm high, hold and test low; both step bits from stepin_v,
-* low in the first run and high in the second
+* Logic outputs in lock: code 16 (code4 high), arm high, hold and test low; both step bits low up to
+* 182 ns, after the last step 0 cycle, and high after, with three cycles to settle before step 3 is measured
+* (two left the first step 3 cycle 9% off at ss)
 vhigh logic_high 0 {vdd}
 vlow logic_low 0 0
-vstep logic_step 0 {stepin_v}
+vstep logic_step 0 pwl(0 0 182n 0 182.1n {vdd})
 xhigh high logic_high vdd 0 sg13g2_buf_2
 xlow low logic_low vdd 0 sg13g2_buf_2
 xstep step logic_step vdd 0 sg13g2_buf_2
@@ -42,20 +45,21 @@ vhold vctrl 0 0.5
 
 .options method=trap
 .control
-* Cycles 0 and 1 let the pump's amplifiers settle; cycles 2 to 10 are measured. Each cycle's window runs
-* from 6 ns before its reference edge to 10 ns after, which holds both of its pulses.
+tran 20p 388n
+meas tran vheld_low avg v(vctrl) from=2n to=178n
+meas tran vheld_high avg v(vctrl) from=242n to=386n
+echo "vctrl_low_v = $&vheld_low"
+echo "vctrl_high_v = $&vheld_high"
+* Reference cycles 0 and 1 (11 to 14 in step 3) let the pump settle; cycles 2 to 10 (15 to 23) are
+* measured. Each cycle's window runs from 6 ns before its reference edge to 10 ns after, which holds both
+* of its pulses.
 let run = 0
 while run le 1
-  if run eq 1
-    alterparam stepin_v = 1.14
-    reset
-  end
-  tran 20p 188n
-  meas tran vheld avg v(vctrl) from=2n to=186n
   let k = 2
   while k le 10
-    let ta = 2n + k*16n
-    let tb = 18n + k*16n
+    let cycle = k + 13*run
+    let ta = 2n + cycle*16n
+    let tb = 18n + cycle*16n
     meas tran qcycle integ i(vpump) from=$&ta to=$&tb
     meas tran tref when v(ref_in)=v(mid) rise=1 td=$&ta
     meas tran tfb when v(fb)=v(mid) rise=1 td=$&ta
@@ -69,11 +73,6 @@ while run le 1
       echo "charge_high_fc_c$&k = $&q_fc"
     end
     let k = k + 1
-  end
-  if run eq 0
-    echo "vctrl_low_v = $&vheld"
-  else
-    echo "vctrl_high_v = $&vheld"
   end
   let run = run + 1
 end

@@ -413,6 +413,14 @@ Settling agreement of 57% at ss
    and 5.8% (loop bench at tt and ff and the loop bench's traces at ss, outside CI, commit 6e138a6). The
    model's static phase error follows the table's zero, some 25 to 30 ps, as the deck's does.
 
+Second operating point of the charge-per-cycle bench
+   The bench first ran step 3 as a second transient after ``alterparam`` and ``reset``. At the four ss
+   crossings at -40 C (``make crossings``) that second operating point failed through gmin and source
+   stepping, so those cases wrote no parameter file. Both currents now come from one transient: the step bits
+   rise after the last step 0 cycle, the feedback ramp starts again from a second source through a
+   behavioural switch where both sources are low, and three cycles settle before step 3 is measured (with
+   two, the first step 3 cycle read 9% off at ss).
+
 Relock over its limit at ss
    The same CI run gave relock 1.249 us at ss (N = 7), over the 1.2 us row, which had been met at 1.18 us in
    run G. With the pump's charge per cycle in the model it is 1.2005 us (N = 9, return phase 225 degrees;
