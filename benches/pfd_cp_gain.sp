@@ -5,7 +5,8 @@ PFD and pump: charge per reference cycle against phase offset near lock, at two 
 * that, by less than in proportion to the current. This bench gives the model the measured charge per cycle
 * at code 16 in step 0 and in step 3 (the basis of the pump bench's curves, and the top of its gain steps)
 * with vctrl held at 0.5 V, over nine offsets from about -180 to +180 ps at the PFD's pins. Both currents
-* come from one transient, so that no second operating point is needed.
+* come from one transient, so that no second operating point is needed; rshunt lets the operating point
+* converge at ss, 1.26 V and -40 C.
 
 * Supply and bias
 vsupply vdd 0 {vdd}
@@ -43,7 +44,7 @@ xcp up upb dn dnb high low low low low step step low low ibias pump_out vdd 0 cp
 vpump pump_out vctrl 0
 vhold vctrl 0 0.5
 
-.options method=trap
+.options method=trap rshunt=1e12
 .control
 tran 20p 388n
 meas tran vheld_low avg v(vctrl) from=2n to=178n

@@ -419,7 +419,9 @@ Second operating point of the charge-per-cycle bench
    stepping, so those cases wrote no parameter file. Both currents now come from one transient: the step bits
    rise after the last step 0 cycle, the feedback ramp starts again from a second source through a
    behavioural switch where both sources are low, and three cycles settle before step 3 is measured (with
-   two, the first step 3 cycle read 9% off at ss).
+   two, the first step 3 cycle read 9% off at ss). At ss, 1.26 V, -40 C with wcs passives the single
+   operating point still failed at the enable buffer's inner node; ``rshunt=1e12``, as in the PFD bench,
+   lets it converge, and moves the charge by 0.5 pA times 16 ns at most.
 
 Relock over its limit at ss
    The same CI run gave relock 1.249 us at ss (N = 7), over the 1.2 us row, which had been met at 1.18 us in
