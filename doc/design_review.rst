@@ -368,8 +368,8 @@ pass by leaving a case out.
      - In part. The settling deck takes the ring's measured input capacitance at the corner, and the model
        takes the pump's charge per cycle against phase offset near lock from the ``pfd_cp_gain`` bench at two
        pump currents and adds what it delivers beyond the DC currents at each PFD reset. On the loop bench's
-       phase steps the settling-time difference is then 3 to 8% and the overshoot difference 3 to 13% at every
-       corner (doc/failures.rst, "Settling agreement of 57% at ss"). The divider's delay and output buffer in
+       phase steps the settling-time difference is then at most 8.3% and the overshoot difference at most 12.9%
+       at every corner (run J; doc/failures.rst, "Settling agreement of 57% at ss"). The divider's delay and output buffer in
        the deck are open (signoff/pending, ``settle-deck-fit``).
      - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner; model test
        ``test_loop`` (charge per cycle, small-signal gain).
@@ -384,11 +384,10 @@ pass by leaving a case out.
        modes, and tests/test_characterise.py runs the loop bench with a phase step whose simulation fails.
    * - U13
      - Found while fitting the model to the settling deck: the pump's net charge per reference cycle grows
-       with the phase offset near lock 1.4 to 1.7 times as fast as its DC current in step 0 and 1.3 to 1.5
-       times in step 3 (``pump_gain_near_lock_*`` of the model on the ``pfd_cp_gain`` bench's tables), so the
-       trimmed loop's small-signal bandwidth on transistors is about 3.7 to 4.5 MHz in low gain and 6.7 to 8.1
-       MHz in high gain (``bw_*_near_lock_*``; the model on the parameter files of the loop bench at tt and ff
-       and of the blocks bench at ss, outside CI, commit 5e92f10), over the 2 to 3 and 4.5 to 6 MHz of the
+       with the phase offset near lock 1.42 to 1.69 times as fast as its DC current in step 0 and 1.22 to
+       1.51 times in step 3 (``pump_gain_near_lock_*`` of the model on the ``pfd_cp_gain`` bench's tables), so
+       the trimmed loop's small-signal bandwidth on transistors is 3.65 to 4.46 MHz in low gain and 6.20 to
+       8.02 MHz in high gain (``bw_*_near_lock_*``, run J, blocks), over the 2 to 3 and 4.5 to 6 MHz of the
        bandwidth rows, whose figures take the DC current.
      - serious
      - Open (signoff/pending, ``pump-near-lock-gain``). Faster steering-gate drive alone did not remove it

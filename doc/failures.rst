@@ -408,10 +408,10 @@ Settling agreement of 57% at ss
    proportion to the pump current, overshot (low-gain settling 526 against 636 ns, high gain 250 against
    373 ns), because at code 23 the excess slope is 12.9 uA, not 14.4. The bench now measures the charge at
    code 16 in step 0 and in step 3, and the model takes the excess linear in the pump current through those
-   two points and adds it at each PFD reset. Settling then agrees within 3.4 and 7.6% at tt, 7.7 and 5.3% at
-   ss and 2.2 and 2.5% at ff (low and high gain), and overshoot within 7.4 and 8.8%, 12.8 and 12.8%, and 3.1
-   and 5.8% (loop bench at tt and ff and the loop bench's traces at ss, outside CI, commit 6e138a6). The
-   model's static phase error follows the table's zero, some 25 to 30 ps, as the deck's does.
+   two points and adds it at each PFD reset. Settling then agrees within 1.2 and 2.7% at tt, 8.3 and 6.4% at
+   ss and 0.1 and 8.3% at ff (low and high gain), and overshoot within 6.4 and 7.4%, 12.9 and 12.8%, and 4.3
+   and 8.0% (run J, loop bench). The model's static phase error follows the table's zero, some 25 to 30 ps at
+   tt, as the deck's does.
 
 Second operating point of the charge-per-cycle bench
    The bench first ran step 3 as a second transient after ``alterparam`` and ``reset``. At the four ss
@@ -426,7 +426,7 @@ Second operating point of the charge-per-cycle bench
 Relock over its limit at ss
    The same CI run gave relock 1.249 us at ss (N = 7), over the 1.2 us row, which had been met at 1.18 us in
    run G. With the pump's charge per cycle in the model it is 1.2005 us (N = 9, return phase 225 degrees;
-   blocks bench at ss outside CI, commit 5e92f10). A trace of that case shows the cause: over the dropout the
+   run J, blocks bench at ss). A trace of that case shows the cause: over the dropout the
    PFD's down flip-flop stays set, so the first returning reference edge pairs with a feedback edge from
    before the dropout and every later one with the feedback edge before it. The error then starts between
    minus one period and zero whatever the return phase, here -14.9 ns where +1.1 ns was the short way; the
@@ -437,8 +437,8 @@ Relock over its limit at ss
    returning edge), changes the PFD or the divider and is open (signoff/pending).
 
 Pump gain near lock above its DC current
-   The same bench shows that the trimmed loop's small-signal gain near lock is 1.4 to 1.7 times what the
-   bandwidth rows take (design review U13). Across a cycle near zero offset at ss the steering gates swing in
+   The same bench shows that the trimmed loop's small-signal gain near lock in low gain is 1.42 to 1.69
+   times what the bandwidth rows take (design review U13, run J). Across a cycle near zero offset at ss the steering gates swing in
    about 200 ps against the PFD's 250 ps pulse, and the up source's node moves by 20 mV while its current is
    steered from the dump node to vctrl. Attempt 1: two inverters (inv_2, inv_4) after each of the four gating
    cells, outside CI at ss, left the slope near zero at 19 to 20 uA against 12.3 uA, so the gate edges are not

@@ -25,8 +25,9 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run G is `.ci/run` on a clean clone of commit 4313e61 with an empty HOME and nothing else running on the
-machine. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
+Run J is `.ci/run` on a clean clone of commit a34e989 with an empty HOME and nothing else running on the
+machine; it ended SIGNOFF OPEN with 28 of 35 items met and both planted faults caught, in 47.6 minutes and
+310 CPU-minutes. Run G is the same on commit 4313e61. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
 step at ss had not settled for eight edges when the deck ended, so its agreement rows at ss went unmeasured
 and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the preset code plays no part. Run H is
 `make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI.
@@ -35,48 +36,58 @@ and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the prese
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 283.2 | 248.1 | 322.9 | schematic | G, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 774.0 | 682.6 | 857.9 | schematic | G, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.2 | 15.5 | 28.2 | schematic | G, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.68 | 6.06 | 5.89 | model | G, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.09 | 1.18 | 0.96 | model | G, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.55 | 2.51 | 2.47 | model | G, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.96 | 0.85 | 1.14 | model | G, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.20 | 5.13 | 4.98 | model | G, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.57 | 2.51 | 2.49 | model | G, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.95 | 0.85 | 1.13 | model | G, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.24 | 5.14 | 5.02 | model | G, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 7.50 | 6.76 | 6.58 | model on schematic noise | G, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 288.3 | 248.1 | 322.9 | schematic | G, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 759.9 | 651.2 | 823.5 | schematic | G, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 20.8 | 15.5 | 27.8 | schematic | G, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 125 | 82 | 192 | schematic | G, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.43 to 2.51 | 2.36 to 2.51 | 2.47 to 2.53 | model | G, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.93 to 5.10 | 4.83 to 5.14 | 4.93 to 5.03 | model | G, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 106 | 149 | schematic, oscillator and divider behavioural | G, loop |
-| Static phase error, settling run | at most 100 ps | 6.0 | 21.3 | 0.4 | schematic, oscillator and divider behavioural | G, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | G, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.02 | 0.11 | 0.01 | schematic | G, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.38 | 2.73 | 4.22 | schematic | G, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 1.6 | 1.3 | 5.2 | model and schematic | G, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 5.2 | 16.4 | 1.1 | model and schematic | G, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 283.2 | 248.1 | 322.9 | schematic | J, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 774.0 | 682.6 | 857.9 | schematic | J, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.2 | 15.5 | 28.2 | schematic | J, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.93 | 6.08 | 5.88 | model | J, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.104 | **1.2005** (open) | 0.960 | model | J, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.44 | 2.52 | 2.48 | model, pump's DC current | J, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.99 | 0.85 | 1.14 | model, pump's DC current | J, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 4.96 | 5.15 | 5.00 | model, pump's DC current | J, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.58 | 2.52 | 2.49 | model, pump's DC current | J, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.96 | 0.85 | 1.13 | model, pump's DC current | J, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.26 | 5.16 | 5.04 | model, pump's DC current | J, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.75 | 6.78 | 6.55 | model on schematic noise | J, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 288.3 | 248.1 | 322.9 | schematic | J, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 759.9 | 651.2 | 823.5 | schematic | J, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 20.8 | 15.5 | 27.8 | schematic | J, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 125 | 82 | 192 | schematic | J, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.44 to 2.65 | 2.37 to 2.63 | 2.48 to 2.64 | model, pump's DC current | J, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.95 to 5.39 | 4.84 to 5.38 | 4.95 to 5.33 | model, pump's DC current | J, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 133 | 108 | 150 | schematic, oscillator and divider behavioural | J, loop |
+| Static phase error, settling run | at most 100 ps | 11.7 | 27.5 | 10.0 | schematic, oscillator and divider behavioural | J, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | J, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.01 | 0.00 | 0.02 | schematic | J, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.40 | 2.76 | 4.24 | schematic | J, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 7.4 | 12.9 | 8.0 | model and schematic | J, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 2.7 | 8.3 | 8.3 | model and schematic | J, loop |
+
+The bandwidth rows take the pump's DC current, as the plan's linear loop does. The pump's charge per cycle
+near lock (`pfd_cp_gain` bench) grows faster than that, and the same trimmed loops with that small-signal
+gain lie over the rows (design review U13, signoff/pending `pump-near-lock-gain`):
+
+| Same loop with the pump's small-signal gain near lock (not the rows' figure) | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Small-signal gain over DC current, low and high gain, N = 9 | 1.42, 1.22 | 1.69, 1.51 | 1.65, 1.37 | J, blocks |
+| Low-gain bandwidth, N = 6 and 9 (MHz) | 3.65, 3.80 | 4.46, 4.46 | 4.26, 4.30 | J, blocks |
+| High-gain bandwidth, N = 6 and 9 (MHz) | 6.20, 6.54 | 8.02, 8.02 | 7.09, 7.14 | J, blocks |
 
 The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
-jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run G,
+jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run J,
 blocks):
 
 | Jitter source | tt | ss | ff |
 |---|---|---|---|
-| Ring devices (ISF and .noise at 24 instants) | 5.40 ps (52%) | 4.03 ps (36%) | 3.69 ps (32%) |
-| Ring bias chain (.noise referred to vtune) | 4.74 ps (40%) | 4.91 ps (53%) | 5.05 ps (59%) |
-| Filter resistors | 1.83 ps (6%) | 1.95 ps (8%) | 1.73 ps (7%) |
-| Pump and its mirrors | 1.11 ps (2%) | 1.19 ps (3%) | 1.05 ps (3%) |
-| Divider and PFD feedback buffer | 0.19 ps (0%) | 0.32 ps (0%) | 0.13 ps (0%) |
+| Ring devices (ISF and .noise at 24 instants) | 4.28 ps (40%) | 4.04 ps (36%) | 3.63 ps (31%) |
+| Ring bias chain (.noise referred to vtune) | 4.75 ps (50%) | 4.92 ps (53%) | 5.07 ps (60%) |
+| Filter resistors | 1.83 ps (7%) | 1.95 ps (8%) | 1.74 ps (7%) |
+| Pump and its mirrors | 1.10 ps (3%) | 1.18 ps (3%) | 1.04 ps (3%) |
+| Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.15 ps (0%) |
 | Reference source and PFD input buffer | 0.08 ps (0%) | 0.13 ps (0%) | 0.06 ps (0%) |
-| **Total** (`jitter_ps`) | **7.50 ps** | **6.76 ps** | **6.58 ps** |
-| Loop: oscillator gain, low-gain bandwidth | 325 MHz/V, 2.57 MHz | 277 MHz/V, 2.51 MHz | 369 MHz/V, 2.49 MHz |
-| ISF: rms, mean, doubled-kick linearity | 1.22, 0.77, 1.014 | 0.95, 0.24, 0.998 | 0.90, 0.46, 1.006 |
-| Free-running ring, L(1 MHz) | -97.4 dBc/Hz | -100.4 dBc/Hz | -100.6 dBc/Hz |
+| **Total** (`jitter_ps`) | **6.75 ps** | **6.78 ps** | **6.55 ps** |
+| Loop: oscillator gain, low-gain bandwidth | 325 MHz/V, 2.58 MHz | 277 MHz/V, 2.52 MHz | 369 MHz/V, 2.49 MHz |
+| ISF: rms, mean, doubled-kick linearity | 1.00, 0.46, 0.994 | 0.95, 0.24, 0.998 | 0.88, 0.41, 1.004 |
+| Free-running ring, L(1 MHz) | -99.5 dBc/Hz | -100.4 dBc/Hz | -100.8 dBc/Hz |
 | Bias chain referred to vtune, white and at 1 MHz | 16, 39 nV/rtHz | 19, 41 nV/rtHz | 15, 39 nV/rtHz |
 
 The phase noise of each source at tt is plotted in `doc/plots/phase_noise_tt.png`. Below about 0.6 MHz the bias
@@ -135,10 +146,10 @@ fixed references and the bias block's core (signoff/pending, `ring-spread`). Run
 | Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 6.3 ns | 4.8 ns | 6.3 ns | schematic | G, blocks |
 | vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | G, blocks |
 | Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 220 ps; -219 ppm; 2 | 210 ps; -425 ppm; 2 | 220 ps; -205 ppm; 2 | schematic | G, loop |
-| Phase step, low gain: overshoot, settling deck and model |  | 10.9%, 10.9% | 10.7%, 10.6% | 11.5%, 11.1% | schematic; model | G, loop |
-| Phase step, low gain: 5% settling, settling deck and model |  | 771, 811 ns | 913, 966 ns | 666, 673 ns | schematic; model | G, loop |
-| Phase step, high gain: overshoot, settling deck and model |  | 11.6%, 11.5% | 11.3%, 11.1% | 12.5%, 11.8% | schematic; model | G, loop |
-| Phase step, high gain: 5% settling, settling deck and model |  | 384, 401 ns | 410, 477 ns | 337, 334 ns | schematic; model | G, loop |
+| Phase step, low gain: overshoot, settling deck and model |  | 10.3%, 9.6% | 9.5%, 8.3% | 11.3%, 10.8% | schematic; model | J, loop |
+| Phase step, low gain: 5% settling, settling deck and model |  | 652, 644 ns | 636, 584 ns | 617, 617 ns | schematic; model | J, loop |
+| Phase step, high gain: overshoot, settling deck and model |  | 11.8%, 10.9% | 11.4%, 10.0% | 12.4%, 11.4% | schematic; model | J, loop |
+| Phase step, high gain: 5% settling, settling deck and model |  | 359, 349 ns | 373, 349 ns | 324, 297 ns | schematic; model | J, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
 | Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | G, blocks |
@@ -157,31 +168,40 @@ when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. In run G, with ten benches sharing 8 cores:
+count each other. In run J, with ten benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 443 | 381 | 489 |
-| blocks | divider | 119 | 103 | 133 |
-| blocks | PFD | 118 | 110 | 113 |
-| blocks | PFD and pump, reference stopped | 73 | 69 | 67 |
-| blocks | pump | 30 | 31 | 27 |
-| blocks | filter | 13 | 14 | 13 |
-| blocks | ring devices noise: kick transient and held instants | 558 | 534 | 573 |
-| blocks | divider noise | 169 | 152 | 148 |
-| blocks | reference input noise | 46 | 50 | 54 |
-| blocks | bias chain noise | 8 | 4 | 3 |
-| blocks | pump noise | 3 | 2 | 2 |
-| blocks | **total** (`cpu_total_s`) | 1588 | 1457 | 1630 |
-| temperature | **total** (`cpu_total_s`) | 1156 | 1058 | 1300 |
-| loop | ring bench for the model | 454 | 370 | 459 |
-| loop | settling run, 3 us | 994 | 936 | 971 |
-| loop | ten-cycle run with its start-voltage searches | 1041 | 794 | 1161 |
-| loop | phase step, low gain, settling deck | 556 | 537 | 527 |
-| loop | phase step, high gain, settling deck | 434 | 423 | 404 |
-| loop | **total** (`cpu_total_s`) | 3770 | 3324 | 3830 |
+| blocks | ring with its buffers, 8 bands | 424 | 360 | 463 |
+| blocks | divider | 124 | 114 | 134 |
+| blocks | PFD | 103 | 86 | 104 |
+| blocks | PFD and pump, reference stopped | 58 | 66 | 59 |
+| blocks | PFD and pump, charge per cycle near lock | 182 | 200 | 177 |
+| blocks | pump | 26 | 32 | 26 |
+| blocks | filter | 12 | 16 | 12 |
+| blocks | ring devices noise: kick transient and held instants | 505 | 483 | 530 |
+| blocks | divider noise | 147 | 135 | 128 |
+| blocks | reference input noise | 40 | 44 | 38 |
+| blocks | bias chain noise | 5 | 4 | 2 |
+| blocks | pump noise | 2 | 1 | 2 |
+| blocks | **total** (`cpu_total_s`) | 1636 | 1547 | 1679 |
+| temperature | rings at -40 and 125 C | 783 | 706 | 899 |
+| temperature | PFD and pump, charge per cycle near lock | 179 | 188 | 173 |
+| temperature | **total** (`cpu_total_s`) | 1277 | 1191 | 1402 |
+| loop | ring bench for the model | 428 | 346 | 421 |
+| loop | PFD and pump, charge per cycle near lock | 186 | 203 | 157 |
+| loop | settling run, 3 us | 874 | 860 | 822 |
+| loop | ten-cycle run with its start-voltage search | 705 | 538 | 710 |
+| loop | phase step, low gain, settling deck | 510 | 487 | 450 |
+| loop | phase step, high gain, settling deck | 400 | 380 | 343 |
+| loop | **total** (`cpu_total_s`) | 3375 | 3073 | 3162 |
 
-The logic bench and the reset test took a few seconds and the loop budget check 34 s. The benches together took 319 CPU-minutes, and the whole of run G 323 CPU-minutes and 51 minutes, against the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). The jitter estimate adds about 13 CPU-minutes a corner to the `blocks` bench, most of it in the kick transient of the ring and its quiet copy. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B 423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
+The benches together took 305 CPU-minutes, and the whole of run J 310 CPU-minutes and 47.6 minutes, against
+the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). The charge-per-cycle bench adds
+about 3 CPU-minutes a corner to each of the three benches. Run G took 323 CPU-minutes and 51 minutes on the
+same machine before it, and the loop bench took 3770, 3324 and 3830 s there; the loop bench's cut of a third
+waits for the lean PFD (design review U6). Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
+423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
 --loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1226 us of simulated loop time
@@ -261,7 +281,7 @@ chose (`code_n6`, `code_n9`).
 
 The PFD-and-pump bench `pfd_cp_gain.sp` holds vctrl at 0.5 V and slides the feedback 45 ps a cycle past
 the reference, at code 16 in step 0 and again in step 3, and prints the net charge of each reference cycle
-at nine offsets from about -180 to +180 ps at the PFD's pins. Near lock that charge grows 1.4 to 1.7 times as
+at nine offsets from about -180 to +180 ps at the PFD's pins. Near lock that charge grows 1.42 to 1.69 times as
 fast as the pump's DC current (design review U13). The model adds, at each PFD reset, the measured charge
 beyond what the DC currents give over the ideal PFD's pulses, linear in the pump current through the two
 runs. The bandwidth rows still take the DC current; beside them the bench prints the same trimmed loops with
