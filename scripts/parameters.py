@@ -45,7 +45,8 @@ CHARGE_CYCLES = range(2, 11)
 def charge_entries(figures):
     """Charge-per-cycle entries of the parameter file from the pfd_cp_gain bench's figures: the held vctrl,
     the phase offset at the PFD's pins of each measured cycle, and the net charge into vctrl of each cycle at
-    code 16 in step 0 (low) and in step 3 (high). Both runs must hold the same vctrl and offsets."""
+    code 16 in step 0 (low) and in step 3 (high). Both halves of the transient must hold the same vctrl and
+    offsets."""
     def series(name, scale):
         return [figure(figures, "pfd_cp_gain", f"{name}_c{cycle}", scale, positive=False) for cycle in CHARGE_CYCLES]
 

@@ -993,7 +993,7 @@ module hualock_tb;
   // Case m: both overrides cleared in power-down
   // The set held by the crossing at power-down carries the overrides, and the
   // receive side takes it at wake if the request was left toggled.
-  task automatic wake_case(input bit odd, input bit brief);
+  task automatic wake_case(input bit odd, input bit short_off);
     int    mark;
     int    cycles;
     int    band_ref;
@@ -1031,17 +1031,17 @@ module hualock_tb;
                 $sformatf("lock on the overrides, band %0d code %0d", band, code));
 
     // Clear both in power-down and wake
-    // The brief variant clears them just ahead of a power-down that lasts one
+    // The short power-down variant clears them just ahead of a power-down that lasts one
     // write, with their sets still crossing.
     windows_ref = windows_opened;
-    if (brief) begin
+    if (short_off) begin
       apb_write(BAND, 8'h04);
       apb_write(TRIM, 8'h10);
     end
     transfers = config_transfers;
     expect_true(dut.config_cross.request == 1'(transfers % 2), "request follows the count of transfers");
     apb_write(CTRL, control(3, 3, 1'b0));
-    if (!brief) begin
+    if (!short_off) begin
       apb_write(BAND, 8'h04);
       apb_write(TRIM, 8'h10);
     end
@@ -1056,7 +1056,7 @@ module hualock_tb;
     repeat (20) tick();
     expect_true(lock && int'(band) == band_ref && int'(code) == code_ref,
                 $sformatf("wake: lock at band %0d code %0d", band, code));
-    when = brief ? "just ahead of a power-down of one write" : "in power-down";
+    when = short_off ? "just ahead of a power-down of one write" : "in power-down";
     $display("case m: lock on band %0d and code %0d, power-down after %0d transfers, both overrides cleared %s, wake calibrates again to band %0d and code %0d: %s",
              forced_band, forced_code, transfers, when, band_ref, code_ref, verdict(mark));
     ideal_loop = 1'b0;
