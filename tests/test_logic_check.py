@@ -50,17 +50,21 @@ def test_missed_case_fails_after_the_reset_test(tmp_path):
     assert "logic check passed" not in result.stdout
 
 
+@pytest.mark.parametrize("arguments", [(), ("--figures",)])
 @pytest.mark.parametrize("output, status", [
     (PASSED, 2),                                     # bench could not run
     (PASSED, 139),                                   # bench crashed
+    (MISSED, 139),                                   # bench crashed after a miss
     ("case 1: stand-in\\n  pass\\n", 0),             # no failures figure
+    ("case 1: stand-in\\n  MISSED\\n", 1),          # no failures figure after a miss
     ("failures = two\\n", 0),                        # garbled figure
+    ("failures = two\\n", 1),                        # garbled figure after a miss
     ("", 0),                                         # nothing printed
     ("cases = 17\\nfailures = 1\\n", 0),             # figure and exit status disagree
     (PASSED, 1),                                     # exit status and figure disagree
 ])
-def test_bench_that_did_not_pass_fails(tmp_path, output, status):
-    result = run_check(tmp_path, output, status)
+def test_bench_that_did_not_run_fails_in_both_modes(tmp_path, output, status, arguments):
+    result = run_check(tmp_path, output, status, arguments=arguments)
     assert result.returncode != 0
     assert "logic check failed" in result.stdout
 
@@ -91,20 +95,6 @@ def test_figures_mode_passes_a_clean_bench(tmp_path):
     result = run_check(tmp_path, PASSED, 0, arguments=("--figures",))
     assert result.returncode == 0
     assert "logic check passed" in result.stdout
-
-
-@pytest.mark.parametrize("output, status", [
-    (PASSED, 2),                                     # bench could not run
-    (MISSED, 139),                                   # bench crashed
-    ("case 1: stand-in\\n  MISSED\\n", 1),          # no failures figure
-    ("failures = two\\n", 1),                        # garbled figure
-    ("cases = 17\\nfailures = 1\\n", 0),             # figure and exit status disagree
-    (PASSED, 1),                                     # exit status and figure disagree
-])
-def test_figures_mode_fails_a_bench_that_did_not_run(tmp_path, output, status):
-    result = run_check(tmp_path, output, status, arguments=("--figures",))
-    assert result.returncode != 0
-    assert "logic check failed" in result.stdout
 
 
 def test_unknown_argument_fails(tmp_path):
