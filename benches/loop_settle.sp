@@ -17,7 +17,7 @@ xtiehi en vdd 0 sg13g2_tiehi
 
 * Analog blocks
 xbias en ibias_cp ibias_vco vdd 0 bias
-xpfd ref_in fb arm up upb dn dnb early late miss vdd 0 {{PFD}}
+xpfd ref_in fb arm clear up upb dn dnb early late miss vdd 0 {{PFD}}
 xcp up upb dn dnb code4 code3 code2 code1 code0 step1 step0 hold_pump tie_low ibias_cp vctrl vdd 0 {{CP}}
 xlpf vctrl vtune step1 step0 {{PRESET}} vdd 0 {{LPF}}
 
@@ -38,10 +38,10 @@ xclock fb_logic fb vdd 0 sg13g2_buf_1
 xreference ref_logic ref_in vdd 0 sg13g2_buf_1
 alogicin [fb_logic ref_logic rst_n early late miss] [d_fb d_ref d_rst d_early d_late d_miss] logic_in
 alogic [d_fb d_ref d_zero d_rst d_early d_late d_miss {{SETTINGS}}]
-+ [d_bias_en d_divider3 d_divider2 d_divider1 d_divider0 d_step1 d_step0 d_hold d_test d_preset d_lock d_lost
++ [d_pfd_clear d_bias_en d_divider3 d_divider2 d_divider1 d_divider0 d_step1 d_step0 d_hold d_test d_preset d_lock d_lost
 + d_cal_done d_cal_fail d_band2 d_band1 d_band0 d_code4 d_code3 d_code2 d_code1 d_code0] logic
-alogicout [d_step1 d_step0 d_hold d_preset d_lock d_code4 d_code3 d_code2 d_code1 d_code0]
-+ [l_step1 l_step0 l_hold l_preset l_lock l_code4 l_code3 l_code2 l_code1 l_code0] logic_out
+alogicout [d_step1 d_step0 d_hold d_pfd_clear d_preset d_lock d_code4 d_code3 d_code2 d_code1 d_code0]
++ [l_step1 l_step0 l_hold l_pfd_clear l_preset l_lock l_code4 l_code3 l_code2 l_code1 l_code0] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic d_cosim(simulation="{{COSIM}}" delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -50,6 +50,7 @@ alogicout [d_step1 d_step0 d_hold d_preset d_lock d_code4 d_code3 d_code2 d_code
 xstep1 step1 l_step1 vdd 0 sg13g2_buf_2
 xstep0 step0 l_step0 vdd 0 sg13g2_buf_2
 xhold hold l_hold vdd 0 sg13g2_buf_2
+xclear clear l_pfd_clear vdd 0 sg13g2_buf_1
 xpreset preset l_preset vdd 0 sg13g2_buf_2
 xlock lock l_lock vdd 0 sg13g2_buf_2
 xarm arm l_lock vdd 0 sg13g2_buf_1

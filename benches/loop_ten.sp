@@ -45,7 +45,7 @@ xlow low logic_low vdd 0 sg13g2_buf_2
 
 * Analog blocks
 xbias high ibias_cp ibias_vco vdd 0 bias
-xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
+xpfd ref_in fb high low up upb dn dnb early late miss vdd 0 pfd
 xholdpump hold_pump hold miss vdd 0 sg13g2_or2_1
 xcp up upb dn dnb {{CODE}} low low hold_pump low ibias_cp vctrl vdd 0 cp
 xlpf vctrl vtune low low low vdd 0 lpf

@@ -17,13 +17,16 @@ rref ref_src ref_in 50
 vfb fb_src 0 pwl(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0
 + {20n+early_offset} 0 {20.1n+early_offset} {vdd} {28n+early_offset} {vdd} {28.1n+early_offset} 0
 + {36n-late_offset} 0 {36.1n-late_offset} {vdd} {44n-late_offset} {vdd} {44.1n-late_offset} 0
-+ 52n 0 52.1n {vdd} 60n {vdd} 60.1n 0)
++ 52n 0 52.1n {vdd} 56n {vdd} 56.1n 0 60n 0 60.1n {vdd} 64n {vdd} 64.1n 0 68n 0 68.1n {vdd})
 rfb fb_src fb 50
+* clear the held down pulse at the next feedback edge, then release before the one after
+vclear clear_src 0 pwl(0 0 54n 0 54.1n {vdd} 62n {vdd} 62.1n 0)
+rclear clear_src clear 50
 * raise arm before the measured cycles
 varm arm_src 0 pulse(0 {vdd} {armdelay} 100p 100p 1 2)
 rarm arm_src arm 50
 
-xdut ref_in fb arm up upb dn dnb early late miss vdd vss pfd
+xdut ref_in fb arm clear up upb dn dnb early late miss vdd vss pfd
 
 * load the outputs with the pump switch inputs
 xlup1 up_l up vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -51,11 +54,11 @@ xlmiss2 miss_l miss vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=
 
 .control
 set num_threads=1
-save v(vdd) v(ref_in) v(fb) v(up) v(upb) v(dn) v(dnb) v(early) v(late) v(miss)
+save v(vdd) v(ref_in) v(fb) v(clear) v(up) v(upb) v(dn) v(dnb) v(early) v(late) v(miss)
 
-* run two locked cycles, then stop the reference
-echo "pfd: zero offset and missing reference"
-tran 10p 54n 0 100p
+* run two locked cycles, stop the reference, then clear and release
+echo "pfd: zero offset, missing reference and clear"
+tran 10p 70n 0 100p
 let half = v(vdd)[0] / 2
 set half = "$&half"
 
@@ -139,6 +142,22 @@ if miss_rise lt 0
 else
   let tmiss_ns = (miss_rise - due) * 1e9
   echo "tmiss_ns = $&tmiss_ns"
+end
+
+* time the clear from the feedback edge that takes it, and the next set after the release
+let dn_cleared = -1
+let dn_held = -1
+let dn_again = -1
+meas tran dn_cleared when v(dn)=half fall=1 from=55n
+meas tran dn_held find v(dn) at=59n
+meas tran dn_again when v(dn)=half rise=1 from=63n
+if (dn_cleared lt 0) | (dn_held lt half) | (dn_again lt 0)
+  echo "error = 1"
+else
+  let tclear_ns = (dn_cleared - 60.05n) * 1e9
+  let trelease_ns = (dn_again - 68.05n) * 1e9
+  echo "tclear_ns = $&tclear_ns"
+  echo "trelease_ns = $&trelease_ns"
 end
 
 * bisect both thresholds, early in the second cycle and late in the third

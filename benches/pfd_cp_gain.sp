@@ -39,7 +39,7 @@ xlow low logic_low vdd 0 sg13g2_buf_2
 xstep step logic_step vdd 0 sg13g2_buf_2
 
 * PFD and pump into a held vctrl; the current through vpump is the pump's output, up positive
-xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
+xpfd ref_in fb high low up upb dn dnb early late miss vdd 0 pfd
 xcp up upb dn dnb high low low low low step step low low ibias pump_out vdd 0 cp
 vpump pump_out vctrl 0
 vhold vctrl 0 0.5

@@ -25,7 +25,7 @@ xlow low logic_low vdd 0 sg13g2_buf_2
 xpreset preset presetin vdd 0 sg13g2_buf_2
 
 * PFD, pump held by miss, filter
-xpfd ref_in fb high up upb dn dnb early late miss vdd 0 pfd
+xpfd ref_in fb high low up upb dn dnb early late miss vdd 0 pfd
 xholdpump hold_pump low miss vdd 0 sg13g2_or2_1
 xcp up upb dn dnb high low low high low low low hold_pump low ibias pump_out vdd 0 cp
 vpump pump_out vctrl 0

@@ -13,7 +13,7 @@ rfb fb_src fb 50
 varm arm_src 0 {vdd}
 rarm arm_src arm 50
 
-xdut ref_in fb arm up upb dn dnb early late miss vdd 0 pfd
+xdut ref_in fb arm 0 up upb dn dnb early late miss vdd 0 pfd
 
 * load the outputs with the pump switch inputs
 xlup1 up_l up 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,5 +1,5 @@
 * Phase-frequency detector
-.subckt pfd ref_in fb arm up upb dn dnb early late miss vdd vss
+.subckt pfd ref_in fb arm clear up upb dn dnb early late miss vdd vss
 
 * buffer both inputs alike
 xrefbuf1 ref_n ref_in vdd vss sg13g2_inv_1
@@ -8,9 +8,12 @@ xfbbuf1 fb_n fb vdd vss sg13g2_inv_1
 xfbbuf2 fb_buf fb_n vdd vss sg13g2_inv_4
 
 * set on the clock edges
+* While clear is high each flip-flop takes a low at its next edge, which ends a pulse held over a dropout
+* without touching the reset path that sets the pulse width.
 xtie high vdd vss sg13g2_tiehi
-xupff up_q up_qn ref_buf high reset_b vdd vss sg13g2_dfrbp_1
-xdnff dn_q dn_qn fb_buf high reset_b vdd vss sg13g2_dfrbp_1
+xclear set clear vdd vss sg13g2_inv_1
+xupff up_q up_qn ref_buf set reset_b vdd vss sg13g2_dfrbp_1
+xdnff dn_q dn_qn fb_buf set reset_b vdd vss sg13g2_dfrbp_1
 
 * detect both set
 xboth1 both_n up_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load on the flip-flop outputs

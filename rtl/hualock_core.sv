@@ -24,6 +24,7 @@ module hualock_core (
   output logic [3:0]  divider,
   output logic [1:0]  step,
   output logic        hold,
+  output logic        pfd_clear,
   output logic        test,
   output logic        preset,
   output logic        lock,
@@ -279,6 +280,15 @@ module hualock_core (
       if (!running)       step <= 2'd0;
       else if (!lost_next) step <= step_next;
     end
+  end
+
+  // Hold the PFD cleared while the reference is lost
+  // The clear falls on the falling fb edge after the loss ends, about half a
+  // period from either rising edge, so the first edge pair after a dropout
+  // is taken the short way round.
+  always_ff @(negedge fb or negedge fb_reset_n) begin
+    if (!fb_reset_n) pfd_clear <= 1'b0;
+    else             pfd_clear <= ref_lost;
   end
 
 endmodule

@@ -9,6 +9,7 @@
 // the default rule table and phase step, and mode 3 powers down.
 //
 //   bit    input            bit    output
+//                           o[22]  pfd_clear
 //   i[20]  fb               o[21]  bias_en
 //   i[19]  ref              o[20]  divider[3] (p2)
 //   i[18]  ckosc            o[19]  divider[2] (p1)
@@ -34,7 +35,7 @@
 
 module hualock_cosim (
   input  [20:0] i,
-  output [21:0] o
+  output [22:0] o
 );
 
   wire       power_down;
@@ -71,6 +72,7 @@ module hualock_cosim (
     .divider         (o[20:17]),
     .step            (o[16:15]),
     .hold            (o[14]),
+    .pfd_clear       (o[22]),
     .test            (o[13]),
     .preset          (o[12]),
     .lock            (o[11]),

@@ -75,8 +75,21 @@ def filter_entries(figures):
             ("filter_rp_ohm", [figure(figures, "lpf", "rp_kohm", 1e3)])]
 
 
+CLEAR_TOLERANCE_NS = 0.25
+
+
 def detector_entries(figures):
-    """Phase detector entries of the parameter file from the pfd bench's figures."""
+    """Phase detector entries of the parameter file from the pfd bench's figures.
+
+    The model takes the PFD's clear and its release at the flip-flops' clock edges, so the bench's clear and
+    release times must match the ordinary feedback-to-down latency.
+    """
+    latency = figure(figures, "pfd", "tfb_dn_ps", 1e-3)
+    for name in ("tclear_ns", "trelease_ns"):
+        value = figure(figures, "pfd", name)
+        if abs(value - latency) > CLEAR_TOLERANCE_NS:
+            raise MeasureError(f"the pfd bench printed {name} = {value!r}, more than {CLEAR_TOLERANCE_NS} ns from "
+                               f"the feedback-to-down latency of {latency:.3f} ns")
     return [("pfd_reset_s", [figure(figures, "pfd", "tpulse_ps", 1e-12)]),
             ("pfd_skew_s", [figure(figures, "pfd", "tfb_minus_ref_ps", 1e-12, positive=False)]),
             ("pfd_window_s", [figure(figures, "pfd", "thr_early_ns", 1e-9), figure(figures, "pfd", "thr_late_ns", 1e-9)]),

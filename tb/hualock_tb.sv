@@ -43,6 +43,7 @@ module hualock_tb;
   logic [3:0] divider;
   logic [1:0] step;
   logic       hold;
+  logic       pfd_clear;
   logic       test;
   logic       preset;
   logic       lock;
@@ -50,29 +51,30 @@ module hualock_tb;
   logic [4:0] code;
 
   hualock_logic dut (
-    .fb      (fb),
-    .ckosc   (ckosc),
-    .\ref    (ref_clock),
-    .early   (early),
-    .late    (late),
-    .miss    (miss),
-    .pclk    (pclk),
-    .presetn (presetn),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (pwrite),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata),
-    .bias_en (bias_en),
-    .divider (divider),
-    .step    (step),
-    .hold    (hold),
-    .test    (test),
-    .preset  (preset),
-    .lock    (lock),
-    .band    (band),
-    .code    (code)
+    .fb        (fb),
+    .ckosc     (ckosc),
+    .\ref      (ref_clock),
+    .early     (early),
+    .late      (late),
+    .miss      (miss),
+    .pclk      (pclk),
+    .presetn   (presetn),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .bias_en   (bias_en),
+    .divider   (divider),
+    .step      (step),
+    .hold      (hold),
+    .pfd_clear (pfd_clear),
+    .test      (test),
+    .preset    (preset),
+    .lock      (lock),
+    .band      (band),
+    .code      (code)
   );
 
   // Internal status, watched every cycle
@@ -509,6 +511,7 @@ module hualock_tb;
     while ($realtime < missing_at + 2000.0) begin
       tick();
       expect_true(hold && ref_lost && !lock, {name, ": held during the dropout"});
+      if ($realtime > missing_at + 100.0) expect_true(pfd_clear, {name, ": PFD cleared during the dropout"});
       expect_true(step == held_step && band == held_band && code == held_code,
                   {name, ": step and codes frozen"});
     end
@@ -531,6 +534,12 @@ module hualock_tb;
     release_edges = edges;
     expect_true(!ref_lost && !hold && edges <= 4,
                 $sformatf("%s: released %0d fb edges after the second reference edge", name, edges));
+
+    // Release the PFD on the falling fb edge that follows
+    expect_true(pfd_clear, {name, ": PFD still cleared at the rising fb edge of the release"});
+    @(negedge fb);
+    #0.1;
+    expect_true(!pfd_clear, {name, ": PFD released on the next falling fb edge"});
     tick();
     expect_true(band == 3'd2 && code == 5'd9, {name, ": codes follow the registers after release"});
 

@@ -22,6 +22,7 @@ module reset_test;
   wire  [3:0] divider;
   wire  [1:0] step;
   wire        hold;
+  wire        pfd_clear;
   wire        test;
   wire        preset;
   wire        lock;
@@ -29,29 +30,30 @@ module reset_test;
   wire  [4:0] code;
 
   hualock_logic dut (
-    .fb      (fb),
-    .ckosc   (ckosc),
-    .\ref    (ref_clock),
-    .early   (early),
-    .late    (late),
-    .miss    (miss),
-    .pclk    (pclk),
-    .presetn (presetn),
-    .psel    (psel),
-    .penable (penable),
-    .pwrite  (pwrite),
-    .paddr   (paddr),
-    .pwdata  (pwdata),
-    .prdata  (prdata),
-    .bias_en (bias_en),
-    .divider (divider),
-    .step    (step),
-    .hold    (hold),
-    .test    (test),
-    .preset  (preset),
-    .lock    (lock),
-    .band    (band),
-    .code    (code)
+    .fb        (fb),
+    .ckosc     (ckosc),
+    .\ref      (ref_clock),
+    .early     (early),
+    .late      (late),
+    .miss      (miss),
+    .pclk      (pclk),
+    .presetn   (presetn),
+    .psel      (psel),
+    .penable   (penable),
+    .pwrite    (pwrite),
+    .paddr     (paddr),
+    .pwdata    (pwdata),
+    .prdata    (prdata),
+    .bias_en   (bias_en),
+    .divider   (divider),
+    .step      (step),
+    .hold      (hold),
+    .pfd_clear (pfd_clear),
+    .test      (test),
+    .preset    (preset),
+    .lock      (lock),
+    .band      (band),
+    .code      (code)
   );
 
   // Run every clock, none related to another
@@ -61,9 +63,9 @@ module reset_test;
   always #4.85 pclk      = !pclk;
 
   // Collect unknown output bits
-  localparam int WIDTH = 27;
+  localparam int WIDTH = 28;
 
-  wire  [WIDTH-1:0] outputs = {prdata, bias_en, divider, step, hold, test, preset, lock, band, code};
+  wire  [WIDTH-1:0] outputs = {prdata, bias_en, divider, step, hold, pfd_clear, test, preset, lock, band, code};
   logic [WIDTH-1:0] unknown = '0;
   int               samples = 0;
 
@@ -134,11 +136,12 @@ module reset_test;
       sample();
     end
 
-    report("prdata", 26, 19);
-    report("bias_en", 18, 18);
-    report("divider", 17, 14);
-    report("step", 13, 12);
-    report("hold", 11, 11);
+    report("prdata", 27, 20);
+    report("bias_en", 19, 19);
+    report("divider", 18, 15);
+    report("step", 14, 13);
+    report("hold", 12, 12);
+    report("pfd_clear", 11, 11);
     report("test", 10, 10);
     report("preset", 9, 9);
     report("lock", 8, 8);

@@ -28,7 +28,7 @@ def logs():
     lpf = ["r_s0_kohm = 16", "r_s1_kohm = 11.5", "r_s2_kohm = 9.25", "r_s3_kohm = 8", "c1_pf = 38", "c2_pf = 0.7",
            "r3_kohm = 10", "c3_pf = 0.3", "vp_mv = 401", "rp_kohm = 1.42", "vtest_v = 0.82"]
     pfd = ["tpulse_ps = 197", "tfb_minus_ref_ps = -1.85", "skew_ps = 2.03", "thr_early_ns = 1.02", "thr_late_ns = 1.1",
-           "tmiss_ns = 16.3"]
+           "tmiss_ns = 16.3", "tfb_dn_ps = 850", "tclear_ns = 0.74", "trelease_ns = 0.85"]
     vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
     vco += ["cin_ff = 8.5", "ring_start_ns = 3.2"]
     gain = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5004"]
@@ -226,3 +226,20 @@ def test_negative_charge_and_offset_pass_with_their_sign():
     assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15)
     assert entries["pump_charge_high_c"][0] == pytest.approx(-8e-15)
     assert entries["pump_charge_high_c"][-1] == pytest.approx(8e-15)
+
+
+@pytest.mark.parametrize("name", ["tclear_ns", "trelease_ns"])
+@pytest.mark.parametrize("value", [1.7, 0.3])
+def test_clear_off_the_set_latency_fails(name, value):
+    figures = figures_of(logs())
+    figures["pfd"][name] = value
+    with pytest.raises(measure.MeasureError, match=f"{name} = {value}"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+@pytest.mark.parametrize("name", ["tclear_ns", "trelease_ns", "tfb_dn_ps"])
+def test_missing_clear_figure_fails(name):
+    figures = figures_of(logs())
+    del figures["pfd"][name]
+    with pytest.raises(measure.MeasureError, match=f"printed no {name}"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)

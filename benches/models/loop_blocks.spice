@@ -1,10 +1,11 @@
 * Behavioural loop blocks for the development bench
-* Digital PFD with a 200 ps reset path; early, late and miss stay low.
-.subckt pfd_ideal ref_in fb arm up upb dn dnb early late miss vdd vss
-ain [ref_in fb vdd] [dref dfb one] sense
+* Digital PFD with a 200 ps reset path and the clear input; early, late and miss stay low.
+.subckt pfd_ideal ref_in fb arm clear up upb dn dnb early late miss vdd vss
+ain [ref_in fb vdd clear] [dref dfb one dclear] sense
 aup one dref null reset uplogic uplogicb register
 adn one dfb null reset dnlogic dnlogicb register
-areset [uplogic dnlogic] reset reset_and
+areset [uplogic dnlogic] both reset_and
+aclear [both dclear] reset reset_or
 aout [uplogic uplogicb dnlogic dnlogicb] [up upb dn dnb] drive
 rearly early vss 1k
 rlate late vss 1k
@@ -12,6 +13,7 @@ rmiss miss vss 1k
 .model sense adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model register d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=10p fall_delay=10p)
 .model reset_and d_and(rise_delay=200p fall_delay=10p)
+.model reset_or d_or(rise_delay=10p fall_delay=10p)
 .model drive dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .ends
 

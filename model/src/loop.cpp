@@ -281,7 +281,9 @@ struct Loop::Impl {
 
   void pfd_reference() {
     pfd_reference_at = never;
-    if (!up) {
+    if (out.pfd_clear) {
+      up = false;
+    } else if (!up) {
       up = true;
       up_time = t;
     }
@@ -292,7 +294,9 @@ struct Loop::Impl {
   void pfd_feedback() {
     pfd_feedback_at = never;
     bool was_down = down;
-    if (!down) {
+    if (out.pfd_clear) {
+      down = false;
+    } else if (!down) {
       down = true;
       down_time = t;
     }

@@ -40,6 +40,7 @@ class RtlLogic : public Logic {
     out.divider = top_->divider;
     out.step = top_->step;
     out.hold = top_->hold;
+    out.pfd_clear = top_->pfd_clear;
     out.test = top_->test;
     out.preset = top_->preset;
     out.lock = top_->lock;

@@ -5,9 +5,11 @@
 #include "hualock/model.hpp"
 
 // Holds band, code and step, keeps preset and hold for the first reference edges, and raises lock
-// between two counts of reference edges.
+// between two counts of reference edges. The PFD's clear follows lost at each falling fb edge.
 class FixedLogic : public hualock::Logic {
  public:
+  bool lost = false;
+
   FixedLogic(int ratio, int band, int code, int step, int preset_edges, int lock_rise, int lock_fall)
       : band_(band), code_(code), step_(step), preset_edges_(preset_edges), lock_rise_(lock_rise), lock_fall_(lock_fall) {
     divider_ = ratio < 8 ? (1u | static_cast<unsigned>(ratio - 4) << 1) : static_cast<unsigned>(ratio - 8) << 1;
@@ -17,6 +19,8 @@ class FixedLogic : public hualock::Logic {
     if (!in.presetn) edges_ = 0;
     else if (in.ref && !reference_) ++edges_;
     reference_ = in.ref;
+    if (!in.fb && feedback_) clear_ = lost;
+    feedback_ = in.fb;
 
     hualock::LogicOutputs out;
     out.bias_en = in.presetn;
@@ -25,6 +29,7 @@ class FixedLogic : public hualock::Logic {
     out.hold = out.preset = edges_ < preset_edges_;
     out.test = false;
     out.lock = edges_ >= lock_rise_ && edges_ < lock_fall_;
+    out.pfd_clear = clear_;
     out.band = static_cast<std::uint8_t>(band_);
     out.code = static_cast<std::uint8_t>(code_);
     return out;
@@ -34,5 +39,5 @@ class FixedLogic : public hualock::Logic {
   int band_, code_, step_, preset_edges_, lock_rise_, lock_fall_;
   unsigned divider_ = 0;
   int edges_ = 0;
-  bool reference_ = false;
+  bool reference_ = false, feedback_ = false, clear_ = false;
 };

@@ -204,5 +204,31 @@ int main(int argc, char** argv) {
   while (!open.miss() && open.time() < expected + 1e-9) open.run_for(1e-12);
   check::near(open.time(), expected, 1.5e-12, "miss rise time in s", false);
 
+  // A reference that returns 1 ns ahead of fb after a dropout
+  check::say("the PFD's clear over a dropout pairs the returning edges the short way");
+  for (bool clear : {true, false}) {
+    auto logic = std::make_unique<FixedLogic>(9, 6, 0, 0, 200, 100, 1 << 30);
+    FixedLogic* control = logic.get();
+    Loop dropout(free_running, std::move(logic));
+    dropout.start(9);
+    dropout.run_until(4e-6);
+    dropout.run_until(dropout.next_reference_edge() + 0.5e-9);
+    double before_stop = dropout.phase_error();
+    dropout.stop_reference();
+    control->lost = clear;
+    dropout.run_until(dropout.time() + 1e-6);
+    std::vector<double> returned;
+    dropout.on_phase_error([&](double, double error) { returned.push_back(error); });
+    dropout.start_reference((before_stop - 1e-9) / period * 360);
+    dropout.run_until(dropout.first_edge_after_restart() + 0.5 * period);
+    control->lost = false;
+    dropout.run_until(dropout.time() + 3 * period);
+    double expected = clear ? 1e-9 : 1e-9 - period;
+    check::that(!returned.empty(), clear ? "edges paired after the release" : "edges paired without a clear");
+    if (!returned.empty())
+      check::near(returned.back(), expected, 2e-12, clear ? "error with the clear in s" : "error with no clear in s",
+                  false);
+  }
+
   return check::finish("test_loop");
 }

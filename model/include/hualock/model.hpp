@@ -257,6 +257,7 @@ struct LogicOutputs {
   std::uint8_t divider = 0;       // {p2, p1, p0, ext}
   std::uint8_t step = 0;
   bool hold = true, test = false, preset = true, lock = false;
+  bool pfd_clear = false;          // PFD flip-flops take a low at their next edge
   std::uint8_t band = 4, code = 16;
 };
 
