@@ -35,7 +35,7 @@ xwfb fb vss cparasitic c=10f
 
 .control
 set num_threads=1
-save v(vdd) v(vdd_div) v(clk) v(fb) i(vdivider)
+save v(vdd) v(vdd_div) v(clk) v(fb) v(xdut.mod0) i(vdivider)
 
 * measure the fb period over two cycles after one and a half output periods
 foreach speed 1.6e9 0.2e9
@@ -115,18 +115,22 @@ else
   end
 end
 
-* time each clock edge to the fb edge that it sets, over four fb cycles
+* time each clock edge and the output buffer's input to the fb edge, over four fb cycles
 let tclk = 1 / 562.5e6
 let delays = 0
+let buffer_delays = 0
 let found = 0
 foreach edge 2 3 4 5
   let t_fb = -1
   let t_clk = -1
+  let t_mod = -1
   meas tran t_fb when v(fb)=half rise=$edge
   let t_from = t_fb - tclk
   meas tran t_clk when v(clk)=half rise=1 td=$&t_from
-  if (t_fb gt 0) & (t_clk gt t_from) & (t_clk lt t_fb)
+  meas tran t_mod when v(xdut.mod0)=half rise=1 td=$&t_from
+  if (t_fb gt 0) & (t_clk gt t_from) & (t_clk lt t_fb) & (t_mod gt t_clk) & (t_mod lt t_fb)
     let delays = delays + t_fb - t_clk
+    let buffer_delays = buffer_delays + t_fb - t_mod
     let found = found + 1
   end
 end
@@ -134,7 +138,9 @@ if found lt 4
   echo "error = 1"
 else
   let tclk_fb_ps = delays / 4 * 1e12
+  let tbuf_ps = buffer_delays / 4 * 1e12
   echo "tclk_fb_ps = $&tclk_fb_ps"
+  echo "tbuf_ps = $&tbuf_ps"
 end
 .endc
 

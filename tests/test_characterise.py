@@ -662,12 +662,17 @@ def run_loop(tmp_path, monkeypatch, low_step):
     monkeypatch.setattr(characterise, "COSIM", STAND_IN)
     monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
     monkeypatch.setattr(characterise, "run_benches", lambda *arguments: canned_results())
-    monkeypatch.setattr(characterise, "settling_run", lambda corner, curve, band, cin: (40, 5e-12, None, 1.0))
+    def settling(corner, curve, band, cin, divider):
+        assert divider == pytest.approx((115e-12, 180e-12), rel=1e-9, abs=0)
+        return 40, 5e-12, None, 1.0
+
+    monkeypatch.setattr(characterise, "settling_run", settling)
     monkeypatch.setattr(characterise, "ten_cycle_run", lambda *arguments: {"count_errors": 0})
     steps = {"low": low_step, "high": (step_trace(tmp_path / "sh", 0.10, 10), 1.0)}
 
-    def phase_step(corner, curve, band, cin, gain):
+    def phase_step(corner, curve, band, cin, divider, gain):
         assert cin == pytest.approx(8.5e-15, rel=1e-9, abs=0)
+        assert divider == pytest.approx((115e-12, 180e-12), rel=1e-9, abs=0)
         if isinstance(steps[gain], Exception):
             raise steps[gain]
         return steps[gain]
@@ -688,3 +693,24 @@ def test_loop_fails_when_a_phase_step_simulation_fails(tmp_path, monkeypatch, ca
     with pytest.raises(spice.SimulationError, match="phase step was not measured"):
         run_loop(tmp_path, monkeypatch, spice.SimulationError("loop_step_low: timestep too small"))
     assert "timestep too small" in capsys.readouterr().err
+
+
+# Divider delays for the settling deck
+
+def test_divider_delays_split_at_the_output_buffer():
+    figures = {"div": {"tclk_fb_ps": 310.0, "tbuf_ps": 72.0}}
+    assert characterise.divider_delays(figures) == pytest.approx((238e-12, 310e-12), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("buffer", [310.0, 400.0])
+def test_buffer_delay_outside_the_divider_delay_fails(buffer):
+    with pytest.raises(measure.MeasureError, match="not inside its clock-to-fb delay"):
+        characterise.divider_delays({"div": {"tclk_fb_ps": 310.0, "tbuf_ps": buffer}})
+
+
+@pytest.mark.parametrize("missing", ["tclk_fb_ps", "tbuf_ps"])
+def test_missing_divider_delay_fails(missing):
+    figures = {"div": {"tclk_fb_ps": 310.0, "tbuf_ps": 72.0}}
+    del figures["div"][missing]
+    with pytest.raises(measure.MeasureError, match=f"printed no {missing}"):
+        characterise.divider_delays(figures)

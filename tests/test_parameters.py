@@ -36,7 +36,7 @@ def logs():
              for run, shift in (("low", 0), ("high", 0.5))]
     gain += [f"charge_low_fc_c{cycle} = {-3.2 + 0.5 * cycle}" for cycle in range(2, 11)]
     gain += [f"charge_high_fc_c{cycle} = {-12 + 2 * cycle}" for cycle in range(2, 11)]
-    return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180"], "bias": ["tstart_ns = 35.7"],
+    return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180", "tbuf_ps = 65"], "bias": ["tstart_ns = 35.7"],
             "pfd_cp_gain": gain}
 
 

@@ -312,10 +312,14 @@ curve from the ring bench, writes the parameter file and then runs these side by
 
 | Run | Blocks on transistors | Behavioural | Logic | Figures |
 |---|---|---|---|---|
-| Settling run, 3 us | PFD, pump, filter, bias, kit buffers | oscillator and divider, fitted to the ring's tuning curve at the corner | d_cosim (Verilator), automatic gain, band and code overridden | `lock_cycles`, `phase_error_ps` |
+| Settling run, 3 us | PFD, pump, filter, bias, kit buffers, the divider's output buffer and fb line | oscillator and divider, fitted to the ring's tuning curve, input capacitance and the divider's delay at the corner | d_cosim (Verilator), automatic gain, band and code overridden | `lock_cycles`, `phase_error_ps` |
 | Ten-cycle run | every analog block | none | steady lock outputs from sources through kit buffers | `count_errors`, `correction_ratio`, `power_mw` |
 | Phase steps, low and high gain | as the settling run | as the settling run | d_cosim, fixed low or fixed high gain | `overshoot_<gain>_spice_pct`, `settling_<gain>_spice_ns` |
 | Model phase steps | none | the model on the bench's own parameter file | Verilated RTL, fixed low or fixed high gain | `overshoot_<gain>_model_pct`, `settling_<gain>_model_ns`, `overshoot_error_pct`, `settling_error_pct` |
+
+The behavioural divider's edge lags the ideal one by the div bench's clock-to-fb delay less its output
+buffer's own delay (`tclk_fb_ps` less `tbuf_ps`), and the kit's buf_8 with the fb line's 60 fF adds the
+rest, so the PFD and the logic see the divider's edge as it leaves the divider.
 
 The settling run starts from the band that the search rule keeps, code 23 (among the codes that the trim
 picks at N = 9, 19 at ff to 26 at ss) and the filter preset to VP, with the logic in automatic gain. The phase steps start in lock at
