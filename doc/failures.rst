@@ -448,7 +448,14 @@ Pump gain near lock above its DC current
    about 200 ps against the PFD's 250 ps pulse, and the up source's node moves by 20 mV while its current is
    steered from the dump node to vctrl. Attempt 1: two inverters (inv_2, inv_4) after each of the four gating
    cells, outside CI at ss, left the slope near zero at 19 to 20 uA against 12.3 uA, so the gate edges are not
-   the whole cause. Open (signoff/pending, ``pump-near-lock-gain``).
+   the whole cause. A copy of the charge bench that also times the PFD's output pulses (outside CI, at ss
+   and tt, code 16, step 0) splits the cause. The difference of the up and down widths follows the offset
+   with a slope of 1.12 near zero at ss and 1.0 farther out, so the PFD adds little. The pump adds the
+   rest: with the up pulse fixed near 240 ps, each picosecond of down pulse takes 12.4 uA at 415 ps, 13.4 uA at
+   370 ps, 16.3 uA at 325 ps and about 19 uA at 280 ps. The charge per picosecond grows as the pulse
+   shortens, which a switching transient of a few hundred picoseconds at each source's node gives, so the
+   next step is the pump's steering (the source nodes' capacitance and the dump node's tracking), not
+   the PFD. Open (signoff/pending, ``pump-near-lock-gain``).
 
 Pump driving vctrl past the rails
    After a 2 us dropout, a reference that returned almost a whole period late (N = 7, return phase 247.5
