@@ -434,12 +434,16 @@ Relock over its limit at ss
    the error near the 1.55 ns late threshold until 0.9 us, after which lock needs its 16 quiet cycles and two
    windows. Return phases from 247.5 to 337.5 degrees relock in 0.32 to 0.40 us.
 
-   Fix: the logic now clears the PFD while the reference is lost and releases it on the falling fb edge after
-   the loss ends, so the first pulse after a dropout starts with whichever edge comes first (the PFD gained a
-   ``clear`` input that drives both flip-flops' D low). The model run on the parameter files of run K's blocks
-   bench, outside CI, gave relock 0.816, 0.479 and 0.784 us at tt, ss and ff, against 1.104, 1.2005 and 0.960 us
-   before, with every other figure of the model unchanged. The pfd bench prints the clear's and the
-   release's delays (``tclear_ns``, ``trelease_ns``), which must match the feedback-to-down latency. The
+   Fix: the logic now clears the PFD while the reference is lost and releases it on the second falling
+   reference edge after the loss ends, so the first pulse after a dropout starts with whichever edge comes
+   first (the PFD gained a ``clear`` input that drives both flip-flops' D low). A first version released it
+   on the falling fb edge, which the model placed half a period from the rising one; the divider's fb is
+   high for only one oscillator period, so on the chip that release would have come just after the rising
+   edge and kept the long way for a reference returning late. The model run on the parameter files of run
+   K's blocks bench, outside CI, gave relock 0.816, 0.495 and 0.848 us at tt, ss and ff, against 1.104,
+   1.2005 and 0.960 us before, with every other figure of the model unchanged. The pfd bench prints the
+   clear's and the release's delays (``tclear_ns``, ``trelease_ns``), which must match the feedback-to-down
+   latency. The
    reset pulse moved by under 2 ps at each corner (194.7 to 196.5 ps at tt, standalone pfd bench).
 
 Pump gain near lock above its DC current

@@ -107,11 +107,12 @@ The counter checks the reference at a quarter of the oscillator rate and finds a
 oscillator between 250 MHz and 1 GHz. STATUS.ref_lost reports the reference-loss detector of the running
 loop, which starts with acquisition, so it stays low during calibration.
 
-While the reference is lost, the pump is held and the PFD is cleared: pfd_clear follows ref_lost on each
-falling fb edge, and each phase flip-flop takes a low at its next clock edge. The loss ends on a rising fb edge
-after the second returning reference edge, and the PFD is released on the falling fb edge after it, so the
-first edge to arrive starts the first pulse. A returning reference that leads fb is then taken as a lead and
-not as a lag of almost a whole period.
+While the reference is lost, the pump is held and the PFD is cleared: pfd_clear rises with the loss, and
+each phase flip-flop takes a low at its next clock edge. The loss ends on a rising fb edge after the second
+returning reference edge, and pfd_clear falls on the second falling reference edge after that, half a period
+from any rising reference edge. The first edge to arrive then starts the first pulse, so a returning
+reference that leads fb is taken as a lead and not as a lag of almost a whole period. The divider's fb is
+high for only about one oscillator period, so a falling fb edge would not serve.
 
 Overrides
 ---------

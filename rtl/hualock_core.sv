@@ -51,6 +51,8 @@ module hualock_core (
   logic [2:0]  ref_edges;
   logic        running;
   logic        lost_next;
+  logic        clear_request;
+  logic [1:0]  clear_stage;
   logic        window_enable;
   logic        window_end;
   logic [4:0]  fb_count;
@@ -283,12 +285,21 @@ module hualock_core (
   end
 
   // Hold the PFD cleared while the reference is lost
-  // The clear falls on the falling fb edge after the loss ends, about half a
-  // period from either rising edge, so the first edge pair after a dropout
-  // is taken the short way round.
-  always_ff @(negedge fb or negedge fb_reset_n) begin
-    if (!fb_reset_n) pfd_clear <= 1'b0;
-    else             pfd_clear <= ref_lost;
+  // The clear rises with a copy of ref_lost and falls on the second falling reference
+  // edge after the loss ends, half a period from any rising reference edge,
+  // so the first edge pair after a dropout is taken the short way round
+  // whatever the phase and duty of fb. The second stage resolves a release
+  // that lands on a reference edge.
+  always_ff @(posedge fb or negedge fb_reset_n) begin
+    if (!fb_reset_n) clear_request <= 1'b0;
+    else             clear_request <= lost_next;
   end
+
+  always_ff @(negedge \ref or posedge clear_request) begin
+    if (clear_request) clear_stage <= 2'b11;
+    else               clear_stage <= {clear_stage[0], 1'b0};
+  end
+
+  assign pfd_clear = clear_stage[1];
 
 endmodule

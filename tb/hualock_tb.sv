@@ -535,11 +535,14 @@ module hualock_tb;
     expect_true(!ref_lost && !hold && edges <= 4,
                 $sformatf("%s: released %0d fb edges after the second reference edge", name, edges));
 
-    // Release the PFD on the falling fb edge that follows
-    expect_true(pfd_clear, {name, ": PFD still cleared at the rising fb edge of the release"});
-    @(negedge fb);
+    // Release the PFD on the second falling reference edge that follows
+    expect_true(pfd_clear, {name, ": PFD still cleared at the fb edge of the release"});
+    @(negedge ref_clock);
     #0.1;
-    expect_true(!pfd_clear, {name, ": PFD released on the next falling fb edge"});
+    expect_true(pfd_clear, {name, ": PFD cleared over the first falling reference edge"});
+    @(negedge ref_clock);
+    #0.1;
+    expect_true(!pfd_clear, {name, ": PFD released on the second falling reference edge"});
     tick();
     expect_true(band == 3'd2 && code == 5'd9, {name, ": codes follow the registers after release"});
 

@@ -5,7 +5,7 @@
 #include "hualock/model.hpp"
 
 // Holds band, code and step, keeps preset and hold for the first reference edges, and raises lock
-// between two counts of reference edges. The PFD's clear follows lost at each falling fb edge.
+// between two counts of reference edges. The PFD's clear rises with lost and falls on a falling reference edge.
 class FixedLogic : public hualock::Logic {
  public:
   bool lost = false;
@@ -18,9 +18,8 @@ class FixedLogic : public hualock::Logic {
   hualock::LogicOutputs evaluate(const hualock::LogicInputs& in) override {
     if (!in.presetn) edges_ = 0;
     else if (in.ref && !reference_) ++edges_;
+    if (lost || (!in.ref && reference_)) clear_ = lost;
     reference_ = in.ref;
-    if (!in.fb && feedback_) clear_ = lost;
-    feedback_ = in.fb;
 
     hualock::LogicOutputs out;
     out.bias_en = in.presetn;
@@ -39,5 +38,5 @@ class FixedLogic : public hualock::Logic {
   int band_, code_, step_, preset_edges_, lock_rise_, lock_fall_;
   unsigned divider_ = 0;
   int edges_ = 0;
-  bool reference_ = false, feedback_ = false, clear_ = false;
+  bool reference_ = false, clear_ = false;
 };
