@@ -443,8 +443,8 @@ Relock over its limit at ss
    K's blocks bench, outside CI, gave relock 0.816, 0.495 and 0.848 us at tt, ss and ff, against 1.104,
    1.2005 and 0.960 us before, with every other figure of the model unchanged. The pfd bench prints the
    clear's and the release's delays (``tclear_ns``, ``trelease_ns``), which must match the feedback-to-down
-   latency. The
-   reset pulse moved by under 2 ps at each corner (194.7 to 196.5 ps at tt, standalone pfd bench).
+   latency. The reset pulse moved by under 2 ps at each corner (194.7 to 196.5 ps at tt, standalone pfd
+   bench).
 
 Pump gain near lock above its DC current
    The same bench shows that the trimmed loop's small-signal gain near lock in low gain is 1.42 to 1.69
