@@ -259,13 +259,13 @@ struct Loop::Impl {
     ++cycles;
     in.ckosc = true;
 
-    // Count for the divider
+    // Count for the divider, whose output is high for one oscillator cycle
     int ratio = divider_ratio(out.divider);
     ++divider_count;
     if (divider_count >= ratio) {
       divider_count = 0;
       feedback_queue.push_back({t + p.div_delay_s, true});
-    } else if (divider_count == ratio / 2) {
+    } else if (divider_count == 1) {
       feedback_queue.push_back({t + p.div_delay_s, false});
     }
     evaluate();
