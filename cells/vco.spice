@@ -17,14 +17,14 @@ xmband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p 
 xmtune ptune vtune tune_source vss sg13_lv_nmos w=48u l=0.3u ng=12 as=8.16p ad=8.16p ps=61.1u pd=61.1u ; degenerated V-to-I at 16x the current of the first ring's, which quiets the tuning path, short to keep the vtune load small
 xrtune tune_source tune_return vss rppd w=8u l=44u b=0 ; about 1.4 kohm, sets the tuning slope
 xmtune_switch tune_return en vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.88p ad=10.88p ps=81.44u pd=81.44u ; enable, under 1% of the degeneration
-xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=64u l=0.26u ng=32 as=10.88p ad=10.88p ps=85.44u pd=85.44u ; 5 uA/um at 0.9 V like the fixed PMOS reference
+xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=63.36u l=0.26u ng=32 as=10.77p ad=10.77p ps=84.8u pd=84.8u ; about 5 uA/um at 0.9 V like the fixed PMOS reference, width sets the tuned share
 xmtune_copy ntune ptune vdd vdd sg13_lv_pmos w=32u l=0.26u ng=16 as=5.44p ad=5.44p ps=42.72u pd=42.72u ; half the tuning current to the NMOS side
 xmntune_diode ntune ntune vss vss sg13_lv_nmos w=8u l=0.26u ng=16 as=1.36p ad=1.36p ps=18.72u pd=18.72u ; NMOS tuning reference
 xmntune_off ntune en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned NMOS off while disabled
 xmptune_off ptune en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned PMOS off while disabled
 
 * fixed references
-xmbias_in ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=8 as=0.85p ad=0.68p ps=8.4u pd=6.72u ; fixed NMOS reference, 90 uA from the bias block charges the filter fast
+xmbias_in ibias ibias vss vss sg13_lv_nmos w=3.96u l=0.26u ng=8 as=0.8415p ad=0.673p ps=8.36u pd=6.68u ; fixed NMOS reference, 90 uA from the bias block charges the filter fast, width sets the fixed share
 xmpbias_sink pref ibias vss vss sg13_lv_nmos w=4.12u l=0.26u ng=8 as=0.876p ad=0.70p ps=8.64u pd=6.96u ; about the fixed NMOS reference
 xmpbias pref pref vdd vdd sg13_lv_pmos w=36u l=0.26u ng=16 as=6.63p ad=6.12p ps=44.84u pd=41.44u ; fixed PMOS reference, 5 uA/um
 
@@ -56,20 +56,20 @@ xmsettle_buf_p settled_buf settled_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.37
 
 * stage 0
 xmstarve_p_p0 top_p0 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_p0 top_p0 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_p0 top_p0 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_p0 p0 p135 top_p0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p0 p0 p135 bottom_p0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p0 bottom_p0 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_p0 bottom_p0 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_p0 bottom_p0 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_p0 latch_top_p0 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_p0 p0 n0 latch_top_p0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p0 p0 n0 latch_bottom_p0 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p0 latch_bottom_p0 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u ng=28 as=2.693p ad=2.513p ps=26.61u pd=24.84u ; latch current, a third of the stage
 xmstarve_p_n0 top_n0 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_n0 top_n0 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_n0 top_n0 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_n0 n0 n135 top_n0 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n0 n0 n135 bottom_n0 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n0 bottom_n0 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_n0 bottom_n0 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_n0 bottom_n0 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_n0 latch_top_n0 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_n0 n0 p0 latch_top_n0 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
@@ -78,20 +78,20 @@ xmlatch_starve_n_n0 latch_bottom_n0 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u 
 
 * stage 1
 xmstarve_p_n45 top_n45 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_n45 top_n45 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_n45 top_n45 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_n45 n45 p0 top_n45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n45 n45 p0 bottom_n45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n45 bottom_n45 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_n45 bottom_n45 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_n45 bottom_n45 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_n45 latch_top_n45 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_n45 n45 p45 latch_top_n45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n45 n45 p45 latch_bottom_n45 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n45 latch_bottom_n45 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u ng=28 as=2.693p ad=2.513p ps=26.61u pd=24.84u ; latch current, a third of the stage
 xmstarve_p_p45 top_p45 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_p45 top_p45 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_p45 top_p45 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_p45 p45 n0 top_p45 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p45 p45 n0 bottom_p45 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p45 bottom_p45 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_p45 bottom_p45 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_p45 bottom_p45 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_p45 latch_top_p45 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_p45 p45 n45 latch_top_p45 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
@@ -100,20 +100,20 @@ xmlatch_starve_n_p45 latch_bottom_p45 nbias vss vss sg13_lv_nmos w=14.78u l=0.26
 
 * stage 2
 xmstarve_p_p90 top_p90 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_p90 top_p90 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_p90 top_p90 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_p90 p90 n45 top_p90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p90 p90 n45 bottom_p90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p90 bottom_p90 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_p90 bottom_p90 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_p90 bottom_p90 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_p90 latch_top_p90 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_p90 p90 n90 latch_top_p90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_p90 p90 n90 latch_bottom_p90 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p90 latch_bottom_p90 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u ng=28 as=2.693p ad=2.513p ps=26.61u pd=24.84u ; latch current, a third of the stage
 xmstarve_p_n90 top_n90 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_n90 top_n90 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_n90 top_n90 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_n90 n90 p45 top_n90 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n90 n90 p45 bottom_n90 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n90 bottom_n90 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_n90 bottom_n90 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_n90 bottom_n90 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_n90 latch_top_n90 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_n90 n90 p90 latch_top_n90 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
@@ -122,20 +122,20 @@ xmlatch_starve_n_n90 latch_bottom_n90 nbias vss vss sg13_lv_nmos w=14.78u l=0.26
 
 * stage 3
 xmstarve_p_n135 top_n135 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_n135 top_n135 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_n135 top_n135 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_n135 n135 p90 top_n135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_n135 n135 p90 bottom_n135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_n135 bottom_n135 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_n135 bottom_n135 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_n135 bottom_n135 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_n135 latch_top_n135 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_n135 n135 p135 latch_top_n135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
 xmlatch_n_n135 n135 p135 latch_bottom_n135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_n135 latch_bottom_n135 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u ng=28 as=2.693p ad=2.513p ps=26.61u pd=24.84u ; latch current, a third of the stage
 xmstarve_p_p135 top_p135 pbias vdd vdd sg13_lv_pmos w=114u l=0.26u ng=48 as=19.94p ad=19.39p ps=135u pd=131.3u ; fixed share, 3.2x the PMOS reference
-xmstarve_tune_p_p135 top_p135 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.69x the tuning diode
+xmstarve_tune_p_p135 top_p135 ptune vdd vdd sg13_lv_pmos w=44.35u l=0.26u ng=18 as=7.878p ad=7.54p ps=54.17u pd=51.96u ; tuned share, 0.70x the tuning diode
 xminv_p_p135 p135 n90 top_p135 vdd sg13_lv_pmos w=36u l=0.13u ng=6 as=8.16p ad=6.12p ps=50.72u pd=38.04u ; switch only, Lmin keeps the node capacitance low
 xminv_n_p135 p135 n90 bottom_p135 vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=3.06p ad=2.295p ps=20.72u pd=15.54u ; switch only, Lmin keeps the node capacitance low
-xmstarve_n_p135 bottom_p135 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.8x the fixed NMOS reference, 2x Lmin for flicker noise
+xmstarve_n_p135 bottom_p135 nbias vss vss sg13_lv_nmos w=43.3u l=0.26u ng=82 as=7.54p ad=7.36p ps=74.45u pd=72.76u ; 10.9x the fixed NMOS reference, 2x Lmin for flicker noise
 xmstarve_tune_n_p135 bottom_p135 ntune vss vss sg13_lv_nmos w=11.09u l=0.26u ng=21 as=1.89p ad=1.89p ps=25.98u pd=25.98u ; tuned share, 1.39x the NMOS tuning reference
 xmlatch_starve_p_p135 latch_top_p135 pbias vdd vdd sg13_lv_pmos w=57.02u l=0.26u ng=24 as=10.5p ad=9.694p ps=71.11u pd=65.64u ; latch current, a third of the stage
 xmlatch_p_p135 p135 n135 latch_top_p135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u ; weak latch, holds the halves complementary
