@@ -30,7 +30,11 @@ machine; it ended SIGNOFF OPEN with 28 of 35 items met and both planted faults c
 310 CPU-minutes. Run G is the same on commit 4313e61. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
 step at ss had not settled for eight edges when the deck ended, so its agreement rows at ss went unmeasured
 and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the preset code plays no part. Run H is
-`make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI.
+`make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI. Run K is the same
+command (`scripts/mismatch` with its own run folder) on the cells of commit 4460057, whose lane buffers and
+ring references differ from run J's. Run L is the ring bench `benches/vco.sp` with the bias and the eight
+buffers on standalone corners outside signoff, at tt, ss and ff and at -40 and 125 C of each process and
+supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by side on one machine.
 
 ### Specification rows
 
@@ -107,29 +111,81 @@ the PMOS side, and a copy of half its current into an NMOS reference, which tune
 
 | Reference device | Size | Area |
 |---|---|---|
-| Fixed NMOS reference `xmbias_in` | 4 um by 0.26 um | 1.0 um2 |
+| Fixed NMOS reference `xmbias_in` | 3.96 um by 0.26 um | 1.0 um2 |
 | PMOS sink `xmpbias_sink` and fixed PMOS reference `xmpbias` | 4.12 and 36 um by 0.26 um | 1.1 and 9.4 um2 |
 | V-to-I `xmtune` | 48 um by 0.3 um | 14.4 um2 |
-| Tuning references `xmtune_diode`, `xmtune_copy`, `xmntune_diode` | 64, 32 and 8 um by 0.26 um | 16.6, 8.3 and 2.1 um2 |
+| Tuning references `xmtune_diode`, `xmtune_copy`, `xmntune_diode` | 63.36, 32 and 8 um by 0.26 um | 16.5, 8.3 and 2.1 um2 |
 | Filter capacitors `xcfilter_n`, `xcfilter_p` | cap_cmim, 81.6 um square | 6660 um2 each |
 | Filter resistors `xrfilter_n`, `xrfilter_p` | rhigh, 0.5 um by 135 um | 68 um2 each |
 
-Over the 20 seeded mismatch samples of run H (tt, band 5 at 0.727 V, 562.4 MHz and 0.009 degrees without
+The widths of `xmbias_in` and `xmtune_diode` set the two shares of the starving current in every stage, so
+they are the ring's re-centring knob (design review U1). Each is 1% narrower than in run J, which raises both
+shares by 1% and keeps their ratio, and with it the ring's drift over temperature.
+
+### Lane buffers
+
+A lane's rising edge starts on the ring's slow rising ramp, so the offset of the buffer's first NMOS
+(`xmn1`) sets most of the lane's phase error, and the offsets of the second stage, which sees the first
+stage's ramp, most of the rest. The first stage's PMOS hardly moves a rising edge. This was found with the
+seeds of `make mismatch` at a fixed 0.727 V on the cells of run J, with the first NMOS, the first PMOS and
+the second stage in turn at 1.5 times their width and length (worst 2.24, 2.39 and 2.29 degrees against
+2.51). The first NMOS is now 2.64 um by 0.43 um and the second stage 1.75 and 3.85 um by 0.23 um, each at the
+W/L it had, so the switching points, and with them the rising and falling balance, stay where they were. The
+larger NMOS adds about 0.2 um2 of gate to each ring node. On the ring references of run J the new buffers
+slowed the ring by 0.5 to 0.8% at tt (band 0 at 0.3 V, band 2 at 0.527 V, band 6 at 0.501 V and band 7 at
+0.9 V); the 1% more starving current above puts it back. The second stage at twice its width and length with
+the first NMOS unchanged gave 2.24 degrees but a mean of 1.16 degrees.
+
+Over the 20 seeded mismatch samples of run K (tt, band 5 at 0.725 V, 562.4 MHz and 0.009 degrees without
 mismatch), the quadrature spacing error and the frequency of each sample are:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Spacing error (deg) | 0.61 | 2.08 | 1.44 | 0.83 | 1.11 | 1.11 | 1.16 | 0.85 | 0.56 | 1.25 |
-| Frequency (MHz) | 562.1 | 563.1 | 575.3 | 572.2 | 574.3 | 562.5 | 576.0 | 581.5 | 539.8 | 560.3 |
+| Spacing error (deg) | 0.51 | 2.11 | 1.12 | 1.20 | 1.12 | 1.42 | 0.85 | 0.87 | 0.33 | 0.98 |
+| Frequency (MHz) | 562.1 | 563.1 | 575.3 | 572.2 | 574.4 | 562.5 | 576.0 | 581.6 | 539.8 | 560.2 |
 
 | Seed | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Spacing error (deg) | 2.51 | 1.44 | 1.57 | 1.73 | 0.57 | 0.92 | 1.58 | 0.96 | 1.21 | 0.44 |
-| Frequency (MHz) | 564.7 | 562.3 | 563.6 | 556.5 | 561.3 | 578.2 | 556.4 | 566.8 | 566.8 | 581.3 |
+| Spacing error (deg) | 2.17 | 1.16 | 1.68 | 1.58 | 0.40 | 0.76 | 1.80 | 0.85 | 1.05 | 0.29 |
+| Frequency (MHz) | 564.7 | 562.3 | 563.6 | 556.5 | 561.3 | 578.3 | 556.4 | 566.8 | 566.8 | 581.4 |
 
-The worst spacing error is 2.51 degrees (seed 11) and the mean 1.20 degrees, against the plan's 2.5 degrees
-on the schematic. The frequency spreads by 7.4% (539.8 to 581.5 MHz) against the plan's 2%, mostly from the
-fixed references and the bias block's core (signoff/pending, `ring-spread`). Run H took 621 s of CPU.
+The worst spacing error is 2.17 degrees (seed 11) and the mean 1.11 degrees, against the plan's 2.5 degrees
+on the schematic; run H, on the buffers before, gave 2.51 degrees (seed 11) and 1.20. The frequency has a
+standard deviation of 1.77% (1.76% in run H), the measure of design review U12, against the plan's 2%, and
+spans 7.4% (539.8 to 581.6 MHz), mostly from the fixed references and the bias block's core
+(signoff/pending, `ring-spread`). Run K took 537 s of CPU, run H 621 s.
+
+The buffer bench (`benches/qbuf.sp`, standalone corners outside signoff) gives these figures for one buffer
+before and after:
+
+| Buffer figure | tt | ss | ff |
+|---|---|---|---|
+| Delay, mean of rising and falling (ps) | 220 to 270 | 323 to 396 | 154 to 190 |
+| Rising and falling delay (ps) | 169 and 270 to 224 and 317 | 254 and 392 to 332 and 459 | 114 and 193 to 154 and 226 |
+| Duty-cycle error (%) | 5.69 to 5.21 | 7.79 to 7.14 | 4.41 to 4.07 |
+| Power at 562.5 MHz (uW) | 97 to 108 | 87 to 97 | 108 to 122 |
+
+The ring bench of run L gives these figures on the cells of run J and then on the new ones (lock points by
+the band search at VP, 0.4 V, and the control voltage that holds the frequency in that band):
+
+| Ring figure | tt, 27 C | tt, -40 C | tt, 125 C | ss, 1.14 V, 125 C | ss, 1.14 V, -40 C | ff, 1.26 V, -40 C | ff, 1.26 V, 125 C |
+|---|---|---|---|---|---|---|---|
+| 562.5 MHz: band, control voltage | 6, 0.501 to 0.500 V | 6, 0.544 V | 6, 0.484 to 0.482 V | 7, 0.454 to 0.453 V | 7, 0.591 V | 5, 0.539 to 0.538 V | 5, 0.571 to 0.569 V |
+| New ring at the old 562.5 MHz point | +0.05% | +0.01% | +0.10% | +0.01% | +0.01% | +0.07% | +0.11% |
+| 375 MHz: band, control voltage | 2, 0.527 to 0.522 V | 3, 0.445 to 0.440 V | 2, 0.495 to 0.490 V | 3, 0.630 to 0.625 V | 4, 0.514 to 0.509 V | 1, 0.446 to 0.442 V | 1, 0.451 to 0.447 V |
+| New ring at the old 375 MHz point | +0.31% | +0.28% | +0.29% | +0.28% | +0.29% | +0.25% | +0.27% |
+| New ring over the whole grid, bands 0 to 7, 0.3 to 0.9 V | -0.04 to +0.38% | -0.09 to +0.39% | +0.01 to +0.37% | -0.02 to +0.42% | -0.01 to +0.51% | -0.19 to +0.28% | -0.06 to +0.31% |
+| Band 0 at 0.3 V (MHz) | 283.2 to 284.2 | 279.3 to 280.4 | 288.3 to 289.3 | 248.1 to 249.2 | 238.3 to 239.5 | 322.9 to 323.7 | 320.7 to 321.6 |
+| Band 7 at 0.9 V (MHz) | 774.0 to 773.8 | 759.9 to 759.4 | 773.3 to 773.4 | 682.6 to 682.4 | 651.2 to 651.2 | 857.9 to 856.5 | 823.5 to 823.7 |
+| Tuning of each band, 0.3 to 0.9 V (%) | 36.2-39.9 to 36.2-39.8 | 36.3-39.8 to 36.3-39.7 | 35.4-38.6 to 35.4-38.6 | 30.9-35.0 to 30.8-34.9 | 31.2-34.4 to 31.2-34.3 | 42.5-45.0 to 42.5-45.1 | 41.2-42.8 to 41.3-42.8 |
+| Ring supply current at the point nearest 562.5 MHz (mA) | 1.766 to 1.779 | 1.690 to 1.703 | 1.916 to 1.930 | 1.481 to 1.492 | 1.436 to 1.448 | 2.144 to 2.159 | 2.573 to 2.590 |
+
+The eight buffers draw 0.658 mA before and 0.732 mA after at tt at that point. Each band's tuning moves by
+0.11 points or less, down by that much at ss and -40 C. The drift at a fixed band and control voltage from
+-40 to 125 C is at most +4.87 to +4.85% at tt, +7.56 to +7.46% at ss and -4.01 to -3.83% at ff. The
+start from enable, the settling after a band change and the vtune input capacitance are unchanged within
+1 ns, 0.03 ns and 0.2 fF. The bench's spacing error without mismatch at the point nearest 562.5 MHz, read
+on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to 0.26 at ff.
 
 ### Codes, phase steps and other figures
 
