@@ -274,14 +274,13 @@ vtune, and its quadrature spacing was run over seeded mismatch samples. U11 and 
        frequency at fixed band and vtune spread by 4.8%, from the small input diode that set the current of
        the whole ring.
      - serious
-     - Open. Switching the kit's mismatch off by group showed that the lane buffers' input devices set most
-       of the spacing error and the shared references most of the spread. The buffers' input devices are 9
-       (NMOS) and 2.25 (PMOS) times larger at the same W/L, and the ring's references carry 100 to 300 uA
-       instead of 24 uA. Over the 20 samples the worst spacing error was then 2.51 degrees (mean 1.20) and
-       the spread 7.4%, against 2.5 degrees and 2%, so the spread needs some ten times the reference area
-       (signoff/pending, ``ring-spread``). The buffers' first NMOS and second stage are now longer at the same
-       W/L, and the ring's two reference diodes 1% narrower to hold its frequencies: 2.17 degrees worst (mean
-       1.11) and a standard deviation of 1.77% (run K in the README).
+     - Fixed on the schematic. Switching the kit's mismatch off by group showed that the lane buffers' input
+       devices set most of the spacing error and the shared references most of the spread. The buffers'
+       input devices are 9 (NMOS) and 2.25 (PMOS) times larger at the same W/L, and the ring's references
+       carry 100 to 300 uA instead of 24 uA. The worst spacing error was then 2.51 degrees (mean 1.20, run
+       H). The buffers' first NMOS and second stage are now longer at the same W/L, and the ring's two
+       reference diodes 1% narrower to hold its frequencies: 2.17 degrees worst (mean 1.11) and a standard
+       deviation of 1.77% (run M in the README), against 2.5 degrees and 2%.
      - ``make mismatch`` (outside CI): 20 seeded samples at tt with each sample's spacing error and
        frequency, the worst and the spread. The quadrature row waits for the extracted ring.
 

@@ -30,9 +30,10 @@ machine; it ended SIGNOFF OPEN with 28 of 35 items met and both planted faults c
 310 CPU-minutes. Run G is the same on commit 4313e61. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
 step at ss had not settled for eight edges when the deck ended, so its agreement rows at ss went unmeasured
 and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the preset code plays no part. Run H is
-`make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI. Run K is the same
-command (`scripts/mismatch` with its own run folder) on the cells of commit 4460057, whose lane buffers and
-ring references differ from run J's. Run L is the ring bench `benches/vco.sp` with the bias and the eight
+`make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI. Run K is `.ci/run` as
+run J on commit 0569f35, with the same cells and the same result. Run M is `make mismatch` (`scripts/mismatch`
+with its own run folder) on the cells of commit 4460057, whose lane buffers and ring references differ from
+run J's. Run L is the ring bench `benches/vco.sp` with the bias and the eight
 buffers on standalone corners outside signoff, at tt, ss and ff and at -40 and 125 C of each process and
 supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by side on one machine.
 
@@ -136,7 +137,7 @@ slowed the ring by 0.5 to 0.8% at tt (band 0 at 0.3 V, band 2 at 0.527 V, band 6
 0.9 V); the 1% more starving current above puts it back. The second stage at twice its width and length with
 the first NMOS unchanged gave 2.24 degrees but a mean of 1.16 degrees.
 
-Over the 20 seeded mismatch samples of run K (tt, band 5 at 0.725 V, 562.4 MHz and 0.009 degrees without
+Over the 20 seeded mismatch samples of run M (tt, band 5 at 0.725 V, 562.4 MHz and 0.009 degrees without
 mismatch), the quadrature spacing error and the frequency of each sample are:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
@@ -153,7 +154,7 @@ The worst spacing error is 2.17 degrees (seed 11) and the mean 1.11 degrees, aga
 on the schematic; run H, on the buffers before, gave 2.51 degrees (seed 11) and 1.20. The frequency has a
 standard deviation of 1.77% (1.76% in run H), the measure of design review U12, against the plan's 2%, and
 spans 7.4% (539.8 to 581.6 MHz), mostly from the fixed references and the bias block's core
-(signoff/pending, `ring-spread`). Run K took 537 s of CPU, run H 621 s.
+(signoff/pending, `ring-spread`). Run M took 537 s of CPU, run H 621 s.
 
 The buffer bench (`benches/qbuf.sp`, standalone corners outside signoff) gives these figures for one buffer
 before and after:
