@@ -15,7 +15,7 @@ rarm arm_src arm 50
 
 xdut ref_in fb arm 0 up upb dn dnb early late miss vdd 0 pfd
 
-* load the outputs with the pump switch inputs
+* load the outputs with the pump switch inputs (the cell carries the wire to them)
 xlup1 up_l up 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xlup2 up_l up vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlupb1 upb_l upb 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -24,10 +24,6 @@ xldn1 dn_l dn 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xldn2 dn_l dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xldnb1 dnb_l dnb 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xldnb2 dnb_l dnb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwup up 0 cparasitic c=5f
-xwupb upb 0 cparasitic c=5f
-xwdn dn 0 cparasitic c=5f
-xwdnb dnb 0 cparasitic c=5f
 
 * load the flags with logic inputs
 xlearly1 early_l early 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u

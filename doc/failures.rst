@@ -87,6 +87,24 @@ Pulse over 250 ps at the slow, cold crossing
    crossings``) comes from the run before the last 1% on the reset capacitor, in which ss, 1.14 V, -40 C and bcs
    still gave 149.2 ps.
 
+Window ramp on the short feedback pulse
+   The divider's fb is high for one oscillator period, 1.78 ns at 562.5 MHz (``div`` cell at ss outside
+   CI), while an RC window takes about 2 ns from its edge, so a ramp driven by fb itself would never reach
+   its detector and late would never be sampled. Each ramp is now driven by a latch that the input edge sets
+   and the detector resets. The first ramp, on the bench's 8 ns pulses, also gave a late threshold under the
+   early one at ss (0.80 against 0.96 ns), because the ramp had not emptied in the bench's shortened third
+   cycle; the ramp is now emptied at once when the latch resets.
+
+Reset pulse with the wire loads
+   With the first wire estimates the pulse fell to 45.5 ps at ss, 1.14 V, -40 C with bcs passives (152.3 ps
+   before them): there the set edge, through the stacked gate, the pass gate and the driver's PMOS, slows
+   far more than the reset edge. Placing the early and late registers and the replica's pass gate beside
+   the gates, and taking the bench's own 5 fF off each output now that the cell carries that wire, gave
+   148.1 ps there but 262.3 ps at ss. A reset capacitor of 3.42 um instead of 3.55 um brings every corner
+   and temperature extreme inside 150 to 250 ps (152.2 to 241.4 ps) and leaves 107.2 ps at that crossing
+   (``pfd`` bench on standalone corners). The passives alone move the pulse by 103 ps at ss, -40 C, more
+   than the window allows, so a re-centred RC cannot fix it. Open.
+
 Divider
 -------
 

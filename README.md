@@ -165,6 +165,18 @@ calibrated at one extreme is taken from the model's cold start on that extreme's
 bandwidth from the model's linear loop at the other extreme with that band and code. The ring runs faster
 when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 
+### Phase detector
+
+The PFD has 201 transistors against 384 before (kit cells counted by their devices). Each window is now an
+RC ramp of rppd and cap_cmim from a latch set by the input edge, since the divider's fb is high for only one
+oscillator period (1.78 ns at 562.5 MHz at ss); early, late and miss come from single-phase registers of 9,
+9 and 13 devices, the dummy flip-flop on ref_buf is four gates copying the miss register's clock pins, and
+47 estimated wire loads sit on the routed nodes. The `pfd` bench took 30.5 s of CPU at tt against 97.6 s
+for the cell before it (standalone runs outside CI, three ngspice runs side by side on one machine). Over
+tt, ss, ff and the temperature extremes of each process the reset pulse is 152.2 to 241.4 ps and both window
+thresholds 0.86 to 1.18 ns, but at ss, 1.14 V, -40 C with the passives at bcs it falls to 107.2 ps
+(signoff/pending, `pfd-reset-crossings`).
+
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
