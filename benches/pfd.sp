@@ -5,19 +5,24 @@
 .param late_offset = 0
 .param npulses = 2
 .param armdelay = 10n
+.param fbwidth = 1.6n
+.param refwidth = {period/2}
 
 * supply
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * feed the reference and feedback through 50 ohm
-vref ref_src 0 pulse(0 {vdd} 4n 100p 100p {period/2-100p} {period} {npulses})
+* The divider's fb is high for about one oscillator period, so the feedback pulses here are fbwidth wide
+* while the reference keeps its 50% duty.
+vref ref_src 0 pulse(0 {vdd} 4n 100p 100p {refwidth-100p} {period} {npulses})
 rref ref_src ref_in 50
 * lag the feedback in the second cycle and lead it in the third
-vfb fb_src 0 pwl(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0
-+ {20n+early_offset} 0 {20.1n+early_offset} {vdd} {28n+early_offset} {vdd} {28.1n+early_offset} 0
-+ {36n-late_offset} 0 {36.1n-late_offset} {vdd} {44n-late_offset} {vdd} {44.1n-late_offset} 0
-+ 52n 0 52.1n {vdd} 56n {vdd} 56.1n 0 60n 0 60.1n {vdd} 64n {vdd} 64.1n 0 68n 0 68.1n {vdd})
+vfb fb_src 0 pwl(0 0 4n 0 4.1n {vdd} {4n+fbwidth} {vdd} {4.1n+fbwidth} 0
++ {20n+early_offset} 0 {20.1n+early_offset} {vdd} {20n+fbwidth+early_offset} {vdd} {20.1n+fbwidth+early_offset} 0
++ {36n-late_offset} 0 {36.1n-late_offset} {vdd} {36n+fbwidth-late_offset} {vdd} {36.1n+fbwidth-late_offset} 0
++ 52n 0 52.1n {vdd} {52n+fbwidth} {vdd} {52.1n+fbwidth} 0 60n 0 60.1n {vdd} {60n+fbwidth} {vdd} {60.1n+fbwidth} 0
++ 68n 0 68.1n {vdd})
 rfb fb_src fb 50
 * clear the held down pulse at the next feedback edge, then release before the one after
 vclear clear_src 0 pwl(0 0 54n 0 54.1n {vdd} 62n {vdd} 62.1n 0)
@@ -52,9 +57,10 @@ xlmiss2 miss_l miss vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=
 set num_threads=1
 save v(vdd) v(ref_in) v(fb) v(clear) v(up) v(upb) v(dn) v(dnb) v(early) v(late) v(miss)
 
-* run two locked cycles, stop the reference, then clear and release
-echo "pfd: zero offset, missing reference and clear"
-tran 10p 70n 0 100p
+* time the pulses over two locked cycles
+* A 100 ps step moves the pulse edges by up to 20 ps, so this short run takes a 10 ps step.
+echo "pfd: zero offset"
+tran 10p 24n 0 10p
 let half = v(vdd)[0] / 2
 set half = "$&half"
 
@@ -114,6 +120,11 @@ else
   echo "tupb_skew_ps = $&tupb_ps"
   echo "tdnb_skew_ps = $&tdnb_ps"
 end
+
+* run on, stop the reference, then clear and release
+echo "pfd: missing reference and clear"
+tran 10p 70n 0 100p
+let half = v(vdd)[0] / 2
 
 * check the flags stay low after the second cycle
 let early_zero = -1

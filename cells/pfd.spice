@@ -25,7 +25,10 @@ xbothinvp both both_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 
 * delay the reset
 xresr both both_rc vss rppd w=0.5u l=19u b=0 ; sets the pulse width with the replica RC
-xresc both_rc vss cap_cmim w=3.42u l=3.42u ; the RC difference, trimmed for the wire loads
+* Part of the capacitance is a PMOS gate, in inversion over the ramp, which does not follow the cap corner;
+* with cap_cmim alone the passives spread the pulse too far for 150 to 250 ps at the crossings.
+xresc both_rc vss cap_cmim w=2u l=2u ; the linear part of the RC difference
+xresg vdd both_rc vdd vdd sg13_lv_pmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the part that follows rppd alone, centred over the crossings
 xres1n reset_x both_rc vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide and PMOS-heavy, so its delay on the slow ramp moves little with process and supply
 xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide and PMOS-heavy, two fingers to halve the drain load
 xres2n reset_p reset_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fans out to two drivers
@@ -103,14 +106,15 @@ xdn8 dnb dn_inv vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 * time the windows
 * The feedback is high for as little as one oscillator period, shorter than the window, so each edge sets a
 * latch that holds the ramp's drive until the detector has fired and the input has fallen. The ramp is then
-* emptied at once, so the next window starts from zero whatever the duty cycle. The flag registers sample on
-* the detector's falling edge.
+* emptied at once. The latch holds on the detector's output delayed by two inverters, which are also the
+* register's clock, so that the window's end is a low pulse of several gate delays even when the input
+* has long fallen.
 xrefopen1 ref_open_a ref_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
 xrefopen2 ref_open_n ref_open ref_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
-xrefopen3 ref_open_n ref_win ref_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
+xrefopen3 ref_open_n ref_ck ref_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
 xrefopen4 ref_open_n ref_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
 xrefopen5 ref_open_n ref_open ref_open_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
-xrefopen6 ref_open_s ref_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
+xrefopen6 ref_open_s ref_ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
 xrefopen7 ref_open ref_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives only the resistor
 xrefopen8 ref_open ref_open_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the resistor
 xrefwinr ref_open ref_ramp vss rppd w=0.5u l=40.5u b=0 ; with xrefwinc, about 1 ns of window past the reset
@@ -118,12 +122,16 @@ xrefwinc ref_ramp vss cap_cmim w=7.3u l=7.3u ; the window's RC, well above the d
 xrefwinz ref_ramp ref_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; empties the ramp well before the next edge
 xrefwinn ref_win ref_ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS-heavy like the reset detector, half its size
 xrefwinp ref_win ref_ramp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS-heavy like the reset detector, half its size
+xrefckn1 ref_ck_n ref_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, clock of one register
+xrefckn2 ref_ck_n ref_win vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for a balanced clock
+xrefck1 ref_ck ref_ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, clock of one register and the latch's hold
+xrefck2 ref_ck ref_ck_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, also holds the latch
 xfbopen1 fb_open_a fb_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen2 fb_open_n fb_open fb_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
-xfbopen3 fb_open_n fb_win fb_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
+xfbopen3 fb_open_n fb_ck fb_open_a vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen4 fb_open_n fb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen5 fb_open_n fb_open fb_open_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
-xfbopen6 fb_open_s fb_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
+xfbopen6 fb_open_s fb_ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen7 fb_open fb_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen8 fb_open fb_open_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
 xfbwinr fb_open fb_ramp vss rppd w=0.5u l=40.5u b=0 ; matches the reference window
@@ -131,53 +139,91 @@ xfbwinc fb_ramp vss cap_cmim w=7.3u l=7.3u ; matches the reference window
 xfbwinz fb_ramp fb_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbwinn fb_win fb_ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
 xfbwinp fb_win fb_ramp vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches the reference window
+xfbckn1 fb_ck_n fb_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
+xfbckn2 fb_ck_n fb_win vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
+xfbck1 fb_ck fb_ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
+xfbck2 fb_ck fb_ck_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
 
 * sample the up pulse at the window's end
-* Single-phase register on the falling window clock. Its nodes are dynamic, and early floats while the
-* window clock is high, which is most of the cycle.
-xearly1 early_x up_gn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly2 early_x ref_win early_s1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly3 early_s1 up_gn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly4 early_y ref_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly5 early_y early_x early_s2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly6 early_s2 ref_win vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly7 early early_y vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly8 early early_y early_s3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xearly9 early_s3 ref_win vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+* Static master-slave register on the falling window clock, so the flag holds through a reference dropout
+* whichever level the clock stops at.
+xearly1 up_gn ref_ck early_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly2 up_gn ref_ck_n early_m vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly3 early_mb early_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly4 early_mb early_m vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly5 early_m ref_ck early_mk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xearly6 early_mk1 early_mb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xearly7 early_m ref_ck_n early_mk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xearly8 early_mk2 early_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xearly9 early_mb ref_ck_n early_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly10 early_mb ref_ck early_s vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly11 early_q early_s vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly12 early_q early_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the register only has to be static
+xearly13 early_s ref_ck_n early_sk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xearly14 early_sk1 early_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xearly15 early_s ref_ck early_sk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xearly16 early_sk2 early_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xearly17 early early_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the line to the logic
+xearly18 early early_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the line to the logic
 
 * sample the down pulse at the window's end
-xlate1 late_x dn_gn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate2 late_x fb_win late_s1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate3 late_s1 dn_gn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate4 late_y fb_win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate5 late_y late_x late_s2 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate6 late_s2 fb_win vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate7 late late_y vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate8 late late_y late_s3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
-xlate9 late_s3 fb_win vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate1 dn_gn fb_ck late_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate2 dn_gn fb_ck_n late_m vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate3 late_mb late_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate4 late_mb late_m vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate5 late_m fb_ck late_mk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate6 late_mk1 late_mb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate7 late_m fb_ck_n late_mk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate8 late_mk2 late_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate9 late_mb fb_ck_n late_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate10 late_mb fb_ck late_s vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate11 late_q late_s vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate12 late_q late_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate13 late_s fb_ck_n late_sk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate14 late_sk1 late_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate15 late_s fb_ck late_sk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate16 late_sk2 late_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate17 late late_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the early register
+xlate18 late late_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the early register
 
 * flag a missing reference edge
-* Single-phase register on the rising fb edge. It samples Q_N of the down flip-flop, which nothing else
-* loads, so miss is high when the down flip-flop was still set.
-xarmn arm_n arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow reset
-xarmp arm_n arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow reset
-xmiss1 miss_s1 dn_qn vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xmiss2 miss_x fb_buf miss_s1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clock load
-xmiss3 miss_x dn_qn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xmiss4 miss_y fb_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clock load
-xmiss5 miss_y miss_x miss_s2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xmiss6 miss_s2 fb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clock load
-xmiss7 miss_s3 arm_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow reset
-xmiss8 miss miss_y miss_s3 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xmiss9 miss miss_y miss_s4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
-xmiss10 miss_s4 fb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clock load
-xmiss11 miss arm_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow reset
+* Static master-slave register on the rising fb edge, cleared while arm is low. It samples Q_N of the down
+* flip-flop, so miss is high when the down flip-flop was still set. The clock passes two inverters so that
+* fb_buf carries one small gate pair, which ref_buf copies.
+xmissckn1 miss_ck_n fb_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum clock load
+xmissckn2 miss_ck_n fb_buf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, small clock load
+xmissck1 miss_ck miss_ck_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, clock of one register
+xmissck2 miss_ck miss_ck_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, clock of one register
+xmiss1 dn_qn miss_ck_n miss_m vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss2 dn_qn miss_ck miss_m vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss3 miss_mb miss_m vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss4 miss_mb miss_m vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss5 miss_m miss_ck_n miss_mk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xmiss6 miss_mk1 miss_mb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xmiss7 miss_m miss_ck miss_mk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xmiss8 miss_mk2 miss_mb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the master while the slave is open
+xmiss9 miss_mb miss_ck miss_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss10 miss_mb miss_ck_n miss_s vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss11 miss_q miss_s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss12 miss_q arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow clear
+xmiss13 miss_q miss_s miss_qs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow flag
+xmiss14 miss_qs arm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, slow clear
+xmiss15 miss_s miss_ck miss_sk1 vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xmiss16 miss_sk1 miss_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xmiss17 miss_s miss_ck_n miss_sk2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xmiss18 miss_sk2 miss_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the slave while the master is open
+xmiss19 miss miss_q vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the line to the logic
+xmiss20 miss miss_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the line to the logic
+
+* load up_qn like dn_qn
+* The flip-flop's Q comes a few picoseconds later when its Q_N is lighter, so up_qn carries a copy of the
+* miss register's input.
+xupqnload1 up_qn vss up_qn_load vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss1
+xupqnload2 up_qn vdd up_qn_load vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss2
 
 * load ref_buf like fb_buf
-xrefload1 vss ref_buf vss vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss2
-xrefload2 vdd ref_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss4
-xrefload3 vss ref_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss6
-xrefload4 vss ref_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmiss10
+xrefload1 ref_load ref_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; copies xmissckn1
+xrefload2 ref_load ref_buf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies xmissckn2
 
 * wire loads
 * Floorplan of about 45 by 25 um: the up row (reference buffer, up flip-flop, replica, gate with the early
@@ -191,6 +237,9 @@ xwire_high high vss cparasitic c=4f ; 20 um at 0.2 fF/um, tie cell to the four r
 xwire_up_q up_q vss cparasitic c=2f ; 10 um at 0.2 fF/um, to the both-set detector and the up replica
 xwire_dn_q dn_q vss cparasitic c=2f ; 10 um at 0.2 fF/um, to the both-set detector and the down replica
 xwire_dn_qn dn_qn vss cparasitic c=1.6f ; 8 um at 0.2 fF/um, to the miss register
+xwire_up_qn up_qn vss cparasitic c=1.6f ; 8 um at 0.2 fF/um, copies the line to the miss register
+xwire_miss_ck miss_ck vss cparasitic c=0.8f ; 4 um at 0.2 fF/um, within the miss register
+xwire_miss_ck_n miss_ck_n vss cparasitic c=0.8f ; 4 um at 0.2 fF/um, within the miss register
 xwire_both_n both_n vss cparasitic c=1f ; 5 um at 0.2 fF/um
 xwire_both both vss cparasitic c=1f ; 5 um at 0.2 fF/um
 xwire_both_rc both_rc vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, resistor end to the capacitor and the detector
@@ -224,8 +273,12 @@ xwire_ref_open ref_open vss cparasitic c=0.8f ; 4 um at 0.2 fF/um
 xwire_fb_open fb_open vss cparasitic c=0.8f ; 4 um at 0.2 fF/um
 xwire_ref_ramp ref_ramp vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, resistor end to the capacitor and the detector
 xwire_fb_ramp fb_ramp vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, resistor end to the capacitor and the detector
-xwire_ref_win ref_win vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, to the early register and back to the latch
-xwire_fb_win fb_win vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, to the late register and back to the latch
+xwire_ref_win ref_win vss cparasitic c=0.4f ; 2 um at 0.2 fF/um, detector to the clock inverter
+xwire_ref_ck ref_ck vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, to the early register and back to the latch
+xwire_ref_ck_n ref_ck_n vss cparasitic c=0.8f ; 4 um at 0.2 fF/um, to the early register
+xwire_fb_win fb_win vss cparasitic c=0.4f ; 2 um at 0.2 fF/um, detector to the clock inverter
+xwire_fb_ck fb_ck vss cparasitic c=1.2f ; 6 um at 0.2 fF/um, to the late register and back to the latch
+xwire_fb_ck_n fb_ck_n vss cparasitic c=0.8f ; 4 um at 0.2 fF/um, to the late register
 xwire_early early vss cparasitic c=16f ; 80 um at 0.2 fF/um, to the logic
 xwire_late late vss cparasitic c=16f ; 80 um at 0.2 fF/um, to the logic
 xwire_miss miss vss cparasitic c=16f ; 80 um at 0.2 fF/um, to the logic

@@ -100,10 +100,50 @@ Reset pulse with the wire loads
    before them): there the set edge, through the stacked gate, the pass gate and the driver's PMOS, slows
    far more than the reset edge. Placing the early and late registers and the replica's pass gate beside
    the gates, and taking the bench's own 5 fF off each output now that the cell carries that wire, gave
-   148.1 ps there but 262.3 ps at ss. A reset capacitor of 3.42 um instead of 3.55 um brings every corner
-   and temperature extreme inside 150 to 250 ps (152.2 to 241.4 ps) and leaves 107.2 ps at that crossing
-   (``pfd`` bench on standalone corners). The passives alone move the pulse by 103 ps at ss, -40 C, more
-   than the window allows, so a re-centred RC cannot fix it. Open.
+   148.1 ps there but 262.3 ps at ss. A reset capacitor of 3.42 um instead of 3.55 um brought every corner
+   and temperature extreme inside 150 to 250 ps (152.2 to 241.4 ps) but left 107.2 ps at that crossing.
+
+   Two things were wrong with that figure. The bench timed the pulses in its 70 ns run, whose 100 ps step
+   moved the edges by up to 20 ps: the same deck gave 107.2 ps with that step and 126.7 ps with a 2 ps
+   step, whose complement misalignment was 13.0 ps against 21.5 ps; the 22.2 ps skew was real.
+   The bench now times the pulses in a run of its own to 24 ns with a 10 ps step (0.7 ps from the 5 ps
+   result). The rest was real: at ss, 1.14 V, -40 C the gate's pulse of about 160 ps is too short for the
+   pass gate and the driver's PMOS, so the output turns back before it has fully risen and the pulse at the
+   pump switches shrinks much faster than the gate's. A re-centred cap_cmim alone cannot fit both ends,
+   since rppd and cap_cmim together spread the RC by 1.49 times from bcs to wcs. The reset node now carries
+   2 um square of cap_cmim and a 1.5 um by 0.75 um PMOS gate to vdd, in inversion over the ramp, so that
+   part of the capacitance follows rppd alone. Over the corners, the extremes and the eight crossings the
+   pulse is 154.7 to 247.4 ps (``pfd`` bench on standalone corners, a fresh run folder for each run). A
+   larger share of the PMOS gate (1.6 um square of cap_cmim and 1.8 um of gate) lifted the low end to
+   167.2 ps but took ff, 1.14 V, 125 C with wcs to 251.0 ps, and a smaller total with that share dropped the
+   low end to 132.9 ps, because the pulse at the pump switches falls off steeply there. A 3 um driver PMOS
+   with a 1 um pass gate NMOS gave 196.8 ps at that crossing, but 274.6 ps at ss and a complement
+   misalignment of 13 to 27 ps. The margin is 4.7 ps at the low end and 2.6 ps at the high end. Open.
+
+Late flag on the divider's pulse
+   With fb pulses cut to 1.8 ns at ss, as the divider gives, the late threshold came out at the top of the
+   bench's search (1.97 ns), so late never fired. Once fb has fallen before the ramp reaches its detector,
+   the latch resets as soon as the detector fires and the ramp empties at once, so the window clock is low
+   for only a gate delay or two. The single-phase register needs that low phase to charge the 16 fF line
+   through two stacked minimum PMOS, and it did not. The latch now holds on the detector's output through
+   two inverters, which are also the register's clock, and the registers are static master-slave ones that
+   drive the line from an inverter. The bench drives fb with 1.6 ns pulses in every cycle; both thresholds
+   come out equal at every case, and 1.1 ns wide fb and reference pulses give the same thresholds at ss,
+   -40 C and at ff, 125 C.
+
+Flags on floating nodes
+   The single-phase early and late registers left their outputs floating while the window clock was high,
+   which is most of the cycle and all of a reference dropout, and miss floated while fb was low. The static
+   registers hold whatever the clock does: at ff, 1.26 V, 125 C, with both inputs stopped low and with both
+   stopped high, early was high at every sample from 24 to 89 ns and late from 37 to 89 ns (a deck derived
+   from the ``pfd`` bench, outside CI). miss is cleared through a NAND on arm in its slave.
+
+Skew between the reference and feedback paths
+   With the lean cell the fb path came out 3 to 10 ps faster than the reference path. Both input buffers
+   reach half supply within 0.2 ps of each other; the difference starts in the flip-flops, whose Q rises
+   4.6 ps later at tt when Q_N is unloaded, and only the down flip-flop's Q_N fed the miss register. Mirroring
+   the both-set detector's stacks did not change it (-6.3 against -6.1 ps at tt). up_qn now carries a copy
+   of the miss register's input and its wire, and tfb_minus_ref_ps is -3.8 to -0.3 ps over every case.
 
 Divider
 -------

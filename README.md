@@ -167,15 +167,33 @@ when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 
 ### Phase detector
 
-The PFD has 201 transistors against 384 before (kit cells counted by their devices). Each window is now an
-RC ramp of rppd and cap_cmim from a latch set by the input edge, since the divider's fb is high for only one
-oscillator period (1.78 ns at 562.5 MHz at ss); early, late and miss come from single-phase registers of 9,
-9 and 13 devices, the dummy flip-flop on ref_buf is four gates copying the miss register's clock pins, and
-47 estimated wire loads sit on the routed nodes. The `pfd` bench took 30.5 s of CPU at tt against 97.6 s
-for the cell before it (standalone runs outside CI, three ngspice runs side by side on one machine). Over
-tt, ss, ff and the temperature extremes of each process the reset pulse is 152.2 to 241.4 ps and both window
-thresholds 0.86 to 1.18 ns, but at ss, 1.14 V, -40 C with the passives at bcs it falls to 107.2 ps
-(signoff/pending, `pfd-reset-crossings`).
+The PFD has 239 transistors against 384 before (kit cells counted by their devices, the reset path's gate
+capacitor included). Each window is an RC ramp of rppd and cap_cmim from a latch set by the input edge, since
+the divider's fb is high for only one oscillator period (1.78 ns at 562.5 MHz at ss). The latch holds on the
+detector's output through two inverters, which also clock the early or late register, so the window's end
+is a low pulse of several gate delays however short the input was. early, late and miss come from static
+master-slave registers of 20, 20 and 24 devices, which hold their level whichever level a clock stops at
+(at ff, 1.26 V, 125 C, early and late held for 65 and 52 ns with both inputs stopped high and with both
+stopped low). The clock load on ref_buf is a copy of the miss register's clock inverter, up_qn carries a copy
+of the miss register's input, and 54 estimated wire loads sit on the routed nodes. The reset RC's capacitor
+is part cap_cmim and part PMOS gate, so that less of the pulse follows the cap corner.
+
+The `pfd` bench drives fb with 1.6 ns pulses and the reference at 50% duty, and times the pulses in a run of
+its own with a 10 ps step. Over tt, ss, ff, the temperature extremes of each process and the eight crossings
+(standalone corners outside CI):
+
+| Figure | Range | Worst case |
+|---|---|---|
+| Reset pulse `tpulse_ps` | 154.7 to 247.4 ps | ss, 1.14 V, -40 C, bcs and ff, 1.14 V, 125 C, wcs |
+| Skew `tfb_minus_ref_ps` | -3.8 to -0.3 ps | ss, 1.14 V, -40 C, bcs |
+| Complement alignment `tupb_skew_ps`, `tdnb_skew_ps` | 2.2 to 8.4 ps | ss at -40 C |
+| Window thresholds `thr_early_ns`, `thr_late_ns` | 0.70 to 1.50 ns, early and late equal in every case | |
+| Miss delay `tmiss_ns` | 16.31 to 16.55 ns | ss |
+
+With 1.1 ns wide fb and reference pulses the thresholds are unchanged at ss, -40 C (1.23 ns) and at ff,
+125 C (0.91 ns). The reset pulse keeps only 4.7 ps of margin at its low end and 2.6 ps at its high end
+(signoff/pending, `pfd-reset-margin`). The `pfd` bench took 59.9 s of CPU at tt in the last run, three runs
+side by side, against 30.5 s for the first lean cell; its own 10 ps run for the pulses costs most of the rise.
 
 ### CPU
 
