@@ -67,6 +67,10 @@ let band = 0
 let best = 0
 let nearest = 0
 let cin = 0
+let plate_low_b4_v = 10
+let plate_high_b4_v = -10
+let plate_low_b7_v = 10
+let plate_high_b7_v = -10
 let ring_start_ns = -1
 let band_settle_ns = -1
 let j = 0
@@ -220,6 +224,24 @@ if start_run < 0
   let const.failures = const.failures + 1
 end
 
+* Band 4 switches out only its largest capacitors. Their plates have settled by the
+* last 50 ns of the start run.
+foreach node p0 n0 p45 n45 p90 n90 p135 n135
+  let plate_low = 10
+  let plate_high = -10
+  meas tran plate_low min v(xvco.bank2_{$node}) from=200n to=250n
+  meas tran plate_high max v(xvco.bank2_{$node}) from=200n to=250n
+  if plate_low > 9 | plate_high < -9
+    let const.failures = const.failures + 1
+  end
+  if plate_low < plate_low_b4_v
+    let const.plate_low_b4_v = plate_low
+  end
+  if plate_high > plate_high_b4_v
+    let const.plate_high_b4_v = plate_high
+  end
+end
+
 * Time the settling after a band change at 0.6 V, from band 0 to band 7, where every
 * switched-out plate must settle, and back. The runs last 100 ns so that band 0 at ss and
 * -40 C still gives sixteen edges after the change. The frequency has settled from the first rising
@@ -273,6 +295,27 @@ foreach from 0 7
   end
   if settle_run > const.band_settle_ns
     let const.band_settle_ns = settle_run
+  end
+
+  * Every plate is out after the change to band 7 and has settled over the last 40 ns.
+  if $from = 0
+    foreach bank 0 1 2
+      foreach node p0 n0 p45 n45 p90 n90 p135 n135
+        let plate_low = 10
+        let plate_high = -10
+        meas tran plate_low min v(xvco.bank{$bank}_{$node}) from=60n to=100n
+        meas tran plate_high max v(xvco.bank{$bank}_{$node}) from=60n to=100n
+        if plate_low > 9 | plate_high < -9
+          let const.failures = const.failures + 1
+        end
+        if plate_low < plate_low_b7_v
+          let const.plate_low_b7_v = plate_low
+        end
+        if plate_high > plate_high_b7_v
+          let const.plate_high_b7_v = plate_high
+        end
+      end
+    end
   end
 end
 alterparam tchange = 1
@@ -333,6 +376,10 @@ else
   echo "ring_start_ns = $&ring_start_ns"
   echo "band_settle_ns = $&band_settle_ns"
   echo "cin_ff = $&cin"
+  echo "plate_low_b4_v = $&plate_low_b4_v"
+  echo "plate_high_b4_v = $&plate_high_b4_v"
+  echo "plate_low_b7_v = $&plate_low_b7_v"
+  echo "plate_high_b7_v = $&plate_high_b7_v"
 end
 
 .endc

@@ -156,79 +156,117 @@ xmpark_n135 n135 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 * A band bit at 0 switches its capacitors in: band 0 (000) carries all three and is the slowest,
 * band 7 (111) none and is the fastest. The two larger capacitors sit above their binary weight, which
 * keeps every band step under 15% at ss with a wider span than binary weights give. A switched-out
-* bottom plate is held near vdd, so it settles within a few nanoseconds instead of floating.
+* bottom plate follows its ring node over about 1 V, so a weak transmission gate holds it on plate_mid
+* and it swings between the rails. The gate must stay weak even with plate_mid pulled low: a strong
+* one ties the plates together through plate_mid and switches their capacitors back in.
 xcband0_p0 p0 bank0_p0 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p0 bank0_p0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_p0 bank0_p0 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_p0 bank0_p0 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_p0 bank0_p0 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_p0 p0 bank1_p0 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_p0 bank1_p0 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_p0 bank1_p0 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_p0 bank1_p0 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_p0 bank1_p0 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_p0 p0 bank2_p0 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_p0 bank2_p0 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_p0 bank2_p0 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_p0 bank2_p0 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_p0 bank2_p0 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_n0 n0 bank0_n0 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n0 bank0_n0 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_n0 bank0_n0 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_n0 bank0_n0 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_n0 bank0_n0 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_n0 n0 bank1_n0 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_n0 bank1_n0 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_n0 bank1_n0 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_n0 bank1_n0 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_n0 bank1_n0 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_n0 n0 bank2_n0 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_n0 bank2_n0 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_n0 bank2_n0 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_n0 bank2_n0 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_n0 bank2_n0 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_p45 p45 bank0_p45 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p45 bank0_p45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_p45 bank0_p45 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_p45 bank0_p45 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_p45 bank0_p45 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_p45 p45 bank1_p45 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_p45 bank1_p45 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_p45 bank1_p45 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_p45 bank1_p45 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_p45 bank1_p45 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_p45 p45 bank2_p45 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_p45 bank2_p45 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_p45 bank2_p45 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_p45 bank2_p45 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_p45 bank2_p45 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_n45 n45 bank0_n45 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n45 bank0_n45 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_n45 bank0_n45 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_n45 bank0_n45 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_n45 bank0_n45 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_n45 n45 bank1_n45 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_n45 bank1_n45 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_n45 bank1_n45 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_n45 bank1_n45 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_n45 bank1_n45 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_n45 n45 bank2_n45 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_n45 bank2_n45 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_n45 bank2_n45 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_n45 bank2_n45 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_n45 bank2_n45 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_p90 p90 bank0_p90 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p90 bank0_p90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_p90 bank0_p90 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_p90 bank0_p90 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_p90 bank0_p90 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_p90 p90 bank1_p90 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_p90 bank1_p90 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_p90 bank1_p90 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_p90 bank1_p90 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_p90 bank1_p90 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_p90 p90 bank2_p90 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_p90 bank2_p90 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_p90 bank2_p90 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_p90 bank2_p90 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_p90 bank2_p90 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_n90 n90 bank0_n90 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n90 bank0_n90 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_n90 bank0_n90 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_n90 bank0_n90 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_n90 bank0_n90 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_n90 n90 bank1_n90 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_n90 bank1_n90 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_n90 bank1_n90 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_n90 bank1_n90 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_n90 bank1_n90 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_n90 n90 bank2_n90 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_n90 bank2_n90 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_n90 bank2_n90 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_n90 bank2_n90 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_n90 bank2_n90 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_p135 p135 bank0_p135 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_p135 bank0_p135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_p135 bank0_p135 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_p135 bank0_p135 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_p135 bank0_p135 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_p135 p135 bank1_p135 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_p135 bank1_p135 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_p135 bank1_p135 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_p135 bank1_p135 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_p135 bank1_p135 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_p135 p135 bank2_p135 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_p135 bank2_p135 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_p135 bank2_p135 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_p135 bank2_p135 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_p135 bank2_p135 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband0_n135 n135 bank0_n135 cap_cmim w=3.77u l=3.77u ; 1 unit, about 21 fF
 xmband0_n135 bank0_n135 band0_b vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; width scales with its capacitor
-xmhold0_n135 bank0_n135 band0_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold0_n_n135 bank0_n135 band0 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold0_p_n135 bank0_n135 band0_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband1_n135 n135 bank1_n135 cap_cmim w=5.51u l=5.51u ; 2.1 units, evens the band steps
 xmband1_n135 bank1_n135 band1_b vss vss sg13_lv_nmos w=11.2u l=0.13u as=3.808p ad=3.808p ps=23.08u pd=23.08u ; width scales with its capacitor
-xmhold1_n135 bank1_n135 band1_b vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold1_n_n135 bank1_n135 band1 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold1_p_n135 bank1_n135 band1_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
 xcband2_n135 n135 bank2_n135 cap_cmim w=8.05u l=8.05u ; 4.6 units, evens the band steps
 xmband2_n135 bank2_n135 band2_b vss vss sg13_lv_nmos w=24.3u l=0.13u as=8.262p ad=8.262p ps=49.28u pd=49.28u ; width scales with its capacitor
-xmhold2_n135 bank2_n135 band2_b vdd vdd sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; holds the switched-out plate near vdd, weak enough to leave it off the ring
+xmhold2_n_n135 bank2_n135 band2 plate_mid vss sg13_lv_nmos w=0.15u l=0.8u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest and long, weak enough to leave its capacitor out even with plate_mid pulled low
+xmhold2_p_n135 bank2_n135 band2_b plate_mid vdd sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrowest, its length sets it as strong as the NMOS half so the plate centres on plate_mid
+
+* plate bias
+* Two diodes in the divider bias a source-follower pair in class AB, so plate_mid sits within about
+* 20 mV of mid-supply on 10 to 35 uA and still sources the charge of every plate after a band change.
+* While disabled the divider is open and plate_mid floats up toward vdd with no current.
+xrplate_top vdd plate_gate_n vss rppd w=0.5u l=96u b=0 ; about 50 kohm, 1.5 to 5 uA through the divider
+xmplate_diode_n plate_gate_n plate_gate_n plate_reference vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, so its follower copies it without a drain offset
+xmplate_diode_p plate_gate_p plate_gate_p plate_reference vdd sg13_lv_pmos w=24u l=0.4u ng=6 as=4.08p ad=4.08p ps=30.54u pd=30.54u ; wide enough that its Vsg matches the NMOS Vgs, which centres the reference
+xrplate_bottom plate_gate_p plate_return vss rppd w=0.5u l=96u b=0 ; about 50 kohm, matches the top
+xmplate_enable plate_return en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; opens the divider while disabled
+xmplate_follow_n vdd plate_gate_n plate_mid vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4x its diode, sources the plates' charge after a band change
+xmplate_follow_p vss plate_gate_p plate_mid vdd sg13_lv_pmos w=96u l=0.4u ng=24 as=16.32p ad=16.32p ps=122.2u pd=122.2u ; 4x its diode, the same ratio as the NMOS side keeps the pair in class AB
 
 * wire loads
 xwire_p0 p0 vss cparasitic c=5f
@@ -243,4 +281,5 @@ xwire_pbias pbias vss cparasitic c=5f
 xwire_nbias nbias vss cparasitic c=5f
 xwire_ptune ptune vss cparasitic c=5f
 xwire_ntune ntune vss cparasitic c=5f
+xwire_plate_mid plate_mid vss cparasitic c=10f
 .ends vco

@@ -164,6 +164,19 @@ Floating band-bank plates
    After a change from band 0 to band 7 and back at 0.6 V the frequency stays within 0.5% after 8 to 10 ns
    (``band_settle_ns``).
 
+Band plates tied together through the mid-supply node
+   The first mid-supply hold gave each switched-out plate a transmission gate of 0.3 to 1.2 um NMOS and
+   twice as wide PMOS at L = 0.26 um to a plain divider of two 50 kohm rppd resistors. After a change from
+   band 0 to band 7 the 24 plates, which start at vss, pulled the divider's node down to 0.03 V. The gates
+   were then fully on, the antiphase plates met through that node as at a virtual ground, and their
+   capacitors were switched back in: bands 4 and 7 ran 8 to 23% slow, and the ring had not settled 90 ns
+   after the change. Gates of 0.15 by 1 um NMOS and 0.15 by 0.26 um PMOS on the same divider left the node
+   up to 0.5 V low and the ring 1.4% slow, and 38 ns after the change still 0.5% slow. The gates are now
+   about as weak as that, and
+   plate_mid comes from a class-AB follower pair biased by two diodes in the divider, so the ring is within
+   0.5% of its final period about 5 ns after the change (tt, development decks outside CI, then
+   ``band_settle_ns``).
+
 Band 0 above the N = 6 target at VP
    The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
    411 MHz at VP, above the 367.2 MHz that the band search needs for N = 6, so calibration would fail there.
