@@ -171,11 +171,20 @@ Band plates tied together through the mid-supply node
    were then fully on, the antiphase plates met through that node as at a virtual ground, and their
    capacitors were switched back in: bands 4 and 7 ran 8 to 23% slow, and the ring had not settled 90 ns
    after the change. Gates of 0.15 by 1 um NMOS and 0.15 by 0.26 um PMOS on the same divider left the node
-   up to 0.5 V low and the ring 1.4% slow, and 38 ns after the change still 0.5% slow. The gates are now
-   about as weak as that, and
-   plate_mid comes from a class-AB follower pair biased by two diodes in the divider, so the ring is within
-   0.5% of its final period about 5 ns after the change (tt, development decks outside CI, then
-   ``band_settle_ns``).
+   up to 0.5 V low and the ring 1.4% slow, still 0.5% slow 38 ns after the change. The gates are now about
+   as weak as that, and plate_mid comes from a class-AB follower pair biased by two diodes in the divider,
+   so the ring is within 0.5% of its final period 2.2 to 6.4 ns after the change (tt, development decks
+   outside CI, then ``band_settle_ns`` at every corner and extreme).
+
+Band frequencies after the plate move
+   With the plates at mid-supply each band runs up to about 1% off its frequency with the old hold: -1.08% for
+   band 7 at 0.3 V at ss, 1.14 V, -40 C and +0.98% for band 7 at 0.9 V at ff, 1.26 V, 125 C (ring bench
+   outside CI on commit 6bc49e9). The old hold loaded each plate through a fully-on channel scaled with its
+   capacitor and clamped it with a forward-biased drain junction at every peak. Gates that work near their
+   threshold at mid-supply load it differently at each corner, which is the likely cause. Gates scaled with
+   their capacitors (NMOS 0.15 by 1.6, 0.15 by 0.8 and 0.3 by 0.8 um) gave -0.95 and +1.05% at the same two
+   extremes and cut the plate's margin under vdd at ss, -40 C from 65 to 38 mV, so the three gates stay equal.
+   The moves are open.
 
 Band 0 above the N = 6 target at VP
    The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
