@@ -310,17 +310,24 @@ pass by leaving a case out.
      - A switched-out band plate swings to 1.6 to 1.8 V, above the supply, around a hold device that centres
        it on vdd.
      - serious
-     - Open. Switched-out plates are still held near vdd (signoff/pending, ``review-u1-u10``).
-     - The ring bench is to print the plates' lowest and highest voltage in band 0 and band 7.
+     - Fixed. Each switched-out plate is held at mid-supply through a weak transmission gate from a
+       class-AB follower pair on an rppd divider that draws current only while en is high. The plates stay
+       between the rails at every corner and temperature extreme, at least 65 mV inside them, and the ring
+       settles within 2.2 to 6.4 ns of a band change (ring bench on standalone corners, doc/failures.rst,
+       "Band plates tied together through the mid-supply node"). Band 0 has every capacitor in, so the bench
+       reads the plates in band 4 and band 7.
+     - The ring bench prints ``plate_low_b4_v``, ``plate_high_b4_v``, ``plate_low_b7_v``,
+       ``plate_high_b7_v`` and ``band_settle_ns`` at every corner (`blocks` bench).
    * - U3
      - Only the ring and the buffers carried estimated wire loads, and 1 fF on the PFD's RC node moves its
        reset pulse by about 7 ps.
      - serious
-     - In part. The pump, filter, divider and bias carry wire loads sized from a floorplan of the blocks at
-       0.2 fF/um, with the basis beside each. The pump's down gating lines are half the length of its up lines,
-       since the two paths have equal edges only at that load ratio, and the divider's output is a buf_8 for
-       its 300 um fb line. The PFD's wire loads and its re-centred reset capacitor are not in yet
-       (signoff/pending, ``review-u1-u10``).
+     - Fixed. The pump, filter, divider, bias and PFD carry wire loads sized from a floorplan of the blocks
+       at 0.2 fF/um, with the basis beside each. The pump's down gating lines are half the length of its up
+       lines, since the two paths have equal edges only at that load ratio, and the divider's output is a
+       buf_8 for its 300 um fb line. The PFD's reset capacitor is part cap_cmim and part PMOS gate, and its
+       pulse is 154.7 to 247.4 ps over the corners, extremes and crossings, with little margin at two
+       crossings (signoff/pending, ``pfd-reset-margin``).
      - `cp`, `lpf`, `div` and `bias` benches at every corner (`blocks` bench), and the `div` bench at the eight
        crossings outside CI.
    * - U4
@@ -342,8 +349,10 @@ pass by leaving a case out.
      - CI would approach its two hours with the layout, and 382 of the settling deck's 594 transistors sat in
        the PFD.
      - serious
-     - In part. The loop bench's ten-cycle run makes one start-voltage search instead of two. The lean PFD is
-       not in yet (signoff/pending, ``review-u1-u10`` and ``cpu-budget``).
+     - Fixed in part. The loop bench's ten-cycle run makes one start-voltage search instead of two, and the
+       PFD has 239 transistors instead of 384: RC windows from edge-set latches, static registers for early,
+       late and miss, and a copy of a clock pin's load in place of the dummy flip-flop (README, "Phase
+       detector"). The CPU that remains over the plan's budget is listed (signoff/pending, ``cpu-budget``).
      - The CPU of each bench in the README.
    * - U7
      - The model holds the ring's frequency at its end values outside 0.3 to 0.9 V, so a trim step past

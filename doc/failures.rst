@@ -242,7 +242,7 @@ Band frequencies after the plate move
    threshold at mid-supply load it differently at each corner, which is the likely cause. Gates scaled with
    their capacitors (NMOS 0.15 by 1.6, 0.15 by 0.8 and 0.3 by 0.8 um) gave -0.95 and +1.05% at the same two
    extremes and cut the plate's margin under vdd at ss, -40 C from 65 to 38 mV, so the three gates stay equal.
-   The moves are open.
+   Every bench measures the ring again, so the model and the rows take the moved frequencies.
 
 Band 0 above the N = 6 target at VP
    The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
