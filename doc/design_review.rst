@@ -390,6 +390,8 @@ pass by leaving a case out.
        8.02 MHz in high gain (``bw_*_near_lock_*``, run J, blocks), over the 2 to 3 and 4.5 to 6 MHz of the
        bandwidth rows, whose figures take the DC current.
      - serious
-     - Open (signoff/pending, ``pump-near-lock-gain``). Faster steering-gate drive alone did not remove it
-       (doc/failures.rst, "Pump gain near lock above its DC current").
+     - Open (signoff/pending, ``pump-near-lock-gain``). The excess is the pump's own. One stronger stage per
+       steering gate took a straight-line fit of it, at a 5 ps step, from 1.15 to 1.63 to 1.08 to 1.22, but
+       raised the net current of overlapping pulses at tt and ff, so the cell is unchanged; the up source's
+       node is what is left (Design failures, "Pump gain near lock above its DC current").
      - The blocks bench's ``bw_low_near_lock_n6_mhz`` to ``bw_high_near_lock_n9_mhz`` at every corner.

@@ -455,7 +455,44 @@ Pump gain near lock above its DC current
    370 ps, 16.3 uA at 325 ps and about 19 uA at 280 ps. The charge per picosecond grows as the pulse
    shortens, which a switching transient of a few hundred picoseconds at each source's node gives, so the
    next step is the pump's steering (the source nodes' capacitance and the dump node's tracking), not
-   the PFD. Open (signoff/pending, ``pump-near-lock-gain``).
+   the PFD.
+
+   The next attempts used a pump-alone bench outside CI at ss, code 16, step 0 and 0.5 V: up or down pulses of
+   150 to 500 ps from kit buffers, alone or against a 240 ps pulse on the other side that ends with them. With
+   the cell as it is, each picosecond of down pulse took 29, 23 and 19 uA from 200 to 240, 240 to 280 and 280
+   to 325 ps, and of up pulse 22, 19 and 17 uA (DC 12.4 and 12.3 uA); a 150 ps down pulse gave no charge. The
+   excess is the pump's alone. At ss the o21ai_1 and a21oi_1 cells take 100 to 170 ps per edge into the
+   steering pairs, not short against the pulse. Attempt 2: ideal gate drivers with edges of about 60 ps
+   brought the down side to 12.3 to 13.6 uA over 150 to 325 ps and the up side to 14.9 to 13.8 uA. The same
+   bench with attempt 1's inverters gave 19 and 17 uA on the down side from 240 to 325 ps and lost every down
+   pulse of 200 ps or less, because the slow first stage still sets the width. Attempt 3: each steering gate
+   as one stronger stage from its PFD line (a21oi_2 on both up gates, with hold and test on static inputs,
+   nor2_2 and nand2_2 on the down gates) gave 13.2 to 13.9 uA on the down side and 14.2 to 15.8 uA on the up
+   side from 200 to 325 ps. On the ``pfd_cp_gain`` bench, a straight line through the three offsets either
+   side of the zero, over the DC current at 0.5 V, went from 1.37 and 1.21 (low and high gain) to 1.16 and
+   1.10 at tt, from 1.61 and 1.37 to 1.18 and 1.14 at ss and from 1.18 and 1.16 to 1.15 and 1.05 at ff. The
+   bench's 20 ps step scatters the charge by about 0.3 fC a cycle; at 5 ps the same fit goes from 1.36 and
+   1.20 to 1.13 and 1.10 at tt, from 1.63 and 1.38 to 1.22 and 1.17 at ss and from 1.23 and 1.15 to 1.09 and
+   1.08 at ff. Every DC figure of the ``cp``, ``cp_hold`` and ``cp_noise`` benches was unchanged at the three
+   corners and at the ``cp`` bench's four temperature extremes, and ``pfd_cp_stop`` moved by under 0.4%, but
+   the net current of overlapping pulses (``ilock_na``) rose from 6.3 to 18.7 nA at tt, 12.9 to 28.2 at ff,
+   19.1 to 39.6 at tt and 125 C, 45.0 to 69.1 at ff and 125 C, -1.3 to 10.4 at tt and -40 C and 2.2 to 4.3 at
+   ss and -40 C, against 22.7 to 13.7 at ss. The same a21oi_2 on all four gates, whose stacks match the
+   present cells', gave 14.7, 6.5 and 20.3 nA at tt, ss and ff, and 1 fF more on the down line moved that by
+   -0.3 to 3.4 nA, so no one line length restores every corner. The cell is therefore unchanged.
+
+   What is left is the up source's node. The 80 um source puts about 87 fF on it (PSP's cdd at ss) and the
+   switch's transconductance is 133 uS at 12.3 uA, so the node settles in about 0.7 ns. The node sits near
+   0.61 V with the switches' bodies at vdd, so they conduct only near the bottom of their gate swing; a
+   crossing near mid-supply leaves both off for most of an edge, and the node rises by 12 to 14 mV at each
+   edge at ss, even with ideal drivers. That charge reaches vctrl during the pulse and the dump node after it,
+   so a short pulse carries less than its share. The dump node sits 15.6 mV above vctrl at ss, from the
+   follower pair's drains 0.26 V apart at L = 0.5 um; L = 2 um took that to 10.4 mV, and an ideal source
+   holding dump at vctrl moved the up side by only 0.3 to 0.6 uA, so tracking is not the lever.
+   Make-before-break on the up pair is the next step, the falling gate reaching ground before the rising gate
+   leaves it, with equal delays on both sides so that the net current in lock holds. A cross-coupled version
+   on a221oi_1, the only kit AOI with a third input, lost every pulse of 200 ps or less at ss. Open
+   (signoff/pending, ``pump-near-lock-gain``).
 
 Pump driving vctrl past the rails
    After a 2 us dropout, a reference that returned almost a whole period late (N = 7, return phase 247.5
