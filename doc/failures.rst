@@ -491,8 +491,10 @@ Pump gain near lock above its DC current
    holding dump at vctrl moved the up side by only 0.3 to 0.6 uA, so tracking is not the lever.
    Make-before-break on the up pair is the next step, the falling gate reaching ground before the rising gate
    leaves it, with equal delays on both sides so that the net current in lock holds. A cross-coupled version
-   on a221oi_1, the only kit AOI with a third input, lost every pulse of 200 ps or less at ss. Open
-   (signoff/pending, ``pump-near-lock-gain``).
+   on a221oi_1, the only kit AOI with a third input, lost every pulse of 200 ps or less at ss. Another on
+   a21oi_2, with the down gates fed back directly and the up gates through or2_1, was worse on the pump-alone
+   bench at ss: 34 and 22 uA on the down side from 200 to 280 ps, and a step in the up charge between 370 and
+   415 ps. Open (signoff/pending, ``pump-near-lock-gain``).
 
 Pump driving vctrl past the rails
    After a 2 us dropout, a reference that returned almost a whole period late (N = 7, return phase 247.5
