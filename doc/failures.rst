@@ -460,6 +460,16 @@ Benches over their CPU budget
    so the machine ran 25% slower. The benches stay over their budget (signoff/pending); a leaner window
    detector in the PFD is the next step.
 
+   The lean PFD (239 transistors against 384, README "Phase detector") took the loop bench at tt from 3409 s
+   of CPU on commit 2971299 to 2384 s on commit 62fbbd3, run side by side with ``signoff sim`` outside CI
+   (settling run 924 to 580 s, ten-cycle run 978 to 565 s, phase steps 509 and 406 to 340 and 247 s). That
+   is a cut of 30%, short of the third that the plan asks, and the charge-per-cycle bench that the loop bench
+   has run since (89 s) is most of the difference. The same PFD raised the pump's gain near lock at ss,
+   where its pulses to the pump switches are close to the edge at which they no longer rise fully: the
+   charge per cycle grows 2.39 times as fast as the DC current in low gain at ss (blocks bench at ss outside
+   CI, 1.69 with the PFD before), while tt stays as it was (19.6 against 19.5 uA near zero offset). Both are
+   open (signoff/pending, ``cpu-budget`` and ``pump-near-lock-gain``).
+
 Model
 -----
 
