@@ -375,12 +375,13 @@ pass by leaving a case out.
        with no delay, and the model lacks the pump's extra charge per cycle near lock, so settling agreement
        read 18.8% at ss.
      - moderate
-     - In part. The settling deck takes the ring's measured input capacitance at the corner, and the model
-       takes the pump's charge per cycle against phase offset near lock from the ``pfd_cp_gain`` bench at two
-       pump currents and adds what it delivers beyond the DC currents at each PFD reset. On the loop bench's
-       phase steps the settling-time difference is then at most 8.3% and the overshoot difference at most 12.9%
-       at every corner (run J; doc/failures.rst, "Settling agreement of 57% at ss"). The divider's delay and output buffer in
-       the deck are open (signoff/pending, ``settle-deck-fit``).
+     - Fixed. The settling deck takes the ring's measured input capacitance and the divider's measured delay
+       at the corner, with the kit's buf_8 and the fb line's 60 fF after the behavioural divider, and the
+       model takes the pump's charge per cycle against phase offset near lock from the ``pfd_cp_gain`` bench
+       at two pump currents and adds what it delivers beyond the DC currents at each PFD reset. On the loop
+       bench's phase steps the settling-time difference is at most 7.7% and the overshoot difference 8.4%
+       at tt and ff and 16.7% at ss (run N), under the rows' 20% but over the plan's 10% at ss, where the
+       lean PFD raised the pump's gain near lock (signoff/pending, ``settle-deck-fit``).
      - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner; model test
        ``test_loop`` (charge per cycle, small-signal gain).
    * - U10
@@ -403,5 +404,7 @@ pass by leaving a case out.
      - Open (signoff/pending, ``pump-near-lock-gain``). The excess is the pump's own. One stronger stage per
        steering gate took a straight-line fit of it, at a 5 ps step, from 1.15 to 1.63 to 1.08 to 1.22, but
        raised the net current of overlapping pulses at tt and ff, so the cell is unchanged; the up source's
-       node is what is left (Design failures, "Pump gain near lock above its DC current").
+       node is what is left (Design failures, "Pump gain near lock above its DC current"). With the lean PFD
+       the gain in low gain at ss is 2.39 and its near-lock bandwidth 6.28 MHz at N = 9 (run N), since the
+       PFD's pulses reach the pump switches close to the edge at which they no longer rise fully there.
      - The blocks bench's ``bw_low_near_lock_n6_mhz`` to ``bw_high_near_lock_n9_mhz`` at every corner.

@@ -244,6 +244,16 @@ Band frequencies after the plate move
    extremes and cut the plate's margin under vdd at ss, -40 C from 65 to 38 mV, so the three gates stay equal.
    Every bench measures the ring again, so the model and the rows take the moved frequencies.
 
+Kick drift with the plate holds
+   In run N the ring's frequency still moved by 524 fs a cycle after an ISF kick at ff (92 fs in run J, 45 and
+   60 fs at ss and tt), and the ISF's mean rose from 0.41 to 0.81 there. A kick also shifts each switched-out
+   plate through its capacitor, and the weak gates that hold the plates bring it back over tens of
+   nanoseconds, so the kicked ring keeps drifting against the quiet one while the phase is read. The ring
+   devices' share of the jitter estimate at ff rose from 3.63 to 4.77 ps and the whole estimate from 6.55 to
+   7.26 ps, under the 14 ps row. The same path carries the ring nodes' noise into the plates, so the part of
+   the share that it adds is not only a measurement error. Open: reading each kick's phase before the plates
+   move, or holding the plates through a lower impedance where the ring's load allows it.
+
 Band 0 above the N = 6 target at VP
    The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
    411 MHz at VP, above the 367.2 MHz that the band search needs for N = 6, so calibration would fail there.

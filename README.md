@@ -25,9 +25,11 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run J is `.ci/run` on a clean clone of commit a34e989 with an empty HOME and nothing else running on the
-machine; it ended SIGNOFF OPEN with 28 of 35 items met and both planted faults caught, in 47.6 minutes and
-310 CPU-minutes. Run G is the same on commit 4313e61. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
+Run N is `.ci/run` on a clean clone of commit 1d23e1d with an empty HOME and nothing else running on the
+machine; it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
+built yet) and both planted faults caught, in 39.9 minutes and 259 CPU-minutes. Run J is the same on commit
+a34e989, before the lean PFD, the band plates, the lane buffers of run M and the PFD's clear: 28 of 35 items
+met, 47.6 minutes and 310 CPU-minutes. Run G is the same on commit 4313e61. Run F is the same on commit 34746d7, whose loop decks still started at code 18: its low-gain phase
 step at ss had not settled for eight edges when the deck ended, so its agreement rows at ss went unmeasured
 and run F ended SIGNOFF FAIL. Its other figures equal run G's wherever the preset code plays no part. Run H is
 `make mismatch` on the cells of commit bf7cb30, which are those of run G, outside CI. Run K is `.ci/run` as
@@ -41,31 +43,31 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 283.2 | 248.1 | 322.9 | schematic | J, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 774.0 | 682.6 | 857.9 | schematic | J, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.2 | 15.5 | 28.2 | schematic | J, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.93 | 6.08 | 5.88 | model | J, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 1.104 | **1.2005** (open) | 0.960 | model | J, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.44 | 2.52 | 2.48 | model, pump's DC current | J, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.99 | 0.85 | 1.14 | model, pump's DC current | J, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 4.96 | 5.15 | 5.00 | model, pump's DC current | J, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.58 | 2.52 | 2.49 | model, pump's DC current | J, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.96 | 0.85 | 1.13 | model, pump's DC current | J, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.26 | 5.16 | 5.04 | model, pump's DC current | J, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.75 | 6.78 | 6.55 | model on schematic noise | J, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 288.3 | 248.1 | 322.9 | schematic | J, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 759.9 | 651.2 | 823.5 | schematic | J, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 20.8 | 15.5 | 27.8 | schematic | J, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 125 | 82 | 192 | schematic | J, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.44 to 2.65 | 2.37 to 2.63 | 2.48 to 2.64 | model, pump's DC current | J, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.95 to 5.39 | 4.84 to 5.38 | 4.95 to 5.33 | model, pump's DC current | J, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 133 | 108 | 150 | schematic, oscillator and divider behavioural | J, loop |
-| Static phase error, settling run | at most 100 ps | 11.7 | 27.5 | 10.0 | schematic, oscillator and divider behavioural | J, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | J, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.01 | 0.00 | 0.02 | schematic | J, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.40 | 2.76 | 4.24 | schematic | J, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 7.4 | 12.9 | 8.0 | model and schematic | J, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 2.7 | 8.3 | 8.3 | model and schematic | J, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.2 | 249.2 | 323.7 | schematic | N, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 684.2 | 861.9 | schematic | N, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.8 | 16.0 | 27.6 | schematic | N, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.95 | 6.07 | 5.81 | model | N, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.800 | 0.495 | 0.832 | model | N, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.57 | 2.54 | 2.48 | model, pump's DC current | N, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.96 | 0.85 | 1.14 | model, pump's DC current | N, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.24 | 5.19 | 5.01 | model, pump's DC current | N, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.45 | 2.59 | 2.49 | model, pump's DC current | N, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.99 | 0.84 | 1.14 | model, pump's DC current | N, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 4.99 | 5.29 | 5.03 | model, pump's DC current | N, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.42 | 6.82 | 7.26 | model on schematic noise | N, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 289.3 | 249.2 | 323.7 | schematic | N, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 831.8 | schematic | N, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 21.1 | 16.0 | 27.3 | schematic | N, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 122 | 86 | 181 | schematic | N, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.43 to 2.61 | 2.38 to 2.59 | 2.48 to 2.54 | model, pump's DC current | N, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.95 to 5.30 | 4.86 to 5.29 | 4.99 to 5.06 | model, pump's DC current | N, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 134 | 120 | 151 | schematic, oscillator and divider behavioural | N, loop |
+| Static phase error, settling run | at most 100 ps | 20.3 | 12.9 | 18.5 | schematic, oscillator and divider behavioural | N, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | N, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.01 | 0.09 | 0.01 | schematic | N, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.82 | 4.35 | schematic | N, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 8.4 | 16.7 | 8.4 | model and schematic | N, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.7 | 6.3 | 6.7 | model and schematic | N, loop |
 
 The bandwidth rows take the pump's DC current, as the plan's linear loop does. The pump's charge per cycle
 near lock (`pfd_cp_gain` bench) grows faster than that, and the same trimmed loops with that small-signal
@@ -73,27 +75,35 @@ gain lie over the rows (design review U13, signoff/pending `pump-near-lock-gain`
 
 | Same loop with the pump's small-signal gain near lock (not the rows' figure) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Small-signal gain over DC current, low and high gain, N = 9 | 1.42, 1.22 | 1.69, 1.51 | 1.65, 1.37 | J, blocks |
-| Low-gain bandwidth, N = 6 and 9 (MHz) | 3.65, 3.80 | 4.46, 4.46 | 4.26, 4.30 | J, blocks |
-| High-gain bandwidth, N = 6 and 9 (MHz) | 6.20, 6.54 | 8.02, 8.02 | 7.09, 7.14 | J, blocks |
+| Small-signal gain over DC current, low and high gain, N = 9 | 1.46, 1.25 | 2.39, 2.06 | 1.32, 1.29 | N, blocks |
+| Low-gain bandwidth, N = 6 and 9 (MHz) | 3.90, 3.72 | 6.19, 6.28 | 3.33, 3.35 | N, blocks |
+| High-gain bandwidth, N = 6 and 9 (MHz) | 6.71, 6.39 | 10.82, 10.98 | 6.60, 6.63 | N, blocks |
+
+The lean PFD's pulses reach the pump switches close to the edge at which they no longer rise fully at ss,
+which raised the gain there from 1.69 in run J (doc/failures.rst, "Benches over their CPU budget").
 
 The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
-jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run J,
+jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run N,
 blocks):
 
 | Jitter source | tt | ss | ff |
 |---|---|---|---|
-| Ring devices (ISF and .noise at 24 instants) | 4.28 ps (40%) | 4.04 ps (36%) | 3.63 ps (31%) |
-| Ring bias chain (.noise referred to vtune) | 4.75 ps (50%) | 4.92 ps (53%) | 5.07 ps (60%) |
-| Filter resistors | 1.83 ps (7%) | 1.95 ps (8%) | 1.74 ps (7%) |
-| Pump and its mirrors | 1.10 ps (3%) | 1.18 ps (3%) | 1.04 ps (3%) |
+| Ring devices (ISF and .noise at 24 instants) | 3.46 ps (29%) | 4.11 ps (36%) | 4.77 ps (43%) |
+| Ring bias chain (.noise referred to vtune) | 4.94 ps (59%) | 4.92 ps (52%) | 5.05 ps (48%) |
+| Filter resistors | 1.86 ps (8%) | 1.97 ps (8%) | 1.73 ps (6%) |
+| Pump and its mirrors | 1.15 ps (3%) | 1.18 ps (3%) | 1.14 ps (2%) |
 | Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.15 ps (0%) |
 | Reference source and PFD input buffer | 0.08 ps (0%) | 0.13 ps (0%) | 0.06 ps (0%) |
-| **Total** (`jitter_ps`) | **6.75 ps** | **6.78 ps** | **6.55 ps** |
-| Loop: oscillator gain, low-gain bandwidth | 325 MHz/V, 2.58 MHz | 277 MHz/V, 2.52 MHz | 369 MHz/V, 2.49 MHz |
-| ISF: rms, mean, doubled-kick linearity | 1.00, 0.46, 0.994 | 0.95, 0.24, 0.998 | 0.88, 0.41, 1.004 |
-| Free-running ring, L(1 MHz) | -99.5 dBc/Hz | -100.4 dBc/Hz | -100.8 dBc/Hz |
+| **Total** (`jitter_ps`) | **6.42 ps** | **6.82 ps** | **7.26 ps** |
+| Loop: oscillator gain, low-gain bandwidth | 324 MHz/V, 2.45 MHz | 284 MHz/V, 2.59 MHz | 369 MHz/V, 2.49 MHz |
+| ISF: rms, mean, doubled-kick linearity | 0.82, -0.02, 0.995 | 0.92, 0.28, 0.995 | 1.26, 0.81, 1.037 |
+| Free-running ring, L(1 MHz) | -101.6 dBc/Hz | -100.2 dBc/Hz | -98.5 dBc/Hz |
 | Bias chain referred to vtune, white and at 1 MHz | 16, 39 nV/rtHz | 19, 41 nV/rtHz | 15, 39 nV/rtHz |
+
+At ff the ring's frequency still moves by 524 fs a cycle after a kick (92 fs in run J), since a kick also
+shifts the switched-out band plates, which their weak holds bring back over tens of nanoseconds. The ISF's
+mean there rose from 0.41 to 0.81 and the ring devices' share from 3.63 to 4.77 ps, so part of that share is
+the plates' slow recovery read as phase (doc/failures.rst, "Kick drift with the plate holds").
 
 The phase noise of each source at tt is plotted in `doc/plots/phase_noise_tt.png`. Below about 0.6 MHz the bias
 chain leads, from the fixed references' noise that passes under the filters' 40 kHz pole and is only partly
@@ -255,39 +265,40 @@ side by side, against 30.5 s for the first lean cell; its own 10 ps run for the 
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. In run J, with ten benches sharing 8 cores:
+count each other. In run N, with ten benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 424 | 360 | 463 |
-| blocks | divider | 124 | 114 | 134 |
-| blocks | PFD | 103 | 86 | 104 |
-| blocks | PFD and pump, reference stopped | 58 | 66 | 59 |
-| blocks | PFD and pump, charge per cycle near lock | 182 | 200 | 177 |
-| blocks | pump | 26 | 32 | 26 |
-| blocks | filter | 12 | 16 | 12 |
-| blocks | ring devices noise: kick transient and held instants | 505 | 483 | 530 |
-| blocks | divider noise | 147 | 135 | 128 |
-| blocks | reference input noise | 40 | 44 | 38 |
-| blocks | bias chain noise | 5 | 4 | 2 |
-| blocks | pump noise | 2 | 1 | 2 |
-| blocks | **total** (`cpu_total_s`) | 1636 | 1547 | 1679 |
-| temperature | rings at -40 and 125 C | 783 | 706 | 899 |
-| temperature | PFD and pump, charge per cycle near lock | 179 | 188 | 173 |
-| temperature | **total** (`cpu_total_s`) | 1277 | 1191 | 1402 |
-| loop | ring bench for the model | 428 | 346 | 421 |
-| loop | PFD and pump, charge per cycle near lock | 186 | 203 | 157 |
-| loop | settling run, 3 us | 874 | 860 | 822 |
-| loop | ten-cycle run with its start-voltage search | 705 | 538 | 710 |
-| loop | phase step, low gain, settling deck | 510 | 487 | 450 |
-| loop | phase step, high gain, settling deck | 400 | 380 | 343 |
-| loop | **total** (`cpu_total_s`) | 3375 | 3073 | 3162 |
+| blocks | ring with its buffers, 8 bands | 430 | 366 | 467 |
+| blocks | divider | 126 | 111 | 129 |
+| blocks | PFD | 67 | 53 | 47 |
+| blocks | PFD and pump, reference stopped | 37 | 38 | 38 |
+| blocks | PFD and pump, charge per cycle near lock | 102 | 102 | 97 |
+| blocks | pump | 26 | 26 | 26 |
+| blocks | filter | 12 | 12 | 12 |
+| blocks | ring devices noise: kick transient and held instants | 565 | 529 | 611 |
+| blocks | divider noise | 108 | 116 | 114 |
+| blocks | reference input noise | 25 | 24 | 25 |
+| blocks | bias chain noise | 6 | 5 | 2 |
+| blocks | pump noise | 1 | 2 | 2 |
+| blocks | **total** (`cpu_total_s`) | 1511 | 1389 | 1575 |
+| temperature | rings at -40 and 125 C | 809 | 742 | 915 |
+| temperature | PFD and pump, charge per cycle near lock | 99 | 101 | 96 |
+| temperature | **total** (`cpu_total_s`) | 1177 | 1092 | 1265 |
+| loop | ring bench for the model | 436 | 367 | 453 |
+| loop | PFD and pump, charge per cycle near lock | 101 | 102 | 102 |
+| loop | settling run, 3 us | 566 | 548 | 576 |
+| loop | ten-cycle run with its start-voltage search | 576 | 468 | 653 |
+| loop | phase step, low gain, settling deck | 325 | 294 | 330 |
+| loop | phase step, high gain, settling deck | 246 | 228 | 247 |
+| loop | **total** (`cpu_total_s`) | 2488 | 2217 | 2573 |
 
-The benches together took 305 CPU-minutes, and the whole of run J 310 CPU-minutes and 47.6 minutes, against
-the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). The charge-per-cycle bench adds
-about 3 CPU-minutes a corner to each of the three benches. Run G took 323 CPU-minutes and 51 minutes on the
-same machine before it, and the loop bench took 3770, 3324 and 3830 s there; the loop bench's cut of a third
-waits for the lean PFD (design review U6). Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
+The benches together took 255 CPU-minutes, and the whole of run N 259 CPU-minutes and 39.9 minutes, against
+the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). Run J took 310 CPU-minutes and
+47.6 minutes on the same machine, and run G 323 CPU-minutes and 51 minutes. Run side by side with `signoff
+sim` outside CI, the loop bench at tt took 3409 s of CPU on commit 2971299 and 2384 s on commit 62fbbd3 (the
+lean PFD, before the band plates), a cut of 30% against the third that the plan asks; the charge-per-cycle
+bench, which the loop bench has run since 2971299, takes 89 to 102 s of it. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
 423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
