@@ -202,29 +202,29 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 23, 22, 23 | 26, 25, 25, 26 | 19, 19, 18, 19 | model | G, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 79 | 106 | model | G, blocks |
-| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | G, blocks |
-| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | G, blocks |
-| Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 36 to 40% | 31 to 35% | 43 to 45% | schematic | G, blocks |
-| Largest band step at 0.3 V | 15% or less (same) | 13.6% | 14.5% | 12.2% | schematic | G, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 4.9 | 7.6 | 4.0 | schematic | G, temperature |
-| Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 131 ns | 140 ns | 112 ns | schematic | G, blocks |
-| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 6.3 ns | 4.8 ns | 6.3 ns | schematic | G, blocks |
-| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | G, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 220 ps; -219 ppm; 2 | 210 ps; -425 ppm; 2 | 220 ps; -205 ppm; 2 | schematic | G, loop |
-| Phase step, low gain: overshoot, settling deck and model |  | 10.3%, 9.6% | 9.5%, 8.3% | 11.3%, 10.8% | schematic; model | J, loop |
-| Phase step, low gain: 5% settling, settling deck and model |  | 652, 644 ns | 636, 584 ns | 617, 617 ns | schematic; model | J, loop |
-| Phase step, high gain: overshoot, settling deck and model |  | 11.8%, 10.9% | 11.4%, 10.0% | 12.4%, 11.4% | schematic; model | J, loop |
-| Phase step, high gain: 5% settling, settling deck and model |  | 359, 349 ns | 373, 349 ns | 324, 297 ns | schematic; model | J, loop |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 21, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | N, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 79 | 106 | model | N, blocks |
+| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | N, blocks |
+| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | N, blocks |
+| Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 37.1 to 40.1% | 31.7 to 35.0% | 43.3 to 45.7% | schematic | N, blocks |
+| Largest band step at 0.3 V | 15% or less (same) | 14.0% | 14.5% | 13.9% | schematic | N, blocks |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 4.9 | 8.1 | 3.5 | schematic | N, temperature |
+| Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 130 ns | 140 ns | 110 ns | schematic | N, blocks |
+| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.4 ns | 2.2 ns | schematic | N, blocks |
+| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | N, blocks |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 210 ps; -21 ppm; 1 | 217 ps; -344 ppm; 1 | 217 ps; -238 ppm; 1 | schematic | N, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 10.1%, 9.5% | 8.8%, 7.3% | 11.7%, 10.8% | schematic; model | N, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 621, 626 ns | 350, 349 ns | 653, 609 ns | schematic; model | N, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 11.8%, 10.8% | 10.6%, 9.2% | 12.8%, 12.0% | schematic; model | N, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 362, 334 ns | 241, 226 ns | 342, 332 ns | schematic; model | N, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | G, blocks |
-| Charge delivered after the reference stops, before hold | design review R6 | 235 fC | 203 fC | 283 fC | schematic | G, blocks |
-| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 194.7 | 244.6 | 155.7 | schematic | G, blocks |
-| PFD input path skew | design review R4 | 2.8 ps | 3.2 ps | 1.7 ps | schematic | G, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.19 | 0.63 | 0.04 | schematic | G, blocks |
-| Ring supply current at the point nearest 562.5 MHz |  | 1.77 mA | 1.48 mA | 2.14 mA | schematic | G, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | N, blocks |
+| Charge delivered after the reference stops, before hold | design review R6 | 238 fC | 207 fC | 286 fC | schematic | N, blocks |
+| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 211.0 | 236.4 | 183.9 | schematic | N, blocks |
+| PFD input path skew | design review R4 | 0.8 ps | 1.5 ps | 0.4 ps | schematic | N, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.28 | 0.48 | 0.20 | schematic | N, blocks |
+| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | N, blocks |
 
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
