@@ -298,7 +298,9 @@ the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). Run J
 47.6 minutes on the same machine, and run G 323 CPU-minutes and 51 minutes. Run side by side with `signoff
 sim` outside CI, the loop bench at tt took 3409 s of CPU on commit 2971299 and 2384 s on commit 62fbbd3 (the
 lean PFD, before the band plates), a cut of 30% against the third that the plan asks; the charge-per-cycle
-bench, which the loop bench has run since 2971299, takes 89 to 102 s of it. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
+bench, which the loop bench has run since 2971299, takes 89 to 102 s of it. Run P, `.ci/run` on a clean clone
+of dc32e8c (run N's cells, with only documents and open items changed), took 45.2 minutes and 296
+CPU-minutes on the same quiet machine and ended the same way, so whole runs vary by some 15%. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
 423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
