@@ -232,6 +232,23 @@ calibrated at one extreme is taken from the model's cold start on that extreme's
 bandwidth from the model's linear loop at the other extreme with that band and code. The ring runs faster
 when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 
+### Band plates
+
+A switched-out band capacitor's bottom plate is held at mid-supply through a weak transmission gate from a
+class-AB follower pair on an rppd divider, which draws current only while `en` is high. The ring bench reads
+the plates in band 4, where only the largest capacitors are out, and in band 7, where all are out (run N,
+blocks):
+
+| Plate voltage | tt | ss | ff |
+|---|---|---|---|
+| Band 4, lowest and highest | 0.106, 1.110 V | 0.091, 1.046 V | 0.115, 1.161 V |
+| Band 7, lowest and highest | 0.103, 1.109 V | 0.097, 1.046 V | 0.108, 1.159 V |
+| Settling after a band change (`band_settle_ns`) | 4.8 ns | 6.4 ns | 2.2 ns |
+
+The plates stay between the rails at every corner and temperature extreme. With the old hold to vdd they
+reached 1.47 to 1.67 V. The new hold moves each band by up to about 1% (doc/failures.rst, "Band frequencies
+after the plate move").
+
 ### Phase detector
 
 The PFD has 239 transistors against 384 before (kit cells counted by their devices, the reset path's gate
