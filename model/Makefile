@@ -19,7 +19,7 @@ LIBRARY := $(BUILD)/libhualock-model.a
 VERILATED_LIBRARIES := $(VERILATED)/Vhualock_logic__ALL.a $(VERILATED)/libverilated.a
 LIBS := -pthread
 
-ANALOG_TESTS := test_parameters test_filter test_response test_measure test_loop test_jitter
+ANALOG_TESTS := test_parameters test_filter test_response test_measure test_pump test_loop test_jitter
 RTL_TESTS := test_trim
 
 .PHONY: all test analog-test rtl-test cli-test bench run-bench clean

@@ -499,10 +499,12 @@ def test_missing_ring_figure_stops_the_range_and_the_drift():
 # Trim at one extreme and loop at the other, on the real model
 
 def pump_doubled(path):
-    """A copy of the typical parameters with every pump current doubled."""
+    """A copy of the typical parameters with every pump current and its charge per cycle doubled."""
     entries = dict(parameters.read(TYPICAL))
-    doubled = [(key, [2 * value for value in entries[key]]) for key in ("pump_up_a", "pump_down_a", "pump_bit_a")]
-    parameters.write_entries(path, parameters.replace(parameters.read(TYPICAL), doubled), ["pump currents doubled"])
+    doubled = [(key, [2 * value for value in entries[key]])
+               for key in ("pump_up_a", "pump_down_a", "pump_bit_a", "pump_charge_low_c", "pump_charge_high_c")]
+    parameters.write_entries(path, parameters.replace(parameters.read(TYPICAL), doubled),
+                             ["pump currents and charge per cycle doubled"])
     return path
 
 
@@ -514,11 +516,12 @@ def test_trim_across_has_the_gain_of_twice_the_code(tmp_path):
                           for calibrated, running in characterise.DIRECTIONS}
     assert "model_trim_cold" in cpu and "model_linear_n9_hot_to_cold" in cpu
     for ratio in (6, 9):
-        # trimmed cold and run hot, the pump gives the current of twice the cold code
+        # trimmed cold and run hot, the pump gives the DC current of twice the cold code
         case = cases[ratio, "cold", "hot"]
         doubled, _, _ = characterise.linear_at(corner, TYPICAL, ratio, case["band"], 2 * case["code"], "check")
-        assert case["bw_low_mhz"] == pytest.approx(doubled["bw_low_mhz"], rel=0.01)
-        assert case["bw_high_mhz"] == pytest.approx(doubled["bw_high_mhz"], rel=0.01)
+        assert case["bw_low_dc_mhz"] == pytest.approx(doubled["bw_low_dc_mhz"], rel=0.01)
+        assert case["bw_high_dc_mhz"] == pytest.approx(doubled["bw_high_dc_mhz"], rel=0.01)
+        assert case["bw_low_mhz"] != pytest.approx(case["bw_low_dc_mhz"], rel=0.05)
 
         # trimmed hot, the loop runs cold at the hot code
         back = cases[ratio, "hot", "cold"]

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <string>
 
 #include "hualock/model.hpp"
 
@@ -51,7 +53,30 @@ double pump_ideal_charge(const Parameters& p, int code, int step, double volts, 
   return pump_up_current(p, code, step, volts) * up_width - pump_down_current(p, code, step, volts) * down_width;
 }
 
+namespace {
+
+std::string picoseconds(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.1f ps", seconds * 1e12);
+  return text;
+}
+
+void check_charge_table(const Parameters& p) {
+  const auto& offsets = p.pump_charge_offset_s;
+  if (offsets.size() < 5)
+    throw ModelError("the charge-per-cycle table has " + std::to_string(offsets.size()) + " offsets, fewer than 5");
+  if (p.pump_charge_low_c.size() != offsets.size() || p.pump_charge_high_c.size() != offsets.size())
+    throw ModelError("the charge-per-cycle table has " + std::to_string(offsets.size()) + " offsets, " +
+                     std::to_string(p.pump_charge_low_c.size()) + " step 0 charges and " +
+                     std::to_string(p.pump_charge_high_c.size()) + " step 3 charges");
+  for (std::size_t k = 1; k < offsets.size(); ++k)
+    if (!(offsets[k] > offsets[k - 1])) throw ModelError("the charge-per-cycle table's offsets do not increase");
+}
+
+}  // namespace
+
 double pump_excess_charge(const Parameters& p, int code, int step, double volts, double offset_s) {
+  check_charge_table(p);
   const int bench_code = 16, low_step = 0, high_step = 3;
   const double vb = p.pump_charge_v;
   double at = std::clamp(offset_s, p.pump_charge_offset_s.front(), p.pump_charge_offset_s.back());
@@ -71,17 +96,39 @@ double pump_charge_per_cycle(const Parameters& p, int code, int step, double vol
 }
 
 double pump_small_signal_current(const Parameters& p, int code, int step, double volts) {
+  check_charge_table(p);
   auto charge = [&](double offset) { return pump_charge_per_cycle(p, code, step, volts, offset); };
-  // The charge rises with the offset; find its zero by bisection over a period either side
+
+  // Find the balance point by bisection over a period either side
   double below = -1 / p.fref_hz, above = 1 / p.fref_hz;
   if (!(charge(below) < 0 && charge(above) > 0)) throw ModelError("the pump's charge per cycle has no zero");
   for (int k = 0; k < 60; ++k) {
     double middle = 0.5 * (below + above);
     (charge(middle) < 0 ? below : above) = middle;
   }
-  const double half = 10e-12;
   double balance = 0.5 * (below + above);
-  return (charge(balance + half) - charge(balance - half)) / (2 * half);
+
+  // Fit a line to the bench's own offsets near it
+  std::vector<double> offsets, charges;
+  for (double offset : p.pump_charge_offset_s) {
+    if (std::fabs(offset - balance) > near_lock_span_s * (1 + 1e-9)) continue;
+    offsets.push_back(offset);
+    charges.push_back(charge(offset));
+  }
+  if (offsets.size() < near_lock_points)
+    throw ModelError("the charge-per-cycle table has " + std::to_string(offsets.size()) + " offsets within " +
+                     picoseconds(near_lock_span_s) + " of the balance point at " + picoseconds(balance) +
+                     ", fewer than " + std::to_string(near_lock_points));
+  double mean_offset = 0, mean_charge = 0;
+  for (std::size_t k = 0; k < offsets.size(); ++k) mean_offset += offsets[k], mean_charge += charges[k];
+  mean_offset /= offsets.size();
+  mean_charge /= offsets.size();
+  double products = 0, squares = 0;
+  for (std::size_t k = 0; k < offsets.size(); ++k) {
+    products += (offsets[k] - mean_offset) * (charges[k] - mean_charge);
+    squares += (offsets[k] - mean_offset) * (offsets[k] - mean_offset);
+  }
+  return products / squares;
 }
 
 // Oscillator
@@ -295,9 +342,10 @@ LinearLoop linear_loop(const Parameters& p, int ratio, int band, int code, int s
       return gain * filter_impedance(p, step, omega) / std::complex<double>(0, omega);
     });
   };
-  loop.response = response(loop.pump_current_a);
   loop.pump_small_signal_a = pump_small_signal_current(p, code, step, *volts);
-  loop.near_lock = response(loop.pump_small_signal_a);
+  if (!(loop.pump_small_signal_a > 0)) throw ModelError("the pump's small-signal gain near lock must be positive");
+  loop.response = response(loop.pump_small_signal_a);
+  loop.dc_response = response(loop.pump_current_a);
   return loop;
 }
 

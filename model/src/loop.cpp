@@ -156,9 +156,11 @@ struct Loop::Impl {
         out.lock != previous.lock || out.band != previous.band || out.code != previous.code)
       changes.push_back({t, out});
 
-    // Start or stop the bias
+    // Start or stop the bias and the ring
+    // The ring is enabled with its bias, but it cannot run before the bias does, so it takes the later start.
     if (out.bias_en && (first || !previous.bias_en)) {
       bias_at = t + p.bias_start_s;
+      ring_at = t + std::max(p.bias_start_s, p.ring_start_s);
     } else if (!out.bias_en && (first || previous.bias_en)) {
       bias_at = ring_at = never;
       bias_on = false;
@@ -422,7 +424,6 @@ struct Loop::Impl {
         case Event::bias_ready:
           bias_at = never;
           bias_on = true;
-          ring_at = t + p.ring_start_s;
           break;
         case Event::ring_ready:
           ring_at = never;

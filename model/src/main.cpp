@@ -101,14 +101,14 @@ void emit_linear_loop(const Parameters& parameters, int ratio, int band, int cod
   emit("peaking_low" + tail + "_db", low.response.peaking_db);
   emit("bw_high" + tail + "_mhz", high.response.bandwidth_hz / 1e6);
   emit("peaking_high" + tail + "_db", high.response.peaking_db);
-  // The same loops with the pump's small-signal gain near lock from the charge-per-cycle bench in place of
-  // its DC current; the rows above take the DC current
   emit("pump_gain_near_lock_low" + tail, low.pump_small_signal_a / low.pump_current_a);
   emit("pump_gain_near_lock_high" + tail, high.pump_small_signal_a / high.pump_current_a);
-  emit("bw_low_near_lock" + tail + "_mhz", low.near_lock.bandwidth_hz / 1e6);
-  emit("peaking_low_near_lock" + tail + "_db", low.near_lock.peaking_db);
-  emit("bw_high_near_lock" + tail + "_mhz", high.near_lock.bandwidth_hz / 1e6);
-  emit("peaking_high_near_lock" + tail + "_db", high.near_lock.peaking_db);
+
+  // Same loops on the DC current
+  emit("bw_low_dc" + tail + "_mhz", low.dc_response.bandwidth_hz / 1e6);
+  emit("peaking_low_dc" + tail + "_db", low.dc_response.peaking_db);
+  emit("bw_high_dc" + tail + "_mhz", high.dc_response.bandwidth_hz / 1e6);
+  emit("peaking_high_dc" + tail + "_db", high.dc_response.peaking_db);
 }
 
 struct Figures {
@@ -314,7 +314,7 @@ int jitter_command(const Parameters& parameters, const Options& options) {
   }
 
   emit("kvco_jitter_mhz_per_v", estimate.loop.oscillator_gain_hz_per_v / 1e6);
-  emit("bw_jitter_mhz", estimate.loop.response.bandwidth_hz / 1e6);
+  emit("bw_jitter_mhz", estimate.loop.dc_response.bandwidth_hz / 1e6);
   emit("jitter_ps", estimate.jitter_s * 1e12);
   for (const SourceJitter& source : estimate.sources) {
     emit("jitter_" + source.name + "_ps", source.jitter_s * 1e12);

@@ -12,12 +12,15 @@ namespace hualock {
 
 namespace {
 
+// A count of 0 takes a list of charge_points or more
 struct Field {
   const char* name;
   std::size_t count;
   double* scalar;
   std::vector<double>* values;
 };
+
+constexpr std::size_t charge_points = 5;
 
 std::vector<Field> fields(Parameters& p) {
   std::vector<Field> list = {
@@ -30,9 +33,9 @@ std::vector<Field> fields(Parameters& p) {
       {"pump_step_gain", 4, nullptr, &p.pump_step_gain},
       {"pump_leak_a", 1, &p.pump_leak_a, nullptr},
       {"pump_charge_v", 1, &p.pump_charge_v, nullptr},
-      {"pump_charge_offset_s", 9, nullptr, &p.pump_charge_offset_s},
-      {"pump_charge_low_c", 9, nullptr, &p.pump_charge_low_c},
-      {"pump_charge_high_c", 9, nullptr, &p.pump_charge_high_c},
+      {"pump_charge_offset_s", 0, nullptr, &p.pump_charge_offset_s},
+      {"pump_charge_low_c", 0, nullptr, &p.pump_charge_low_c},
+      {"pump_charge_high_c", 0, nullptr, &p.pump_charge_high_c},
       {"filter_r_ohm", 4, nullptr, &p.filter_r_ohm},
       {"filter_c1_f", 1, &p.filter_c1_f, nullptr},
       {"filter_c2_f", 1, &p.filter_c2_f, nullptr},
@@ -116,7 +119,10 @@ Parameters parse_parameters(const std::string& text, const std::string& name) {
       values.push_back(value);
     }
     const Field& field = list[found->second];
-    if (values.size() != field.count)
+    if (field.count == 0 && values.size() < charge_points)
+      fail(name, where, key, "expected " + std::to_string(charge_points) + " or more values, got " +
+                                 std::to_string(values.size()));
+    if (field.count > 0 && values.size() != field.count)
       fail(name, where, key, "expected " + std::to_string(field.count) + " values, got " +
                                  std::to_string(values.size()));
     if (field.scalar) *field.scalar = values[0];
@@ -151,6 +157,11 @@ Parameters parse_parameters(const std::string& text, const std::string& name) {
   if (!(p.pump_step_gain[3] > 1)) fail(name, line_of("pump_step_gain"), "pump_step_gain", "step 3 must be above step 0");
   positive("pump_charge_v", p.pump_charge_v);
   increasing("pump_charge_offset_s", p.pump_charge_offset_s);
+  for (const char* key : {"pump_charge_low_c", "pump_charge_high_c"})
+    if (list[index[key]].values->size() != p.pump_charge_offset_s.size())
+      fail(name, line_of(key), key,
+           std::to_string(list[index[key]].values->size()) + " values against " +
+               std::to_string(p.pump_charge_offset_s.size()) + " in pump_charge_offset_s");
   all_positive("filter_r_ohm", p.filter_r_ohm);
   for (const char* key : {"filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "filter_vp_v", "filter_rp_ohm",
                           "pfd_reset_s"})

@@ -56,8 +56,27 @@ echo "bandwidth prints every figure"
 output=$("$model" --parameters "$parameters" bandwidth 2>/dev/null); status=$?
 [ $status -eq 0 ] && pass "bandwidth exits 0" || fail "bandwidth exits $status"
 for name in band_n6 band_n9 code_n6 code_n9 bw_low_n6_mhz bw_low_n9_mhz peaking_low_n6_db peaking_low_n9_db bw_high_n6_mhz \
-            bw_high_n9_mhz peaking_high_n6_db peaking_high_n9_db; do
+            bw_high_n9_mhz peaking_high_n6_db peaking_high_n9_db pump_gain_near_lock_low_n6 pump_gain_near_lock_high_n9 \
+            bw_low_dc_n6_mhz bw_low_dc_n9_mhz peaking_low_dc_n6_db bw_high_dc_n6_mhz bw_high_dc_n9_mhz peaking_high_dc_n9_db; do
   if grep -Eq "^$name = [-+0-9.eE]+$" <<< "$output"; then pass "$name printed"; else fail "$name missing"; fi
+done
+if grep -q "near_lock_n[69]_" <<< "$output"; then fail "a bandwidth under its old near-lock name is printed"
+else pass "no bandwidth under an old near-lock name"; fi
+
+echo "the rows take the small-signal gain and the dc figures the DC current"
+# A gain above the DC current must widen the row over its DC figure, and one below must narrow it
+for gain in low high; do
+  for ratio in 6 9; do
+    ratio_value=$(sed -n "s/^pump_gain_near_lock_${gain}_n${ratio} = //p" <<< "$output")
+    row=$(sed -n "s/^bw_${gain}_n${ratio}_mhz = //p" <<< "$output")
+    dc=$(sed -n "s/^bw_${gain}_dc_n${ratio}_mhz = //p" <<< "$output")
+    if awk -v g="$ratio_value" -v row="$row" -v dc="$dc" \
+         'BEGIN { exit !(g != "" && row != "" && dc != "" && (g - 1) * (row - dc) > 0 && (g > 1.05 || g < 0.95)) }'; then
+      pass "$gain gain, N = $ratio: row $row MHz, DC $dc MHz at $ratio_value times the DC current"
+    else
+      fail "$gain gain, N = $ratio: row '$row' MHz, DC '$dc' MHz at '$ratio_value' times the DC current"
+    fi
+  done
 done
 
 echo "linear loop at the trimmed band and code gives the bandwidth figures"
@@ -66,7 +85,9 @@ code=$(sed -n 's/^code_n9 = //p' <<< "$output")
 linear=$("$model" --parameters "$parameters" linear --ratio 9 --band "$band" --code "$code" 2>/dev/null); status=$?
 [ $status -eq 0 ] && pass "linear exits 0" || fail "linear exits $status"
 for pair in vlock_n9_v:vlock_v kvco_n9_mhz_per_v:kvco_mhz_per_v bw_low_n9_mhz:bw_low_mhz peaking_low_n9_db:peaking_low_db \
-            bw_high_n9_mhz:bw_high_mhz peaking_high_n9_db:peaking_high_db; do
+            bw_high_n9_mhz:bw_high_mhz peaking_high_n9_db:peaking_high_db bw_low_dc_n9_mhz:bw_low_dc_mhz \
+            peaking_low_dc_n9_db:peaking_low_dc_db bw_high_dc_n9_mhz:bw_high_dc_mhz peaking_high_dc_n9_db:peaking_high_dc_db \
+            pump_gain_near_lock_low_n9:pump_gain_near_lock_low pump_gain_near_lock_high_n9:pump_gain_near_lock_high; do
   expected=$(sed -n "s/^${pair%%:*} = //p" <<< "$output")
   value=$(sed -n "s/^${pair#*:} = //p" <<< "$linear")
   if [ -n "$value" ] && [ "$value" = "$expected" ]; then pass "${pair#*:} = $value"; else fail "${pair#*:} is '$value', bandwidth gave '$expected'"; fi
@@ -77,12 +98,12 @@ message=$("$model" --parameters "$parameters" linear --ratio 9 --band 0 --code 9
 if [ $status -eq 1 ] && [[ "$message" == *"failed: band 0 cannot reach"* ]]; then pass "linear exits 1 ($message)"
 else fail "linear outside band 0 exits $status ($message)"; fi
 
-echo "jitter at the trimmed code matches the bandwidth scenario's loop"
+echo "jitter at the trimmed code matches the bandwidth scenario's loop on the DC current"
 spectra=$work/spectra.txt
 rm -f "$spectra"
 jitter=$("$model" --parameters "$parameters" jitter --noise "$noise" --spectra "$spectra" 2>/dev/null); status=$?
 [ $status -eq 0 ] && pass "jitter exits 0" || fail "jitter exits $status"
-for pair in band_n9:band_n9 code_n9:code_n9 kvco_n9_mhz_per_v:kvco_jitter_mhz_per_v bw_low_n9_mhz:bw_jitter_mhz; do
+for pair in band_n9:band_n9 code_n9:code_n9 kvco_n9_mhz_per_v:kvco_jitter_mhz_per_v bw_low_dc_n9_mhz:bw_jitter_mhz; do
   expected=$(sed -n "s/^${pair%%:*} = //p" <<< "$output")
   value=$(sed -n "s/^${pair#*:} = //p" <<< "$jitter")
   if [ -n "$value" ] && [ "$value" = "$expected" ]; then pass "${pair#*:} = $value"; else fail "${pair#*:} is '$value', bandwidth gave '$expected'"; fi

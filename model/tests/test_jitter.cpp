@@ -111,7 +111,8 @@ int main(int argc, char** argv) {
 
   // Shaping by the typical loop
   LinearLoop loop = linear_loop(parameters, ratio, band, code, 0);
-  check::say("typical loop at N = 9, band 6, code 16: " + std::to_string(loop.response.bandwidth_hz / 1e6) + " MHz");
+  check::say("typical loop at N = 9, band 6, code 16: " + std::to_string(loop.dc_response.bandwidth_hz / 1e6) +
+             " MHz on the DC current");
 
   check::say("an input source far below the bandwidth comes out as N^2 times itself");
   check::near(shaped_noise(parameters, loop, NoiseKind::input, 1, f1), ratio * ratio, 0.01, "input at 10 kHz");
@@ -145,7 +146,7 @@ int main(int argc, char** argv) {
   for (double& resistor : slow.filter_r_ohm) resistor *= 10;
   slow.filter_r3_ohm *= 10;
   LinearLoop slow_loop = linear_loop(slow, ratio, band, code, 0);
-  check::near(slow_loop.response.bandwidth_hz, loop.response.bandwidth_hz / 10, 1e-6, "slow loop bandwidth");
+  check::near(slow_loop.dc_response.bandwidth_hz, loop.dc_response.bandwidth_hz / 10, 1e-6, "slow loop bandwidth");
   check::near(shaped_noise(slow, slow_loop, NoiseKind::oscillator, 1, f2), 1, 0.01, "oscillator at 31.25 MHz");
   const double rising = 1e-28;
   JitterEstimate oscillator = jitter_estimate(

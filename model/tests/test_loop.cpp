@@ -1,6 +1,10 @@
 // Analog blocks and the loop with fixed controls
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <string>
+#include <utility>
 
 #include "check.hpp"
 #include "hualock/model.hpp"
@@ -9,6 +13,12 @@
 using namespace hualock;
 
 namespace {
+
+std::string nanoseconds(double seconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.0f ns", seconds * 1e9);
+  return text;
+}
 
 std::unique_ptr<Logic> fixed(int ratio, int band, int code, int lock_rise = 1 << 30) {
   return std::make_unique<FixedLogic>(ratio, band, code, 0, 20, lock_rise, 1 << 30);
@@ -91,32 +101,6 @@ int main(int argc, char** argv) {
                 "a steeper table adds charge of the offset's sign");
   }
 
-  check::say("small-signal pump gain at the balance point");
-  {
-    // With equal up and down currents and ideal tables the charge per cycle is the DC current times the
-    // offset from the skew, so the gain is that current; tables twice the ideal charge double it.
-    Parameters q = parameters;
-    q.pump_down_a = q.pump_up_a;
-    const double vb = q.pump_charge_v;
-    for (std::size_t k = 0; k < q.pump_charge_offset_s.size(); ++k) {
-      q.pump_charge_low_c[k] = pump_ideal_charge(q, 16, 0, vb, q.pump_charge_offset_s[k]);
-      q.pump_charge_high_c[k] = pump_ideal_charge(q, 16, 3, vb, q.pump_charge_offset_s[k]);
-    }
-    check::near(pump_small_signal_current(q, 16, 0, vb), pump_up_current(q, 16, 0, vb), 1e-6,
-                "ideal tables give the DC current at code 16, step 0");
-    check::near(pump_small_signal_current(q, 23, 3, 0.6), pump_up_current(q, 23, 3, 0.6), 1e-6,
-                "and at code 23, step 3");
-    for (std::size_t k = 0; k < q.pump_charge_offset_s.size(); ++k) {
-      q.pump_charge_low_c[k] *= 2;
-      q.pump_charge_high_c[k] *= 2;
-    }
-    check::near(pump_small_signal_current(q, 16, 0, vb), 2 * pump_up_current(q, 16, 0, vb), 1e-6,
-                "tables of twice the ideal charge double it");
-    LinearLoop doubled = linear_loop(q, 9, 6, 16, 0);
-    check::that(doubled.near_lock.bandwidth_hz > 1.5 * doubled.response.bandwidth_hz,
-                "twice the small-signal gain widens the near-lock bandwidth");
-  }
-
   check::say("tuning curve interpolation, held outside the grid");
   check::near(oscillator_frequency(parameters, 6, 0.35), 506.5e6, 1e-12, "band 6 at 0.35 V");
   check::near(oscillator_frequency(parameters, 6, 0.1), 484e6, 1e-12, "band 6 below the grid");
@@ -137,6 +121,33 @@ int main(int argc, char** argv) {
   check::that(thrown, "p2 with ext is refused");
   check::that(control_word(Mode::fixed_high, 9) == 0x0e && control_word(Mode::automatic, 6, true) == 0x10,
               "CTRL words for fixed high at N = 9 and a restart at N = 6");
+
+  // Ring start from bias_en, with the bias ahead and behind
+  check::say("the ring starts at the later of its own start and the bias's from bias_en");
+  for (auto [bias, ring] : {std::pair{40e-9, 250e-9}, std::pair{300e-9, 100e-9}}) {
+    Parameters timed = parameters;
+    timed.bias_start_s = bias;
+    timed.ring_start_s = ring;
+    double ready = std::max(bias, ring);
+    std::string name = "bias " + nanoseconds(bias) + ", ring " + nanoseconds(ring) + ": ";
+    Loop start(timed, fixed(9, 6, 9));
+    start.set_reset(false);
+    start.run_until(ready - 1e-9);
+    check::that(start.oscillator_hz() == 0, name + "ring off 1 ns before " + nanoseconds(ready));
+    start.run_until(ready + 1e-9);
+    check::that(start.oscillator_hz() > 0, name + "ring running 1 ns after");
+
+    // Wake after a power-down is the same start
+    start.run_until(2e-6);
+    start.set_reset(true);
+    check::that(start.oscillator_hz() == 0, name + "ring off with bias_en low");
+    start.run_until(3e-6);
+    start.set_reset(false);
+    start.run_until(3e-6 + ready - 1e-9);
+    check::that(start.oscillator_hz() == 0, name + "ring still off 1 ns before the start after wake");
+    start.run_until(3e-6 + ready + 1e-9);
+    check::that(start.oscillator_hz() > 0, name + "ring running 1 ns after it");
+  }
 
   // Closed loop at N = 9, band 6, code 9 from preset
   check::say("loop with fixed controls locks at N = 9 from preset");

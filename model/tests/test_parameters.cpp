@@ -87,6 +87,36 @@ int main(int argc, char** argv) {
                "osc_vtune_v: grid must increase");
   expect_error("", "an empty file", "missing");
 
+  check::say("charge-per-cycle tables of any equal length of 5 or more");
+  {
+    std::string fine = replace_line(text, "pump_charge_offset_s",
+                                    "pump_charge_offset_s = -100e-12 -80e-12 -60e-12 -40e-12 -20e-12 0 20e-12 40e-12 60e-12 80e-12 100e-12");
+    fine = replace_line(fine, "pump_charge_low_c", "pump_charge_low_c = -5e-15 -4e-15 -3e-15 -2e-15 -1e-15 0 1e-15 2e-15 3e-15 4e-15 5e-15");
+    fine = replace_line(fine, "pump_charge_high_c", "pump_charge_high_c = -10e-15 -8e-15 -6e-15 -4e-15 -2e-15 0 2e-15 4e-15 6e-15 8e-15 10e-15");
+    Parameters eleven = parse_parameters(fine, "case.params");
+    check::that(eleven.pump_charge_offset_s.size() == 11 && eleven.pump_charge_low_c.size() == 11 &&
+                    eleven.pump_charge_high_c.size() == 11,
+                "an 11-point table loads");
+    check::near(eleven.pump_charge_high_c[10], 10e-15, 0, "its last step 3 charge");
+
+    std::string five = replace_line(text, "pump_charge_offset_s", "pump_charge_offset_s = -90e-12 -45e-12 0 45e-12 90e-12");
+    five = replace_line(five, "pump_charge_low_c", "pump_charge_low_c = -2e-15 -1e-15 0 1e-15 2e-15");
+    five = replace_line(five, "pump_charge_high_c", "pump_charge_high_c = -8e-15 -4e-15 0 4e-15 8e-15");
+    check::that(parse_parameters(five, "case.params").pump_charge_offset_s.size() == 5, "a 5-point table loads");
+
+    std::string four = replace_line(five, "pump_charge_offset_s", "pump_charge_offset_s = -90e-12 -45e-12 0 45e-12");
+    expect_error(four, "a table of four offsets", "pump_charge_offset_s: expected 5 or more values, got 4");
+    expect_error(replace_line(fine, "pump_charge_high_c", "pump_charge_high_c = -8e-15 -6e-15 -4e-15 -2e-15 0 2e-15 4e-15 6e-15 8e-15 10e-15"),
+                 "one step 3 charge fewer", "case.params:" + std::to_string(line_of(fine, "pump_charge_high_c")) +
+                                                ": pump_charge_high_c: 10 values against 11 in pump_charge_offset_s");
+    expect_error(replace_line(text, "pump_charge_low_c", "pump_charge_low_c = -3e-15 -2e-15 -1e-15 0 1e-15 2e-15 3e-15 4e-15 5e-15 6e-15"),
+                 "one step 0 charge more", "pump_charge_low_c: 10 values against 9 in pump_charge_offset_s");
+    expect_error(replace_line(five, "pump_charge_offset_s", "pump_charge_offset_s = -90e-12 0 -45e-12 45e-12 90e-12"),
+                 "offsets out of order", "pump_charge_offset_s: grid must increase");
+    expect_error(replace_line(five, "pump_charge_offset_s", "pump_charge_offset_s = -90e-12 -45e-12 0 0 90e-12"),
+                 "an offset repeated", "pump_charge_offset_s: grid must increase");
+  }
+
   check::say("a missing parameter file fails");
   std::string message;
   try {

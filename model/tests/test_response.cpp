@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <complex>
+#include <string>
 
 #include "check.hpp"
 #include "hualock/model.hpp"
@@ -69,11 +70,18 @@ int main(int argc, char** argv) {
   parameters.filter_r3_ohm = 1e-6;
   const int ratio = 9, band = 6, code = 9;
   LinearLoop loop = linear_loop(parameters, ratio, band, code, 0);
-  double gain = loop.pump_current_a * loop.oscillator_gain_hz_per_v / ratio;
-  double wn = std::sqrt(gain / parameters.filter_c1_f);
-  double damping = gain * parameters.filter_r_ohm[0] / (2 * wn);
-  check::near(loop.response.bandwidth_hz, analytic_bandwidth(wn / (2 * M_PI), damping), 1e-4, "-3 dB frequency");
-  check::near(loop.response.peaking_db, analytic_peaking_db(damping), 1e-3, "peaking in dB");
+  for (bool dc : {true, false}) {
+    double current = dc ? loop.pump_current_a : loop.pump_small_signal_a;
+    const LoopResponse& response = dc ? loop.dc_response : loop.response;
+    std::string name = dc ? " on the DC current" : " on the small-signal gain";
+    double gain = current * loop.oscillator_gain_hz_per_v / ratio;
+    double wn = std::sqrt(gain / parameters.filter_c1_f);
+    double damping = gain * parameters.filter_r_ohm[0] / (2 * wn);
+    check::near(response.bandwidth_hz, analytic_bandwidth(wn / (2 * M_PI), damping), 1e-4, "-3 dB frequency" + name);
+    check::near(response.peaking_db, analytic_peaking_db(damping), 1e-3, "peaking in dB" + name);
+  }
+  check::that(std::fabs(loop.pump_small_signal_a / loop.pump_current_a - 1) > 0.05,
+              "the typical tables' small-signal gain differs from the DC current by more than 5%");
 
   // Lock point of the hand-made tuning curve: band 6 runs 484 to 754 MHz straight over 0.3 to 0.9 V
   check::say("lock point of band 6 at N = 9");

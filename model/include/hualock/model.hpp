@@ -43,7 +43,8 @@ struct Parameters {
   std::vector<double> pump_step_gain;   // current at step 0..3 over step 0
   double pump_leak_a = 0;               // leakage with hold high, drawn from vctrl as a magnitude
   double pump_charge_v = 0;             // vctrl of the charge-per-cycle bench, at code 16
-  std::vector<double> pump_charge_offset_s;  // its phase offsets, feedback minus reference at the PFD pins
+  // Charge-per-cycle table, five or more points of equal count in each list
+  std::vector<double> pump_charge_offset_s;  // phase offsets, feedback minus reference at the PFD pins, increasing
   std::vector<double> pump_charge_low_c;     // net charge into vctrl per reference cycle there, step 0
   std::vector<double> pump_charge_high_c;    // the same in step 3
 
@@ -65,8 +66,9 @@ struct Parameters {
   double osc_input_f = 0;
 
   double div_delay_s = 0;
-  double bias_start_s = 0;
-  double ring_start_s = 0;
+  double bias_start_s = 0;              // bias_en rising to the bias, and so the pump, ready
+  double ring_start_s = 0;              // bias_en rising, with the ring enabled with it from zero, to the ring
+                                        // within 0.5% of its settled frequency
 };
 
 // Read a parameter file. Every key must be there exactly once with the right count of finite numbers.
@@ -95,15 +97,23 @@ double pump_ideal_charge(const Parameters& parameters, int code, int step, doubl
 // Charge in C that the pump delivers in one comparison beyond pump_ideal_charge. The bench measures the
 // charge per cycle at code 16 in step 0 and step 3; less the ideal charge, that gives the excess at two pump
 // currents. The excess grows less than in proportion to the current, so it is taken linear in the current
-// through those two points, and in proportion to it below the first. Outside the bench's offsets it is held
-// at its end values, so that a wide pulse adds its DC current alone.
+// through those two points, and in proportion to it below the first. Between the bench's offsets it is
+// interpolated linearly. Beyond the first and last offsets it is held at its value there, never extrapolated,
+// so that a wider pulse adds only its DC current. Throws ModelError for a table that is not five or more
+// increasing offsets with a charge at each.
 double pump_excess_charge(const Parameters& parameters, int code, int step, double volts, double offset_s);
 
 // Net charge per comparison in C: pump_ideal_charge plus pump_excess_charge.
 double pump_charge_per_cycle(const Parameters& parameters, int code, int step, double volts, double offset_s);
 
-// Small-signal pump gain in A (C per second of phase offset): the slope of pump_charge_per_cycle over
-// plus and minus 10 ps around the offset where it is zero, which is where the loop settles.
+// Span either side of the balance point over which the small-signal gain is fitted, and its fewest points
+constexpr double near_lock_span_s = 100e-12;
+constexpr std::size_t near_lock_points = 3;
+
+// Small-signal pump gain in A (C per second of phase offset) near lock: the least-squares slope of
+// pump_charge_per_cycle at the bench's own offsets within near_lock_span_s of the balance point, the offset
+// where the charge is zero and where the loop settles. Throws ModelError when fewer than near_lock_points
+// offsets lie there, when the charge has no zero within a reference period, or for a bad table.
 double pump_small_signal_current(const Parameters& parameters, int code, int step, double volts);
 
 // Ring frequency in Hz of a band at a control voltage.
@@ -165,10 +175,10 @@ struct LinearLoop {
   int ratio = 0, band = 0, code = 0, step = 0;
   double lock_voltage_v = 0;
   double oscillator_gain_hz_per_v = 0;
-  double pump_current_a = 0;      // mean of up and down at the lock voltage
-  LoopResponse response;
+  double pump_current_a = 0;      // mean of the up and down DC currents at the lock voltage
   double pump_small_signal_a = 0; // pump_small_signal_current at the lock voltage
-  LoopResponse near_lock;         // the same loop with that gain in place of the DC current
+  LoopResponse response;          // with the small-signal gain, as the bandwidth and peaking rows take it
+  LoopResponse dc_response;       // the same loop with the DC current in its place
 };
 
 // Linear loop at the lock point of a band, at a pump code and gain step.
@@ -238,7 +248,7 @@ struct JitterEstimate {
 };
 
 // Shape every source by the linear loop at the lock point of a band, code and gain step, and integrate
-// over the jitter band. Throws ModelError when the band leaves the noise grid or nothing is integrated.
+// over the jitter band. The loop takes the pump's DC current, as in LinearLoop::dc_response. Throws ModelError when the band leaves the noise grid or nothing is integrated.
 JitterEstimate jitter_estimate(const NoiseSources& noise, const Parameters& parameters, int ratio, int band,
                                int code, int step);
 

@@ -10,11 +10,11 @@ benches measure at one corner, read from a parameter file.
 |---|---|
 | Reference | 62.5 MHz rising and falling edges on a grid with a chosen start phase. It can stop after its present cycle, return on its grid at any phase, or step its phase. |
 | PFD | Up and down set by the reference and feedback edges (feedback delayed by the measured skew) and reset together after the measured reset pulse. `early` and `late` are sampled one window after the reference and feedback edges. `miss` samples a down pulse still set at the next feedback edge while lock is high, after the measured delay less one reference period. |
-| Pump | Up and down currents of the code and gain step at the present vctrl, interpolated on the measured curves and held at their end values outside them, except that the down source stops at 0 V and the up source at the supply. `hold`, or the PFD's `miss` through the top level's OR gate, turns both off, and `test` turns the up source on and overrides both. The magnitude of the measured leakage is drawn from vctrl while the pump is held. |
+| Pump | Up and down currents of the code and gain step at the present vctrl, interpolated on the measured curves and held at their end values outside them, except that the down source stops at 0 V and the up source at the supply. At each PFD reset the measured charge beyond those DC currents is put onto vctrl (see "Charge per cycle"). `hold`, or the PFD's `miss` through the top level's OR gate, turns both off, and `test` turns the up source on and overrides both. The magnitude of the measured leakage is drawn from vctrl while the pump is held. |
 | Filter | C2 on vctrl, R of the gain step to C1, R3 to vtune with C3 and the ring's input. Under `preset` the C1 node goes to VP through Rp. Between events the network advances by its exact solution for a constant pump current. |
 | Oscillator | Phase integrates the tuning curve of the present band at vtune, interpolated linearly and held at the end values outside the grid. Its own edges drive `ckosc`. |
 | Divider | One feedback edge every N oscillator periods, after the measured delay, with N decoded from the logic's `divider` output. |
-| Bias | The pump starts after the bias start time from `bias_en`, and the ring after the ring start time on top. |
+| Bias and ring start | `bias_en` enables the bias and the ring together. The pump starts the bias start time after `bias_en` rises, and the ring starts at its settled frequency the ring start time after it, or with the bias if the bias is later. A wake from power-down is the same start. |
 
 The pump current is taken at the start of each interval, so intervals are cut to 50 ps while a pump pulse
 flows and to 2 ns otherwise. The register port runs at a 50 MHz `pclk`.
@@ -57,7 +57,8 @@ unsigned status = loop.read_register(hualock::STATUS);
 | `lock`, `band`, `code`, `gain_step`, `outputs` | Logic outputs now |
 | `vctrl`, `vzero`, `vtune`, `oscillator_hz`, `phase_error` | Analog state now (V, Hz, s) |
 | `lock_edges`, `output_changes`, `on_phase_error` | Records of lock, of every output change and of each paired reference and feedback edge |
-| `linear_loop(parameters, ratio, band, code, step)` | Bandwidth and peaking at the lock point of a band |
+| `linear_loop(parameters, ratio, band, code, step)` | Bandwidth and peaking at the lock point of a band, on the pump's small-signal gain near lock (`response`) and on its DC current (`dc_response`) |
+| `pump_charge_per_cycle`, `pump_excess_charge`, `pump_small_signal_current` | The pump's charge per comparison at a code, step, vctrl and phase offset, its share beyond the DC currents, and its small-signal gain near lock |
 | `cold_start_case`, `relock_case`, `phase_step` | The scenarios of the command line, one case each |
 | `load_noise(path)` | Read and check a noise file |
 | `jitter_estimate(noise, parameters, ratio, band, code, step)` | Jitter of each source and of their sum in the linear loop at the lock point of a band |
@@ -78,29 +79,33 @@ line exit with 2.
 |---|---|
 | `cold-start` | `cold_lock_us`, the worst of N = 6 to 9 and eight reference start phases, and for each N `cold_lock_nN_us`, `band_nN`, `code_nN` and `trim_diff_nN` (the trim's count difference, from the run at phase 0) |
 | `relock` | `relock_us`, the worst of N = 6 to 9 and 16 return phases, and `relock_nN_us` |
-| `bandwidth` | `band_n6`, `code_n6`, `band_n9`, `code_n9` and for N = 6 and 9 `bw_low_nN_mhz`, `peaking_low_nN_db`, `bw_high_nN_mhz`, `peaking_high_nN_db`, with `vlock_nN_v` and `kvco_nN_mhz_per_v` |
+| `bandwidth` | `band_n6`, `code_n6`, `band_n9`, `code_n9` and for N = 6 and 9 `bw_low_nN_mhz`, `peaking_low_nN_db`, `bw_high_nN_mhz`, `peaking_high_nN_db`, with `vlock_nN_v`, `kvco_nN_mhz_per_v`, the small-signal gain over the DC current `pump_gain_near_lock_low_nN` and `pump_gain_near_lock_high_nN`, and the same loops on the DC current `bw_low_dc_nN_mhz`, `peaking_low_dc_nN_db`, `bw_high_dc_nN_mhz` and `peaking_high_dc_nN_db` |
 | `all` | The three above |
-| `linear` | `--ratio N --band B --code C` prints `vlock_v`, `kvco_mhz_per_v`, `bw_low_mhz`, `peaking_low_db`, `bw_high_mhz` and `peaking_high_db` of the linear loop at that band and code. A band that cannot reach N times the reference is a failed run. |
+| `linear` | `--ratio N --band B --code C` prints the figures of `bandwidth` for the linear loop at that band and code, without the `_nN` in their names: `vlock_v`, `kvco_mhz_per_v`, `bw_low_mhz`, `peaking_low_db`, `bw_high_mhz`, `peaking_high_db`, `pump_gain_near_lock_low`, `pump_gain_near_lock_high`, `bw_low_dc_mhz`, `peaking_low_dc_db`, `bw_high_dc_mhz` and `peaking_high_dc_db`. A band that cannot reach N times the reference is a failed run. |
 | `phase-step` | `--gain low\|high --ratio N --band B --code C --trace FILE [--step-deg 30] [--after-us 4]` writes one line `time_s error_s` per reference edge (feedback edge minus reference edge), and prints `step_time_s` |
 | `jitter` | `--noise FILE [--ratio 9] [--spectra FILE]` prints `band_nN`, `code_nN`, `kvco_jitter_mhz_per_v`, `bw_jitter_mhz`, `jitter_ps` and for each source `jitter_<name>_ps` and `jitter_<name>_pct`. `--spectra` writes the shaped output phase noise of each source and the total. |
 | `benchmark` | `simulated_us_per_cpu_s` over 200 us of a cold start at N = 9, from the process's own CPU time |
 
 The figures are defined as follows.
 
-- Cold start runs 16 us from the release of reset with the bias off. The figure is the last rising edge of
-  lock, and lock must then stay high for 2 us to the end of the run.
+- Cold start runs 16 us from the release of reset with the bias and the ring off. The figure is the last
+  rising edge of lock, and lock must then stay high for 2 us to the end of the run.
 - Relock starts from a cold start that has held lock for 2 us. The reference stops after its present cycle
   for 2 us and returns on its old grid at the return phase. The figure runs from the first returning edge
   to the last rising edge of lock, which must then stay high for 2 us. The run fails if lock never fell or
   the band or code changed.
 - Bandwidth and peaking come from the closed-loop transfer from reference phase to output phase, at the
   band and code that the model's own trim chose in the cold start at phase 0, the oscillator gain at the
-  lock point of that band and the mean of the up and down currents there, at gain step 0 (low) and 3 (high).
+  lock point of that band and the pump's small-signal gain near lock there, at gain step 0 (low) and 3
+  (high). The `_dc` figures are the same loops with the mean of the up and down DC currents in place of the
+  small-signal gain. The trim itself counts with the test current, so it sets the DC loop, not the
+  small-signal one.
 - The linear loop takes the band and code from the command line instead of a trim, so you can run a code
   trimmed on one parameter file against another, for example one measured at the other temperature
   extreme.
 - Jitter is the rms time jitter of the output clock from 10 kHz to 31.25 MHz, at the band and code that the
-  model's own trim chose in the cold start at phase 0 and at gain step 0, where the loop sits in lock. Each
+  model's own trim chose in the cold start at phase 0 and at gain step 0, where the loop sits in lock, with
+  the pump's DC current (`bw_jitter_mhz` is that loop's bandwidth, equal to `bw_low_dc_nN_mhz`). Each
   source is shaped by the loop as given under "Noise file" and integrated on 200 points a decade, and its
   share is its part of the total variance. The figure is an estimate, because ngspice has no periodic noise
   analysis and its devices are silent in a transient, so the sources come from the ring's impulse
@@ -122,6 +127,9 @@ the model with a message that names the file, the line and the key.
 | `pump_bit_a` | 5 | Up current of codes 1, 2, 4, 8 and 16 alone at step 0 and 0.6 V |
 | `pump_step_gain` | 4 | Current at steps 0 to 3 over step 0, the first being 1 |
 | `pump_leak_a` | 1 | Output leakage with hold high, drawn from vctrl whatever its sign |
+| `pump_charge_v` | 1 | vctrl held by the charge-per-cycle bench, at code 16 |
+| `pump_charge_offset_s` | 5 or more | Phase offsets of that bench (feedback minus reference at the PFD's pins), increasing |
+| `pump_charge_low_c`, `pump_charge_high_c` | as many as the offsets | Net charge into vctrl per reference cycle at each offset, in step 0 and step 3 |
 | `filter_r_ohm` | 4 | Zero resistor at steps 0 to 3 |
 | `filter_c1_f`, `filter_c2_f`, `filter_r3_ohm`, `filter_c3_f` | 1 each | Filter elements |
 | `filter_vp_v`, `filter_rp_ohm` | 1 each | Preset voltage and the resistance of its path |
@@ -131,10 +139,28 @@ the model with a message that names the file, the line and the key.
 | `osc_vtune_v` | 7 | Control-voltage grid of the tuning curves, increasing |
 | `osc_band0_hz` to `osc_band7_hz` | 7 each | Ring frequency of each band on that grid |
 | `osc_input_f` | 1 | Ring's vtune input capacitance, added to C3 |
-| `div_delay_s`, `bias_start_s`, `ring_start_s` | 1 each | Divider delay, bias start and ring start |
+| `div_delay_s` | 1 | Divider delay |
+| `bias_start_s` | 1 | From the rise of `bias_en` to the bias, and so the pump, ready |
+| `ring_start_s` | 1 | From the joint rise of the bias and ring enables (`bias_en`), both from zero, to the ring within 0.5% of its settled frequency |
 
 The pump current is the sum of `pump_bit_a` over the set bits of the code, times the step gain, times the
 up (or down) curve at vctrl over the up curve at 0.6 V.
+
+## Charge per cycle
+
+The ideal PFD's charge per comparison is the up current times the up pulse less the down current times the
+down pulse, each pulse being the reset pulse plus the lead of its side. The bench's tables less that ideal
+charge at code 16 give the excess charge in step 0 and step 3. The model takes the excess linear in the
+pump's total current through those two points and in proportion to it below the first, and interpolates it
+linearly between the bench's offsets. Beyond the first and the last offset the excess is held at its value
+there and never extrapolated, so a wider pulse adds its DC current alone.
+
+The small-signal gain near lock is the least-squares slope of the whole charge per cycle (ideal plus excess,
+at the code, step and vctrl of the loop) against the offset, fitted at the bench's own offsets within 100 ps
+of the balance point, the offset where the charge is zero and where the loop settles. At least 3 offsets
+must lie there, or the linear loop stops with an error. A table of 9 points at 45 ps leaves 4 or 5 of them,
+and one of 11 points at 20 ps over -100 to +100 ps leaves 9 to 11. The three lists must have the same length
+and the offsets must increase, or the parameter file is refused.
 
 ## Noise file
 
