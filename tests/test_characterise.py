@@ -571,7 +571,8 @@ def run_temperature(tmp_path, monkeypatch, capsys, extremes, cases):
 
 def linear_case(band, code, low, high):
     return {"band": band, "code": code, "vlock_v": 0.5, "kvco_mhz_per_v": 300, "bw_low_mhz": low,
-            "peaking_low_db": 0.9, "bw_high_mhz": high, "peaking_high_db": 1.0}
+            "peaking_low_db": 0.9, "bw_high_mhz": high, "peaking_high_db": 1.0, "bw_low_dc_mhz": low / 1.05,
+            "peaking_low_dc_db": 0.8, "bw_high_dc_mhz": high / 1.05, "peaking_high_dc_db": 0.9}
 
 
 def test_temperature_prints_every_case_then_fails_on_the_unmet(tmp_path, monkeypatch, capsys):

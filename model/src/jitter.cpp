@@ -184,7 +184,7 @@ double shaped_noise(const Parameters& parameters, const LinearLoop& loop, NoiseK
   double kvco = loop.oscillator_gain_hz_per_v;
   std::complex<double> impedance = filter_impedance(parameters, loop.step, omega);
   std::complex<double> gain =
-      loop.pump_current_a * kvco / loop.ratio * impedance / std::complex<double>(0, omega);
+      loop.pump_small_signal_a * kvco / loop.ratio * impedance / std::complex<double>(0, omega);
   double suppression = std::norm(1.0 / (1.0 + gain));
   switch (kind) {
     case NoiseKind::oscillator: return density * suppression;

@@ -314,7 +314,7 @@ int jitter_command(const Parameters& parameters, const Options& options) {
   }
 
   emit("kvco_jitter_mhz_per_v", estimate.loop.oscillator_gain_hz_per_v / 1e6);
-  emit("bw_jitter_mhz", estimate.loop.dc_response.bandwidth_hz / 1e6);
+  emit("bw_jitter_mhz", estimate.loop.response.bandwidth_hz / 1e6);
   emit("jitter_ps", estimate.jitter_s * 1e12);
   for (const SourceJitter& source : estimate.sources) {
     emit("jitter_" + source.name + "_ps", source.jitter_s * 1e12);

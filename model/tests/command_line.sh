@@ -103,7 +103,7 @@ spectra=$work/spectra.txt
 rm -f "$spectra"
 jitter=$("$model" --parameters "$parameters" jitter --noise "$noise" --spectra "$spectra" 2>/dev/null); status=$?
 [ $status -eq 0 ] && pass "jitter exits 0" || fail "jitter exits $status"
-for pair in band_n9:band_n9 code_n9:code_n9 kvco_n9_mhz_per_v:kvco_jitter_mhz_per_v bw_low_dc_n9_mhz:bw_jitter_mhz; do
+for pair in band_n9:band_n9 code_n9:code_n9 kvco_n9_mhz_per_v:kvco_jitter_mhz_per_v bw_low_n9_mhz:bw_jitter_mhz; do
   expected=$(sed -n "s/^${pair%%:*} = //p" <<< "$output")
   value=$(sed -n "s/^${pair#*:} = //p" <<< "$jitter")
   if [ -n "$value" ] && [ "$value" = "$expected" ]; then pass "${pair#*:} = $value"; else fail "${pair#*:} is '$value', bandwidth gave '$expected'"; fi

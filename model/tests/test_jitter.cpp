@@ -111,8 +111,8 @@ int main(int argc, char** argv) {
 
   // Shaping by the typical loop
   LinearLoop loop = linear_loop(parameters, ratio, band, code, 0);
-  check::say("typical loop at N = 9, band 6, code 16: " + std::to_string(loop.dc_response.bandwidth_hz / 1e6) +
-             " MHz on the DC current");
+  check::say("typical loop at N = 9, band 6, code 16: " + std::to_string(loop.response.bandwidth_hz / 1e6) +
+             " MHz on the pump's small-signal gain");
 
   check::say("an input source far below the bandwidth comes out as N^2 times itself");
   check::near(shaped_noise(parameters, loop, NoiseKind::input, 1, f1), ratio * ratio, 0.01, "input at 10 kHz");
@@ -127,7 +127,7 @@ int main(int argc, char** argv) {
   {
     const double f = 1e6, density = 1e-15, current = 1e-24;
     double kvco = 450e6;                  // band 6 runs straight from 484 to 754 MHz over 0.3 to 0.9 V
-    double pump = 0.5 * (25.02e-6 + 25.22e-6);
+    double pump = loop.pump_small_signal_a;
     std::complex<double> z = hand_impedance(parameters, f);
     std::complex<double> gain = pump * kvco * z / std::complex<double>(0, 2 * M_PI * f * ratio);
     double suppression = 1 / std::norm(1.0 + gain);
@@ -143,10 +143,12 @@ int main(int argc, char** argv) {
   check::say("an oscillator source far above the bandwidth comes out as itself");
   Parameters slow = parameters;
   for (double& bit : slow.pump_bit_a) bit /= 100;
+  for (auto* table : {&slow.pump_charge_low_c, &slow.pump_charge_high_c})
+    for (double& charge : *table) charge /= 100;
   for (double& resistor : slow.filter_r_ohm) resistor *= 10;
   slow.filter_r3_ohm *= 10;
   LinearLoop slow_loop = linear_loop(slow, ratio, band, code, 0);
-  check::near(slow_loop.dc_response.bandwidth_hz, loop.dc_response.bandwidth_hz / 10, 1e-6, "slow loop bandwidth");
+  check::near(slow_loop.response.bandwidth_hz, loop.response.bandwidth_hz / 10, 1e-6, "slow loop bandwidth");
   check::near(shaped_noise(slow, slow_loop, NoiseKind::oscillator, 1, f2), 1, 0.01, "oscillator at 31.25 MHz");
   const double rising = 1e-28;
   JitterEstimate oscillator = jitter_estimate(
