@@ -34,8 +34,13 @@ KICK_WIDTH = 10e-12
 KICK_RAMP = 2e-12
 KICK_SPACING = 10
 LEAD_CYCLES = 2
-SETTLE_CYCLES = 6
-WINDOW_EDGES = 3
+
+# Each kick's step is read between straight lines fitted to the phase difference before and after it, so
+# that a drift after the kick (at ff the band plates' weak holds, over tens of nanoseconds) goes into the
+# after-line's slope and not into the step. The fits leave out the two cycles next to a kick, in which
+# the ring's own amplitude settles.
+GUARD_CYCLES = 2
+FIT_EDGES = 4
 
 # Every one of the eight ring nodes has its own devices with the same sensitivity and noise, shifted in
 # phase, so the phase noise of p0 is taken eight times.
@@ -145,37 +150,59 @@ def edge_offsets(kicked, quiet, period):
     return offsets
 
 
-def kick_response(kicked, quiet, window, period, following=None, settle=SETTLE_CYCLES, count=WINDOW_EDGES):
+def increasing_edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"the {name} ring's edges are not finite times in increasing order")
+    return edges
+
+
+def fitted_line(times, offsets, centre):
+    """Value at the centre and slope per second of the straight line through the offsets."""
+    slope, value = np.polyfit(times - centre, offsets, 1)
+    return value, slope
+
+
+def kick_response(kicked, quiet, window, period, previous=None, following=None, guard=GUARD_CYCLES,
+                  reach=KICK_SPACING, least=FIT_EDGES):
     """Advance of the kicked ring over the quiet one across a kick, the kick's phase and the drift after it.
 
-    The offset of the kicked ring's edges from the quiet ring's is averaged over the `count` edges before
-    the kick and over `count` edges from `settle` periods after it, which must come before the next kick.
-    The advance, in seconds, is positive when the kick brings the edges earlier. The phase, in cycles, is
-    the kick's centre after p0's last rising edge of the unkicked waveform. The drift is the change of the
-    offset per edge over the edges after the kick.
+    A straight line is fitted to the offset of the kicked ring's edges from the quiet ring's on each side of
+    the kick, from `guard` periods off the kick to `reach` periods from it or to the neighbouring kick's
+    window (`previous` is the end of the kick before, `following` the start of the kick after), and both
+    lines are taken at the kick's centre. The advance, in seconds, is positive when the kick brings the
+    edges earlier. The phase, in cycles, is the kick's centre after p0's last rising edge of the unkicked
+    waveform. The drift is the after-line's slope in seconds per cycle.
     """
-    kicked = np.asarray(kicked, dtype=float)
-    quiet = np.asarray(quiet, dtype=float)
+    kicked = increasing_edges(kicked, "kicked")
+    quiet = increasing_edges(quiet, "quiet")
     start, stop = window
-    before = kicked[kicked < start][-count:]
-    after = kicked[kicked > stop + settle * period][:count]
-    if before.size < count:
-        raise MeasureError(f"fewer than {count} edges before the kick at {start:.4e} s")
-    if after.size < count:
-        raise MeasureError(f"fewer than {count} edges after the kick at {start:.4e} s")
-    if following is not None and after[-1] >= following:
-        raise MeasureError(f"the kick at {start:.4e} s is read into the next kick")
-    offset_before = edge_offsets(before, quiet, period).mean()
-    offsets = edge_offsets(after, quiet, period)
-    offset_after = offsets.mean()
-
     centre = (start + stop) / 2
+
+    # take the edges on each side, clear of both kicks
+    earliest = start - reach * period
+    if previous is not None:
+        earliest = max(earliest, previous + guard * period)
+    latest = stop + reach * period
+    if following is not None:
+        latest = min(latest, following)
+    before = kicked[(kicked > earliest) & (kicked < start)]
+    after = kicked[(kicked > stop + guard * period) & (kicked < latest)]
+    if before.size < least:
+        raise MeasureError(f"{before.size} edges before the kick at {start:.4e} s are too few for a line")
+    if after.size < least:
+        raise MeasureError(f"{after.size} edges after the kick at {start:.4e} s are too few for a line")
+
+    # fit a line to the offsets on each side and take both at the kick
+    offset_before, _ = fitted_line(before, edge_offsets(before, quiet, period), centre)
+    offset_after, slope_after = fitted_line(after, edge_offsets(after, quiet, period), centre)
+
     unkicked = quiet + offset_before
     earlier = unkicked[unkicked <= centre]
     if earlier.size == 0:
         raise MeasureError(f"no edge ahead of the kick at {start:.4e} s")
     phase = ((centre - earlier[-1]) / period) % 1.0
-    return offset_before - offset_after, phase, (offsets[-1] - offsets[0]) / (count - 1)
+    return offset_before - offset_after, phase, slope_after * period
 
 
 def periodic_interpolate(phases, values, at):
@@ -204,8 +231,9 @@ def sensitivity(kicked, quiet, kicks, period):
     largest drift after a kick in seconds per cycle."""
     responses, drift = [], 0.0
     for k, (centre, charge) in enumerate(kicks):
+        previous = kick_window(kicks[k - 1][0])[1] if k > 0 else None
         following = kick_window(kicks[k + 1][0])[0] if k + 1 < len(kicks) else None
-        advance, phase, moving = kick_response(kicked, quiet, kick_window(centre), period, following)
+        advance, phase, moving = kick_response(kicked, quiet, kick_window(centre), period, previous, following)
         responses.append((phase, 2 * math.pi * advance / period / charge, advance, charge))
         drift = max(drift, abs(moving))
     singles = [(phase, h) for phase, h, _, charge in responses if charge == KICK_CHARGE]
@@ -363,7 +391,7 @@ def ring_noise(corner, band, volts, instants=INSTANTS, kicks=KICKS):
     edges = measure.crossings(time, waves["quiet_p0"], half)
     period = settled_period(edges)
     schedule = kick_schedule(edges[-1], period, kicks)
-    stop = schedule[-1][0] + (SETTLE_CYCLES + WINDOW_EDGES + 2) * period
+    stop = schedule[-1][0] + (KICK_SPACING + 1) * period
 
     # kick one copy and read each kick against the quiet one
     time, waves, cpu["isf_kicks"] = kick_run(corner, "isf_kicks", band, volts, schedule, stop, period)

@@ -30,6 +30,18 @@ def shifted(quiet, after, advance):
 
 # Reading one kick
 
+def drifting(quiet, centre, advance, drift, ripple=0.0):
+    """The quiet edges, brought earlier by an advance at a kick and then by a drift in seconds a cycle.
+
+    The first edge after the kick is moved by a ripple as well, as the ring's own settling would.
+    """
+    kicked = quiet.copy()
+    later = kicked > centre
+    kicked[later] -= advance + drift * (kicked[later] - centre) / PERIOD
+    kicked[np.argmax(later)] -= ripple
+    return kicked
+
+
 def test_earlier_edges_give_a_positive_sensitivity():
     quiet = edges()
     centre = 10.3 * PERIOD
@@ -52,6 +64,34 @@ def test_later_edges_give_a_negative_advance():
     assert phase == pytest.approx(0.6, abs=1e-9)
 
 
+def test_drift_after_a_kick_is_not_read_as_its_step():
+    quiet = edges()
+    centre = 20.3 * PERIOD
+    kicked = drifting(quiet, centre, 2e-12, 60e-15, ripple=0.3e-12)
+    advance, phase, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
+    assert advance == pytest.approx(2e-12, rel=1e-6)
+    assert phase == pytest.approx(0.2, abs=1e-9)
+    assert drift == pytest.approx(-60e-15, rel=1e-6)
+
+
+def test_a_later_step_with_drift_reads_with_its_own_sign():
+    quiet = edges()
+    centre = 20.3 * PERIOD
+    kicked = drifting(quiet, centre, -2e-12, 60e-15, ripple=-0.3e-12)
+    advance, _, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
+    assert advance == pytest.approx(-2e-12, rel=1e-6)
+    assert drift == pytest.approx(-60e-15, rel=1e-6)
+
+
+def test_drift_before_a_kick_is_not_read_as_its_step():
+    quiet = edges()
+    centre = 20.3 * PERIOD
+    kicked = drifting(quiet, 8.3 * PERIOD, 0.0, -40e-15)
+    advance, _, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD, previous=8.3 * PERIOD)
+    assert advance == pytest.approx(0, abs=1e-18)
+    assert drift == pytest.approx(40e-15, rel=1e-6)
+
+
 def test_phase_follows_the_kicked_ring_after_earlier_kicks():
     quiet = edges()
     kicked = shifted(quiet, 3 * PERIOD, 0.05 * PERIOD)
@@ -60,27 +100,34 @@ def test_phase_follows_the_kicked_ring_after_earlier_kicks():
     assert phase == pytest.approx(0.05, abs=1e-9)
 
 
-def test_a_shift_before_the_kick_is_not_read_as_the_kick():
+def test_a_shift_at_the_kick_before_is_not_read_as_the_kick():
     quiet = edges()
     centre = 20.3 * PERIOD
     kicked = shifted(quiet, 12 * PERIOD, 2e-12)
-    advance, _, _ = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
+    advance, _, _ = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD, previous=12 * PERIOD)
     assert advance == pytest.approx(0, abs=1e-18)
 
 
-def test_a_shift_after_the_reading_is_not_read_as_the_kick():
+def test_a_shift_at_the_next_kick_is_not_read_as_the_kick():
     quiet = edges()
     centre = 10.3 * PERIOD
     kicked = shifted(quiet, 19.5 * PERIOD, 2e-12)
-    advance, _, _ = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD, following=20.3 * PERIOD)
+    advance, _, _ = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD, following=19.5 * PERIOD)
     assert advance == pytest.approx(0, abs=1e-18)
 
 
-def test_a_reading_that_reaches_the_next_kick_fails():
+def test_too_few_edges_before_the_next_kick_fail():
     quiet = edges()
     centre = 10.3 * PERIOD
     with pytest.raises(MeasureError):
-        isf.kick_response(quiet, quiet, isf.kick_window(centre), PERIOD, following=18.5 * PERIOD)
+        isf.kick_response(quiet, quiet, isf.kick_window(centre), PERIOD, following=15.5 * PERIOD)
+
+
+def test_too_few_edges_after_the_kick_before_fail():
+    quiet = edges()
+    centre = 10.3 * PERIOD
+    with pytest.raises(MeasureError):
+        isf.kick_response(quiet, quiet, isf.kick_window(centre), PERIOD, previous=5.5 * PERIOD)
 
 
 def test_no_edges_after_a_kick_fails():
@@ -104,19 +151,27 @@ def test_rings_out_of_step_fail():
         isf.kick_response(kicked, quiet, isf.kick_window(10.3 * PERIOD), PERIOD)
 
 
-def test_drift_after_a_kick_is_reported():
+def test_garbled_edges_fail():
     quiet = edges()
-    centre = 10.3 * PERIOD
-    kicked = shifted(quiet, centre, 2e-12)
-    kicked[kicked > 17 * PERIOD] -= 10e-15 * (np.arange((kicked > 17 * PERIOD).sum()) + 1)
-    _, _, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
-    assert drift == pytest.approx(-10e-15, rel=1e-6)
+    window = isf.kick_window(20.3 * PERIOD)
+    missing = np.delete(quiet, 24)
+    unordered = quiet.copy()
+    unordered[[24, 25]] = unordered[[25, 24]]
+    broken = quiet.copy()
+    broken[24] = np.nan
+    for kicked, reference in ((quiet, missing), (unordered, quiet), (quiet, unordered), (broken, quiet),
+                              (quiet, broken), (quiet[:, None], quiet)):
+        with pytest.raises(MeasureError):
+            isf.kick_response(kicked, reference, window, PERIOD)
 
 
 # A whole kick sequence
 
 def kicked_edges(quiet, schedule, sensitivity, scale_doubled=1.0, drifts=None):
-    """Edges of a ring that each kick advances by h(phase) q T / 2 pi, drifting by drifts[k] an edge after kick k."""
+    """Edges of a ring that each kick advances by h(phase) q T / 2 pi.
+
+    After kick k the ring drifts by drifts[k] seconds a cycle until the next kick.
+    """
     kicked = quiet.copy()
     for k, (centre, charge) in enumerate(schedule):
         phase = ((centre - kicked[kicked <= centre][-1]) / PERIOD) % 1
@@ -125,7 +180,8 @@ def kicked_edges(quiet, schedule, sensitivity, scale_doubled=1.0, drifts=None):
             advance *= scale_doubled
         kicked[kicked > centre] -= advance
         if drifts and k in drifts:
-            kicked -= drifts[k] * np.clip(np.floor((kicked - centre) / PERIOD), 0, 9)
+            end = schedule[k + 1][0] if k + 1 < len(schedule) else kicked[-1]
+            kicked -= drifts[k] * np.clip(kicked - centre, 0, end - centre) / PERIOD
     return kicked
 
 
@@ -145,6 +201,16 @@ def test_sequence_gives_the_sensitivity_and_linearity():
     assert drift == pytest.approx(0, abs=1e-18)
 
 
+def test_sequence_reads_past_the_drift_after_each_kick():
+    quiet = edges(count=300)
+    schedule = isf.kick_schedule(quiet[5], PERIOD, kicks=8)
+    drifts = {k: 40e-15 * (-1) ** k for k in range(len(schedule))}
+    kicked = kicked_edges(quiet, schedule, shape, drifts=drifts)
+    phases, values, linearity, _ = isf.sensitivity(kicked, quiet, schedule, PERIOD)
+    assert np.allclose(values, [shape(phase) for phase in phases], rtol=1e-4)
+    assert linearity == pytest.approx(1, abs=0.005)
+
+
 def test_sequence_reads_a_doubled_kick_that_is_not_linear():
     quiet = edges(count=300)
     schedule = isf.kick_schedule(quiet[5], PERIOD, kicks=8)
@@ -158,8 +224,9 @@ def test_sequence_reports_the_largest_drift_in_either_order():
     schedule = isf.kick_schedule(quiet[5], PERIOD, kicks=8)
     for drifts in ({2: 3e-15, 5: -8e-15}, {2: -8e-15, 5: 3e-15}):
         kicked = kicked_edges(quiet, schedule, shape, drifts=drifts)
-        _, _, _, drift = isf.sensitivity(kicked, quiet, schedule, PERIOD)
+        phases, values, _, drift = isf.sensitivity(kicked, quiet, schedule, PERIOD)
         assert drift == pytest.approx(8e-15, rel=1e-6)
+        assert np.allclose(values, [shape(phase) for phase in phases], rtol=1e-4)
 
 
 def test_sequence_without_a_doubled_kick_fails():
