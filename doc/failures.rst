@@ -254,6 +254,32 @@ Kick drift with the plate holds
    the share that it adds is not only a measurement error. Open: reading each kick's phase before the plates
    move, or holding the plates through a lower impedance where the ring's load allows it.
 
+Kick steps read with the drift
+   The ISF readout took each kick's phase step from the mean offset of three edges before the kick and three
+   edges from six cycles after it. Every kick also moves the kicked ring's frequency, by an amount that
+   depends on the kick's phase, and the moves add up over the run (the largest drift of the kicked ring
+   against the quiet one after a kick, ``isf_drift_fs_per_cycle``, was 54, 45 and 531 fs a cycle at tt, ss and
+   ff). Some nine cycles of that drift were read as part of each step. Each step is now read between straight
+   lines fitted to the offsets on either side of the kick, from two cycles off the kick to the neighbouring
+   kick, and both lines are taken at the kick's centre, so the drift goes into their slopes. The kick deck is
+   unchanged. On the same waves (``scripts/isf.py --search`` on standalone corners at band 6, 7 and 5 and
+   0.500, 0.456 and 0.542 V on the cells of commit 87bc334, read with the readouts of commits 87bc334 and
+   a053846):
+
+   ======================================= ============== ============== ==============
+   ISF figure, old and new readout         tt             ss             ff
+   ======================================= ============== ============== ==============
+   rms                                     0.81, 0.82     0.91, 0.87     1.26, 0.75
+   mean                                    0.02, 0.17     0.27, 0.18     0.81, 0.18
+   Doubled-kick linearity                  0.993, 0.995   0.994, 0.995   1.038, 1.002
+   Ring at 1 MHz (dBc/Hz)                  -101.6, -101.3 -100.2, -100.6 -98.5, -102.2
+   ======================================= ============== ============== ==============
+
+   The old readout gives the ISF figures of run N within 0.04 at every corner. In the model's jitter scenario
+   on the tt parameter file of the loop budget check (run D), the ring devices' share at tt moves from 3.33
+   to 3.44 ps. At ff the plates' recovery still bends the phase inside a fit, so fits that start one to four
+   cycles after the kick give an rms of 0.74 to 0.77 and a mean of 0.16 to 0.20.
+
 Band 0 above the N = 6 target at VP
    The first flat-bias ring met the 375 MHz row at 0.3 V at every corner, but at ff and -40 C band 0 ran
    411 MHz at VP, above the 367.2 MHz that the band search needs for N = 6, so calibration would fail there.

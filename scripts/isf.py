@@ -35,10 +35,10 @@ KICK_RAMP = 2e-12
 KICK_SPACING = 10
 LEAD_CYCLES = 2
 
-# Each kick's step is read between straight lines fitted to the phase difference before and after it, so
-# that a drift after the kick (at ff the band plates' weak holds, over tens of nanoseconds) goes into the
-# after-line's slope and not into the step. The fits leave out the two cycles next to a kick, in which
-# the ring's own amplitude settles.
+# Every kick also moves the kicked ring's frequency a little, most at ff through the band plates' weak
+# holds, so each step is read between straight lines fitted to the phase difference on either side of it,
+# whose slopes take that drift. The fits leave out the two cycles next to a kick, in which the ring's own
+# amplitude settles.
 GUARD_CYCLES = 2
 FIT_EDGES = 4
 
