@@ -47,11 +47,11 @@ def test_earlier_edges_give_a_positive_sensitivity():
     centre = 10.3 * PERIOD
     kicked = shifted(quiet, centre, 2e-12)
     advance, phase, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
-    assert advance == pytest.approx(2e-12, rel=1e-9)
+    assert advance == pytest.approx(2e-12, rel=1e-9, abs=0)
     assert phase == pytest.approx(0.2, abs=1e-9)
     assert drift == pytest.approx(0, abs=1e-18)
     h = 2 * math.pi * advance / PERIOD / CHARGE
-    assert h == pytest.approx(2 * math.pi * (2e-12 / PERIOD) / CHARGE)
+    assert h == pytest.approx(2 * math.pi * (2e-12 / PERIOD) / CHARGE, rel=1e-9)
     assert h > 0
 
 
@@ -60,7 +60,7 @@ def test_later_edges_give_a_negative_advance():
     centre = 10.7 * PERIOD
     kicked = shifted(quiet, centre, -1.5e-12)
     advance, phase, _ = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
-    assert advance == pytest.approx(-1.5e-12, rel=1e-9)
+    assert advance == pytest.approx(-1.5e-12, rel=1e-9, abs=0)
     assert phase == pytest.approx(0.6, abs=1e-9)
 
 
@@ -69,9 +69,9 @@ def test_drift_after_a_kick_is_not_read_as_its_step():
     centre = 20.3 * PERIOD
     kicked = drifting(quiet, centre, 2e-12, 60e-15, ripple=0.3e-12)
     advance, phase, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
-    assert advance == pytest.approx(2e-12, rel=1e-6)
+    assert advance == pytest.approx(2e-12, rel=1e-4, abs=0)
     assert phase == pytest.approx(0.2, abs=1e-9)
-    assert drift == pytest.approx(-60e-15, rel=1e-6)
+    assert drift == pytest.approx(-60e-15, rel=1e-3, abs=0)
 
 
 def test_a_later_step_with_drift_reads_with_its_own_sign():
@@ -79,8 +79,8 @@ def test_a_later_step_with_drift_reads_with_its_own_sign():
     centre = 20.3 * PERIOD
     kicked = drifting(quiet, centre, -2e-12, 60e-15, ripple=-0.3e-12)
     advance, _, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD)
-    assert advance == pytest.approx(-2e-12, rel=1e-6)
-    assert drift == pytest.approx(-60e-15, rel=1e-6)
+    assert advance == pytest.approx(-2e-12, rel=1e-4, abs=0)
+    assert drift == pytest.approx(-60e-15, rel=1e-3, abs=0)
 
 
 def test_drift_before_a_kick_is_not_read_as_its_step():
@@ -89,7 +89,7 @@ def test_drift_before_a_kick_is_not_read_as_its_step():
     kicked = drifting(quiet, 8.3 * PERIOD, 0.0, -40e-15)
     advance, _, drift = isf.kick_response(kicked, quiet, isf.kick_window(centre), PERIOD, previous=8.3 * PERIOD)
     assert advance == pytest.approx(0, abs=1e-18)
-    assert drift == pytest.approx(40e-15, rel=1e-6)
+    assert drift == pytest.approx(40e-15, rel=1e-3, abs=0)
 
 
 def test_phase_follows_the_kicked_ring_after_earlier_kicks():
@@ -225,7 +225,7 @@ def test_sequence_reports_the_largest_drift_in_either_order():
     for drifts in ({2: 3e-15, 5: -8e-15}, {2: -8e-15, 5: 3e-15}):
         kicked = kicked_edges(quiet, schedule, shape, drifts=drifts)
         phases, values, _, drift = isf.sensitivity(kicked, quiet, schedule, PERIOD)
-        assert drift == pytest.approx(8e-15, rel=1e-6)
+        assert drift == pytest.approx(8e-15, rel=1e-3, abs=0)
         assert np.allclose(values, [shape(phase) for phase in phases], rtol=1e-4)
 
 
@@ -250,11 +250,11 @@ def test_kick_waveform_holds_each_charge():
     kicks = [(5e-9, 3e-15), (25e-9, 6e-15)]
     text = isf.kick_waveform(kicks, 40e-9)
     points = np.array([[float(word) for word in line.strip("+ ").split()] for line in text.split("\n")])
-    assert points[0].tolist() == [0, 0] and points[-1][0] == pytest.approx(40e-9)
+    assert points[0].tolist() == [0, 0] and points[-1][0] == pytest.approx(40e-9, rel=1e-6, abs=0)
     for (centre, charge) in kicks:
         inside = (points[:, 0] >= centre - 20e-12) & (points[:, 0] <= centre + 20e-12)
         area = np.trapezoid(points[inside, 1], points[inside, 0])
-        assert area == pytest.approx(charge, rel=1e-6)
+        assert area == pytest.approx(charge, rel=1e-6, abs=0)
 
 
 def test_overlapping_kicks_fail():
@@ -265,11 +265,11 @@ def test_overlapping_kicks_fail():
 def test_settled_period_follows_a_geometric_approach():
     periods = 1.78e-9 - 4e-12 * 0.8 ** np.arange(20)
     found = isf.settled_period(np.concatenate([[0], np.cumsum(periods)]))
-    assert found == pytest.approx(1.78e-9, rel=1e-9)
+    assert found == pytest.approx(1.78e-9, rel=1e-9, abs=0)
 
 
 def test_settled_period_of_a_steady_ring_is_its_period():
-    assert isf.settled_period(edges(count=20)) == pytest.approx(PERIOD, rel=1e-12)
+    assert isf.settled_period(edges(count=20)) == pytest.approx(PERIOD, rel=1e-12, abs=0)
 
 
 def test_settled_period_needs_enough_edges():
@@ -333,7 +333,7 @@ def test_hold_points_take_the_last_full_cycle():
              for k, node in enumerate(isf.RING_NODES)}
     quiet = np.arange(10) * PERIOD
     instants, voltages, swing = isf.hold_points(time, waves, quiet, PERIOD, count=8)
-    assert instants[0] == pytest.approx(9 * PERIOD)
+    assert instants[0] == pytest.approx(9 * PERIOD, rel=1e-9, abs=0)
     assert np.allclose(voltages["p0"], 0.6 + 0.6 * np.sin(2 * math.pi * np.arange(8) / 8), atol=1e-4)
     assert np.allclose(voltages["p45"], 0.6 + 0.6 * np.sin(2 * math.pi * (np.arange(8) - 1) / 8), atol=1e-4)
     assert swing == pytest.approx(1.2, abs=1e-4)
@@ -351,8 +351,8 @@ def test_phase_noise_known_answer():
     ]
     white, flicker = isf.phase_noise(h, tables, [1e6, 1e7])
     omega = 2 * math.pi * np.array([1e6, 1e7])
-    assert np.allclose(white, 4000 / omega ** 2, rtol=1e-9)
-    assert np.allclose(flicker, 1e11 / np.array([1e6, 1e7]) / omega ** 2, rtol=1e-9)
+    assert np.allclose(white, 4000 / omega ** 2, rtol=1e-9, atol=0)
+    assert np.allclose(flicker, 1e11 / np.array([1e6, 1e7]) / omega ** 2, rtol=1e-9, atol=0)
 
 
 def test_phase_noise_needs_a_table_for_each_instant():
@@ -387,18 +387,18 @@ onoise_total_r.xring.xvco.xcband0_p0.r1_thermal = 4.0e-24
 
 def test_device_parts_add_parts_and_skip_device_lines():
     parts = noise.device_parts(LISTING)
-    assert parts["xring.xvco.xminv_n_p0"] == pytest.approx((4.0e-14, 2.0e-14))
-    assert parts["xring.xvco.xmbias_in"] == pytest.approx((1.0e-14, 5.0e-14))
-    assert parts["xring.xbias.xr1"] == pytest.approx((7.0e-16, 1.0e-19))
-    assert parts["xring.xvco.xcband0_p0"] == pytest.approx((4.0e-24, 0.0))
+    assert parts["xring.xvco.xminv_n_p0"] == pytest.approx((4.0e-14, 2.0e-14), rel=1e-9, abs=0)
+    assert parts["xring.xvco.xmbias_in"] == pytest.approx((1.0e-14, 5.0e-14), rel=1e-9, abs=0)
+    assert parts["xring.xbias.xr1"] == pytest.approx((7.0e-16, 1.0e-19), rel=1e-9, abs=0)
+    assert parts["xring.xvco.xcband0_p0"] == pytest.approx((4.0e-24, 0.0), rel=1e-9, abs=0)
 
 
 def test_ring_parts_keep_the_ring_alone_as_densities():
     devices = isf.ring_parts(LISTING, 1e3, 1e8)
     assert set(devices) == {"xring.xvco.xminv_n_p0", "xring.xvco.xcband0_p0"}
     white, flicker = devices["xring.xvco.xminv_n_p0"]
-    assert white == pytest.approx(4.0e-14 / (1e8 - 1e3))
-    assert flicker == pytest.approx(2.0e-14 / math.log(1e5))
+    assert white == pytest.approx(4.0e-14 / (1e8 - 1e3), rel=1e-9, abs=0)
+    assert flicker == pytest.approx(2.0e-14 / math.log(1e5), rel=1e-9, abs=0)
 
 
 def test_a_listing_without_devices_fails():
