@@ -33,18 +33,18 @@ def write_columns(path, time, waves):
 def test_flat_pump_density_scales_by_duty():
     on = np.full(loopnoise.WIDE_FREQUENCIES.size, 4e-22)
     averaged = loopnoise.gated_density(noise.FREQUENCIES, loopnoise.WIDE_FREQUENCIES, on, DUTY, FREF)
-    assert averaged == pytest.approx(np.full(noise.FREQUENCIES.size, DUTY * 4e-22), rel=1e-3)
+    assert averaged == pytest.approx(np.full(noise.FREQUENCIES.size, DUTY * 4e-22), rel=1e-3, abs=0)
 
     # twice the pulse, twice the noise
     double = loopnoise.gated_density(noise.FREQUENCIES, loopnoise.WIDE_FREQUENCIES, on, 2 * DUTY, FREF)
-    assert double == pytest.approx(2 * averaged, rel=1e-3)
+    assert double == pytest.approx(2 * averaged, rel=1e-3, abs=0)
 
 
 def test_pump_flicker_scales_by_duty_squared():
     on = 1e-18 / loopnoise.WIDE_FREQUENCIES
     averaged = loopnoise.gated_density(noise.FREQUENCIES, loopnoise.WIDE_FREQUENCIES, on, DUTY, FREF)
     at = int(np.argmin(np.abs(noise.FREQUENCIES - 1e4)))
-    assert averaged[at] == pytest.approx(DUTY ** 2 * 1e-18 / noise.FREQUENCIES[at], rel=0.01)
+    assert averaged[at] == pytest.approx(DUTY ** 2 * 1e-18 / noise.FREQUENCIES[at], rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("duty", [0.0, 1.0, -0.1, 1.5])
@@ -57,8 +57,8 @@ def test_pump_window_needs_a_duty_cycle_inside_the_period(duty):
 # Edge timing
 
 def test_edge_jitter_from_noise_and_slew():
-    assert loopnoise.edge_jitter(2e-3, 20e9) == pytest.approx(100e-15, rel=1e-9)
-    assert loopnoise.edge_jitter(2e-3, -20e9) == pytest.approx(100e-15, rel=1e-9)
+    assert loopnoise.edge_jitter(2e-3, 20e9) == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert loopnoise.edge_jitter(2e-3, -20e9) == pytest.approx(100e-15, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         loopnoise.edge_jitter(2e-3, 0.0)
 
@@ -66,22 +66,22 @@ def test_edge_jitter_from_noise_and_slew():
 def test_sampled_phase_of_a_known_edge_error():
     # 1 ps at 62.5 MHz is 3.927e-4 rad a reference edge
     density = loopnoise.sampled_phase(1e-12, FREF)
-    assert density == pytest.approx(4.9348e-15, rel=1e-4)
+    assert density == pytest.approx(4.9348e-15, rel=1e-4, abs=0)
 
     # the density over 0 to fref / 2 holds the whole variance of the edge phase
-    assert density * FREF / 2 == pytest.approx((2 * math.pi * FREF * 1e-12) ** 2, rel=1e-12)
+    assert density * FREF / 2 == pytest.approx((2 * math.pi * FREF * 1e-12) ** 2, rel=1e-12, abs=0)
 
 
 def test_flicker_phase_of_a_known_coefficient():
     densities = loopnoise.flicker_phase(1e-27, FREF, np.array([1e4, 1e6]))
-    assert densities == pytest.approx([1.54213e-14, 1.54213e-16], rel=1e-4)
+    assert densities == pytest.approx([1.54213e-14, 1.54213e-16], rel=1e-4, abs=0)
 
 
 def test_edge_source_adds_paths_in_power():
     paths = [(1e-26, 0.0, {"a_jitter_fs": 100.0}, 2.0), (3e-26, 0.0, {"b_jitter_fs": 173.0}, 3.0)]
     densities, figures, cpu = loopnoise.edge_source("divider", FREF, paths)
-    assert figures["divider_jitter_fs"] == pytest.approx(200.0, rel=1e-9)
-    assert densities == pytest.approx(np.full(noise.FREQUENCIES.size, loopnoise.sampled_phase(2e-13, FREF)))
+    assert figures["divider_jitter_fs"] == pytest.approx(200.0, rel=1e-9, abs=0)
+    assert densities == pytest.approx(np.full(noise.FREQUENCIES.size, loopnoise.sampled_phase(2e-13, FREF)), rel=1e-6, abs=0)
     assert figures["divider_a_jitter_fs"] == 100.0 and cpu == 5.0
 
 
@@ -91,7 +91,7 @@ def test_slew_of_a_linear_rising_edge():
     time = np.arange(0, 3e-9, 1e-12)
     at, slope = loopnoise.edge_slew(time, ramp(time, 1e-9, 100e-12), 0.6, "rise")
     assert at == pytest.approx(1.05e-9, abs=1e-15)
-    assert slope == pytest.approx(12e9, rel=1e-6)
+    assert slope == pytest.approx(12e9, rel=1e-6, abs=0)
 
 
 def test_slew_of_a_falling_edge_has_its_sign_and_no_rising_crossing():
@@ -100,7 +100,7 @@ def test_slew_of_a_falling_edge_has_its_sign_and_no_rising_crossing():
     with pytest.raises(MeasureError):
         loopnoise.edge_slew(time, value, 0.6, "rise")
     _, slope = loopnoise.edge_slew(time, value, 0.6, "fall")
-    assert slope == pytest.approx(-24e9, rel=1e-6)
+    assert slope == pytest.approx(-24e9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("widths", [(50e-12, 100e-12), (100e-12, 50e-12)])
@@ -109,8 +109,8 @@ def test_slew_takes_the_last_edge_before_a_time(widths):
     value = ramp(time, 1e-9, widths[0]) - ramp(time, 2e-9, 10e-12) + ramp(time, 4e-9, widths[1])
     _, last = loopnoise.edge_slew(time, value, 0.6, "rise")
     _, earlier = loopnoise.edge_slew(time, value, 0.6, "rise", before=3e-9)
-    assert last == pytest.approx(1.2 / widths[1], rel=1e-6)
-    assert earlier == pytest.approx(1.2 / widths[0], rel=1e-6)
+    assert last == pytest.approx(1.2 / widths[1], rel=1e-6, abs=0)
+    assert earlier == pytest.approx(1.2 / widths[0], rel=1e-6, abs=0)
 
 
 def test_stage_slews_follow_the_path_back_from_its_last_edge(tmp_path):
@@ -122,8 +122,8 @@ def test_stage_slews_follow_the_path_back_from_its_last_edge(tmp_path):
     path = tmp_path / "edges.txt"
     write_columns(path, time, [first, second])
     slews = loopnoise.stage_slews(path, stages, 0.6)
-    assert slews["second"][1] == pytest.approx(20e9, rel=1e-6)
-    assert slews["first"][1] == pytest.approx(-30e9, rel=1e-6)
+    assert slews["second"][1] == pytest.approx(20e9, rel=1e-6, abs=0)
+    assert slews["first"][1] == pytest.approx(-30e9, rel=1e-6, abs=0)
     assert slews["first"][0] < slews["second"][0]
 
 
@@ -146,7 +146,7 @@ def spectrum_text(frequencies, densities):
 def test_spectrum_reads_back(tmp_path):
     path = tmp_path / "spectrum.txt"
     path.write_text(spectrum_text(noise.FREQUENCIES, 1e-16 * np.ones(noise.FREQUENCIES.size)))
-    assert loopnoise.read_spectrum(path) == pytest.approx(np.full(noise.FREQUENCIES.size, 1e-16))
+    assert loopnoise.read_spectrum(path) == pytest.approx(np.full(noise.FREQUENCIES.size, 1e-16), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "\n", " 1.0e+03  not-a-number \n",
@@ -185,8 +185,8 @@ def test_listing_splits_flicker_from_thermal(tmp_path):
     path = tmp_path / "listing.txt"
     path.write_text(LISTING)
     white, flicker = loopnoise.read_listing(path)
-    assert flicker == pytest.approx(6e-7, rel=1e-9)
-    assert white == pytest.approx(9e-7, rel=1e-9)
+    assert flicker == pytest.approx(6e-7, rel=1e-9, abs=0)
+    assert white == pytest.approx(9e-7, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", LISTING.replace("onoise_total = 1.5e-06\n", ""),

@@ -26,9 +26,9 @@ def test_sources_round_trip(tmp_path):
                ("oscillator", "ring_devices"): 1e-3 / frequencies ** 2}
     path = noise.write_sources(tmp_path / "a.noise", frequencies, sources, ["test sources"])
     read_frequencies, read = noise.read_sources(path)
-    assert np.allclose(read_frequencies, frequencies, rtol=1e-5)
+    assert np.allclose(read_frequencies, frequencies, rtol=1e-5, atol=0)
     assert set(read) == set(sources)
-    assert np.allclose(read["oscillator", "ring_devices"], sources["oscillator", "ring_devices"], rtol=1e-5)
+    assert np.allclose(read["oscillator", "ring_devices"], sources["oscillator", "ring_devices"], rtol=1e-5, atol=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -57,7 +57,7 @@ def test_missing_noise_file_fails(tmp_path):
 def test_interpolate_follows_a_power_law_and_stays_on_the_grid():
     frequencies = np.array([1e3, 1e5])
     densities = 1e-6 / frequencies ** 2
-    assert noise.interpolate(frequencies, densities, [1e4])[0] == pytest.approx(1e-14, rel=1e-9)
+    assert noise.interpolate(frequencies, densities, [1e4])[0] == pytest.approx(1e-14, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         noise.interpolate(frequencies, densities, [2e5])
 
@@ -65,8 +65,8 @@ def test_interpolate_follows_a_power_law_and_stays_on_the_grid():
 def test_per_hertz_known_answer():
     # 1e-18 V^2 of thermal noise over 1 MHz is 1e-24 V^2/Hz; a flicker total of ln(1000) 1e-12 is 1e-12/f
     white, flicker = noise.per_hertz(1e-18, 1e-12 * math.log(1000), 1e3, 1e6 + 1e3)
-    assert white == pytest.approx(1e-24, rel=1e-9)
-    assert flicker == pytest.approx(1e-12 * math.log(1000) / math.log(1001), rel=1e-9)
+    assert white == pytest.approx(1e-24, rel=1e-9, abs=0)
+    assert flicker == pytest.approx(1e-12 * math.log(1000) / math.log(1001), rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         noise.per_hertz(1e-18, 1e-12, 1e3, 1e3)
 
@@ -81,16 +81,16 @@ def test_chain_densities_keep_the_bias_chain_alone():
                                  "n.xpump_input.nsg13_lv_nmos_idid": 4.0 * 5e-16 * band,
                                  "n.xbias.xm12.nsg13_lv_pmos_flicker": 4.0 * 1e-16 * band})
     frequencies, densities, shares = noise.chain_densities(text, span=1.01)
-    assert np.allclose(frequencies, [1e4, 1e6])
-    assert np.allclose(densities, 2e-16, rtol=1e-6)
-    assert shares[0]["xvco.xmtune_diode"] == pytest.approx(0.5)
+    assert np.allclose(frequencies, [1e4, 1e6], atol=0)
+    assert np.allclose(densities, 2e-16, rtol=1e-6, atol=0)
+    assert shares[0]["xvco.xmtune_diode"] == pytest.approx(0.5, rel=1e-6, abs=0)
     assert "xvco.xmstarve_p_p0" not in shares[0]
 
 
 def test_chain_densities_refer_to_the_input():
     text = spot(1e5, {"n.xvco.xmtune_diode.nsg13_lv_pmos_idid": 1e-12}, gain=100.0)
     _, densities, _ = noise.chain_densities(text, span=1.01)
-    assert densities[0] == pytest.approx(1e-12 / 100.0 / 1e3, rel=1e-6)
+    assert densities[0] == pytest.approx(1e-12 / 100.0 / 1e3, rel=1e-6, abs=0)
 
 
 def test_chain_densities_fail_without_spots_or_chain_devices():

@@ -59,8 +59,8 @@ def test_read_wrdata_known_file(tmp_path):
     columns = tables.read_wrdata(path)
     assert list(columns) == ["time", "in_a", "out_a"]
     assert columns["time"] == [0.0, 1e-10, 2e-10]
-    assert columns["in_a"][1] == pytest.approx(0.6)
-    assert columns["out_a"][2] == pytest.approx(-1.5e-3)
+    assert columns["in_a"][1] == pytest.approx(0.6, rel=1e-6, abs=0)
+    assert columns["out_a"][2] == pytest.approx(-1.5e-3, rel=1e-6, abs=0)
 
 
 def test_read_wrdata_missing_file(tmp_path):
@@ -88,8 +88,8 @@ def test_read_wrdata_garbled_file(tmp_path, text, message):
 def test_crossing_time_interpolates_both_directions():
     times = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 1.0, 0.0]
-    assert tables.crossing_time(times, values, 0.25, True) == pytest.approx(0.25)
-    assert tables.crossing_time(times, values, 0.25, False) == pytest.approx(2.75)
+    assert tables.crossing_time(times, values, 0.25, True) == pytest.approx(0.25, rel=1e-6, abs=0)
+    assert tables.crossing_time(times, values, 0.25, False) == pytest.approx(2.75, rel=1e-6, abs=0)
     with pytest.raises(tables.TableError, match="rising crossing"):
         tables.crossing_time(times, values, 0.25, True, after=1.5)
     with pytest.raises(tables.TableError, match="falling crossing"):
@@ -129,7 +129,7 @@ def test_supply_energy_known_pulse():
     # Draw 1 mA from 1 to 2 ns and 0.5 mA from 2 to 3 ns
     current = [-1e-3 if 1e-9 <= t < 2e-9 else -0.5e-3 if 2e-9 <= t < 3e-9 else 0.0 for t in times]
     energy = tables.supply_energy(times, current, 1.2, 0.5e-9, 3.5e-9)
-    assert energy == pytest.approx(1.2 * 1.5e-12, rel=0.01)
+    assert energy == pytest.approx(1.2 * 1.5e-12, rel=0.01, abs=0)
     assert tables.supply_energy(times, current, 1.2, 0.0, 1e-9) == pytest.approx(0.0, abs=1e-18)
 
 
@@ -170,11 +170,11 @@ def test_gmid_rows_known_point(sign):
     assert len(rows) == 49 * len(tables.GMID_LENGTHS_UM)
     row = rows[2]
     assert row[:3] == ["tt", "0.13", "0.050"]
-    assert float(row[3]) == pytest.approx(10.0)
-    assert float(row[4]) == pytest.approx(10.0)
-    assert float(row[5]) == pytest.approx(20.0)
-    assert float(row[6]) == pytest.approx(100e-6 / (2 * math.pi * 2e-15) / 1e9, rel=1e-3)
-    assert float(row[7]) == pytest.approx(0.2)
+    assert float(row[3]) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert float(row[4]) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert float(row[5]) == pytest.approx(20.0, rel=1e-6, abs=0)
+    assert float(row[6]) == pytest.approx(100e-6 / (2 * math.pi * 2e-15) / 1e9, rel=1e-3, abs=0)
+    assert float(row[7]) == pytest.approx(0.2, rel=1e-6, abs=0)
 
 
 def test_gmid_rows_short_sweep():
