@@ -25,10 +25,11 @@ xbothinvp both both_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 
 * delay the reset
 xresr both both_rc vss rppd w=0.5u l=19u b=0 ; sets the pulse width with the replica RC
-* Part of the capacitance is a PMOS gate, in inversion over the ramp, which does not follow the cap corner;
-* with cap_cmim alone the passives spread the pulse too far for 150 to 250 ps at the crossings.
-xresc both_rc vss cap_cmim w=2u l=2u ; the linear part of the RC difference
-xresg vdd both_rc vdd vdd sg13_lv_pmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the part that follows rppd alone, centred over the crossings
+* The pulse must outlast the pump's switching so that the charge per cycle near lock follows the DC current.
+* It is sized at ss, 1.14 V, -40 C with bcs passives, where it is shortest, and stays under 1.2 ns at the
+* slow-passive ends. The PMOS gate, in inversion over the ramp, follows rppd alone and narrows that spread.
+xresc both_rc vss cap_cmim w=6u l=6u ; about 580 ps at the shortest crossing, where the pump's slope is within 6% of its DC current
+xresg vdd both_rc vdd vdd sg13_lv_pmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the part that follows rppd alone
 xres1n reset_x both_rc vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide and PMOS-heavy, so its delay on the slow ramp moves little with process and supply
 xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide and PMOS-heavy, two fingers to halve the drain load
 xres2n reset_p reset_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fans out to two drivers
@@ -40,8 +41,8 @@ xres4p reset_b reset_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 
 * delay the up set edge
 * The set edges pass a copy of the reset path whose RC node carries only the detector's gate and its wire.
-* The output pulse is then the RC difference, because the gate delays cancel, and it stays within 150 to
-* 250 ps where plain gate delay spreads too far.
+* The output pulse is then the RC difference, because the gate delays cancel, and it follows the passives
+* where plain gate delay would follow the process.
 xuprep1 up_r1 up_q vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep2 up_r1 high vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
 xuprep3 up_r1 up_q uprep_s vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies the reset path
@@ -117,7 +118,7 @@ xrefopen5 ref_open_n ref_open ref_open_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17
 xrefopen6 ref_open_s ref_ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, the latch only starts the ramp
 xrefopen7 ref_open ref_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives only the resistor
 xrefopen8 ref_open ref_open_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the resistor
-xrefwinr ref_open ref_ramp vss rppd w=0.5u l=40.5u b=0 ; with xrefwinc, about 1 ns of window past the reset
+xrefwinr ref_open ref_ramp vss rppd w=0.5u l=52u b=0 ; with xrefwinc, the reset's RC plus about 1 ns, so the window ends about 1 ns past the reset
 xrefwinc ref_ramp vss cap_cmim w=7.3u l=7.3u ; the window's RC, well above the detector gate
 xrefwinz ref_ramp ref_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; empties the ramp well before the next edge
 xrefwinn ref_win ref_ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; PMOS-heavy like the reset detector, half its size
@@ -134,7 +135,7 @@ xfbopen5 fb_open_n fb_open fb_open_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad
 xfbopen6 fb_open_s fb_ck vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen7 fb_open fb_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbopen8 fb_open fb_open_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
-xfbwinr fb_open fb_ramp vss rppd w=0.5u l=40.5u b=0 ; matches the reference window
+xfbwinr fb_open fb_ramp vss rppd w=0.5u l=52u b=0 ; matches the reference window
 xfbwinc fb_ramp vss cap_cmim w=7.3u l=7.3u ; matches the reference window
 xfbwinz fb_ramp fb_open_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the reference window
 xfbwinn fb_win fb_ramp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the reference window
