@@ -1,11 +1,11 @@
 PFD and pump: charge per reference cycle against phase offset near lock, at two pump currents
 
-* The model's pump delivers its DC current for the width of each PFD pulse. Near lock both pulses are
-* short, and the pump's switching charge makes the net charge per cycle grow faster with the offset than
-* that, by less than in proportion to the current. This bench gives the model the measured charge per cycle
-* at code 16 in step 0 and in step 3 (the basis of the pump bench's curves, and the top of its gain steps)
-* with vctrl held at 0.5 V, over nine offsets from about -180 to +180 ps at the PFD's pins. Both currents
-* come from one transient, so that no second operating point is needed; rshunt lets the operating point
+* The model's pump delivers its DC current for the width of each PFD pulse, and the pump's switching
+* charge adds to that near lock. This bench gives the model the measured charge per cycle at code 16 in
+* step 0 and in step 3 (the basis of the pump bench's curves, and the top of its gain steps) with vctrl
+* held at 0.5 V, over nine offsets from about -180 to +180 ps at the PFD's pins. It is the coarse sweep of
+* the loop and temperature benches; the blocks bench takes the fine one (pfd_cp_slope). Both currents come
+* from one transient, so that no second operating point is needed; rshunt lets the operating point
 * converge at ss, 1.26 V and -40 C.
 
 * Supply and bias

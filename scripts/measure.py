@@ -430,3 +430,90 @@ def worst_disagreement(pairs):
     if not pairs:
         raise MeasureError("no figures to compare")
     return max(disagreement(transistor, model) for transistor, model in pairs)
+
+
+# Pump charge per cycle near lock
+
+SLOPE_SPAN = 100e-12
+SLOPE_POINTS = 3
+
+
+def charge_balance(offsets, charges):
+    """Offset at which the charge per cycle, interpolated between its points, first crosses zero."""
+    offsets, charges = charge_points(offsets, charges)
+    for (x0, q0), (x1, q1) in zip(zip(offsets, charges), zip(offsets[1:], charges[1:])):
+        if q0 == 0:
+            return float(x0)
+        if q0 * q1 < 0 or q1 == 0:
+            return float(x0 + (x1 - x0) * q0 / (q0 - q1))
+    raise MeasureError("the charge per cycle does not cross zero over the offsets")
+
+
+def charge_slope(offsets, charges, span=SLOPE_SPAN):
+    """Least-squares slope of the charge per cycle against phase offset (C/s, that is A) over the points
+    within span of the balance point, and the balance point itself."""
+    offsets, charges = charge_points(offsets, charges)
+    balance = charge_balance(offsets, charges)
+    near = np.abs(offsets - balance) <= span * (1 + 1e-9)
+    if np.count_nonzero(near) < SLOPE_POINTS:
+        raise MeasureError(f"fewer than {SLOPE_POINTS} points within {span * 1e12:g} ps of the balance point")
+    slope, _ = np.polyfit(offsets[near], charges[near], 1)
+    return float(slope), balance
+
+
+def charge_points(offsets, charges):
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasureError("the offsets and charges must be two lists of equal length")
+    if offsets.size < SLOPE_POINTS:
+        raise MeasureError(f"a charge slope needs at least {SLOPE_POINTS} points, not {offsets.size}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("the offsets and charges must be finite numbers")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the offsets must increase from point to point")
+    return offsets, charges
+
+
+SLOPE_CODE_BIT = 4
+SLOPE_STEPS = {"low": 0, "high": 3}
+PUMP_REFERENCE_V = 0.6
+
+
+def pump_dc_current(entries, step, volts):
+    """Mean of the up and down DC currents at code 16, a gain step and an output voltage, scaled from the
+    block parameters as the loop model scales them."""
+    try:
+        grid = np.asarray(entries["pump_vout_v"], dtype=float)
+        up, down = (np.asarray(entries[key], dtype=float) for key in ("pump_up_a", "pump_down_a"))
+        bit, gain = entries["pump_bit_a"][SLOPE_CODE_BIT], entries["pump_step_gain"][step]
+    except (KeyError, IndexError) as error:
+        raise MeasureError(f"the pump entries lack {error.args[0]}") from None
+    if grid.shape != up.shape or grid.shape != down.shape or np.any(np.diff(grid) <= 0):
+        raise MeasureError("the pump's output grid and currents do not match")
+    if not grid[0] <= volts <= grid[-1]:
+        raise MeasureError(f"{volts} V lies outside the pump's output grid")
+    reference = np.interp(PUMP_REFERENCE_V, grid, up)
+    if not (np.isfinite(reference) and reference > 0):
+        raise MeasureError(f"the pump's up current at {PUMP_REFERENCE_V} V is not above zero")
+    scale = bit * gain / reference
+    current = 0.5 * scale * (np.interp(volts, grid, up) + np.interp(volts, grid, down))
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError("the pump's DC current at the held vctrl is not above zero")
+    return float(current)
+
+
+def near_lock_ratios(entries, span=SLOPE_SPAN):
+    """Slope of the charge per cycle near lock over the pump's DC current, in step 0 (low) and step 3
+    (high), from the pump and charge-per-cycle entries of the block parameters."""
+    try:
+        volts = entries["pump_charge_v"][0]
+        offsets = entries["pump_charge_offset_s"]
+        charges = {name: entries[f"pump_charge_{name}_c"] for name in SLOPE_STEPS}
+    except (KeyError, IndexError) as error:
+        raise MeasureError(f"the charge entries lack {error.args[0]}") from None
+    ratios = {}
+    for name, step in SLOPE_STEPS.items():
+        slope, _ = charge_slope(offsets, charges[name], span)
+        ratios[name] = slope / pump_dc_current(entries, step, volts)
+    return ratios

@@ -39,25 +39,54 @@ def pump_entries(figures):
     return entries
 
 
-CHARGE_CYCLES = range(2, 11)
+CHARGE_BENCHES = ("pfd_cp_slope", "pfd_cp_gain")
+CHARGE_SERIES = ("offset_low_ps", "offset_high_ps", "charge_low_fc", "charge_high_fc")
+CHARGE_MIN_POINTS = 5
+
+
+def charge_bench(figures):
+    """The charge-per-cycle bench that the figures hold, the fine sweep ahead of the coarse one."""
+    for bench in CHARGE_BENCHES:
+        if bench in figures:
+            return bench
+    raise MeasureError("no charge-per-cycle bench printed figures (" + " or ".join(CHARGE_BENCHES) + ")")
+
+
+def charge_cycles(figures, bench):
+    """Cycle numbers that the bench printed, in order; each of the four series must have every one."""
+    numbers = {}
+    for name in CHARGE_SERIES:
+        numbers[name] = sorted(int(key[len(name) + 2:]) for key in figures[bench]
+                               if key.startswith(name + "_c") and key[len(name) + 2:].isdigit())
+    cycles = sorted(set().union(*numbers.values()))
+    for name, found in numbers.items():
+        missing = [cycle for cycle in cycles if cycle not in found]
+        if missing:
+            raise MeasureError(f"the {bench} bench printed no {name}_c{missing[0]}, which the block parameters need")
+    if len(cycles) < CHARGE_MIN_POINTS:
+        raise MeasureError(f"the {bench} bench printed {len(cycles)} cycles, fewer than {CHARGE_MIN_POINTS}")
+    return cycles
 
 
 def charge_entries(figures):
-    """Charge-per-cycle entries of the parameter file from the pfd_cp_gain bench's figures: the held vctrl,
-    the phase offset at the PFD's pins of each measured cycle, and the net charge into vctrl of each cycle at
-    code 16 in step 0 (low) and in step 3 (high). Both halves of the transient must hold the same vctrl and
-    offsets."""
+    """Charge-per-cycle entries of the parameter file from the pfd_cp_slope or pfd_cp_gain bench's figures:
+    the held vctrl, the phase offset at the PFD's pins of each measured cycle, and the net charge into vctrl
+    of each cycle at code 16 in step 0 (low) and in step 3 (high). Both halves of the transient must hold the
+    same vctrl and offsets."""
+    bench = charge_bench(figures)
+    cycles = charge_cycles(figures, bench)
+
     def series(name, scale):
-        return [figure(figures, "pfd_cp_gain", f"{name}_c{cycle}", scale, positive=False) for cycle in CHARGE_CYCLES]
+        return [figure(figures, bench, f"{name}_c{cycle}", scale, positive=False) for cycle in cycles]
 
     offsets, repeated = series("offset_low_ps", 1e-12), series("offset_high_ps", 1e-12)
     if any(later <= earlier for earlier, later in zip(offsets, offsets[1:])):
-        raise MeasureError("the pfd_cp_gain bench's offsets do not increase from cycle to cycle")
+        raise MeasureError(f"the {bench} bench's offsets do not increase from cycle to cycle")
     if any(abs(a - b) > 2e-12 for a, b in zip(offsets, repeated)):
-        raise MeasureError("the pfd_cp_gain bench's two runs have offsets more than 2 ps apart")
-    volts = figure(figures, "pfd_cp_gain", "vctrl_low_v")
-    if abs(figure(figures, "pfd_cp_gain", "vctrl_high_v") - volts) > 1e-3:
-        raise MeasureError("the pfd_cp_gain bench's two runs held vctrl more than 1 mV apart")
+        raise MeasureError(f"the {bench} bench's two runs have offsets more than 2 ps apart")
+    volts = figure(figures, bench, "vctrl_low_v")
+    if abs(figure(figures, bench, "vctrl_high_v") - volts) > 1e-3:
+        raise MeasureError(f"the {bench} bench's two runs held vctrl more than 1 mV apart")
     return [("pump_charge_v", [volts]),
             ("pump_charge_offset_s", offsets),
             ("pump_charge_low_c", series("charge_low_fc", 1e-15)),

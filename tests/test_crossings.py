@@ -200,6 +200,48 @@ def test_failed_bench_shows_as_missed():
     assert crossings.cell_text(plain, "bad").startswith("not given")
 
 
+def test_reset_pulse_is_judged_under_1200_ps():
+    results = {case: {"benches": {"pfd": {"figures": {"tpulse_ps": pulse, "tmiss_ns": 15.0, "flags_zero": 0.0},
+                                          "cpu": 1.0, "problem": None}}}
+               for case, pulse in (("short", 200.0), ("long", 1150.0), ("over", 1250.0))}
+    pulse = next(row for row in crossings.block_rows(results, "pfd") if row.label.startswith("Reset pulse"))
+    assert crossings.cell_text(pulse, "short") == "200 met"
+    assert crossings.cell_text(pulse, "long") == "1150 met"
+    assert crossings.cell_text(pulse, "over") == "1250 **missed** (over under 1.2 ns)"
+
+
+def slope_case(low_slope, high_slope, cp=True):
+    """A case whose pump gives 25 uA at code 16 in step 0 and 100 uA in step 3 at every output voltage."""
+    volts = [30 + 5 * k for k in range(13)]
+    pump = {f"{side}_v{v:03d}_ua": 25.0 for v in volts for side in ("iup", "idn")}
+    pump.update({"iup_c1_ua": 1.5, "iup_c2_ua": 3.1, "iup_c4_ua": 6.2, "iup_c8_ua": 12.5, "iup_c16_ua": 25.0,
+                 "iup_ua": 25.0, "iup_s1_ua": 50.0, "iup_s2_ua": 75.0, "iup_s3_ua": 100.0, "ileak_na": 0.01})
+    sweep = {"vctrl_low_v": 0.5, "vctrl_high_v": 0.5}
+    for cycle in range(4, 15):
+        offset = -180 + 20 * cycle
+        sweep.update({f"offset_low_ps_c{cycle}": offset, f"offset_high_ps_c{cycle}": offset,
+                      f"charge_low_fc_c{cycle}": low_slope * (offset - 8) * 1e-3,
+                      f"charge_high_fc_c{cycle}": high_slope * (offset - 8) * 1e-3})
+    benches = {"pfd_cp_slope": {"figures": sweep, "cpu": 1.0, "problem": None}}
+    if cp:
+        benches["cp"] = {"figures": pump, "cpu": 1.0, "problem": None}
+    return {"benches": benches}
+
+
+def test_near_lock_slope_is_judged_against_the_dc_current():
+    # slopes in uA: 26 and 100 meet, 30 and 85 miss on either side, and a missing pump bench misses
+    results = {"met": slope_case(26.0, 100.0), "steep": slope_case(30.0, 85.0), "nocp": slope_case(26.0, 100.0, cp=False)}
+    rows = crossings.block_rows(results, "pfd_cp_slope")
+    low = next(row for row in rows if row.label.endswith("pump_slope_low_ratio"))
+    high = next(row for row in rows if row.label.endswith("pump_slope_high_ratio"))
+    assert low.values["met"] == pytest.approx(1.04)
+    assert high.values["met"] == pytest.approx(1.0)
+    assert crossings.cell_text(low, "met") == "1.04 met"
+    assert crossings.cell_text(low, "steep") == "1.2 **missed** (over 0.9 to 1.1 of the DC current)"
+    assert crossings.cell_text(high, "steep") == "0.85 **missed** (under 0.9 to 1.1 of the DC current)"
+    assert "printed no iup_v030_ua" in crossings.cell_text(low, "nocp")
+
+
 def test_stopped_points_of_the_ring_bench():
     log = "band 0 vtune 0.3: 0 MHz\nband 0 vtune 0.4: 0 MHz\nband 0 vtune 0.5: 222.6 MHz\nband 6 vtune 0.4: 0 MHz\n"
     assert crossings.stopped_points(log) == " (no frequency measured at band 0 0.3, 0.4 V; band 6 0.4 V)"

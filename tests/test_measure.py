@@ -334,3 +334,99 @@ def test_drift_and_its_largest_either_way():
         measure.drift_pct([400e6, 0.0], [400e6, 500e6])
     with pytest.raises(measure.MeasureError):
         measure.drift_pct([400e6], [400e6, 500e6])
+
+
+# Charge per cycle near lock
+
+SWEEP = np.arange(-100e-12, 101e-12, 20e-12)
+
+
+def test_charge_slope_known_answer():
+    # 25 uA through a balance point at +12 ps
+    charges = 25e-6 * (SWEEP - 12e-12)
+    slope, balance = measure.charge_slope(SWEEP, charges)
+    assert slope == pytest.approx(25e-6, rel=1e-6)
+    assert balance == pytest.approx(12e-12)
+
+    # points beyond the span leave the fit
+    wide = np.concatenate([[-300e-12, -200e-12], SWEEP, [200e-12, 300e-12]])
+    bent = 25e-6 * (wide - 12e-12) + np.where(np.abs(wide) > 150e-12, np.sign(wide) * 3e-15, 0.0)
+    slope, _ = measure.charge_slope(wide, bent)
+    assert slope == pytest.approx(25e-6, rel=1e-6)
+    slope, _ = measure.charge_slope(wide, bent, span=400e-12)
+    assert slope != pytest.approx(25e-6, rel=0.01)
+
+
+def test_charge_slope_of_least_squares_not_two_points():
+    # a kink at the zero crossing: the two points that straddle it give 40 uA, the line over all gives less
+    charges = np.where(SWEEP < 0, 20e-6 * SWEEP, 40e-6 * SWEEP)
+    slope, balance = measure.charge_slope(SWEEP, charges)
+    assert balance == pytest.approx(0.0)
+    expected, _ = np.polyfit(SWEEP, charges, 1)
+    assert slope == pytest.approx(expected)
+    assert slope < 35e-6
+
+
+def test_charge_slope_keeps_its_sign_and_needs_rising_offsets():
+    slope, balance = measure.charge_slope(SWEEP, -18e-6 * (SWEEP + 30e-12))
+    assert slope == pytest.approx(-18e-6)
+    assert balance == pytest.approx(-30e-12)
+    with pytest.raises(measure.MeasureError, match="increase"):
+        measure.charge_slope(SWEEP[::-1], 25e-6 * SWEEP[::-1])
+    swapped = SWEEP.copy()
+    swapped[[3, 4]] = swapped[[4, 3]]
+    with pytest.raises(measure.MeasureError, match="increase"):
+        measure.charge_slope(swapped, 25e-6 * SWEEP)
+
+
+@pytest.mark.parametrize("offsets, charges, message", [
+    (SWEEP[:2], 25e-6 * SWEEP[:2], "at least"),
+    (SWEEP, 25e-6 * SWEEP[:-1], "equal length"),
+    (SWEEP, np.where(SWEEP > 50e-12, np.nan, 25e-6 * SWEEP), "finite"),
+    (SWEEP, 25e-6 * SWEEP + 1e-14, "does not cross zero"),
+    (np.array([-100e-12, 0, 300e-12, 400e-12]), np.array([-1e-15, 1e-16, 2e-15, 3e-15]), "fewer than 3 points"),
+])
+def test_charge_slope_fails_on_bad_points(offsets, charges, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.charge_slope(offsets, charges)
+
+
+def pump_entries(up_scale=1.0):
+    grid = [round(0.30 + 0.05 * k, 2) for k in range(13)]
+    return {"pump_vout_v": grid,
+            "pump_up_a": [up_scale * (26e-6 - 4e-6 * (v - 0.6)) for v in grid],
+            "pump_down_a": [24e-6 + 4e-6 * (v - 0.6) for v in grid],
+            "pump_bit_a": [1.6e-6, 3.2e-6, 6.4e-6, 12.8e-6, 25e-6],
+            "pump_step_gain": [1.0, 1.5, 2.0, 4.0],
+            "pump_charge_v": [0.5],
+            "pump_charge_offset_s": list(SWEEP),
+            "pump_charge_low_c": list(27e-6 * (SWEEP - 5e-12)),
+            "pump_charge_high_c": list(-88e-6 * (SWEEP + 5e-12))}
+
+
+def test_pump_dc_current_known_answer():
+    # at 0.5 V up is 26.4 uA and down 23.6 uA against 26 uA at 0.6 V, so the mean is 25 * 25 / 26 uA
+    entries = pump_entries()
+    assert measure.pump_dc_current(entries, 0, 0.5) == pytest.approx(25e-6 * 25 / 26)
+    assert measure.pump_dc_current(entries, 3, 0.5) == pytest.approx(4 * 25e-6 * 25 / 26)
+
+    # the bit current sets the level, not the up curve's own scale
+    assert measure.pump_dc_current(pump_entries(2.0), 0, 0.5) == pytest.approx(25e-6 * (52.8 + 23.6) / 2 / 52)
+
+
+def test_near_lock_ratios_known_answer_and_sign():
+    ratios = measure.near_lock_ratios(pump_entries())
+    assert ratios["low"] == pytest.approx(27 / (25 * 25 / 26))
+    assert ratios["high"] == pytest.approx(-88 / (4 * 25 * 25 / 26))
+
+
+@pytest.mark.parametrize("change", [{"pump_charge_v": [0.95]}, {"pump_bit_a": [1e-6] * 4},
+                                    {"pump_up_a": [0.0] * 13, "pump_down_a": [0.0] * 13},
+                                    {"pump_charge_high_c": [1e-15] * 11}, {"pump_charge_low_c": list(SWEEP)[:-1]}])
+def test_near_lock_ratios_fail_on_bad_entries(change):
+    with pytest.raises(measure.MeasureError):
+        measure.near_lock_ratios({**pump_entries(), **change})
+    entries = pump_entries()
+    del entries["pump_charge_offset_s"]
+    with pytest.raises(measure.MeasureError, match="pump_charge_offset_s"):
+        measure.near_lock_ratios(entries)

@@ -228,6 +228,60 @@ def test_negative_charge_and_offset_pass_with_their_sign():
     assert entries["pump_charge_high_c"][-1] == pytest.approx(8e-15)
 
 
+def slope_lines(cycles=range(4, 15)):
+    """The fine sweep's figures: 20 ps a cycle from -100 ps, in cycles numbered from 4."""
+    lines = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5002"]
+    lines += [f"offset_{run}_ps_c{cycle} = {-180 + 20 * cycle + shift}" for cycle in cycles
+              for run, shift in (("low", 0), ("high", -0.4))]
+    lines += [f"charge_low_fc_c{cycle} = {0.025 * (-180 + 20 * cycle) + 0.3}" for cycle in cycles]
+    lines += [f"charge_high_fc_c{cycle} = {0.1 * (-180 + 20 * cycle) - 0.1}" for cycle in cycles]
+    return lines
+
+
+def test_fine_sweep_is_taken_ahead_of_the_coarse_one(tmp_path):
+    bench_logs = logs()
+    bench_logs["pfd_cp_slope"] = slope_lines()
+    entries = dict(parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2))
+    assert entries["pump_charge_offset_s"] == pytest.approx([k * 20e-12 for k in range(-5, 6)])
+    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15)
+    assert entries["pump_charge_low_c"][-1] == pytest.approx(2.8e-15)
+    assert entries["pump_charge_high_c"][5] == pytest.approx(-0.1e-15)
+
+    # the fine sweep alone, without the coarse bench, is enough
+    del bench_logs["pfd_cp_gain"]
+    path = tmp_path / "hualock.params"
+    parameters.write(path, figures_of(bench_logs), "tt", 62.5e6, 1.2, "test")
+    assert len(read(path)["pump_charge_high_c"]) == 11
+
+
+def test_charge_bench_missing_or_too_short_fails():
+    bench_logs = logs()
+    del bench_logs["pfd_cp_gain"]
+    with pytest.raises(measure.MeasureError, match="no charge-per-cycle bench"):
+        parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2)
+    bench_logs["pfd_cp_slope"] = slope_lines(range(4, 8))
+    with pytest.raises(measure.MeasureError, match="4 cycles, fewer than 5"):
+        parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2)
+    bench_logs["pfd_cp_slope"] = slope_lines(range(4, 9))
+    assert len(dict(parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2))["pump_charge_low_c"]) == 5
+
+
+@pytest.mark.parametrize("name", ["offset_low_ps_c9", "offset_high_ps_c4", "charge_low_fc_c14", "charge_high_fc_c10",
+                                  "vctrl_low_v"])
+def test_fine_sweep_missing_figure_fails(name):
+    bench_logs = logs()
+    bench_logs["pfd_cp_slope"] = [line for line in slope_lines() if not line.startswith(name + " ")]
+    with pytest.raises(measure.MeasureError, match=f"the pfd_cp_slope bench printed no {name}"):
+        parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2)
+
+
+def test_fine_sweep_offsets_out_of_order_fail():
+    figures = figures_of({**logs(), "pfd_cp_slope": slope_lines()})
+    figures["pfd_cp_slope"]["offset_low_ps_c8"], figures["pfd_cp_slope"]["offset_low_ps_c9"] = 0.0, -20.0
+    with pytest.raises(measure.MeasureError, match="pfd_cp_slope bench's offsets do not increase"):
+        parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
 @pytest.mark.parametrize("name", ["tclear_ns", "trelease_ns"])
 @pytest.mark.parametrize("value", [1.7, 0.3])
 def test_clear_off_the_set_latency_fails(name, value):
