@@ -145,6 +145,47 @@ Skew between the reference and feedback paths
    the both-set detector's stacks did not change it (-6.3 against -6.1 ps at tt). up_qn now carries a copy
    of the miss register's input and its wire, and tfb_minus_ref_ps is -3.8 to -0.3 ps over every case.
 
+Pump gain near lock with a 150 to 250 ps lock pulse
+   Near lock the pump's charge per cycle grew 1.3 to 2.4 times as fast with the phase offset as its DC
+   current (``pfd_cp_gain`` bench), so the trimmed loop on transistors ran faster than the bandwidth rows,
+   which take the DC current. The pulse was shorter than the pump's own switching: at ss its steering gates
+   take 100 to 170 ps per edge and its up source node settles in about 0.7 ns, so each picosecond added to
+   a short pulse carries more than the DC current. On the present pump only the lock pulse sets that slope,
+   so the reset capacitor (xresc) went from 2 um to 6 um square. An RC follows the passives while the pump's
+   need follows its devices, so the capacitor is sized at ss, 1.14 V, -40 C with bcs passives, where the
+   pulse is shortest (579 ps). It is 646, 794 and 529 ps at tt, ss and ff, and the slope over the DC current
+   is 1.035 and 1.043 at tt, 1.049 and 1.051 at ss, 1.031 and 1.036 at ff and 1.070 and 1.063 at that
+   crossing in step 0 and step 3. With 5.5 um the crossing gave 514 ps and 1.071 in step 0. Over the
+   corners, the temperature extremes and the eight crossings the pulse is 529 to 794 ps and the slope 0.981
+   to 1.070 in step 0 and 1.019 to 1.063 in step 3.
+
+   The longer on-time turns the pump's net current in lock into more static offset. In step 0 the charge
+   per cycle balances at 8 to 19 ps of feedback lead at tt, ss, ff and every cold case, but at 33 to 80 ps
+   at 125 C with typical or fast transistors, where the pump's own net current is largest (80 ps and 65 nA
+   at zero offset at ff, 1.26 V, 125 C with wcs passives, where the pulse is 781 ps). A reset delay that
+   follows the pump's devices would shorten the pulse at the slow-passive ends and take part of that back.
+
+   The early and late windows are RC ramps started by each input edge, so the longer pulse left less of
+   each window after the reset. With only the capacitor enlarged (to 5.5 um), the threshold fell to 0.70
+   ns at tt and 0.38 ns at that crossing. The window resistors (xrefwinr, xfbwinr) went from 40.5 to 52
+   um, which adds about the reset's extra RC to each ramp from the same rppd and cap_cmim. Each window
+   then still ends about 1 ns after the reset and follows it over the passive corners, with no added
+   transistor: 1.07, 1.28 and 0.86 ns at tt, ss and ff and 0.70 to 1.55 ns over every case (0.70 to 1.50
+   ns before the change). The miss, clear and release delays did not move. Started from an all-zero state with the
+   supply ramped in 2 ns (a deck outside CI), the cell gives full pulses and low flags from the first
+   cycle at tt, at ss, 1.14 V, -40 C with bcs passives and at ff, 1.26 V, 125 C with wcs passives.
+
+   The slope must be read from a fine sweep. A 45 ps sweep read through the two points that straddle zero
+   gave 2.67 at ss where a straight line fitted to a fine sweep gave 2.15. The ``blocks`` bench now runs
+   ``pfd_cp_slope`` (20 ps a cycle over about -100 to +100 ps, 5 ps step, 8 ns cycles) and prints the
+   least-squares slope over the points within 100 ps of the balance point, while the ``loop`` and
+   ``temperature`` benches keep the coarse sweep. With six cycles of 8 ns after the step change, the
+   first step 3 cycle was 0.3 fC off at ss, so eight cycles now pass before step 3 is measured.
+
+   Figures are from the ``pfd`` and ``pfd_cp_slope`` benches on standalone corners built as
+   ``scripts/crossings`` builds them, on the cell of commit 6eea6c6 and the benches of commit 5620f3a, with
+   the ``cp`` bench's currents at code 16 and 0.5 V.
+
 Divider
 -------
 
