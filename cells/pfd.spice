@@ -28,7 +28,7 @@ xresr both both_rc vss rppd w=0.5u l=19u b=0 ; sets the pulse width with the rep
 * The pulse must outlast the pump's switching so that the charge per cycle near lock follows the DC current.
 * It is sized at ss, 1.14 V, -40 C with bcs passives, where it is shortest, and stays under 1.2 ns at the
 * slow-passive ends. The PMOS gate, in inversion over the ramp, follows rppd alone and narrows that spread.
-xresc both_rc vss cap_cmim w=6u l=6u ; about 580 ps at the shortest crossing, where the pump's slope is within 6% of its DC current
+xresc both_rc vss cap_cmim w=6u l=6u ; about 580 ps at the shortest crossing, where the pump's slope is within 7% of its DC current
 xresg vdd both_rc vdd vdd sg13_lv_pmos w=1.5u l=0.75u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the part that follows rppd alone
 xres1n reset_x both_rc vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide and PMOS-heavy, so its delay on the slow ramp moves little with process and supply
 xres1p reset_x both_rc vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u ; wide and PMOS-heavy, two fingers to halve the drain load
