@@ -31,25 +31,37 @@ xmpbias pref pref vdd vdd sg13_lv_pmos w=36u l=0.26u ng=16 as=6.63p ad=6.12p ps=
 * reference filters
 * The fixed share needs no speed, so each of its gate lines is filtered at about 40 kHz, far
 * below the loop bandwidth, and the reference devices' noise never reaches the ring. A
-* switch shorts each filter resistor for about 0.3 us after enable so that the ring starts fast.
+* switch shorts each filter resistor until the start release, so that the ring starts fast.
+* Each switch has a half-width dummy on its capacitor side, driven in antiphase, because the
+* channel charge of the switch alone moved the lines by about 0.5 mV at the release and the
+* ring by 0.7 to 1%.
 xrfilter_n ibias nbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
 xcfilter_n nbias vss cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
-xmbypass_n ibias settled_b nbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; shorts the filter at start, wide enough to charge it within some 20 ns
+xmbypass_n ibias bypass nbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; shorts the filter at start, wide enough to charge it within some 20 ns
+xmbypass_n_dummy nbias settled_buf nbias vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.35u pd=6.35u ; half the bypass, takes back its channel charge at the release
 xmnbias_off nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving NMOS off while disabled
 xrfilter_p pref pbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
 xcfilter_p vdd pbias cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
 xmbypass_p pref settled_buf pbias vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; shorts the filter at start, wide enough to charge it within some 20 ns
+xmbypass_p_dummy pbias bypass pbias vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; half the bypass, takes back its channel charge at the release
 xmpbias_off pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving PMOS off while disabled
 
 * start release
-* settled follows en through about 0.4 us and opens the filter switches 0.28 us after enable. A deck
-* that starts from zero (uic) starts with the switches closed, so its filters charge at once.
-xrsettle en settled vss rhigh w=0.5u l=135u b=0 ; about 400 kohm
-xmcsettle vss settled vss vss sg13_lv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 1 pF of gate
+* The release is timed from the bias current, not from en. A copy of the fixed PMOS reference
+* charges the timer capacitor, so settled cannot rise before the bias block's current has
+* reached pref, and it crosses about 0.15 us later, once both filters have settled through
+* their switches. While disabled, pref sits at vdd and the timer is held empty, so a wake
+* from power-down starts like power-up. A deck from its operating point with en high starts
+* released, and a deck from zero (uic) starts with the switches closed.
+xmtimer settled pref vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 1.3 uA at tt, long to keep the capacitor small
+xctimer settled vss cap_cmim w=15.3u l=15.3u ; about 0.35 pF, crosses about 0.15 us after the current arrives, MIM like the filters so that both follow the cap corner
+xmtimer_reset settled en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; empties the timer while disabled
 xmsettle_n settled_b settled vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, since its input ramps slowly
 xmsettle_p settled_b settled vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, since its input ramps slowly
-xmsettle_buf_n settled_buf settled_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only
-xmsettle_buf_p settled_buf settled_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only
+xmsettle_buf_n settled_buf settled_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only, fast edge for the PMOS switch and the NMOS dummy
+xmsettle_buf_p settled_buf settled_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only, fast edge for the PMOS switch and the NMOS dummy
+xmbypass_drive_n bypass settled_buf vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only, fast edge for the NMOS switch and the PMOS dummy
+xmbypass_drive_p bypass settled_buf vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only, fast edge for the NMOS switch and the PMOS dummy
 
 * Every half-stage inverts, and the return from stage 3 to stage 0 is crossed (p0 is driven
 * from p135), which gives the ring its odd inversion. Outputs are named by phase, 45 degrees apart.

@@ -97,7 +97,11 @@ def detector_entries(figures):
 
 
 def oscillator_entries(figures):
-    """Oscillator, divider and bias entries of the parameter file from the vco, div and bias benches."""
+    """Oscillator, divider and bias entries of the parameter file from the vco, vco_start, div and bias benches.
+
+    The ring's start comes from the vco_start bench, which enables the ring and its bias together from zero,
+    so it counts from that joint enable and not from the bias block's readiness.
+    """
     entries = [("osc_vtune_v", TUNE_VOLTS)]
     for band in range(BANDS):
         entries.append((f"osc_band{band}_hz", [figure(figures, "vco", f"f_b{band}_v{round(volts * 100):03d}_mhz", 1e6)
@@ -105,7 +109,7 @@ def oscillator_entries(figures):
     entries.append(("osc_input_f", [figure(figures, "vco", "cin_ff", 1e-15)]))
     entries.append(("div_delay_s", [figure(figures, "div", "tclk_fb_ps", 1e-12)]))
     entries.append(("bias_start_s", [figure(figures, "bias", "tstart_ns", 1e-9)]))
-    entries.append(("ring_start_s", [figure(figures, "vco", "ring_start_ns", 1e-9)]))
+    entries.append(("ring_start_s", [figure(figures, "vco_start", "ring_start_ns", 1e-9)]))
     return entries
 
 

@@ -204,3 +204,19 @@ def test_stopped_points_of_the_ring_bench():
     log = "band 0 vtune 0.3: 0 MHz\nband 0 vtune 0.4: 0 MHz\nband 0 vtune 0.5: 222.6 MHz\nband 6 vtune 0.4: 0 MHz\n"
     assert crossings.stopped_points(log) == " (no frequency measured at band 0 0.3, 0.4 V; band 6 0.4 V)"
     assert crossings.stopped_points("band 0 vtune 0.3: 298.2 MHz\n") == ""
+
+
+def test_ring_start_margin_is_judged():
+    results = {"early": {"benches": {"vco_start": {"figures": {"ring_start_ns": 231.0, "search_margin_ns": 204.5},
+                                                   "cpu": 90.0, "problem": None}}},
+               "late": {"benches": {"vco_start": {"figures": {"ring_start_ns": 512.0, "search_margin_ns": -61.3},
+                                                  "cpu": 95.0, "problem": None}}},
+               "failed": {"benches": {"vco_start": {"figures": {}, "cpu": 80.0,
+                                                    "problem": "a measurement inside the bench failed"}}}}
+    rows = crossings.block_rows(results, "vco_start")
+    margin = next(row for row in rows if row.label.startswith("Ring start to the first count"))
+    assert crossings.cell_text(margin, "early") == "204.5 met"
+    assert crossings.cell_text(margin, "late").startswith("-61.3 **missed** (under")
+    assert crossings.cell_text(margin, "failed") == "**missed** (a measurement inside the bench failed)"
+    plain = next(row for row in rows if row.label == "ring_start_ns")
+    assert crossings.cell_text(plain, "late") == "512"

@@ -31,13 +31,14 @@ def logs():
            "tmiss_ns = 16.3", "tfb_dn_ps = 850", "tclear_ns = 0.74", "trelease_ns = 0.85"]
     vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
     vco += ["cin_ff = 8.5", "ring_start_ns = 3.2"]
+    start = ["ring_start_ns = 287.5", "search_margin_ns = 140.2"]
     gain = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5004"]
     gain += [f"offset_{run}_ps_c{cycle} = {-270 + 45 * cycle + shift}" for cycle in range(2, 11)
              for run, shift in (("low", 0), ("high", 0.5))]
     gain += [f"charge_low_fc_c{cycle} = {-3.2 + 0.5 * cycle}" for cycle in range(2, 11)]
     gain += [f"charge_high_fc_c{cycle} = {-12 + 2 * cycle}" for cycle in range(2, 11)]
     return {"cp": cp, "lpf": lpf, "pfd": pfd, "vco": vco, "div": ["tclk_fb_ps = 180", "tbuf_ps = 65"], "bias": ["tstart_ns = 35.7"],
-            "pfd_cp_gain": gain}
+            "pfd_cp_gain": gain, "vco_start": start}
 
 
 def figures_of(logs):
@@ -106,7 +107,7 @@ def test_known_figures_give_known_file(tmp_path):
         "osc_input_f = 8.5e-15",
         "div_delay_s = 1.8e-10",
         "bias_start_s = 3.57e-08",
-        "ring_start_s = 3.2e-09",
+        "ring_start_s = 2.875e-07",
     ]
     for line in expected:
         assert line in lines
@@ -114,7 +115,7 @@ def test_known_figures_give_known_file(tmp_path):
 
 @pytest.mark.parametrize("bench, name", [("cp", "iup_v065_ua"), ("cp", "idn_v090_ua"), ("cp", "iup_c16_ua"),
                                          ("lpf", "c3_pf"), ("pfd", "tfb_minus_ref_ps"), ("vco", "f_b5_v070_mhz"),
-                                         ("vco", "ring_start_ns"), ("div", "tclk_fb_ps"), ("bias", "tstart_ns"),
+                                         ("vco_start", "ring_start_ns"), ("div", "tclk_fb_ps"), ("bias", "tstart_ns"),
                                          ("pfd_cp_gain", "offset_low_ps_c7"), ("pfd_cp_gain", "offset_high_ps_c2"),
                                          ("pfd_cp_gain", "charge_low_fc_c10"), ("pfd_cp_gain", "charge_high_fc_c5"),
                                          ("pfd_cp_gain", "vctrl_high_v")])
@@ -243,3 +244,10 @@ def test_missing_clear_figure_fails(name):
     del figures["pfd"][name]
     with pytest.raises(measure.MeasureError, match=f"printed no {name}"):
         parameters.block_parameters(figures, 62.5e6, 1.2)
+
+
+def test_ring_start_comes_from_the_start_bench_alone(tmp_path):
+    bench_logs = logs()
+    bench_logs["vco"] = [line for line in bench_logs["vco"] if not line.startswith("ring_start_ns ")]
+    entries = dict(parameters.write(tmp_path / "hualock.params", figures_of(bench_logs), "tt", 62.5e6, 1.2, "test"))
+    assert entries["ring_start_s"] == [pytest.approx(287.5e-9)]
