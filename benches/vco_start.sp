@@ -146,8 +146,9 @@ if count > 130
     end
   end
 
-  * The first count of the band search is requested on the 22nd fb edge after the fb
-  * reset releases. At N = 6 the 21st fb cycle ends 126 ring cycles after the first edge.
+  * The sequencer requests the band search's first count on its 22nd fb edge, after two
+  * more for the fb reset's release, and the window opens some reference cycles later.
+  * Taking 21 fb cycles of N = 6 from the first ring edge (126 ring cycles) errs early.
   let first_count_ns = (edges[126] - t_enable)*1e9
   let search_margin_ns = first_count_ns - ring_start_ns
 end
@@ -163,7 +164,7 @@ if nbias_release_v < 0 | pbias_release_v < 0 | nbias_final_v < 0 | pbias_final_v
   let failures = failures + 1
 end
 let release_ns = (t_release - t_enable)*1e9
-let drift_pct = 100*(f_settled_mhz/f_op_mhz - 1)
+let settled_over_op_pct = 100*(f_settled_mhz/f_op_mhz - 1)
 
 * print the figures, or only an error if any measurement failed
 if failures > 0
@@ -174,7 +175,7 @@ else
   echo "first_count_ns = $&first_count_ns"
   echo "f_settled_mhz = $&f_settled_mhz"
   echo "f_op_mhz = $&f_op_mhz"
-  echo "drift_pct = $&drift_pct"
+  echo "settled_over_op_pct = $&settled_over_op_pct"
   echo "release_ns = $&release_ns"
   echo "nbias_release_v = $&nbias_release_v"
   echo "pbias_release_v = $&pbias_release_v"

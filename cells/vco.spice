@@ -31,19 +31,23 @@ xmpbias pref pref vdd vdd sg13_lv_pmos w=36u l=0.26u ng=16 as=6.63p ad=6.12p ps=
 * reference filters
 * The fixed share needs no speed, so each of its gate lines is filtered at about 40 kHz, far
 * below the loop bandwidth, and the reference devices' noise never reaches the ring. A
-* switch shorts each filter resistor until the start release, so that the ring starts fast.
-* Each switch has a half-width dummy on its capacitor side, driven in antiphase, because the
-* channel charge of the switch alone moved the lines by about 0.5 mV at the release and the
-* ring by 0.7 to 1%.
+* transmission gate shorts each filter resistor until the start release, so that the ring
+* starts fast. Each of its devices has a half-width dummy on the capacitor side, driven in
+* antiphase, because the channel charge of the switches alone moved the lines by about 0.5 mV
+* at the release and the ring by 0.7 to 1%.
 xrfilter_n ibias nbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
 xcfilter_n nbias vss cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
-xmbypass_n ibias bypass nbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; shorts the filter at start, wide enough to charge it within some 20 ns
-xmbypass_n_dummy nbias settled_buf nbias vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.35u pd=6.35u ; half the bypass, takes back its channel charge at the release
+xmbypass_n ibias bypass nbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; NMOS half of the switch, wide enough to charge the filter within some 20 ns
+xmbypass_n_dummy nbias settled_buf nbias vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.35u pd=6.35u ; half of xmbypass_n, takes back its channel charge at the release
+xmbypass_np ibias settled_buf nbias vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; PMOS half, passes nbias where the NMOS half has too little gate drive (ss, 1.14 V, -40 C)
+xmbypass_np_dummy nbias bypass nbias vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; half of xmbypass_np, takes back its channel charge at the release
 xmnbias_off nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving NMOS off while disabled
 xrfilter_p pref pbias vss rhigh w=0.5u l=135u b=0 ; about 400 kohm, low enough that the starving gates' leakage drops about 1 mV across it
 xcfilter_p vdd pbias cap_cmim w=81.6u l=81.6u ; about 10 pF, MIM since a MOS gate of that size leaks some 10 nA
-xmbypass_p pref settled_buf pbias vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; shorts the filter at start, wide enough to charge it within some 20 ns
-xmbypass_p_dummy pbias bypass pbias vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; half the bypass, takes back its channel charge at the release
+xmbypass_p pref settled_buf pbias pbias sg13_lv_pmos w=20u l=0.13u ng=8 as=3.4p ad=3.4p ps=25.4u pd=25.4u ; PMOS half of the switch, wide enough to charge the filter within some 20 ns, in its own well on pbias, the higher side while charging, since with the well on vdd both halves lost their gate drive at ss, 1.14 V, -40 C
+xmbypass_p_dummy pbias bypass pbias pbias sg13_lv_pmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; half of xmbypass_p in the same well, takes back its channel charge at the release
+xmbypass_pn pref bypass pbias vss sg13_lv_nmos w=10u l=0.13u ng=4 as=1.7p ad=1.7p ps=12.7u pd=12.7u ; NMOS half, passes pbias where the PMOS half has too little gate drive (ss, 1.14 V, -40 C)
+xmbypass_pn_dummy pbias settled_buf pbias vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.35u pd=6.35u ; half of xmbypass_pn, takes back its channel charge at the release
 xmpbias_off pbias en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns the starving PMOS off while disabled
 
 * start release
