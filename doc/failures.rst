@@ -304,6 +304,43 @@ Slow ring start behind the filters
    each 1.6 Mohm resistor, which the lines follow with the filter's 8 us time constant, a ring drift of a few
    tenths of a percent over the first microseconds of calibration.
 
+Filter bypass timed from the ring's own enable
+   The bypass of the two filter resistors was released by an RC from the ring's ``en``, about 0.28 us after
+   it. On the chip the ring and its bias are enabled together, and the bias block's current reaches the ring
+   only 100 to 150 ns later, so the 10 pF filters were still short when the bypass opened and the rest
+   settled through 400 kohm with a 4 us time constant. With the ring, its bias, buffers and lane loads
+   enabled together from zero at band 4 and 0.4 V (``vco_start`` bench at tt outside signoff, cell of
+   commit 87bc334), the bypass opened after 132 ns with nbias at 0.533 V against 0.565 V and pbias at
+   0.782 V against 0.691 V, and the ring still ran at 170 MHz against 427 MHz at 0.8 us. The ring bench
+   had timed the start with the bias already running, so no bench showed it.
+
+   The release now comes from a timer whose 0.35 pF MIM capacitor is charged by a copy of the fixed PMOS
+   reference's current and emptied while ``en`` is low, so it cannot start before the bias current flows
+   and it crosses about 0.15 us later. Opening the switches then moved the ring by -0.68% at tt and -1.0%
+   at ff, because each switch's channel charge landed on its filter capacitor (about 0.5 mV on each line).
+   A half-width dummy on the capacitor side of each switch, driven in antiphase, takes that charge back,
+   and the step is now under 0.1% (``vco_start`` bench outside signoff at tt, ss and ff, commit 5063df5).
+   The ring now comes within 0.5% of its settled frequency 207, 273 and 154 ns after the joint enable at tt,
+   ss and ff, and 154 to 305 ns after it over the temperature extremes and the crossings, at least 173 ns
+   before the band search's first count at N = 6 (commit d5fc02d, next paragraph).
+
+   At ss, 1.14 V and -40 C with bcs passives the lines still did not settle while bypassed: nbias sits at
+   0.68 V and pbias at 0.55 V there, where an NMOS switch with its body on vss and a PMOS switch with its
+   well on vdd have almost no gate drive, and the ring ran at 279 MHz at 0.3 us against 443 MHz once the
+   lines have settled. Each line now has a transmission gate, each half with its own dummy, and the PMOS
+   switch of the pbias line sits in a well on pbias, which is the higher side while the filter charges.
+   The ring then came within 0.5% of its
+   settled frequency 228 ns after the joint enable at that crossing, against 579 ns with both halves but
+   the well on vdd (``vco_start`` bench outside signoff, commit d5fc02d).
+
+   After the release the lines still move toward their operating point with the filter's 4 us time
+   constant, mostly by the starving gates' leakage across the filter resistors. From its operating point
+   the ring runs 0.36% and 1.56% slower than at the end of the start run at tt and ff, 3.19% slower at ff,
+   1.26 V, 125 C with wcs passives, and 0.73% and 2.05% faster at ss and at ss, 1.14 V, -40 C with bcs
+   passives (``settled_over_op_pct``, same runs). The band search and the trim see that as a slow drift
+   over calibration. It is not part of the start figure, which is taken against the last 100 ns of the
+   0.8 us run.
+
 Logic
 -----
 
