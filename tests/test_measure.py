@@ -41,7 +41,7 @@ def test_oscillator_range_and_overlap():
     bands = [(300e6, 420e6), (380e6, 530e6), (480e6, 670e6)]
     low, high, overlaps = measure.oscillator_range(bands)
     assert low == 300e6 and high == 670e6
-    assert overlaps == pytest.approx([100 * 40 / 380, 100 * 50 / 480])
+    assert overlaps == pytest.approx([100 * 40 / 380, 100 * 50 / 480], rel=1e-6, abs=0)
 
 
 def test_oscillator_range_needs_tuning_bands():
@@ -55,16 +55,16 @@ def test_edge_offsets_sign():
     reference = np.arange(10) * PERIOD
     lagging = measure.edge_offsets(reference, reference + 50e-12, PERIOD)
     leading = measure.edge_offsets(reference, reference - 80e-12, PERIOD)
-    assert np.allclose(lagging, 50e-12)
-    assert np.allclose(leading, -80e-12)
+    assert np.allclose(lagging, 50e-12, rtol=1e-5, atol=0)
+    assert np.allclose(leading, -80e-12, rtol=1e-5, atol=0)
 
 
 def test_static_phase_error_is_magnitude_of_mean():
     reference = np.arange(40) * PERIOD
     feedback = reference - 30e-12
     feedback[-16:] = reference[-16:] + np.where(np.arange(16) % 2, 70e-12, 50e-12)
-    assert measure.static_phase_error(reference, feedback, PERIOD) == pytest.approx(60e-12)
-    assert measure.static_phase_error(reference, 2 * reference - reference - 60e-12, PERIOD) == pytest.approx(60e-12)
+    assert measure.static_phase_error(reference, feedback, PERIOD) == pytest.approx(60e-12, rel=1e-6, abs=0)
+    assert measure.static_phase_error(reference, 2 * reference - reference - 60e-12, PERIOD) == pytest.approx(60e-12, rel=1e-6, abs=0)
 
 
 def test_static_phase_error_needs_edges():
@@ -109,15 +109,15 @@ def test_correction_ratio_both_orders():
     reference = np.arange(12) * PERIOD
     shrinking = reference + np.linspace(100e-12, 40e-12, 12)
     growing = reference - np.linspace(40e-12, 100e-12, 12)
-    assert measure.correction_ratio(reference, shrinking, PERIOD, 10) == pytest.approx((100 - 60 * 10 / 11) / 100)
-    assert measure.correction_ratio(reference, growing, PERIOD, 10) == pytest.approx((40 + 60 * 10 / 11) / 40)
+    assert measure.correction_ratio(reference, shrinking, PERIOD, 10) == pytest.approx((100 - 60 * 10 / 11) / 100, rel=1e-6, abs=0)
+    assert measure.correction_ratio(reference, growing, PERIOD, 10) == pytest.approx((40 + 60 * 10 / 11) / 40, rel=1e-6, abs=0)
 
 
 def test_average_power():
     time = np.linspace(0, 100e-9, 1001)
     current = np.where(time < 50e-9, -2e-3, -1e-3)
-    assert measure.average_power(time, current, 1.2, 60e-9, 100e-9) == pytest.approx(1.2e-3)
-    assert measure.average_power(time, current, 1.2, 0, 100e-9) == pytest.approx(1.8e-3, rel=1e-3)
+    assert measure.average_power(time, current, 1.2, 60e-9, 100e-9) == pytest.approx(1.2e-3, rel=1e-6, abs=0)
+    assert measure.average_power(time, current, 1.2, 0, 100e-9) == pytest.approx(1.8e-3, rel=1e-3, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, current, 1.2, 50e-9, 200e-9)
 
@@ -135,7 +135,7 @@ def test_bandwidth_of_second_order_loop():
         bandwidth, _ = measure.bandwidth_and_peaking(pump, impedance, kvco_over_n)
         a = 1 + 2 * damping ** 2
         expected = natural * math.sqrt(a + math.sqrt(a * a + 1)) / (2 * math.pi)
-        assert bandwidth == pytest.approx(expected, rel=1e-3)
+        assert bandwidth == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_peaking_of_second_order_loop():
@@ -157,10 +157,10 @@ def test_loop_budget_example():
     low = lambda s: measure.filter_impedance(s, 16e3, 38e-12, 0.7e-12, 10e3, 0.3e-12)  # noqa: E731
     high = lambda s: measure.filter_impedance(s, 8e3, 38e-12, 0.7e-12, 10e3, 0.3e-12)  # noqa: E731
     bandwidth, peaking = measure.bandwidth_and_peaking(25e-6, low, kvco_over_n)
-    assert bandwidth == pytest.approx(2.45e6, rel=0.01)
+    assert bandwidth == pytest.approx(2.45e6, rel=0.01, abs=0)
     assert peaking == pytest.approx(0.95, abs=0.05)
     bandwidth, _ = measure.bandwidth_and_peaking(100e-6, high, kvco_over_n)
-    assert bandwidth == pytest.approx(5.1e6, rel=0.01)
+    assert bandwidth == pytest.approx(5.1e6, rel=0.01, abs=0)
 
 
 def test_bandwidth_needs_positive_gain():
@@ -214,14 +214,14 @@ def phase_trace(response, sign=1.0, offset=20e-12, before=10):
 
 def test_phase_step_known_answer():
     time, error = phase_trace(RESPONSE)
-    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
-    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD, rel=1e-6, abs=0)
 
 
 def test_phase_step_either_sign():
     time, error = phase_trace(RESPONSE, sign=-1.0, offset=-35e-12)
-    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
-    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD, rel=1e-6, abs=0)
 
 
 def test_phase_step_exponential():
@@ -260,7 +260,7 @@ def test_trace_round_trip_and_garbled(tmp_path):
     path = tmp_path / "trace.txt"
     measure.write_trace(path, time, error)
     read_time, read_error = measure.read_trace(path)
-    assert np.allclose(read_time, time, rtol=1e-12) and np.allclose(read_error, error, rtol=1e-6)
+    assert np.allclose(read_time, time, rtol=1e-12, atol=0) and np.allclose(read_error, error, rtol=1e-6, atol=0)
     for text in ("0 1e-12\n1.6e-8 x\n", "0 1e-12\n1.6e-8\n", "0 1e-12\n0 2e-12\n", "0 1e-12\n1.6e-8 nan\n", ""):
         path.write_text(text)
         with pytest.raises(measure.MeasureError):
@@ -270,10 +270,10 @@ def test_trace_round_trip_and_garbled(tmp_path):
 
 
 def test_worst_disagreement_both_orders():
-    assert measure.disagreement(20.0, 23.0) == pytest.approx(15.0)
-    assert measure.disagreement(-20.0, -17.0) == pytest.approx(15.0)
-    assert measure.worst_disagreement([(10.0, 11.0), (20.0, 30.0)]) == pytest.approx(50.0)
-    assert measure.worst_disagreement([(20.0, 30.0), (10.0, 11.0)]) == pytest.approx(50.0)
+    assert measure.disagreement(20.0, 23.0) == pytest.approx(15.0, rel=1e-6, abs=0)
+    assert measure.disagreement(-20.0, -17.0) == pytest.approx(15.0, rel=1e-6, abs=0)
+    assert measure.worst_disagreement([(10.0, 11.0), (20.0, 30.0)]) == pytest.approx(50.0, rel=1e-6, abs=0)
+    assert measure.worst_disagreement([(20.0, 30.0), (10.0, 11.0)]) == pytest.approx(50.0, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.disagreement(0.0, 1.0)
     with pytest.raises(measure.MeasureError):
@@ -284,8 +284,8 @@ def test_phase_step_zero_from_the_last_edges():
     # The error before the step may still drift; zero is the mean of the last four edges before it.
     time, error = phase_trace(RESPONSE)
     error[:6] += 50e-12
-    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0)
-    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD)
+    assert measure.step_overshoot(time, error, STEP) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert measure.step_settling(time, error, STEP) == pytest.approx(6.5 * PERIOD, rel=1e-6, abs=0)
 
 
 # Tuning curves over temperature
@@ -295,18 +295,18 @@ CURVE = [400e6, 450e6, 500e6, 560e6, 600e6, 650e6, 700e6]
 
 
 def test_frequency_at_inside_the_grid():
-    assert measure.frequency_at(GRID, CURVE, 0.55) == pytest.approx(530e6)
-    assert measure.frequency_at(GRID, CURVE, 0.3) == pytest.approx(400e6)
+    assert measure.frequency_at(GRID, CURVE, 0.55) == pytest.approx(530e6, rel=1e-6, abs=0)
+    assert measure.frequency_at(GRID, CURVE, 0.3) == pytest.approx(400e6, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.frequency_at(GRID, CURVE, 0.95)
 
 
 def test_holding_voltage_inside_and_beyond_the_curve():
-    assert measure.holding_voltage(GRID, CURVE, 530e6) == pytest.approx(0.55)
-    assert measure.holding_voltage(GRID, CURVE, 450e6) == pytest.approx(0.4)
+    assert measure.holding_voltage(GRID, CURVE, 530e6) == pytest.approx(0.55, rel=1e-6, abs=0)
+    assert measure.holding_voltage(GRID, CURVE, 450e6) == pytest.approx(0.4, rel=1e-6, abs=0)
     # beyond the ends the end segments carry on, at 0.1 V for 50 MHz
-    assert measure.holding_voltage(GRID, CURVE, 725e6) == pytest.approx(0.95)
-    assert measure.holding_voltage(GRID, CURVE, 375e6) == pytest.approx(0.25)
+    assert measure.holding_voltage(GRID, CURVE, 725e6) == pytest.approx(0.95, rel=1e-6, abs=0)
+    assert measure.holding_voltage(GRID, CURVE, 375e6) == pytest.approx(0.25, rel=1e-6, abs=0)
 
 
 def test_holding_voltage_needs_a_rising_curve():
@@ -319,17 +319,17 @@ def test_holding_voltage_needs_a_rising_curve():
 
 
 def test_hold_margin_inside_and_outside():
-    assert measure.hold_margin(0.45, 0.3, 0.9) == pytest.approx(0.15)
-    assert measure.hold_margin(0.8, 0.3, 0.9) == pytest.approx(0.1)
-    assert measure.hold_margin(0.95, 0.3, 0.9) == pytest.approx(-0.05)
-    assert measure.hold_margin(0.25, 0.3, 0.9) == pytest.approx(-0.05)
+    assert measure.hold_margin(0.45, 0.3, 0.9) == pytest.approx(0.15, rel=1e-6, abs=0)
+    assert measure.hold_margin(0.8, 0.3, 0.9) == pytest.approx(0.1, rel=1e-6, abs=0)
+    assert measure.hold_margin(0.95, 0.3, 0.9) == pytest.approx(-0.05, rel=1e-6, abs=0)
+    assert measure.hold_margin(0.25, 0.3, 0.9) == pytest.approx(-0.05, rel=1e-6, abs=0)
 
 
 def test_drift_and_its_largest_either_way():
     drift = measure.drift_pct([400e6, 500e6, 600e6], [404e6, 490e6, 606e6])
-    assert drift == pytest.approx([1.0, -2.0, 1.0])
-    assert measure.largest(drift) == pytest.approx(-2.0)
-    assert measure.largest([[1.0, 3.0], [-2.5, 0.0]]) == pytest.approx(3.0)
+    assert drift == pytest.approx([1.0, -2.0, 1.0], rel=1e-6, abs=0)
+    assert measure.largest(drift) == pytest.approx(-2.0, rel=1e-6, abs=0)
+    assert measure.largest([[1.0, 3.0], [-2.5, 0.0]]) == pytest.approx(3.0, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.drift_pct([400e6, 0.0], [400e6, 500e6])
     with pytest.raises(measure.MeasureError):
@@ -345,32 +345,32 @@ def test_charge_slope_known_answer():
     # 25 uA through a balance point at +12 ps
     charges = 25e-6 * (SWEEP - 12e-12)
     slope, balance = measure.charge_slope(SWEEP, charges)
-    assert slope == pytest.approx(25e-6, rel=1e-6)
-    assert balance == pytest.approx(12e-12)
+    assert slope == pytest.approx(25e-6, rel=1e-6, abs=0)
+    assert balance == pytest.approx(12e-12, rel=1e-6, abs=0)
 
     # points beyond the span leave the fit
     wide = np.concatenate([[-300e-12, -200e-12], SWEEP, [200e-12, 300e-12]])
     bent = 25e-6 * (wide - 12e-12) + np.where(np.abs(wide) > 150e-12, np.sign(wide) * 3e-15, 0.0)
     slope, _ = measure.charge_slope(wide, bent)
-    assert slope == pytest.approx(25e-6, rel=1e-6)
+    assert slope == pytest.approx(25e-6, rel=1e-6, abs=0)
     slope, _ = measure.charge_slope(wide, bent, span=400e-12)
-    assert slope != pytest.approx(25e-6, rel=0.01)
+    assert slope != pytest.approx(25e-6, rel=0.01, abs=0)
 
 
 def test_charge_slope_of_least_squares_not_two_points():
     # a kink at the zero crossing: the two points that straddle it give 40 uA, the line over all gives less
     charges = np.where(SWEEP < 0, 20e-6 * SWEEP, 40e-6 * SWEEP)
     slope, balance = measure.charge_slope(SWEEP, charges)
-    assert balance == pytest.approx(0.0)
+    assert balance == pytest.approx(0.0, abs=1e-18)
     expected, _ = np.polyfit(SWEEP, charges, 1)
-    assert slope == pytest.approx(expected)
+    assert slope == pytest.approx(expected, rel=1e-6, abs=0)
     assert slope < 35e-6
 
 
 def test_charge_slope_keeps_its_sign_and_needs_rising_offsets():
     slope, balance = measure.charge_slope(SWEEP, -18e-6 * (SWEEP + 30e-12))
-    assert slope == pytest.approx(-18e-6)
-    assert balance == pytest.approx(-30e-12)
+    assert slope == pytest.approx(-18e-6, rel=1e-6, abs=0)
+    assert balance == pytest.approx(-30e-12, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError, match="increase"):
         measure.charge_slope(SWEEP[::-1], 25e-6 * SWEEP[::-1])
     swapped = SWEEP.copy()
@@ -407,17 +407,17 @@ def pump_entries(up_scale=1.0):
 def test_pump_dc_current_known_answer():
     # at 0.5 V up is 26.4 uA and down 23.6 uA against 26 uA at 0.6 V, so the mean is 25 * 25 / 26 uA
     entries = pump_entries()
-    assert measure.pump_dc_current(entries, 0, 0.5) == pytest.approx(25e-6 * 25 / 26)
-    assert measure.pump_dc_current(entries, 3, 0.5) == pytest.approx(4 * 25e-6 * 25 / 26)
+    assert measure.pump_dc_current(entries, 0, 0.5) == pytest.approx(25e-6 * 25 / 26, rel=1e-6, abs=0)
+    assert measure.pump_dc_current(entries, 3, 0.5) == pytest.approx(4 * 25e-6 * 25 / 26, rel=1e-6, abs=0)
 
     # the bit current sets the level, not the up curve's own scale
-    assert measure.pump_dc_current(pump_entries(2.0), 0, 0.5) == pytest.approx(25e-6 * (52.8 + 23.6) / 2 / 52)
+    assert measure.pump_dc_current(pump_entries(2.0), 0, 0.5) == pytest.approx(25e-6 * (52.8 + 23.6) / 2 / 52, rel=1e-6, abs=0)
 
 
 def test_near_lock_ratios_known_answer_and_sign():
     ratios = measure.near_lock_ratios(pump_entries())
-    assert ratios["low"] == pytest.approx(27 / (25 * 25 / 26))
-    assert ratios["high"] == pytest.approx(-88 / (4 * 25 * 25 / 26))
+    assert ratios["low"] == pytest.approx(27 / (25 * 25 / 26), rel=1e-6, abs=0)
+    assert ratios["high"] == pytest.approx(-88 / (4 * 25 * 25 / 26), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change", [{"pump_charge_v": [0.95]}, {"pump_bit_a": [1e-6] * 4},

@@ -162,7 +162,7 @@ def test_signed_skew_keeps_its_sign():
         figures = figures_of(logs())
         figures["pfd"]["tfb_minus_ref_ps"] = skew
         entries = dict(parameters.block_parameters(figures, 62.5e6, 1.2))
-        assert entries["pfd_skew_s"] == [pytest.approx(skew * 1e-12)]
+        assert entries["pfd_skew_s"] == [pytest.approx(skew * 1e-12, rel=1e-6, abs=0)]
 
 
 def test_file_read_back_equals_what_was_written(tmp_path):
@@ -223,10 +223,10 @@ def test_charge_runs_that_disagree_fail(name, value, message):
 
 def test_negative_charge_and_offset_pass_with_their_sign():
     entries = dict(parameters.block_parameters(figures_of(logs()), 62.5e6, 1.2))
-    assert entries["pump_charge_offset_s"][0] == pytest.approx(-180e-12)
-    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15)
-    assert entries["pump_charge_high_c"][0] == pytest.approx(-8e-15)
-    assert entries["pump_charge_high_c"][-1] == pytest.approx(8e-15)
+    assert entries["pump_charge_offset_s"][0] == pytest.approx(-180e-12, rel=1e-6, abs=0)
+    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15, rel=1e-6, abs=0)
+    assert entries["pump_charge_high_c"][0] == pytest.approx(-8e-15, rel=1e-6, abs=0)
+    assert entries["pump_charge_high_c"][-1] == pytest.approx(8e-15, rel=1e-6, abs=0)
 
 
 def slope_lines(cycles=range(4, 15)):
@@ -243,10 +243,10 @@ def test_fine_sweep_is_taken_ahead_of_the_coarse_one(tmp_path):
     bench_logs = logs()
     bench_logs["pfd_cp_slope"] = slope_lines()
     entries = dict(parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2))
-    assert entries["pump_charge_offset_s"] == pytest.approx([k * 20e-12 for k in range(-5, 6)])
-    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15)
-    assert entries["pump_charge_low_c"][-1] == pytest.approx(2.8e-15)
-    assert entries["pump_charge_high_c"][5] == pytest.approx(-0.1e-15)
+    assert entries["pump_charge_offset_s"] == pytest.approx([k * 20e-12 for k in range(-5, 6)], rel=1e-6, abs=0)
+    assert entries["pump_charge_low_c"][0] == pytest.approx(-2.2e-15, rel=1e-6, abs=0)
+    assert entries["pump_charge_low_c"][-1] == pytest.approx(2.8e-15, rel=1e-6, abs=0)
+    assert entries["pump_charge_high_c"][5] == pytest.approx(-0.1e-15, rel=1e-6, abs=0)
 
     # the fine sweep alone, without the coarse bench, is enough
     del bench_logs["pfd_cp_gain"]
@@ -304,4 +304,4 @@ def test_ring_start_comes_from_the_start_bench_alone(tmp_path):
     bench_logs = logs()
     bench_logs["vco"] = [line for line in bench_logs["vco"] if not line.startswith("ring_start_ns ")]
     entries = dict(parameters.write(tmp_path / "hualock.params", figures_of(bench_logs), "tt", 62.5e6, 1.2, "test"))
-    assert entries["ring_start_s"] == [pytest.approx(287.5e-9)]
+    assert entries["ring_start_s"] == [pytest.approx(287.5e-9, rel=1e-6, abs=0)]
