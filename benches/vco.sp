@@ -67,11 +67,8 @@ let band = 0
 let best = 0
 let nearest = 0
 let cin = 0
-let plate_low_b4_v = 10
-let plate_high_b4_v = -10
 let plate_low_b7_v = 10
 let plate_high_b7_v = -10
-let ring_start_ns = -1
 let band_settle_ns = -1
 let j = 0
 let k = 0
@@ -177,69 +174,6 @@ while j < 7
     let const.nearest = 7*band + j
   end
   let const.j = j + 1
-end
-
-* Time the ring's start from its own enable with the bias already running, at band 4
-* and 0.4 V, where calibration starts. The ring runs from the first rising edge of p0
-* after which every period stays within 1% of the mean of the last four. The starving
-* gates charge slowly from the input diode (about 70 ns at tt, longer at ss and -40 C),
-* so the run lasts 250 ns.
-echo "ring start"
-alterparam band2_v = 1
-alterparam band1_v = 0
-alterparam band0_v = 0
-alterparam vtune_v = 0.4
-alterparam ring_from = 0
-reset
-tran 40p 250n
-let t_enable = -1
-let t_final = -1
-meas tran t_enable when v(ring_en)=$&half rise=1
-meas tran t_final when v(p0)=$&half rise=last
-let edges = vector(100)*0
-let count = 0
-let t_edge = t_enable
-while t_edge < t_final & count < 100
-  let t_from = t_edge + 1e-12
-  meas tran t_edge when v(p0)=$&half rise=1 td=$&t_from
-  let edges[count] = t_edge
-  let count = count + 1
-end
-let start_run = -1
-if t_enable > 0 & count >= 8
-  let steady = (edges[count - 1] - edges[count - 5])/4
-  let s = count - 1
-  while s > 0
-    if abs(edges[s] - edges[s - 1] - steady) > 0.01*steady
-      break
-    end
-    let s = s - 1
-  end
-  if count - 1 - s >= 6
-    let start_run = (edges[s] - t_enable)*1e9
-  end
-end
-let const.ring_start_ns = start_run
-if start_run < 0
-  let const.failures = const.failures + 1
-end
-
-* Band 4 switches out only its largest capacitors. Their plates have settled by the
-* last 50 ns of the start run.
-foreach node p0 n0 p45 n45 p90 n90 p135 n135
-  let plate_low = 10
-  let plate_high = -10
-  meas tran plate_low min v(xvco.bank2_{$node}) from=200n to=250n
-  meas tran plate_high max v(xvco.bank2_{$node}) from=200n to=250n
-  if plate_low > 9 | plate_high < -9
-    let const.failures = const.failures + 1
-  end
-  if plate_low < plate_low_b4_v
-    let const.plate_low_b4_v = plate_low
-  end
-  if plate_high > plate_high_b4_v
-    let const.plate_high_b4_v = plate_high
-  end
 end
 
 * Time the settling after a band change at 0.6 V, from band 0 to band 7, where every
@@ -373,11 +307,8 @@ else
   echo "buffers_ma = $&value"
   let value = q_grid[nearest]
   echo "spacing_error_deg = $&value"
-  echo "ring_start_ns = $&ring_start_ns"
   echo "band_settle_ns = $&band_settle_ns"
   echo "cin_ff = $&cin"
-  echo "plate_low_b4_v = $&plate_low_b4_v"
-  echo "plate_high_b4_v = $&plate_high_b4_v"
   echo "plate_low_b7_v = $&plate_low_b7_v"
   echo "plate_high_b7_v = $&plate_high_b7_v"
 end

@@ -164,6 +164,26 @@ if nbias_release_v < 0 | pbias_release_v < 0 | nbias_final_v < 0 | pbias_final_v
   let failures = failures + 1
 end
 let release_ns = (t_release - t_enable)*1e9
+
+* Band 4 switches out only its largest capacitors, whose plates have settled by the
+* last 50 ns of the run.
+let plate_low_b4_v = 10
+let plate_high_b4_v = -10
+foreach node p0 n0 p45 n45 p90 n90 p135 n135
+  let plate_low = 10
+  let plate_high = -10
+  meas tran plate_low min v(xvco.bank2_{$node}) from=750n to=800n
+  meas tran plate_high max v(xvco.bank2_{$node}) from=750n to=800n
+  if plate_low > 9 | plate_high < -9
+    let failures = failures + 1
+  end
+  if plate_low < plate_low_b4_v
+    let plate_low_b4_v = plate_low
+  end
+  if plate_high > plate_high_b4_v
+    let plate_high_b4_v = plate_high
+  end
+end
 let settled_over_op_pct = 100*(f_settled_mhz/f_op_mhz - 1)
 
 * print the figures, or only an error if any measurement failed
@@ -181,6 +201,8 @@ else
   echo "pbias_release_v = $&pbias_release_v"
   echo "nbias_final_v = $&nbias_final_v"
   echo "pbias_final_v = $&pbias_final_v"
+  echo "plate_low_b4_v = $&plate_low_b4_v"
+  echo "plate_high_b4_v = $&plate_high_b4_v"
 end
 .endc
 .end

@@ -30,7 +30,7 @@ def logs():
     pfd = ["tpulse_ps = 197", "tfb_minus_ref_ps = -1.85", "skew_ps = 2.03", "thr_early_ns = 1.02", "thr_late_ns = 1.1",
            "tmiss_ns = 16.3", "tfb_dn_ps = 850", "tclear_ns = 0.74", "trelease_ns = 0.85"]
     vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
-    vco += ["cin_ff = 8.5", "ring_start_ns = 3.2"]
+    vco += ["cin_ff = 8.5"]
     start = ["ring_start_ns = 287.5", "search_margin_ns = 140.2"]
     gain = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5004"]
     gain += [f"offset_{run}_ps_c{cycle} = {-270 + 45 * cycle + shift}" for cycle in range(2, 11)
@@ -302,6 +302,6 @@ def test_missing_clear_figure_fails(name):
 
 def test_ring_start_comes_from_the_start_bench_alone(tmp_path):
     bench_logs = logs()
-    bench_logs["vco"] = [line for line in bench_logs["vco"] if not line.startswith("ring_start_ns ")]
+    bench_logs["vco"].append("ring_start_ns = 3.2")
     entries = dict(parameters.write(tmp_path / "hualock.params", figures_of(bench_logs), "tt", 62.5e6, 1.2, "test"))
     assert entries["ring_start_s"] == [pytest.approx(287.5e-9, rel=1e-6, abs=0)]
