@@ -400,13 +400,16 @@ Filter bypass timed from the ring's own enable
    settled frequency 228 ns after the joint enable at that crossing, against 579 ns with both halves but
    the well on vdd (``vco_start`` bench outside signoff, commit d5fc02d).
 
-   After the release the lines still move toward their operating point with the filter's 4 us time
-   constant, mostly by the starving gates' leakage across the filter resistors. From its operating point
-   the ring runs 0.36% and 1.56% slower than at the end of the start run at tt and ff, 3.19% slower at ff,
-   1.26 V, 125 C with wcs passives, and 0.73% and 2.05% faster at ss and at ss, 1.14 V, -40 C with bcs
-   passives (``settled_over_op_pct``, same runs). The band search and the trim see that as a slow drift
-   over calibration. It is not part of the start figure, which is taken against the last 100 ns of the
-   0.8 us run.
+   The frequency that the start reaches is not the one that the ring bench measures from the operating
+   point. Against the ring started from its operating point with ``en`` high (``f_op_mhz``), the end of the
+   start run is 0.36% and 1.56% faster at tt and ff, 3.19% faster at ff, 1.26 V, 125 C with wcs passives,
+   and 0.73% and 2.05% slower at ss and at ss, 1.14 V, -40 C with bcs passives (``settled_over_op_pct``,
+   same runs). A 3 us run of the start deck at ff (outside CI, commit 9432119) shows no move toward the
+   operating point: the ring stays at 481.7 to 482.7 MHz from 0.3 to 2.95 us against 474.1 MHz from the
+   operating point, and nbias stays about 1 mV above the NMOS reference node while the operating point
+   puts it 0.6 mV below. The filtered lines therefore settle elsewhere while the ring switches than at the
+   operating point, where the ring is parked, and the ring bench's 14 ns runs from the operating point
+   read the ring with its lines at their static values. Open (signoff/pending, ``ring-lines-running``).
 
 Logic
 -----
