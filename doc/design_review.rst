@@ -4,7 +4,7 @@ Design review
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
 second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
-loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12; U13 was found while fitting the model to the settling deck. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
+loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12; U13 was found while fitting the model to the settling deck. A fifth review, of the loop's own bandwidth and of the ring ahead of its layout, gave V1 to V4 and W1 to W4. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
 also on the open-items list (signoff/pending).
 
 First review
@@ -176,8 +176,8 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
      - serious
      - Fixed. A weak PMOS holds every switched-out bottom plate near vdd.
      - The ring bench prints ``band_settle_ns``, the settling within 0.5% after a change from band 0 to band 7
-       and back, and row transistor_correction at every corner. The start from enable (``ring_start_ns``)
-       is still slower than 20 ns (signoff/pending, ``ring-enable``).
+       and back, and row transistor_correction at every corner. The ring's start is now timed with its bias
+       from zero (V4).
    * - T3
      - Overlapping runs counted each other's CPU.
      - minor
@@ -314,10 +314,10 @@ pass by leaving a case out.
        class-AB follower pair on an rppd divider that draws current only while en is high. The plates stay
        between the rails at every corner and temperature extreme, at least 65 mV inside them, and the ring
        settles within 2.2 to 6.4 ns of a band change (ring bench on standalone corners, doc/failures.rst,
-       "Band plates tied together through the mid-supply node"). Band 0 has every capacitor in, so the bench
-       reads the plates in band 4 and band 7.
-     - The ring bench prints ``plate_low_b4_v``, ``plate_high_b4_v``, ``plate_low_b7_v``,
-       ``plate_high_b7_v`` and ``band_settle_ns`` at every corner (`blocks` bench).
+       "Band plates tied together through the mid-supply node"). Band 0 has every capacitor in, so the
+       benches read the plates in band 4 and band 7.
+     - The start bench prints ``plate_low_b4_v`` and ``plate_high_b4_v``, and the ring bench
+       ``plate_low_b7_v``, ``plate_high_b7_v`` and ``band_settle_ns``, at every corner (`blocks` bench).
    * - U3
      - Only the ring and the buffers carried estimated wire loads, and 1 fF on the PFD's RC node moves its
        reset pulse by about 7 ps.
@@ -326,8 +326,7 @@ pass by leaving a case out.
        at 0.2 fF/um, with the basis beside each. The pump's down gating lines are half the length of its up
        lines, since the two paths have equal edges only at that load ratio, and the divider's output is a
        buf_8 for its 300 um fb line. The PFD's reset capacitor is part cap_cmim and part PMOS gate, and its
-       pulse is 154.7 to 247.4 ps over the corners, extremes and crossings, with little margin at two
-       crossings (signoff/pending, ``pfd-reset-margin``).
+       pulse, lengthened for a linear pump (V1), is 529 to 794 ps over the corners, extremes and crossings.
      - `cp`, `lpf`, `div` and `bias` benches at every corner (`blocks` bench), and the `div` bench at the eight
        crossings outside CI.
    * - U4
@@ -401,10 +400,102 @@ pass by leaving a case out.
        8.02 MHz in high gain (``bw_*_near_lock_*``, run J, blocks), over the 2 to 3 and 4.5 to 6 MHz of the
        bandwidth rows, whose figures take the DC current.
      - serious
-     - Open (signoff/pending, ``pump-near-lock-gain``). The excess is the pump's own. One stronger stage per
-       steering gate took a straight-line fit of it, at a 5 ps step, from 1.15 to 1.63 to 1.08 to 1.22, but
-       raised the net current of overlapping pulses at tt and ff, so the cell is unchanged; the up source's
-       node is what is left (Design failures, "Pump gain near lock above its DC current"). With the lean PFD
-       the gain in low gain at ss is 2.39 and its near-lock bandwidth 6.28 MHz at N = 9 (run N), since the
-       PFD's pulses reach the pump switches close to the edge at which they no longer rise fully there.
-     - The blocks bench's ``bw_low_near_lock_n6_mhz`` to ``bw_high_near_lock_n9_mhz`` at every corner.
+     - Fixed by V1. The excess was the pump's own, and only the lock pulse set it on the present pump: one
+       stronger stage per steering gate took the slope from 1.15 to 1.63 to 1.08 to 1.22 but raised the net
+       current of overlapping pulses (Design failures, "Pump gain near lock above its DC current"), while a
+       lock pulse of 529 to 794 ps brings it to within 7% of the DC current everywhere (run S).
+     - The blocks bench's ``pump_slope_low_ratio`` and ``pump_slope_high_ratio`` and the bandwidth rows at
+       every corner.
+
+Review of the loop's own bandwidth and of the ring ahead of its layout
+-----------------------------------------------------------------------
+
+After the quiet ring, the lean PFD and the band plates, the trimmed loop was checked on the pump's
+small-signal gain near lock, and the ring was started with its bias from zero as the chip starts it. The
+runs named here are those of the README ("Results").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - V1
+     - The bandwidth rows were met on the pump's DC current, but the 150 to 250 ps lock pulse was shorter
+       than the pump's switching, so its charge per cycle near lock grew 1.3 to 2.4 times as fast as the DC
+       current, and the trimmed loop on transistors ran at 3.35 to 6.28 MHz in low gain and 6.28 to 10.98
+       MHz in high gain (N = 9, run N).
+     - serious
+     - Fixed. The reset capacitor is 6 um square, sized at ss, 1.14 V, -40 C with bcs passives, where the
+       RC pulse is shortest, and the window resistors carry the reset's added RC so that each window still
+       ends about 1 ns after the reset. The pulse is 529 to 794 ps and the slope over the DC current 0.981
+       to 1.070 in step 0 and 1.019 to 1.063 in step 3 over the corners, the extremes and the crossings (run
+       S). The bandwidth and peaking rows and the temperature rows take the small-signal gain from the
+       fine sweep (``pump_slope_low_ratio`` and ``pump_slope_high_ratio`` of the ``blocks`` bench), with the
+       DC-current figures beside them (Design failures, "Pump gain near lock with a 150 to 250 ps lock
+       pulse").
+     - Rows bandwidth_low_n6 to bandwidth_high_n9, peaking_low_n6, peaking_low_n9,
+       lock_hold_bandwidth_low and lock_hold_bandwidth_high at every corner; model test ``test_pump`` (a
+       table 1.5 times as steep as the DC current gives the loop of 1.5 times the current).
+   * - V2
+     - The ISF readout took each kick's step from edges six cycles after it, which added the ring's drift
+       after a kick at ff (ISF mean 0.81 against 0.18).
+     - moderate
+     - Fixed. Each step is read between straight lines fitted to the phase before and after the kick, with
+       the doubled-kick check on the same readout (Design failures, "Kick steps read with the drift").
+     - The ``blocks`` bench's ``isf_rms``, ``isf_mean`` and ``isf_linearity`` at every corner; tests in
+       tests/test_isf.py with a known step and a drift after it.
+   * - V3
+     - Over 20 mismatch seeds that the project never used, the schematic ring's worst spacing error was 2.46
+       degrees, so the layout's systematic share must stay under about 0.5 degrees.
+     - moderate
+     - Open until the ring core is drawn (signoff/pending, ``layout``, ``quad-bench``).
+     - The ``quad`` bench on the extracted core over the row's 20 samples.
+   * - V4
+     - The filter bypass was released from the ring's own enable, before the bias current had charged the
+       10 pF filters, so a ring enabled with its bias from zero ran 40 to 60% slow for microseconds, and
+       the whole transistor loop at tt never locked in 1.6 us.
+     - serious
+     - Fixed. The release comes from a timer charged by a copy of the fixed PMOS reference's current, so it
+       follows the bias current, and each filter line has a transmission gate with half-width dummies
+       against its channel charge. The ring comes within 0.5% of the frequency that it holds at the end of
+       a 0.8 us start run 154 to 305 ns after the joint enable over the corners, extremes and crossings,
+       at least 173 ns before the band search's first count at N = 6 (run T), and the model's cold start
+       takes that figure. The frequency from the ring's operating point differs from it by -2.05 to
+       +3.19% (signoff/pending, ``ring-lines-running``).
+     - The ``vco_start`` bench in the ``blocks`` and ``loop`` benches at every corner and in ``make
+       crossings``; ``make loop-full`` at tt (run U).
+   * - W1
+     - The quadrature bench, the analog configuration, the flow and a fine charge-per-cycle sweep in all nine
+       bench runs would take CI to 46 to 60 minutes on a quiet machine.
+     - serious
+     - In part. The fine sweep runs in the ``blocks`` bench alone, the ring bench no longer times a start
+       with the bias already running, and the block benches run on three workers. The CPU of each bench is
+       in the README (signoff/pending, ``cpu-budget``).
+     - The README's CPU table from a clean-clone run.
+   * - W2
+     - A straight row of four stages loads p135 and n135 with about 24 fF more wire than the other ring
+       nets, about 3 degrees of systematic spacing error.
+     - serious
+     - Open until the ring core is drawn (signoff/pending, ``layout``).
+     - The layout script's printed ring-net spread and the ``quad`` bench without mismatch.
+   * - W3
+     - Once the core is drawn and re-centred, the schematic core no longer describes any ring, but ``make
+       crossings`` and ``make mismatch`` build their decks from cells/.
+     - moderate
+     - Open until the ring core is drawn (signoff/pending, ``layout``).
+     - ``make crossings`` and ``make mismatch`` on the extracted core.
+   * - W4
+     - The lock pulse follows the passives while the pump's need follows its devices, and the shortest
+       pulse is at ss, 1.14 V, -40 C with bcs passives.
+     - moderate
+     - Fixed with V1. The RC is sized at that crossing (579 ps, slope 1.070 and 1.063), and the pulse is
+       794 ps at most, at ss with wcs passives. The windows start from the reset's RC, so their thresholds
+       are 0.70 to 1.55 ns. At 125 C with typical or fast transistors the longer on-time turns the pump's
+       own net current into 33 to 80 ps of static offset at the balance point (run S), under the 100 ps
+       static phase error row.
+     - ``pfd_cp_slope`` and ``pfd`` at the crossings (run S), which ``make crossings`` judges.
+
