@@ -35,7 +35,9 @@ rtstart tstart 0 1meg
 bref refsource 0 v = {vdd} * 0.25 * (1 + tanh((time - v(tstart) * 1e-9 + 0.25 / fref) / 50p))
 + * (1 + tanh(60 * sin(2 * pi * fref * (time - v(tstart) * 1e-9))))
 bhold hold 0 v = {vdd} * 0.5 * (1 - tanh((time - v(tstart) * 1e-9 + 1n) / 20p))
-venable ring_enable 0 {vdd}
+* The ring's enable rises at 3 ns, which holds its release timer empty through the uic start, so that the
+* bypass charges the starving lines back. The operating point takes the enable's DC value, high.
+venable ring_enable 0 dc {vdd} pwl(0 0 3n 0 3.1n {vdd})
 
 * Logic outputs in lock
 vlogic_high logic_high 0 {vdd}

@@ -477,6 +477,18 @@ Planted logic fault that the sign-off could not judge
 Closed loop
 -----------
 
+Static phase error of the whole transistor loop with the longer lock pulse
+   ``make loop-full`` at tt on commit 9432119 (run U in the README) locked at 0.71 us and held lock for its
+   last 55 reference cycles, but the phase error settled at the feedback leading by about 172 ps (-169.7,
+   -171.3 and -172.1 ps at 1.35, 1.44 and 1.54 us, a time constant of about 0.1 us), over the 100 ps of the
+   static phase error row. The settling run, with a behavioural ring and divider, settles within about
+   20 ps, and the pump and PFD bench near lock balances at 12.7 ps at tt, so the offset needs about 190 nA
+   of net current onto vctrl that only the whole deck has. The ring's V-to-I gate leaks 2.3 pA at the lock
+   voltage (operating point outside CI), so it is not the gate. The same loop on the lean PFD's 211 ps
+   pulse and a longer start release settled within 38 ps (design review V4), so the longer lock pulse,
+   with both sources on for 646 ps of every cycle while the ring's kick rides on vtune and vctrl, is the
+   first suspect. It has not been traced yet (signoff/pending, ``full-loop-phase-error``).
+
 Ten-cycle deck without an operating point
    The whole transistor deck found no operating point, or found one only for some start voltages: the kit's
    tie cells went to NaN first, and the TSPC divider and the idle preset ladder float at DC. Shunts and

@@ -25,6 +25,13 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
+Run Q is `.ci/run` on a clean clone of commit @QCOMMIT@ with an empty HOME and nothing else running on the
+machine; it ended @QVERDICT@. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
+9432119, whose parameter file the loop budget check takes. Run S is the `pfd`, `pfd_cp_slope` and `cp`
+benches on standalone corners (tt, ss, ff, the temperature extremes of each process and the eight crossings)
+on the PFD of commit 6eea6c6 and the benches of commit 5620f3a, and run T the `vco_start` bench on the same
+cases on commit d5fc02d, both outside CI. Run U is `make loop-full` on commit 9432119.
+
 Run N is `.ci/run` on a clean clone of commit 1d23e1d with an empty HOME and nothing else running on the
 machine; it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
 built yet) and both planted faults caught, in 39.9 minutes and 259 CPU-minutes. Run J is the same on commit
@@ -43,67 +50,72 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.2 | 249.2 | 323.7 | schematic | N, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 684.2 | 861.9 | schematic | N, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.8 | 16.0 | 27.6 | schematic | N, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases | at most 6.5 us | 5.95 | 6.07 | 5.81 | model | N, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.800 | 0.495 | 0.832 | model | N, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.57 | 2.54 | 2.48 | model, pump's DC current | N, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.96 | 0.85 | 1.14 | model, pump's DC current | N, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.24 | 5.19 | 5.01 | model, pump's DC current | N, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.45 | 2.59 | 2.49 | model, pump's DC current | N, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.99 | 0.84 | 1.14 | model, pump's DC current | N, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 4.99 | 5.29 | 5.03 | model, pump's DC current | N, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.42 | 6.82 | 7.26 | model on schematic noise | N, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 289.3 | 249.2 | 323.7 | schematic | N, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 831.8 | schematic | N, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 21.1 | 16.0 | 27.3 | schematic | N, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 122 | 86 | 181 | schematic | N, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.43 to 2.61 | 2.38 to 2.59 | 2.48 to 2.54 | model, pump's DC current | N, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 4.95 to 5.30 | 4.86 to 5.29 | 4.99 to 5.06 | model, pump's DC current | N, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 134 | 120 | 151 | schematic, oscillator and divider behavioural | N, loop |
-| Static phase error, settling run | at most 100 ps | 20.3 | 12.9 | 18.5 | schematic, oscillator and divider behavioural | N, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | N, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.01 | 0.09 | 0.01 | schematic | N, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.82 | 4.35 | schematic | N, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 8.4 | 16.7 | 8.4 | model and schematic | N, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.7 | 6.3 | 6.7 | model and schematic | N, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | Q, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | Q, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | Q, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.79 | 6.15 | 5.82 | model | Q, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.816 | 0.832 | model | Q, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.67 | 2.68 | 2.56 | model, pump's small-signal gain | Q, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.94 | 0.82 | 1.12 | model, pump's small-signal gain | Q, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.49 | 5.49 | 5.20 | model, pump's small-signal gain | Q, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | Q, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | Q, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | Q, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | Q, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | Q, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | Q, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | Q, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | Q, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.61 to 2.71 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | Q, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.24 to 5.48 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Q, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Q, loop |
+| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Q, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | @TEN_COUNT@ | schematic | Q, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | @TEN_CORR@ | schematic | Q, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | @TEN_POWER@ | schematic | Q, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | @OVER@ | model and schematic | Q, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | @SETTLE@ | model and schematic | Q, loop |
 
-The bandwidth rows take the pump's DC current, as the plan's linear loop does. The pump's charge per cycle
-near lock (`pfd_cp_gain` bench) grows faster than that, and the same trimmed loops with that small-signal
-gain lie over the rows (design review U13, signoff/pending `pump-near-lock-gain`):
+The whole transistor loop at tt holds lock with the feedback about 172 ps ahead of the reference (run U, "The
+whole transistor loop"), over the static phase error row that the settling run meets (signoff/pending,
+`full-loop-phase-error`).
 
-| Same loop with the pump's small-signal gain near lock (not the rows' figure) | tt | ss | ff | Run |
-|---|---|---|---|---|
-| Small-signal gain over DC current, low and high gain, N = 9 | 1.46, 1.25 | 2.39, 2.06 | 1.32, 1.29 | N, blocks |
-| Low-gain bandwidth, N = 6 and 9 (MHz) | 3.90, 3.72 | 6.19, 6.28 | 3.33, 3.35 | N, blocks |
-| High-gain bandwidth, N = 6 and 9 (MHz) | 6.71, 6.39 | 10.82, 10.98 | 6.60, 6.63 | N, blocks |
+The bandwidth rows take the pump's small-signal gain near lock, the fitted slope of its charge per cycle
+against phase offset from the fine sweep of the `blocks` bench. With the longer lock pulse it follows the DC
+current within 5%, and the same trimmed loops on the DC current lie close under the rows (run Q, blocks):
 
-The lean PFD's pulses reach the pump switches close to the edge at which they no longer rise fully at ss,
-which raised the gain there from 1.69 in run J (doc/failures.rst, "Benches over their CPU budget").
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fitted slope over the DC current at code 16, step 0 and step 3 (`pump_slope_low_ratio`, `pump_slope_high_ratio`) | 1.035, 1.043 | 1.049, 1.051 | 1.031, 1.036 |
+| Small-signal gain over DC current at the trimmed code, low and high gain, N = 9 | 1.035, 1.043 | 1.050, 1.052 | 1.031, 1.036 |
+| Low-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 2.57, 2.45 | 2.54, 2.58 | 2.48, 2.49 |
+| High-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 5.24, 4.99 | 5.19, 5.29 | 5.00, 5.03 |
+
+With the lean PFD's 150 to 250 ps pulse the small-signal gain was 1.46, 2.39 and 1.32 times the DC current at
+tt, ss and ff in low gain, and the trimmed loop ran at 3.72, 6.28 and 3.35 MHz at N = 9 (run N).
 
 The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
-jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9 (run N,
-blocks):
+jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9, shaped by
+the pump's small-signal gain (run Q, blocks):
 
 | Jitter source | tt | ss | ff |
 |---|---|---|---|
-| Ring devices (ISF and .noise at 24 instants) | 3.46 ps (29%) | 4.11 ps (36%) | 4.77 ps (43%) |
-| Ring bias chain (.noise referred to vtune) | 4.94 ps (59%) | 4.92 ps (52%) | 5.05 ps (48%) |
-| Filter resistors | 1.86 ps (8%) | 1.97 ps (8%) | 1.73 ps (6%) |
-| Pump and its mirrors | 1.15 ps (3%) | 1.18 ps (3%) | 1.14 ps (2%) |
-| Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.15 ps (0%) |
+| Ring devices (ISF and .noise at 24 instants) | 3.48 ps (28%) | 3.83 ps (32%) | 3.03 ps (22%) |
+| Ring bias chain (.noise referred to vtune) | 4.78 ps (52%) | 4.71 ps (48%) | 4.91 ps (58%) |
+| Filter resistors | 1.83 ps (8%) | 1.93 ps (8%) | 1.71 ps (7%) |
+| Pump and its mirrors | 2.30 ps (12%) | 2.25 ps (11%) | 2.32 ps (13%) |
+| Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.16 ps (0%) |
 | Reference source and PFD input buffer | 0.08 ps (0%) | 0.13 ps (0%) | 0.06 ps (0%) |
-| **Total** (`jitter_ps`) | **6.42 ps** | **6.82 ps** | **7.26 ps** |
-| Loop: oscillator gain, low-gain bandwidth | 324 MHz/V, 2.45 MHz | 284 MHz/V, 2.59 MHz | 369 MHz/V, 2.49 MHz |
-| ISF: rms, mean, doubled-kick linearity | 0.82, -0.02, 0.995 | 0.92, 0.28, 0.995 | 1.26, 0.81, 1.037 |
-| Free-running ring, L(1 MHz) | -101.6 dBc/Hz | -100.2 dBc/Hz | -98.5 dBc/Hz |
+| **Total** (`jitter_ps`) | **6.60 ps** | **6.77 ps** | **6.45 ps** |
+| Loop: oscillator gain, low-gain bandwidth | 324 MHz/V, 2.54 MHz | 284 MHz/V, 2.73 MHz | 369 MHz/V, 2.57 MHz |
+| ISF: rms, mean, doubled-kick linearity | 0.82, 0.17, 0.995 | 0.87, 0.18, 0.983 | 0.75, 0.17, 1.003 |
+| Free-running ring, L(1 MHz) | -101.4 dBc/Hz | -100.6 dBc/Hz | -102.2 dBc/Hz |
 | Bias chain referred to vtune, white and at 1 MHz | 16, 39 nV/rtHz | 19, 41 nV/rtHz | 15, 39 nV/rtHz |
 
-At ff the ring's frequency still moves by 524 fs a cycle after a kick (92 fs in run J), since a kick also
-shifts the switched-out band plates, which their weak holds bring back over tens of nanoseconds. The ISF's
-mean there rose from 0.41 to 0.81 and the ring devices' share from 3.63 to 4.77 ps, so part of that share is
-the plates' slow recovery read as phase (doc/failures.rst, "Kick drift with the plate holds").
+Each kick's phase step is read between straight lines fitted to the phase difference before and after it,
+so the ring's drift after a kick at ff (524 fs a cycle, the band plates' weak holds) no longer enters the
+step. The old readout gave an ISF mean of 0.81 and a ring devices' share of 4.77 ps at ff (run N). The pump's
+share rose from about 1.15 to 2.3 ps, since its noise is seen through the longer lock pulse.
 
 The phase noise of each source at tt is plotted in `doc/plots/phase_noise_tt.png`. Below about 0.6 MHz the bias
 chain leads, from the fixed references' noise that passes under the filters' 40 kHz pole and is only partly
@@ -205,16 +217,17 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 21, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | N, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 79 | 106 | model | N, blocks |
-| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | N, blocks |
-| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | N, blocks |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 23, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | Q, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 78 | 107 | model | Q, blocks |
+| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | Q, blocks |
+| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | Q, blocks |
 | Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 37.1 to 40.1% | 31.7 to 35.0% | 43.3 to 45.7% | schematic | N, blocks |
 | Largest band step at 0.3 V | 15% or less (same) | 14.0% | 14.5% | 13.9% | schematic | N, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 4.9 | 8.1 | 3.5 | schematic | N, temperature |
-| Ring start from its enable, 1% of its final period | 20 ns (design review T2) | 130 ns | 140 ns | 110 ns | schematic | N, blocks |
-| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.4 ns | 2.2 ns | schematic | N, blocks |
-| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | N, blocks |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 5.3 | 8.5 | 3.2 | schematic | Q, temperature |
+| Ring start with its bias from zero, 0.5% of its period at 0.8 us | before the band search's first count (Hualock architecture, Blocks and ports) | 207 ns | 273 ns | 154 ns | schematic | Q, blocks |
+| Margin from that point to the 126th ring cycle (N = 6) | above 0 | 220 ns | 221 ns | 212 ns | schematic | Q, blocks |
+| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.3 ns | 2.2 ns | schematic | Q, blocks |
+| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | Q, blocks |
 | Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 210 ps; -21 ppm; 1 | 217 ps; -344 ppm; 1 | 217 ps; -238 ppm; 1 | schematic | N, loop |
 | Phase step, low gain: overshoot, settling deck and model | | 10.1%, 9.5% | 8.8%, 7.3% | 11.7%, 10.8% | schematic; model | N, loop |
 | Phase step, low gain: 5% settling, settling deck and model | | 621, 626 ns | 350, 349 ns | 653, 609 ns | schematic; model | N, loop |
@@ -222,12 +235,12 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 | Phase step, high gain: 5% settling, settling deck and model | | 362, 334 ns | 241, 226 ns | 342, 332 ns | schematic; model | N, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | N, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | Q, blocks |
 | Charge delivered after the reference stops, before hold | design review R6 | 238 fC | 207 fC | 286 fC | schematic | N, blocks |
-| PFD reset pulse | 150 to 250 ps (Hualock architecture, Blocks and ports) | 211.0 | 236.4 | 183.9 | schematic | N, blocks |
-| PFD input path skew | design review R4 | 0.8 ps | 1.5 ps | 0.4 ps | schematic | N, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.28 | 0.48 | 0.20 | schematic | N, blocks |
-| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | N, blocks |
+| PFD lock pulse | under 1.2 ns, with the pump's slope near lock within 10% of its DC current (Hualock architecture, Blocks and ports) | 646.0 | 793.6 | 529.0 | schematic | Q, blocks |
+| PFD input path skew | design review R4 | 0.75 ps | 1.17 ps | 0.35 ps | schematic | Q, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.29 | 0.47 | 0.09 | schematic | Q, blocks |
+| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | Q, blocks |
 
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
@@ -521,15 +534,16 @@ inside one transfer, which must give one restart.
 
 ## The whole transistor loop
 
-`make loop-full` (run C) runs every analog block on transistors with the logic in d_cosim, at tt and N = 9,
-from the preset state (band 6 from the search rule, code 9, filter at VP), for 1.6 us. It was run before the
-pump's code unit was halved, so its code 9 gave the 14 uA that code 18 gives now. It took 4076 s of CPU
-time. The loop locked and held lock for the last 37 reference cycles, each with nine oscillator periods in its
-feedback period and a phase error under 0.5 ns. The mean phase error over the last 16 cycles was 188 ps, which is not yet a static
-figure: the error was still falling by about a fifth every six cycles, as it did at the same time in the
-settling run of the sign-off run of the same revision (148 ps at 1.6 us, 9.3 ps at 3 us). The supply power over the last four
-cycles was 3.08 mW. The deck starts from zero (uic) with the filter's and the pump's tracking nodes at VP,
-because the whole deck has no reliable operating point.
+`make loop-full` runs every analog block on transistors with the logic in d_cosim, at tt and N = 9, from
+zero (uic) with the filter's and the pump's tracking nodes at VP, since the whole deck has no reliable
+operating point. The ring and its bias start together from zero, as at power-up, in band 6 from the search
+rule with code 23 preset, for 1.6 us. In run U (commit 9432119, 3567 s of CPU for the deck) the loop declared
+lock at 0.71 us and held it for the last 55 reference cycles. The phase error settled with the feedback
+ahead of the reference: -130, -151, -166 and -172 ps at 0.87, 1.06, 1.25 and 1.54 us, over the 100 ps of the
+static phase error row, which the settling run meets (signoff/pending, `full-loop-phase-error`). The supply
+power over the last four cycles was 3.44 mW. The same deck with the first bias-timed release (commit 5063df5,
+which missed at ss, 1.14 V, -40 C) also locked and held for its last 56 cycles, at 3.44 mW and 4474 s of
+CPU. Before the release followed the bias, the deck never locked in 1.6 us (design review V4).
 
 ## Layout of the repository
 
