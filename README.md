@@ -25,8 +25,8 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run Q is `.ci/run` on a clean clone of commit @QCOMMIT@ with an empty HOME and nothing else running on the
-machine; it ended @QVERDICT@. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
+Run Q is `.ci/run` on a clean clone of commit bdd40b9 with an empty HOME and nothing else running on the
+machine; its verdict is given below once it has ended. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
 9432119, whose parameter file the loop budget check takes. Run S is the `pfd`, `pfd_cp_slope` and `cp`
 benches on standalone corners (tt, ss, ff, the temperature extremes of each process and the eight crossings)
 on the PFD of commit 6eea6c6 and the benches of commit 5620f3a, and run T the `vco_start` bench on the same
@@ -70,11 +70,11 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 | High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.24 to 5.48 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Q, temperature |
 | Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Q, loop |
 | Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Q, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | @TEN_COUNT@ | schematic | Q, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | @TEN_CORR@ | schematic | Q, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | @TEN_POWER@ | schematic | Q, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | @OVER@ | model and schematic | Q, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | @SETTLE@ | model and schematic | Q, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | not yet run on these cells | | | schematic | Q, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | not yet run on these cells | | | schematic | Q, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | not yet run on these cells | | | schematic | Q, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | not yet run on these cells | | | model and schematic | Q, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | not yet run on these cells | | | model and schematic | Q, loop |
 
 The whole transistor loop at tt holds lock with the feedback about 172 ps ahead of the reference (run U, "The
 whole transistor loop"), over the static phase error row that the settling run meets (signoff/pending,
