@@ -496,6 +496,19 @@ Ten-cycle deck without an operating point
    now start from zero (uic), the logic's levels come from sources through kit buffers, and a transmission
    gate in the bench holds vctrl at the start voltage while the bias and ring start.
 
+Ten-cycle deck released before its lines came back
+   With the ring's release timed by a cap_cmim timer, the ten-cycle deck started released, since the timer
+   took its operating point's voltage. With uic the first step moves the starving lines by tens of
+   millivolts through the starving devices' gate charge (nbias 0.505 V and pbias 0.425 V at t = 0 against
+   0.560 and 0.686 V at the operating point at tt), and released lines keep that for the filters' 4 us. The
+   ring ran at 894 MHz at tt in place of 562.5 MHz, the lock-voltage search drove vtune to its 0.25 V
+   clamp, and the run stopped at every corner (a clean-clone CI run of commit 37848e5). The deck now holds
+   the ring's enable low for its first 3 ns and starts the timer empty, so the bypass charges the lines back
+   within about 100 ns and the timer releases it at 151 ns at tt and 214 ns at ss with a step under 0.1%.
+   The searches then land within 0.35%, 0.65% and 1.7% of 562.5 MHz at tt, ss and ff, and the ten-cycle
+   runs give correction ratios of 0.041, 0.063 and 0.077 (ten_cycle_run on standalone corners, commit
+   bdd40b9). The old release started a uic deck closed, because its RC's MOS gate held no initial charge.
+
 cap_cmim initial voltage lost with uic
    With uic the filter started at 0 V although vctrl had an .ic. The kit's cap_cmim puts its capacitor
    behind an inner node through 55 mOhm, and ngspice takes a capacitor's initial voltage from its own nodes.

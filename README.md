@@ -490,8 +490,10 @@ around that edge as `start_frequency_error_ppm` (the ring's period still wanders
 period to the next at 160 ns). The whole transistor deck has no
 reliable operating point (the TSPC divider and the idle preset ladder float at DC), so it starts from the
 operating point of the same deck without its buffers and divider, which start from zero, and its ring nodes
-start from the ring bench's parked pattern, so the ring's filtered references start settled. A
-transmission gate in the testbench holds vctrl for the first 150 ns while the ring settles. The power figure
+start from the ring bench's parked pattern. The ring's enable is held low for the first 3 ns, so its release
+timer starts empty and the bypass charges the filtered references back after the zero start, which pulls
+them through the starving devices' gate charge. A transmission gate in the testbench holds vctrl for the
+first 150 ns while the ring settles. The power figure
 is the supply power of every analog block and the kit buffers over the last four reference cycles. It does
 not include the logic, which runs in d_cosim.
 
