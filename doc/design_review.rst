@@ -378,9 +378,10 @@ pass by leaving a case out.
        at the corner, with the kit's buf_8 and the fb line's 60 fF after the behavioural divider, and the
        model takes the pump's charge per cycle against phase offset near lock from the ``pfd_cp_gain`` bench
        at two pump currents and adds what it delivers beyond the DC currents at each PFD reset. On the loop
-       bench's phase steps the settling-time difference is at most 7.7% and the overshoot difference 8.4%
-       at tt and ff and 16.7% at ss (run N), under the rows' 20% but over the plan's 10% at ss, where the
-       lean PFD raised the pump's gain near lock (signoff/pending, ``settle-deck-fit``).
+       bench's phase steps the overshoot difference is 6.7, 8.4 and 7.0% and the settling-time difference
+       7.0, 5.6 and 4.7% at tt, ss and ff (run Q), inside the plan's 10% since the longer lock pulse made
+       the pump linear near lock (V1). With the lean PFD's short pulse the overshoot difference was 16.7% at
+       ss (run N).
      - Rows agreement_overshoot and agreement_settling on the `loop` bench at every corner; model test
        ``test_loop`` (charge per cycle, small-signal gain).
    * - U10
