@@ -57,8 +57,10 @@ set num_threads=1
 
 * Keep results and loop counters in the const plot, because a vector made after a
 * tran is left behind in that run's plot when the next tran starts. Each grid holds
-* band k at vtune 0.3 to 0.9 V in entries 7k to 7k+6.
+* band k at vtune 0.3 to 0.9 V in entries 7k to 7k+6, and w_grid band k at 0.1 and
+* 1.1 V in entries 2k and 2k+1.
 let f_grid = vector(56)*0
+let w_grid = vector(16)*0
 let i_grid = vector(56)*0
 let b_grid = vector(56)*0
 let q_grid = vector(56)*0
@@ -146,6 +148,45 @@ foreach code 0 1 2 3 4 5 6 7
     let const.i_grid[k] = i_run
     let const.b_grid[k] = b_run
     let const.q_grid[k] = q_run
+    echo "band $code vtune $v: $&f_run MHz"
+    let const.k = k + 1
+  end
+end
+
+* Tuning beyond the pump's linear range: the pump can drive the control node from near
+* ground to near the supply, and the trim's test step and the acquisition's overshoot reach
+* past 0.3 to 0.9 V, so the model reads each band at 0.1 and 1.1 V too instead of holding
+* its end values. Only the frequency is read there.
+echo "tuning beyond the linear range"
+let const.k = 0
+foreach code 0 1 2 3 4 5 6 7
+  let bit2 = floor($code/4)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  alterparam band2_v = $&bit2
+  alterparam band1_v = $&bit1
+  alterparam band0_v = $&bit0
+  foreach v 0.1 1.1
+    alterparam vtune_v = $v
+    reset
+    tran 20p 16n
+    let t_first = -1
+    let t_second = -1
+    let t_last = -1
+    meas tran t_first when v(p0)=$&half rise=1 td=4n
+    meas tran t_second when v(p0)=$&half rise=2 td=4n
+    meas tran t_last when v(p0)=$&half rise=last
+    * The slowest bands at 0.1 V run near 3.5 ns a period at tt and slower at ss and -40 C,
+    * so the run lasts 16 ns and one whole period after 4 ns is enough (band 1 at tt reads
+    * within 0.1% of a 40 ns run's mean).
+    let f_run = 0
+    if t_first > 0 & t_second > t_first & t_last >= t_second
+      let periods = floor((t_last - t_first)/(t_second - t_first) + 0.5)
+      let f_run = periods/(t_last - t_first)/1e6
+    else
+      let const.failures = const.failures + 1
+    end
+    let const.w_grid[k] = f_run
     echo "band $code vtune $v: $&f_run MHz"
     let const.k = k + 1
   end
@@ -290,6 +331,12 @@ else
       echo "$name = $&value"
       let const.k = k + 1
     end
+    let value = w_grid[2*$code]
+    set name = f_b{$code}_v010_mhz
+    echo "$name = $&value"
+    let value = w_grid[2*$code + 1]
+    set name = f_b{$code}_v110_mhz
+    echo "$name = $&value"
   end
   echo "tune_band = $&band"
   let const.j = 0

@@ -480,14 +480,25 @@ Closed loop
 Static phase error of the whole transistor loop with the longer lock pulse
    ``make loop-full`` at tt on commit 9432119 (run U in the README) locked at 0.71 us and held lock for its
    last 55 reference cycles, but the phase error settled at the feedback leading by about 172 ps (-169.7,
-   -171.3 and -172.1 ps at 1.35, 1.44 and 1.54 us, a time constant of about 0.1 us), over the 100 ps of the
-   static phase error row. The settling run, with a behavioural ring and divider, settles within about
-   20 ps, and the pump and PFD bench near lock balances at 12.7 ps at tt, so the offset needs about 190 nA
-   of net current onto vctrl that only the whole deck has. The ring's V-to-I gate leaks 2.3 pA at the lock
-   voltage (operating point outside CI), so it is not the gate. The same loop on the lean PFD's 211 ps
-   pulse and a longer start release settled within 38 ps (design review V4), so the longer lock pulse,
-   with both sources on for 646 ps of every cycle while the ring's kick rides on vtune and vctrl, is the
-   first suspect. It has not been traced yet (signoff/pending, ``full-loop-phase-error``).
+   -171.3 and -172.1 ps at 1.35, 1.44 and 1.54 us), over the 100 ps of the static phase error row. The
+   settling run, with a behavioural ring and divider, settles within about 20 ps, and the pump and PFD
+   bench near lock balances at 12.7 ps at tt, so the offset needs about 190 nA of net current onto vctrl
+   that only the whole deck has. The ring's V-to-I gate leaks 2.3 pA at the lock voltage (operating point
+   outside CI), and a ring deck with vtune held at 0.486 V in band 6 at tt draws 0.3 to 0.5 nA from it
+   averaged over 50 to 150 ns (outside CI), so it is not the ring's load on vtune.
+
+   Cause: the loop is tracking the ring's drift, not balancing a leak. Read from run U's waves (outside
+   CI), vtune falls by 5.3 to 6.5 mV per us from 0.9 to 1.6 us, because the ring's filtered reference lines
+   are still moving to their running values after the start release (signoff/pending,
+   ``ring-lines-running``) and the ring speeds up by about 0.3% per us. Holding that ramp on the filter's
+   39.1 pF takes a net 210 nA from the pump, which at code 23 (19.8 uA) is a phase offset of
+   C dV/dt T / I = 175 ps over each 100 ns from 1.5 to 1.6 us against 172 ps measured, and 136 to 206 ps
+   against 127 to 171 ps from 0.9 to 1.5 us, where the phase lags the ramp's changes through the loop. The
+   offset fades with the lines' drift (the filters' 4 us), so it is a transient of the first microseconds
+   after a start from zero, which the deck's preset band and code let it lock inside; the chip's cold
+   start spends about 6 us in calibration first. The fix is a ring whose lines settle at their running
+   values before the band search (``ring-lines-running``); it has not been built
+   (signoff/pending, ``full-loop-phase-error``).
 
 Ten-cycle deck without an operating point
    The whole transistor deck found no operating point, or found one only for some start voltages: the kit's

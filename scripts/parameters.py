@@ -6,7 +6,9 @@ from pathlib import Path
 from measure import MeasureError, key_lines
 
 PUMP_VOLTS = [round(0.30 + 0.05 * k, 2) for k in range(13)]
-TUNE_VOLTS = [round(0.3 + 0.1 * k, 1) for k in range(7)]
+# The ring's tuning curves run over the pump's whole output range: 0.3 to 0.9 V, where the pump is linear,
+# and 0.1 and 1.1 V, which the trim's test step and acquisition can reach (design review U7).
+TUNE_VOLTS = [0.1] + [round(0.3 + 0.1 * k, 1) for k in range(7)] + [1.1]
 PUMP_BITS = (1, 2, 4, 8, 16)
 BANDS = 8
 

@@ -15,7 +15,7 @@ KEYS = ["fref_hz", "vdd_v", "pump_vout_v", "pump_up_a", "pump_down_a", "pump_bit
         "pfd_reset_s", "pfd_skew_s", "pfd_window_s", "pfd_miss_s", "osc_vtune_v"] + \
        [f"osc_band{band}_hz" for band in range(8)] + ["osc_input_f", "div_delay_s", "bias_start_s", "ring_start_s"]
 COUNTS = {"pump_vout_v": 13, "pump_up_a": 13, "pump_charge_offset_s": 9, "pump_charge_low_c": 9, "pump_charge_high_c": 9, "pump_down_a": 13, "pump_bit_a": 5, "pump_step_gain": 4,
-          "filter_r_ohm": 4, "pfd_window_s": 2, "osc_vtune_v": 7, **{f"osc_band{band}_hz": 7 for band in range(8)}}
+          "filter_r_ohm": 4, "pfd_window_s": 2, "osc_vtune_v": 9, **{f"osc_band{band}_hz": 9 for band in range(8)}}
 
 
 def logs():
@@ -29,7 +29,7 @@ def logs():
            "r3_kohm = 10", "c3_pf = 0.3", "vp_mv = 401", "rp_kohm = 1.42", "vtest_v = 0.82"]
     pfd = ["tpulse_ps = 197", "tfb_minus_ref_ps = -1.85", "skew_ps = 2.03", "thr_early_ns = 1.02", "thr_late_ns = 1.1",
            "tmiss_ns = 16.3", "tfb_dn_ps = 850", "tclear_ns = 0.74", "trelease_ns = 0.85"]
-    vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate(range(30, 91, 10))]
+    vco = [f"f_b{band}_v{v:03d}_mhz = {300 + 40 * band + 10 * j}" for band in range(8) for j, v in enumerate([10] + list(range(30, 91, 10)) + [110])]
     vco += ["cin_ff = 8.5"]
     start = ["ring_start_ns = 287.5", "search_margin_ns = 140.2"]
     gain = ["vctrl_low_v = 0.5", "vctrl_high_v = 0.5004"]
@@ -101,9 +101,9 @@ def test_known_figures_give_known_file(tmp_path):
         "pfd_skew_s = -1.85e-12",
         "pfd_window_s = 1.02e-09 1.1e-09",
         "pfd_miss_s = 1.63e-08",
-        "osc_vtune_v = 0.3 0.4 0.5 0.6 0.7 0.8 0.9",
-        "osc_band0_hz = 300000000 310000000 320000000 330000000 340000000 350000000 360000000",
-        "osc_band7_hz = 580000000 590000000 600000000 610000000 620000000 630000000 640000000",
+        "osc_vtune_v = 0.1 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.1",
+        "osc_band0_hz = 300000000 310000000 320000000 330000000 340000000 350000000 360000000 370000000 380000000",
+        "osc_band7_hz = 580000000 590000000 600000000 610000000 620000000 630000000 640000000 650000000 660000000",
         "osc_input_f = 8.5e-15",
         "div_delay_s = 1.8e-10",
         "bias_start_s = 3.57e-08",

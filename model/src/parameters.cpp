@@ -22,6 +22,9 @@ struct Field {
 
 constexpr std::size_t charge_points = 5;
 
+// The tuning grid runs over the pump's whole output range: 0.1, 0.3 to 0.9 in tenths, and 1.1 V
+constexpr std::size_t osc_points = 9;
+
 std::vector<Field> fields(Parameters& p) {
   std::vector<Field> list = {
       {"fref_hz", 1, &p.fref_hz, nullptr},
@@ -47,7 +50,7 @@ std::vector<Field> fields(Parameters& p) {
       {"pfd_skew_s", 1, &p.pfd_skew_s, nullptr},
       {"pfd_window_s", 2, nullptr, &p.pfd_window_s},
       {"pfd_miss_s", 1, &p.pfd_miss_s, nullptr},
-      {"osc_vtune_v", 7, nullptr, &p.osc_vtune_v},
+      {"osc_vtune_v", osc_points, nullptr, &p.osc_vtune_v},
       {"osc_input_f", 1, &p.osc_input_f, nullptr},
       {"div_delay_s", 1, &p.div_delay_s, nullptr},
       {"bias_start_s", 1, &p.bias_start_s, nullptr},
@@ -55,7 +58,7 @@ std::vector<Field> fields(Parameters& p) {
   };
   static const char* band_names[8] = {"osc_band0_hz", "osc_band1_hz", "osc_band2_hz", "osc_band3_hz",
                                       "osc_band4_hz", "osc_band5_hz", "osc_band6_hz", "osc_band7_hz"};
-  for (int band = 0; band < 8; ++band) list.push_back({band_names[band], 7, nullptr, &p.osc_band_hz[band]});
+  for (int band = 0; band < 8; ++band) list.push_back({band_names[band], osc_points, nullptr, &p.osc_band_hz[band]});
   return list;
 }
 

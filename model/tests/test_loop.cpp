@@ -103,8 +103,10 @@ int main(int argc, char** argv) {
 
   check::say("tuning curve interpolation, held outside the grid");
   check::near(oscillator_frequency(parameters, 6, 0.35), 506.5e6, 1e-12, "band 6 at 0.35 V");
-  check::near(oscillator_frequency(parameters, 6, 0.1), 484e6, 1e-12, "band 6 below the grid");
-  check::near(oscillator_frequency(parameters, 6, 1.1), 754e6, 1e-12, "band 6 above the grid");
+  check::near(oscillator_frequency(parameters, 6, 0.2), 461.5e6, 1e-12, "band 6 at 0.2 V, between 0.1 and 0.3 V");
+  check::near(oscillator_frequency(parameters, 6, 1.0), 776.5e6, 1e-12, "band 6 at 1.0 V, between 0.9 and 1.1 V");
+  check::near(oscillator_frequency(parameters, 6, 0.05), 439e6, 1e-12, "band 6 below the grid");
+  check::near(oscillator_frequency(parameters, 6, 1.15), 799e6, 1e-12, "band 6 above the grid");
   check::near(oscillator_gain(parameters, 0, 0.45), 288e6, 1e-9, "band 0 gain");
   check::that(!lock_voltage(parameters, 0, 562.5e6), "band 0 cannot reach 562.5 MHz");
 

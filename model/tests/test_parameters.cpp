@@ -66,7 +66,7 @@ int main(int argc, char** argv) {
   Parameters parameters = load_parameters(argv[1]);
   check::near(parameters.fref_hz, 62.5e6, 0, "fref_hz");
   check::near(parameters.filter_r_ohm[3], 8.061e3, 0, "last filter_r_ohm");
-  check::near(parameters.osc_band_hz[7][6], 840.7e6, 0, "band 7 at 0.9 V");
+  check::near(parameters.osc_band_hz[7][7], 840.7e6, 0, "band 7 at 0.9 V");
   check::that(parameters.pump_vout_v.size() == 13, "13 pump grid points");
 
   check::say("every malformed parameter file fails with its file, line and key");
@@ -83,7 +83,7 @@ int main(int argc, char** argv) {
   expect_error(text + "pump_gain = 1\n", "an unknown key", "pump_gain: unknown key");
   expect_error(text + "vdd_v = 1.2\n", "a repeated key", "vdd_v: repeated");
   expect_error(replace_line(text, "vdd_v", "vdd_v 1.2"), "a line without =", "expected `key = value`");
-  expect_error(replace_line(text, "osc_vtune_v", "osc_vtune_v = 0.3 0.5 0.4 0.6 0.7 0.8 0.9"), "a grid that does not increase",
+  expect_error(replace_line(text, "osc_vtune_v", "osc_vtune_v = 0.1 0.3 0.5 0.4 0.6 0.7 0.8 0.9 1.1"), "a grid that does not increase",
                "osc_vtune_v: grid must increase");
   expect_error("", "an empty file", "missing");
 

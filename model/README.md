@@ -136,8 +136,8 @@ the model with a message that names the file, the line and the key.
 | `pfd_reset_s`, `pfd_skew_s` | 1 each | Reset pulse, and fb path delay minus reference path delay |
 | `pfd_window_s` | 2 | Early and late thresholds |
 | `pfd_miss_s` | 1 | Missing reference edge to `miss`, with fb at the reference period (one period or more) |
-| `osc_vtune_v` | 7 | Control-voltage grid of the tuning curves, increasing |
-| `osc_band0_hz` to `osc_band7_hz` | 7 each | Ring frequency of each band on that grid |
+| `osc_vtune_v` | 9 | Control-voltage grid of the tuning curves, increasing; the ring bench gives 0.1, 0.3 to 0.9 and 1.1 V, the pump's whole output range |
+| `osc_band0_hz` to `osc_band7_hz` | 9 each | Ring frequency of each band on that grid |
 | `osc_input_f` | 1 | Ring's vtune input capacitance, added to C3 |
 | `div_delay_s` | 1 | Divider delay |
 | `bias_start_s` | 1 | From the rise of `bias_en` to the bias, and so the pump, ready |
