@@ -1,8 +1,8 @@
 * Loop filter testbench
 
 .param s1=0 s0=0 holdlevel=1 testlevel=0 iprobe=0 itune=0
-* trim's fixed code, 28
-.param c4=1 c3=1 c2=1 c1=0 c0=0
+* trim's fixed code, 30
+.param c4=1 c3=1 c2=1 c1=1 c0=0
 
 * supply and bias
 vsupply vdd 0 {vdd}
@@ -185,7 +185,7 @@ echo "r11_ratio = $&r11_ratio"
 
 * same at half the fixed code, as after a large coarse count
 alterparam c4=0
-alterparam c1=1
+alterparam c0=1
 reset
 op
 let vtest_half_v = v(vctrl)

@@ -50,8 +50,11 @@ module hualock_sequencer (
   // step reads the tuning curve's mean slope above VP, which is steeper than
   // the slope at the lock point. That value centres the trimmed low gain of
   // N = 6 and 9 at tt on 2.6 MHz with the ring that is flat over temperature.
-  localparam int TRIM_FIXED_CODE   = 28;
-  localparam int TRIM_K_SIXTEENTHS = 5400;
+  // The fixed code is 30, not 28, so that the quiet ring's lower gain at ss
+  // still leaves 80 counts or more (78 at 28), and TRIM_K scales with it
+  // (5400 x 30 / 28), which keeps every trimmed code where it was.
+  localparam int TRIM_FIXED_CODE   = 30;
+  localparam int TRIM_K_SIXTEENTHS = 5786;
 
   // Four coarse differences of 192 counts or more mark a test step near the
   // top of the pump's linear range, and the fine pair then runs at half the

@@ -117,17 +117,20 @@ def test_ring_figures_refuse_bands_out_of_order():
 # Trim test step
 
 def test_interpolation_is_held_at_the_ends():
-    curve = [400.0, 450.0, 500.0, 550.0, 600.0, 650.0, 700.0]
+    # 0.1, 0.3 to 0.9 and 1.1 V
+    curve = [380.0, 400.0, 450.0, 500.0, 550.0, 600.0, 650.0, 700.0, 720.0]
     assert crossings.interpolate(curve, 0.45) == pytest.approx(475.0)
-    assert crossings.interpolate(curve, 1.1) == 700.0
-    assert crossings.interpolate(curve, 0.2) == 400.0
+    assert crossings.interpolate(curve, 1.0) == pytest.approx(710.0)
+    assert crossings.interpolate(curve, 0.2) == pytest.approx(390.0)
+    assert crossings.interpolate(curve, 1.2) == 720.0
+    assert crossings.interpolate(curve, 0.05) == 380.0
     with pytest.raises(measure.MeasureError):
-        crossings.interpolate(curve[:5], 0.5)
+        crossings.interpolate(curve[:7], 0.5)
 
 
 def test_test_step_at_the_fixed_code():
     # 0.4 to 0.8 V on 500 MHz per volt is 200 MHz, so 64 cycles of 16 ns count 204.8 more
-    curve = [400.0 + 500.0 * (volts - 0.3) for volts in (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)]
+    curve = [400.0 + 500.0 * (volts - 0.3) for volts in (0.1, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.1)]
     lpf = {"vp_mv": 400.0, "vtest_v": 0.8, "vtest_half_v": 0.6}
     volts, code, difference = crossings.test_step(lpf, curve)
     assert difference == pytest.approx(204.8)
@@ -141,7 +144,7 @@ def test_test_step_at_the_fixed_code():
 
 @pytest.mark.parametrize("name, value", [("vtest_v", None), ("vtest_half_v", math.nan), ("vp_mv", "0.4")])
 def test_test_step_needs_its_figures(name, value):
-    curve = [400.0, 450.0, 500.0, 550.0, 600.0, 650.0, 700.0]
+    curve = [380.0, 400.0, 450.0, 500.0, 550.0, 600.0, 650.0, 700.0, 720.0]
     lpf = {"vp_mv": 400.0, "vtest_v": 0.8, "vtest_half_v": 0.6, name: value}
     with pytest.raises(measure.MeasureError, match=name):
         crossings.test_step(lpf, curve)
