@@ -112,7 +112,7 @@ Second review
      - A repeated trim (restart, change of N, retry) runs at the code that the last trim set, so the new
        code is wrong by the ratio of the two codes and the low-gain bandwidth falls a third.
      - serious
-     - Fixed. The sequencer loads the fixed trim code (28) and gain step 0 before every trim, on restart,
+     - Fixed. The sequencer loads the fixed trim code (30 since T5; 28 before) and gain step 0 before every trim, on restart,
        change of N and retry too.
      - Logic bench around the model: two restarts give the same code. The RTL testbench restarts and changes
        N (case l).
@@ -132,8 +132,8 @@ Second review
    * - S4
      - With ``test`` at code 16 the control node needs up to 1.05 V at fast, hot, low supply and low R.
      - serious
-     - Fixed with T5 below. The code unit was halved and the trim runs at code 28, or at 14 when a coarse
-       count shows a large step.
+     - Fixed with T5 below. The code unit was halved and the trim ran at code 28, or at 14 when a coarse
+       count shows a large step (30 and 15 since T5).
      - `lpf` bench prints ``vtest_v``: 0.837, 0.815 and 0.875 V at tt, ss and ff (run G in the README). At ff, 125 C and 1.14 V the
        full code reaches 0.953 V with up and down still within 2.6% (own deck outside CI), and the coarse
        count halves the code there when the ring is fast.
@@ -195,10 +195,16 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
    * - T5
      - The trim's test step left the pump's linear range, or left too few counts.
      - serious
-     - Fixed for the first ring. The trim runs at code 28 and halves it after a 16-cycle coarse count whose
-       difference, scaled to 64 cycles, is 192 or more. With the quiet ring, whose oscillator gain at ss is
-       lower, the model's trim gives count differences of 94, 79 and 106 or more at tt, ss and ff (run G),
-       so ss sits one count under the budget (signoff/pending, ``trim-count``).
+     - Fixed. The trim runs at code 30 and halves it to 15 after a 16-cycle coarse count whose difference,
+       scaled to 64 cycles, is 192 or more. At code 28 the quiet ring, whose oscillator gain at ss is lower,
+       left count differences of 94, 78 and 107 or more at tt, ss and ff (run Q), one count or two under the
+       budget at ss. Code 30, with the trim constant scaled by 30/28 (5786 sixteenths), raises the smallest
+       difference to 84 at ss on run Q's parameter files with their end values held as that run's model held
+       them (model outside CI), keeps every trimmed code at ss and ff and moves tt at N = 6 from 22 to 21
+       (2.54 against 2.67 MHz). The test step's control voltage rises by about 7% of its step above VP, which
+       takes it further past 0.9 V at ff, 1.26 V, 125 C with bcs passives (0.9006 V at code 28 in run N); the
+       ring's curve is now measured there (U7), and the pump's current beyond 0.9 V is still held at its 0.9 V
+       value in the model.
      - `lpf` bench ``vtest_v`` at every corner, the model's ``trim_diff_nN``, trim cases in the logic bench and
        in the RTL testbench (case i, ideal codes 8 to 28 with 20 start phases).
    * - T6
@@ -357,12 +363,16 @@ pass by leaving a case out.
      - The model holds the ring's frequency at its end values outside 0.3 to 0.9 V, so a trim step past
        0.9 V reads too small a count difference.
      - moderate
-     - In part. The model measures the time that vtune spends outside the tuning grid while the trim's test
-       current is on and prints it as ``trim_extrapolated_nN_ns`` with a note, which is 0 at every N on the
-       whole tt run's parameters (``tests/cases/tt.params``). The tuning curves are still measured from 0.3
-       to 0.9 V only (signoff/pending, ``review-u1-u10``).
-     - Model test ``test_trim``: every trim case stays on the grid, and a grid that ends half way to the test
-       step is flagged for some 1.7 us.
+     - Fixed. The ring bench reads every band at 0.1 and 1.1 V as well as 0.3 to 0.9 V, so the tuning curves
+       in the parameter file run over the pump's whole output range, and the model holds a curve's end value
+       only beyond 0.1 and 1.1 V. The model still measures the time that vtune spends outside the grid while
+       the trim's test current is on and prints it as ``trim_extrapolated_nN_ns``, which is 0 at every N at
+       tt (run W in the README). At tt band 7 runs 777 MHz at 0.9 V and 833 MHz at 1.1 V, where the held
+       curve gave 777 MHz, and band 0 273 MHz at 0.1 V against 284 MHz at 0.3 V (run W); the tt cold start
+       moved from 5.79 to 5.87 us at N = 9 with the measured ends.
+     - Model tests ``test_trim`` (every trim case stays on the grid, and a grid that ends half way to the test
+       step is flagged for some 1.7 us) and ``test_loop`` (interpolation between 0.1 and 0.3 V and between 0.9
+       and 1.1 V, and the end values held beyond); the parameter tests read nine-point grids.
    * - U8
      - Restart crossed as a toggle, so two restart writes inside one transfer cancelled.
      - minor

@@ -753,6 +753,19 @@ Pump driving vctrl past the rails
    stays close to its limit and moves from 0.96 to 1.25 us when the ring's frequencies are scaled by 0.97 to
    1.03 in the model, because the worst return phase makes the loop take the long way round.
 
+Trim count under its budget with the quiet ring
+   The trim's fine pair counted a difference of 78 at ss and N = 6 (run Q), against the 80 of design review
+   T5: the quiet ring's oscillator gain at ss is lower, so the test step at code 28 moved fewer counts, and one
+   count was 1.3% of the code. The test step now runs at code 30 and the trim constant is scaled by 30/28, so
+   the trimmed codes stay where they were; on run Q's parameter files the model gives 84 at ss (outside CI).
+   A longer count window would have lengthened the cold start at ss, 6.15 us against its 6.5 us.
+
+Tuning curves held at their ends
+   The model held each band's frequency at its 0.3 and 0.9 V values beyond them (design review U7), so a
+   trim step or an acquisition past 0.9 V read too flat a curve. The ring bench now reads each band at 0.1 and
+   1.1 V too: at tt band 7 runs 833 MHz at 1.1 V where the held curve gave 777 MHz, and the cold start at
+   N = 9 moved from 5.79 to 5.87 us (run W).
+
 Sizing tables
 -------------
 

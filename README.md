@@ -25,9 +25,12 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run Q is `.ci/run` on a clean clone of commit bdd40b9 with an empty HOME and nothing else running on the
-machine; its verdict is given below once it has ended. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
-9432119, whose parameter file the loop budget check takes. Run S is the `pfd`, `pfd_cp_slope` and `cp`
+Run Q is `.ci/run` on a clean clone of commit 1ea64f8 with an empty HOME and nothing else running on the
+machine: it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
+built yet) and both planted faults caught, in 41.2 minutes and 269 CPU-minutes. Run W is `signoff sim
+signoff/hualock.toml blocks --corner tt` on commit 67e9cac, the ring bench with its tuning curves over the
+pump's whole output range, whose parameter file the loop budget check takes. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
+9432119, whose parameter file the loop budget check took before run W. Run S is the `pfd`, `pfd_cp_slope` and `cp`
 benches on standalone corners (tt, ss, ff, the temperature extremes of each process and the eight crossings)
 on the PFD of commit 6eea6c6 and the benches of commit 5620f3a, and run T the `vco_start` bench on the same
 cases on commit d5fc02d, both outside CI. Run U is `make loop-full` on commit 9432119.
@@ -70,14 +73,17 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 | High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.24 to 5.48 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Q, temperature |
 | Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Q, loop |
 | Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Q, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | not yet run on these cells | | | schematic | Q, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | not yet run on these cells | | | schematic | Q, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | not yet run on these cells | | | schematic | Q, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | not yet run on these cells | | | model and schematic | Q, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | not yet run on these cells | | | model and schematic | Q, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | Q, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | Q, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | Q, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | Q, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | Q, loop |
 
-The whole transistor loop at tt holds lock with the feedback about 172 ps ahead of the reference (run U, "The
-whole transistor loop"), over the static phase error row that the settling run meets (signoff/pending,
+The row of power is judged at tt only; ss and ff are printed for reference. The whole transistor loop at tt
+holds lock with the feedback about 172 ps ahead of the reference at 1.6 us (run U, "The whole transistor
+loop"), over the static phase error row that the settling run meets. Its waves show why: the ring is still
+speeding up by about 0.3% per us as its filtered lines settle after the start, and the loop tracks that
+ramp with an offset of C dV/dt T / I, 175 ps predicted against 172 ps measured (signoff/pending,
 `full-loop-phase-error`).
 
 The bandwidth rows take the pump's small-signal gain near lock, the fitted slope of its charge per cycle
@@ -228,11 +234,11 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 | Margin from that point to the 126th ring cycle (N = 6) | above 0 | 220 ns | 221 ns | 212 ns | schematic | Q, blocks |
 | Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.3 ns | 2.2 ns | schematic | Q, blocks |
 | vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | Q, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 210 ps; -21 ppm; 1 | 217 ps; -344 ppm; 1 | 217 ps; -238 ppm; 1 | schematic | N, loop |
-| Phase step, low gain: overshoot, settling deck and model | | 10.1%, 9.5% | 8.8%, 7.3% | 11.7%, 10.8% | schematic; model | N, loop |
-| Phase step, low gain: 5% settling, settling deck and model | | 621, 626 ns | 350, 349 ns | 653, 609 ns | schematic; model | N, loop |
-| Phase step, high gain: overshoot, settling deck and model | | 11.8%, 10.8% | 10.6%, 9.2% | 12.8%, 12.0% | schematic; model | N, loop |
-| Phase step, high gain: 5% settling, settling deck and model | | 362, 334 ns | 241, 226 ns | 342, 332 ns | schematic; model | N, loop |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 224 ps; -481 ppm; 1 | 217 ps; +166 ppm; 1 | 219 ps; -712 ppm; 1 | schematic | Q, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 11.1%, 10.7% | 10.9%, 10.5% | 11.8%, 11.2% | schematic; model | Q, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 775, 767 ns | 960, 942 ns | 686, 654 ns | schematic; model | Q, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 12.3%, 11.4% | 12.1%, 11.1% | 13.1%, 12.2% | schematic; model | Q, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 416, 387 ns | 492, 465 ns | 367, 353 ns | schematic; model | Q, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
 | Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | Q, blocks |
@@ -252,14 +258,14 @@ when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 
 A switched-out band capacitor's bottom plate is held at mid-supply through a weak transmission gate from a
 class-AB follower pair on an rppd divider, which draws current only while `en` is high. The ring bench reads
-the plates in band 4, where only the largest capacitors are out, and in band 7, where all are out (run N,
-blocks):
+the plates in band 4, where only the largest capacitors are out, at the end of the start bench, and in band 7, where
+all are out, in the ring bench (run Q, blocks):
 
 | Plate voltage | tt | ss | ff |
 |---|---|---|---|
-| Band 4, lowest and highest | 0.106, 1.110 V | 0.091, 1.046 V | 0.115, 1.161 V |
+| Band 4, lowest and highest | 0.108, 1.108 V | 0.093, 1.042 V | 0.116, 1.161 V |
 | Band 7, lowest and highest | 0.103, 1.109 V | 0.097, 1.046 V | 0.108, 1.159 V |
-| Settling after a band change (`band_settle_ns`) | 4.8 ns | 6.4 ns | 2.2 ns |
+| Settling after a band change (`band_settle_ns`) | 4.8 ns | 6.3 ns | 2.2 ns |
 
 The plates stay between the rails at every corner and temperature extreme. With the old hold to vdd they
 reached 1.47 to 1.67 V. The new hold moves each band by up to about 1% (doc/failures.rst, "Band frequencies
@@ -419,7 +425,10 @@ a linear estimate of the untrimmed closed-loop bandwidth and peaking. It then wr
 that corner (`hualock.params` in its run folder) and runs the loop model on them, which prints the rows of
 the plan's "Model" table: cold start and relock (worst of N = 6 to 9 and of 8 start or 16 return phases),
 and the bandwidth and peaking in low and high gain at N = 6 and 9 with the code that the model's own trim
-chose (`code_n6`, `code_n9`).
+chose (`code_n6`, `code_n9`). The ring bench reads each band from 0.3 to 0.9 V in tenths, which the range,
+overlap and tuning figures use, and at 0.1 and 1.1 V, so that the model's tuning curves run over the pump's
+whole output range and the trim's test step or acquisition past 0.9 V reads a measured curve (design review
+U7); the model holds a curve's end value only beyond 0.1 and 1.1 V.
 
 The PFD-and-pump bench `pfd_cp_slope.sp` holds vctrl at 0.5 V and slides the feedback 20 ps a cycle past
 the reference, at code 16 in step 0 and again in step 3, with a 5 ps time step, and prints the net charge of
@@ -500,7 +509,7 @@ not include the logic, which runs in d_cosim.
 `make budget` (`scripts/characterise budget --corner tt`) is a short check of the loop filter and pump
 against the plan's "Loop budget": it runs the pump and filter benches at tt (about 80 s of CPU), writes a
 parameter file with their figures and the oscillator, divider, phase detector, charge per cycle and bias of a
-whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run R), and runs the
+whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run W), and runs the
 model's trim and bandwidth scenario on it. It fails when the trimmed low-gain bandwidth at N = 6 or 9, on the
 pump's small-signal gain, lies more than 13% from 2.6 MHz, its peaking exceeds 1.0 dB, or a trimmed code is
 under 12. `make test` runs it.
@@ -509,7 +518,7 @@ Two faults are planted by the sign-off in a copy of the project (`[[fault]]` in 
 in `tests/faults/`): `trim_rounds_down` (the trim rounds its code down, caught by the logic bench) and
 `c1_plate_missing` (one of the four plates of the filter's C1 left out, which raises the trimmed low-gain
 peaking at N = 9 from 0.97 to 1.25 dB and is caught by `make budget`; figures from `make budget` and from
-the same check on a patched copy, both outside CI on commit 8d0c0bf).
+the same check on a patched copy, both outside CI on commit 5d79762).
 
 The `temperature` bench (`scripts/characterise temperature`) runs the ring with its buffers, the pump, the
 filter, the bias and the PFD with the pump near lock at -40 and at 125 C at the corner's process and supply
@@ -542,7 +551,13 @@ operating point. The ring and its bias start together from zero, as at power-up,
 rule with code 23 preset, for 1.6 us. In run U (commit 9432119, 3567 s of CPU for the deck) the loop declared
 lock at 0.71 us and held it for the last 55 reference cycles. The phase error settled with the feedback
 ahead of the reference: -130, -151, -166 and -172 ps at 0.87, 1.06, 1.25 and 1.54 us, over the 100 ps of the
-static phase error row, which the settling run meets (signoff/pending, `full-loop-phase-error`). The supply
+static phase error row, which the settling run meets. The offset is the loop tracking the ring's drift: vtune
+falls by 5.3 to 6.5 mV per us from 0.9 to 1.6 us while the ring's filtered lines still settle after the start,
+and holding that ramp on the filter's 39.1 pF at code 23 (19.8 uA) takes an offset of C dV/dt T / I, 175 ps
+over 1.5 to 1.6 us against 172 ps measured (read from run U's waves outside CI; doc/failures.rst; the ring's
+load on vtune itself is 0.3 to 0.5 nA). It fades with the filters' 4 us, and the chip's cold start spends
+about 6 us in calibration before it locks, but no longer run has shown it fall under 100 ps
+(signoff/pending, `full-loop-phase-error`, `ring-lines-running`). The supply
 power over the last four cycles was 3.44 mW. The same deck with the first bias-timed release (commit 5063df5,
 which missed at ss, 1.14 V, -40 C) also locked and held for its last 56 cycles, at 3.44 mW and 4474 s of
 CPU. Before the release followed the bias, the deck never locked in 1.6 us (design review V4).
