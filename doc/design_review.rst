@@ -204,7 +204,9 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
        (2.54 against 2.67 MHz). The test step's control voltage rises by about 7% of its step above VP, which
        takes it further past 0.9 V at ff, 1.26 V, 125 C with bcs passives (0.9006 V at code 28 in run N); the
        ring's curve is now measured there (U7), and the pump's current beyond 0.9 V is still held at its 0.9 V
-       value in the model.
+       value in the model. At the eight crossings (doc/crossings.rst, commit 5d79762) the smallest difference is
+       86, and the test step ends over 0.9 V at three cases, 0.905 to 0.931 V, against one at code 28
+       (signoff/pending, ``trim-step``).
      - `lpf` bench ``vtest_v`` at every corner, the model's ``trim_diff_nN``, trim cases in the logic bench and
        in the RTL testbench (case i, ideal codes 8 to 28 with 20 start phases).
    * - T6

@@ -397,7 +397,7 @@ transistor run and the phase steps of the settling deck and the model):
 | `make lint` | Verilator lint of the logic |
 | `make tables` | Regenerates the gm/ID and delay tables in `tables/` |
 | `make loop-full` | The whole transistor loop at the typical corner (about 70 minutes of CPU time) |
-| `make crossings` | Every block bench at the eight crossing cases and the model's trim at each, written to `doc/crossings.rst` (4474 s of CPU on commit 2844244; `scripts/crossings --workers N` runs N benches side by side, three by default) |
+| `make crossings` | Every block bench at the eight crossing cases and the model's trim at each, written to `doc/crossings.rst` (8592 s of CPU on commit 5d79762 with six workers; `scripts/crossings --workers N` runs N benches side by side, three by default) |
 | `make mismatch` | The ring with its bias, buffers and lane loads at tt over 20 seeded mismatch samples at band 5 and the control voltage that gives 562.5 MHz without mismatch: each sample's frequency, quadrature spacing error and 45-degree step error, the worst and mean spacing error and the frequency spread (about 9 CPU-minutes) |
 
 ## The loop model as a library
