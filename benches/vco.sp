@@ -18,6 +18,9 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 * band and tuning inputs
 .param vtune_v=0.6 band2_v=1 band1_v=1 band0_v=1
 .csparam supply={vdd}
+* 1 runs the band-change runs below; the loop and temperature benches set it to 0, since no row or
+* parameter of theirs reads the band settling or the plates
+.csparam band_change=1
 
 * band change at tchange, beyond every run unless a run sets it
 .param tchange=1 band2_to=1 band1_to=1 band0_to=1
@@ -222,6 +225,7 @@ end
 * -40 C still gives sixteen edges after the change. The frequency has settled from the first rising
 * edge of p0 after which every period stays within 0.5% of the mean of the last eight; one
 * count of the band search is about 0.7%.
+if band_change > 0
 echo "band change"
 alterparam ring_from = 1
 alterparam vtune_v = 0.6
@@ -294,6 +298,7 @@ foreach from 0 7
   end
 end
 alterparam tchange = 1
+end
 
 * Take the vtune input capacitance from a small-signal run at 10 MHz at each tuning
 * voltage, and keep the largest.
@@ -354,10 +359,12 @@ else
   echo "buffers_ma = $&value"
   let value = q_grid[nearest]
   echo "spacing_error_deg = $&value"
-  echo "band_settle_ns = $&band_settle_ns"
   echo "cin_ff = $&cin"
-  echo "plate_low_b7_v = $&plate_low_b7_v"
-  echo "plate_high_b7_v = $&plate_high_b7_v"
+  if band_change > 0
+    echo "band_settle_ns = $&band_settle_ns"
+    echo "plate_low_b7_v = $&plate_low_b7_v"
+    echo "plate_high_b7_v = $&plate_high_b7_v"
+  end
 end
 
 .endc

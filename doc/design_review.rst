@@ -446,7 +446,8 @@ runs named here are those of the README ("Results").
        RC pulse is shortest, and the window resistors carry the reset's added RC so that each window still
        ends about 1 ns after the reset. The pulse is 529 to 794 ps and the slope over the DC current 0.981
        to 1.070 in step 0 and 1.019 to 1.063 in step 3 over the corners, the extremes and the crossings (run
-       S). The bandwidth and peaking rows and the temperature rows take the small-signal gain from the
+       S; the regenerated doc/crossings.rst on commit 5d79762 gives the same crossings' figures). The
+       bandwidth and peaking rows and the temperature rows take the small-signal gain from the
        fine sweep (``pump_slope_low_ratio`` and ``pump_slope_high_ratio`` of the ``blocks`` bench), with the
        DC-current figures beside them (Design failures, "Pump gain near lock with a 150 to 250 ps lock
        pulse").
@@ -478,7 +479,9 @@ runs named here are those of the README ("Results").
        a 0.8 us start run 154 to 305 ns after the joint enable over the corners, extremes and crossings,
        at least 173 ns before the band search's first count at N = 6 (run T), and the model's cold start
        takes that figure. The frequency from the ring's operating point differs from it by -2.05 to
-       +3.19% (signoff/pending, ``ring-lines-running``).
+       +3.19% (signoff/pending, ``ring-lines-running``). The whole transistor loop at tt locks and holds,
+       with a phase offset of about 172 ps at 1.6 us that its waves trace to the ring still speeding up by
+       about 0.3% per us as its lines settle (signoff/pending, ``full-loop-phase-error``).
      - The ``vco_start`` bench in the ``blocks`` and ``loop`` benches at every corner and in ``make
        crossings``; ``make loop-full`` at tt (run U).
    * - W1
@@ -510,5 +513,6 @@ runs named here are those of the README ("Results").
        are 0.70 to 1.55 ns. At 125 C with typical or fast transistors the longer on-time turns the pump's
        own net current into 33 to 80 ps of static offset at the balance point (run S), under the 100 ps
        static phase error row.
-     - ``pfd_cp_slope`` and ``pfd`` at the crossings (run S), which ``make crossings`` judges.
+     - ``pfd_cp_slope`` and ``pfd`` at the crossings (run S), which ``make crossings`` judges
+       (doc/crossings.rst, commit 5d79762: pulse 539.5 to 791.7 ps, every slope met).
 

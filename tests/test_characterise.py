@@ -154,7 +154,7 @@ def canned_results():
 
 def run_blocks(tmp_path, monkeypatch, capsys, results, mode="pass"):
     corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
-    monkeypatch.setattr(characterise, "run_benches", lambda *arguments: results)
+    monkeypatch.setattr(characterise, "run_benches", lambda *arguments, **settings: results)
     monkeypatch.setattr(characterise, "MODEL", STAND_IN)
     monkeypatch.setenv("STAND_IN_MODE", mode)
     error = None
@@ -665,7 +665,7 @@ def run_loop(tmp_path, monkeypatch, low_step):
     corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
     monkeypatch.setattr(characterise, "COSIM", STAND_IN)
     monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
-    monkeypatch.setattr(characterise, "run_benches", lambda *arguments: canned_results())
+    monkeypatch.setattr(characterise, "run_benches", lambda *arguments, **settings: canned_results())
     def settling(corner, curve, band, cin, divider):
         assert divider == pytest.approx((115e-12, 180e-12), rel=1e-9, abs=0)
         return 40, 5e-12, None, 1.0
@@ -718,3 +718,18 @@ def test_missing_divider_delay_fails(missing):
     del figures["div"][missing]
     with pytest.raises(measure.MeasureError, match=f"printed no {missing}"):
         characterise.divider_delays(figures)
+
+
+def test_ring_bench_without_band_change_sets_the_switch_off():
+    body = spice.bench_body(SCRIPTS.parent / "benches" / "vco.sp")
+    assert characterise.RING_BAND_CHANGE in body
+    lean = characterise.without_band_change(body)
+    assert ".csparam band_change=0" in lean and characterise.RING_BAND_CHANGE not in lean
+    assert lean.replace(".csparam band_change=0", characterise.RING_BAND_CHANGE) == body
+
+
+def test_ring_bench_without_its_switch_line_fails():
+    with pytest.raises(spice.SimulationError, match="band_change"):
+        characterise.without_band_change("vring vdd vdd_ring 0\n")
+    with pytest.raises(spice.SimulationError, match="band_change"):
+        characterise.without_band_change(characterise.RING_BAND_CHANGE + "\n" + characterise.RING_BAND_CHANGE)

@@ -25,7 +25,11 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
-Run Q is `.ci/run` on a clean clone of commit 1ea64f8 with an empty HOME and nothing else running on the
+Run V is `.ci/run` on a clean clone of commit d76e2ba with an empty HOME and nothing else running on the
+machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
+planted faults caught, in 51.1 minutes and 329 CPU-minutes (see "CPU"). Its cells are run Q's but for the
+trim's code 30 and the ring bench's points at 0.1 and 1.1 V; every figure that does not pass through the
+trim or the tuning curves' ends equals run Q's. Run Q is `.ci/run` on a clean clone of commit 1ea64f8 with an empty HOME and nothing else running on the
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
 built yet) and both planted faults caught, in 41.2 minutes and 269 CPU-minutes. Run W is `signoff sim
 signoff/hualock.toml blocks --corner tt` on commit 67e9cac, the ring bench with its tuning curves over the
@@ -53,31 +57,31 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | Q, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | Q, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | Q, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.79 | 6.15 | 5.82 | model | Q, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.816 | 0.832 | model | Q, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.67 | 2.68 | 2.56 | model, pump's small-signal gain | Q, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.94 | 0.82 | 1.12 | model, pump's small-signal gain | Q, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.49 | 5.49 | 5.20 | model, pump's small-signal gain | Q, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | Q, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | Q, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | Q, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | Q, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | Q, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | Q, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | Q, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | Q, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.61 to 2.71 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | Q, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.24 to 5.48 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Q, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Q, loop |
-| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Q, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | Q, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | Q, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | Q, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | Q, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | Q, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | V, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | V, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | V, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | V, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.497 | 0.832 | model | V, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.54 | 2.68 | 2.56 | model, pump's small-signal gain | V, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | V, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.21 | 5.49 | 5.20 | model, pump's small-signal gain | V, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | V, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | V, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | V, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | V, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | V, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | V, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | V, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | V, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.58 to 2.65 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | V, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.20 to 5.34 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | V, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | V, loop |
+| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | V, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | V, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | V, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | V, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | V, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | V, loop |
 
 The row of power is judged at tt only; ss and ff are printed for reference. The whole transistor loop at tt
 holds lock with the feedback about 172 ps ahead of the reference at 1.6 us (run U, "The whole transistor
@@ -88,21 +92,21 @@ ramp with an offset of C dV/dt T / I, 175 ps predicted against 172 ps measured (
 
 The bandwidth rows take the pump's small-signal gain near lock, the fitted slope of its charge per cycle
 against phase offset from the fine sweep of the `blocks` bench. With the longer lock pulse it follows the DC
-current within 5%, and the same trimmed loops on the DC current lie close under the rows (run Q, blocks):
+current within 5%, and the same trimmed loops on the DC current lie close under the rows (run V, blocks):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Fitted slope over the DC current at code 16, step 0 and step 3 (`pump_slope_low_ratio`, `pump_slope_high_ratio`) | 1.035, 1.043 | 1.049, 1.051 | 1.031, 1.036 |
 | Small-signal gain over DC current at the trimmed code, low and high gain, N = 9 | 1.035, 1.043 | 1.050, 1.052 | 1.031, 1.036 |
-| Low-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 2.57, 2.45 | 2.54, 2.58 | 2.48, 2.49 |
-| High-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 5.24, 4.99 | 5.19, 5.29 | 5.00, 5.03 |
+| Low-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 2.44, 2.45 | 2.54, 2.58 | 2.48, 2.49 |
+| High-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 4.97, 4.99 | 5.19, 5.29 | 5.00, 5.03 |
 
 With the lean PFD's 150 to 250 ps pulse the small-signal gain was 1.46, 2.39 and 1.32 times the DC current at
 tt, ss and ff in low gain, and the trimmed loop ran at 3.72, 6.28 and 3.35 MHz at N = 9 (run N).
 
 The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
 jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9, shaped by
-the pump's small-signal gain (run Q, blocks):
+the pump's small-signal gain (run V, blocks):
 
 | Jitter source | tt | ss | ff |
 |---|---|---|---|
@@ -223,30 +227,30 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 22, 23, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | Q, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 94 | 78 | 107 | model | Q, blocks |
-| Control voltage of the trim's test step | pump's linear range (design review T5) | 0.837 | 0.815 | 0.875 | schematic | Q, blocks |
-| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | Q, blocks |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 21, 23, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | V, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 101 | 84 | 114 | model | V, blocks |
+| Control voltage of the trim's test step, code 30 | pump's linear range, 0.3 to 0.9 V (design review T5) | 0.865 | 0.843 | 0.904 | schematic | V, blocks |
+| VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | V, blocks |
 | Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 37.1 to 40.1% | 31.7 to 35.0% | 43.3 to 45.7% | schematic | N, blocks |
 | Largest band step at 0.3 V | 15% or less (same) | 14.0% | 14.5% | 13.9% | schematic | N, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 5.3 | 8.5 | 3.2 | schematic | Q, temperature |
-| Ring start with its bias from zero, 0.5% of its period at 0.8 us | before the band search's first count (Hualock architecture, Blocks and ports) | 207 ns | 273 ns | 154 ns | schematic | Q, blocks |
-| Margin from that point to the 126th ring cycle (N = 6) | above 0 | 220 ns | 221 ns | 212 ns | schematic | Q, blocks |
-| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.3 ns | 2.2 ns | schematic | Q, blocks |
-| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | Q, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 224 ps; -481 ppm; 1 | 217 ps; +166 ppm; 1 | 219 ps; -712 ppm; 1 | schematic | Q, loop |
-| Phase step, low gain: overshoot, settling deck and model | | 11.1%, 10.7% | 10.9%, 10.5% | 11.8%, 11.2% | schematic; model | Q, loop |
-| Phase step, low gain: 5% settling, settling deck and model | | 775, 767 ns | 960, 942 ns | 686, 654 ns | schematic; model | Q, loop |
-| Phase step, high gain: overshoot, settling deck and model | | 12.3%, 11.4% | 12.1%, 11.1% | 13.1%, 12.2% | schematic; model | Q, loop |
-| Phase step, high gain: 5% settling, settling deck and model | | 416, 387 ns | 492, 465 ns | 367, 353 ns | schematic; model | Q, loop |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 5.3 | 8.5 | 3.2 | schematic | V, temperature |
+| Ring start with its bias from zero, 0.5% of its period at 0.8 us | before the band search's first count (Hualock architecture, Blocks and ports) | 207 ns | 273 ns | 154 ns | schematic | V, blocks |
+| Margin from that point to the 126th ring cycle (N = 6) | above 0 | 220 ns | 221 ns | 212 ns | schematic | V, blocks |
+| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.3 ns | 2.2 ns | schematic | V, blocks |
+| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | V, blocks |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 224 ps; -481 ppm; 1 | 217 ps; +166 ppm; 1 | 219 ps; -712 ppm; 1 | schematic | V, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 11.1%, 10.7% | 10.9%, 10.5% | 11.8%, 11.2% | schematic; model | V, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 775, 767 ns | 960, 942 ns | 686, 654 ns | schematic; model | V, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 12.3%, 11.4% | 12.1%, 11.1% | 13.1%, 12.2% | schematic; model | V, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 416, 387 ns | 492, 465 ns | 367, 353 ns | schematic; model | V, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
-| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | Q, blocks |
+| Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | V, blocks |
 | Charge delivered after the reference stops, before hold | design review R6 | 238 fC | 207 fC | 286 fC | schematic | N, blocks |
-| PFD lock pulse | under 1.2 ns, with the pump's slope near lock within 10% of its DC current (Hualock architecture, Blocks and ports) | 646.0 | 793.6 | 529.0 | schematic | Q, blocks |
-| PFD input path skew | design review R4 | 0.75 ps | 1.17 ps | 0.35 ps | schematic | Q, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.29 | 0.47 | 0.09 | schematic | Q, blocks |
-| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | Q, blocks |
+| PFD lock pulse | under 1.2 ns, with the pump's slope near lock within 10% of its DC current (Hualock architecture, Blocks and ports) | 646.0 | 793.6 | 529.0 | schematic | V, blocks |
+| PFD input path skew | design review R4 | 0.75 ps | 1.17 ps | 0.35 ps | schematic | V, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.29 | 0.47 | 0.09 | schematic | V, blocks |
+| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | V, blocks |
 
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
@@ -259,7 +263,7 @@ when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 A switched-out band capacitor's bottom plate is held at mid-supply through a weak transmission gate from a
 class-AB follower pair on an rppd divider, which draws current only while `en` is high. The ring bench reads
 the plates in band 4, where only the largest capacitors are out, at the end of the start bench, and in band 7, where
-all are out, in the ring bench (run Q, blocks):
+all are out, in the ring bench (run V, blocks):
 
 | Plate voltage | tt | ss | ff |
 |---|---|---|---|
