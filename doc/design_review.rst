@@ -198,10 +198,9 @@ and T7 were answered by a bias that is nearly flat over temperature, held band-b
      - Fixed. The trim runs at code 30 and halves it to 15 after a 16-cycle coarse count whose difference,
        scaled to 64 cycles, is 192 or more. At code 28 the quiet ring, whose oscillator gain at ss is lower,
        left count differences of 94, 78 and 107 or more at tt, ss and ff (run Q), one count or two under the
-       budget at ss. Code 30, with the trim constant scaled by 30/28 (5786 sixteenths), raises the smallest
-       difference to 84 at ss on run Q's parameter files with their end values held as that run's model held
-       them (model outside CI), keeps every trimmed code at ss and ff and moves tt at N = 6 from 22 to 21
-       (2.54 against 2.67 MHz). The test step's control voltage rises by about 7% of its step above VP, which
+       budget at ss. Code 30, with the trim constant scaled by 30/28 (5786 sixteenths), gives 101, 84 and 114
+       (run V), keeps every trimmed code at ss and ff and moves tt at N = 6 from 22 to 21 (2.54 against 2.67
+       MHz); the test step's control voltage is 0.865, 0.843 and 0.904 V at tt, ss and ff (run V). The test step's control voltage rises by about 7% of its step above VP, which
        takes it further past 0.9 V at ff, 1.26 V, 125 C with bcs passives (0.9006 V at code 28 in run N); the
        ring's curve is now measured there (U7), and the pump's current beyond 0.9 V is still held at its 0.9 V
        value in the model. At the eight crossings (doc/crossings.rst, commit 5d79762) the smallest difference is

@@ -757,7 +757,8 @@ Trim count under its budget with the quiet ring
    The trim's fine pair counted a difference of 78 at ss and N = 6 (run Q), against the 80 of design review
    T5: the quiet ring's oscillator gain at ss is lower, so the test step at code 28 moved fewer counts, and one
    count was 1.3% of the code. The test step now runs at code 30 and the trim constant is scaled by 30/28, so
-   the trimmed codes stay where they were; on run Q's parameter files the model gives 84 at ss (outside CI).
+   the trimmed codes stay where they were at ss and ff (tt at N = 6 moves from 22 to 21); run V gives 84 at ss,
+   and its test step ends at 0.904 V at ff, over the pump's 0.9 V (signoff/pending, ``trim-step``).
    A longer count window would have lengthened the cold start at ss, 6.15 us against its 6.5 us.
 
 Tuning curves held at their ends

@@ -29,7 +29,7 @@ Run V is `.ci/run` on a clean clone of commit d76e2ba with an empty HOME and not
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
 planted faults caught, in 51.1 minutes and 329 CPU-minutes (see "CPU"). Its cells are run Q's but for the
 trim's code 30 and the ring bench's points at 0.1 and 1.1 V; every figure that does not pass through the
-trim or the tuning curves' ends equals run Q's. Run Q is `.ci/run` on a clean clone of commit 1ea64f8 with an empty HOME and nothing else running on the
+trim or the tuning curves' ends equals run Q's. Run X is the same on commit d28fd4c, whose loop and temperature benches leave out the ring bench's band-change runs: the same verdict and the same figure in every row, in 59.7 minutes and 396 CPU-minutes (see "CPU"). Run Q is `.ci/run` on a clean clone of commit 1ea64f8 with an empty HOME and nothing else running on the
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
 built yet) and both planted faults caught, in 41.2 minutes and 269 CPU-minutes. Run W is `signoff sim
 signoff/hualock.toml blocks --corner tt` on commit 67e9cac, the ring bench with its tuning curves over the
@@ -317,43 +317,52 @@ from the first cycle at tt, at ss, 1.14 V, -40 C with bcs passives and at ff, 1.
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. In run N, with ten benches sharing 8 cores:
+count each other. In run V, with nine benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands | 430 | 366 | 467 |
-| blocks | divider | 126 | 111 | 129 |
-| blocks | PFD | 67 | 53 | 47 |
-| blocks | PFD and pump, reference stopped | 37 | 38 | 38 |
-| blocks | PFD and pump, charge per cycle near lock | 102 | 102 | 97 |
-| blocks | pump | 26 | 26 | 26 |
-| blocks | filter | 12 | 12 | 12 |
-| blocks | ring devices noise: kick transient and held instants | 565 | 529 | 611 |
-| blocks | divider noise | 108 | 116 | 114 |
-| blocks | reference input noise | 25 | 24 | 25 |
-| blocks | bias chain noise | 6 | 5 | 2 |
-| blocks | pump noise | 1 | 2 | 2 |
-| blocks | **total** (`cpu_total_s`) | 1511 | 1389 | 1575 |
-| temperature | rings at -40 and 125 C | 809 | 742 | 915 |
-| temperature | PFD and pump, charge per cycle near lock | 99 | 101 | 96 |
-| temperature | **total** (`cpu_total_s`) | 1177 | 1092 | 1265 |
-| loop | ring bench for the model | 436 | 367 | 453 |
-| loop | PFD and pump, charge per cycle near lock | 101 | 102 | 102 |
-| loop | settling run, 3 us | 566 | 548 | 576 |
-| loop | ten-cycle run with its start-voltage search | 576 | 468 | 653 |
-| loop | phase step, low gain, settling deck | 325 | 294 | 330 |
-| loop | phase step, high gain, settling deck | 246 | 228 | 247 |
-| loop | **total** (`cpu_total_s`) | 2488 | 2217 | 2573 |
+| blocks | ring with its buffers, 8 bands, 0.1 to 1.1 V | 542 | 468 | 599 |
+| blocks | ring start with its bias from zero | 222 | 192 | 236 |
+| blocks | divider | 124 | 110 | 134 |
+| blocks | PFD | 57 | 53 | 49 |
+| blocks | PFD and pump, reference stopped | 43 | 47 | 41 |
+| blocks | PFD and pump, fine charge per cycle near lock | 347 | 333 | 318 |
+| blocks | pump | 29 | 30 | 26 |
+| blocks | filter | 13 | 12 | 14 |
+| blocks | ring devices noise: kick transient and held instants | 530 | 537 | 577 |
+| blocks | divider noise | 120 | 108 | 120 |
+| blocks | reference input noise | 25 | 21 | 25 |
+| blocks | bias chain noise | 7 | 5 | 2 |
+| blocks | pump noise | 2 | 1 | 2 |
+| blocks | **total** (`cpu_total_s`) | 2067 | 1925 | 2151 |
+| temperature | rings at -40 and 125 C | 1036 | 954 | 1159 |
+| temperature | PFD and pump, charge per cycle near lock, both extremes | 229 | 238 | 231 |
+| temperature | ring start with its bias from zero | 191 | 170 | 207 |
+| temperature | **total** (`cpu_total_s`) | 1727 | 1622 | 1857 |
+| loop | ring bench for the model | 561 | 469 | 484 |
+| loop | ring start with its bias from zero | 221 | 208 | 187 |
+| loop | PFD and pump, charge per cycle near lock | 114 | 112 | 88 |
+| loop | settling run, 3 us | 564 | 539 | 556 |
+| loop | ten-cycle run with its start-voltage search | 517 | 455 | 605 |
+| loop | phase step, low gain, settling deck | 343 | 334 | 333 |
+| loop | phase step, high gain, settling deck | 263 | 257 | 251 |
+| loop | **total** (`cpu_total_s`) | 2833 | 2598 | 2704 |
 
-The benches together took 255 CPU-minutes, and the whole of run N 259 CPU-minutes and 39.9 minutes, against
-the plan's 240 CPU-minutes and 30 minutes (signoff/pending, `cpu-budget`). Run J took 310 CPU-minutes and
-47.6 minutes on the same machine, and run G 323 CPU-minutes and 51 minutes. Run side by side with `signoff
-sim` outside CI, the loop bench at tt took 3409 s of CPU on commit 2971299 and 2384 s on commit 62fbbd3 (the
-lean PFD, before the band plates), a cut of 30% against the third that the plan asks; the charge-per-cycle
-bench, which the loop bench has run since 2971299, takes 89 to 102 s of it. Run P, `.ci/run` on a clean clone
-of dc32e8c (run N's cells, with only documents and open items changed), took 45.2 minutes and 296
-CPU-minutes on the same quiet machine and ended the same way, so whole runs vary by some 15%. Run F took 347 CPU-minutes and 55 minutes on the same machine, run B
-423 CPU-minutes and 65 minutes on a busier one before the temperature bench.
+The benches together took 325 CPU-minutes, and the whole of run V 329 CPU-minutes and 51.1 minutes, against
+run Q's 269 CPU-minutes and 41.2 minutes on the same quiet machine and the plan's 240 CPU-minutes and 30
+minutes (signoff/pending, `cpu-budget`). Benches that did not change between the two runs took some 15 to 30%
+more CPU in run V (the fine charge-per-cycle sweep 347, 333 and 318 s against 266, 268 and 257 s, the ring's
+start 222, 192 and 236 s against 168, 148 and 186 s), so much of the difference is the machine's. The ring
+bench itself, run three at a time side by side on one quiet machine outside CI on run V's tt deck, took
+464.5 s of CPU as on commit 1ea64f8 (0.3 to 0.9 V only), 617.3 s with the points at 0.1 and 1.1 V (commit
+d76e2ba) and 536.6 s with those points and without the band-change runs, as the loop and temperature benches
+now run it (commit d28fd4c). Run X, `.ci/run` on a clean clone of d28fd4c with that cut, on the same machine with nothing else running, gave the same figures as run V in every row and the same verdict, but took 59.7 minutes and 396 CPU-minutes, with the loop bench at 3634, 3226 and 3512 s and the unchanged fine sweep again slower than in run Q, so these whole-run totals follow the machine more than the benches; only the side-by-side figures above compare the benches.
+
+Earlier runs on this machine: run N 259 CPU-minutes and 39.9 minutes, and run P, on run N's cells with only
+documents changed, 296 CPU-minutes and 45.2 minutes, so whole runs of the same cells vary by some 15%; run J
+310 CPU-minutes and 47.6 minutes, run G 323 and 51, run F 347 and 55. Side by side with `signoff sim` outside
+CI, the loop bench at tt took 3409 s of CPU on commit 2971299 and 2384 s on commit 62fbbd3, the lean PFD's cut
+of 30%.
 
 The model's own runs take about 1.4 s of CPU a corner for all its rows. `make benchmark` (`scripts/benchmark
 --loop-log` on run A's loop log at tt, with `tests/cases/typical.params`) gave 1226 us of simulated loop time
