@@ -19,7 +19,7 @@ std::vector<double> offsets(double first, double spacing, int count) {
   return grid;
 }
 
-// Equal up and down curves, so that the ideal PFD's charge is the DC current times the lead at the flip-flops
+// Equal up and down curves, so that the ideal PFD's charge is the DC current times the phase offset at the flip-flops
 Parameters balanced(const Parameters& parameters) {
   Parameters q = parameters;
   q.pump_down_a = q.pump_up_a;
@@ -67,10 +67,10 @@ int main(int argc, char** argv) {
 
   check::say("excess charge of an 11-point table over +-100 ps, held beyond its ends");
   {
-    // Tables of 1.5 times the ideal charge leave an excess of half the DC current times the lead
+    // Tables of 1.5 times the ideal charge leave an excess of half the DC current times the phase offset
     Parameters q = with_table(base, fine, 1.5);
     check::near(pump_excess_charge(q, 16, 0, vb, 37e-12), 0.5 * current * (37e-12 + skew), 1e-9,
-                "half the DC current times the lead at 37 ps");
+                "half the DC current times the phase offset at 37 ps");
     check::near(pump_excess_charge(q, 16, 0, vb, -63e-12), 0.5 * current * (-63e-12 + skew), 1e-9,
                 "and at -63 ps");
     check::near(pump_excess_charge(q, 16, 0, vb, 5e-9), 0.5 * current * (100e-12 + skew), 1e-9,

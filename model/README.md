@@ -149,7 +149,7 @@ up (or down) curve at vctrl over the up curve at 0.6 V.
 ## Charge per cycle
 
 The ideal PFD's charge per comparison is the up current times the up pulse less the down current times the
-down pulse, each pulse being the reset pulse plus the lead of its side. The bench's tables less that ideal
+down pulse, each pulse being the reset pulse plus the time by which its side's edge comes first. The bench's tables less that ideal
 charge at code 16 give the excess charge in step 0 and step 3. The model takes the excess linear in the
 pump's total current through those two points and in proportion to it below the first, and interpolates it
 linearly between the bench's offsets. Beyond the first and the last offset the excess is held at its value
