@@ -21,6 +21,13 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 * 1 runs the band-change runs below; the loop and temperature benches set it to 0, since no row or
 * parameter of theirs reads the band settling or the plates
 .csparam band_change=1
+* The loop bench needs only the bands that its runs reach, so it runs this deck twice and never
+* whole: with vp_only=1 every band at VP (0.4 V) alone, for the band search, and then with
+* band_mask holding the kept band and the band at reset (bit k for band k), those bands alone over
+* the whole grid with the vtune input. Either leaves out the figures that need every point (band
+* ends, the band nearest 562.5 MHz, supplies).
+.csparam vp_only=0
+.csparam band_mask=255
 
 * band change at tchange, beyond every run unless a run sets it
 .param tchange=1 band2_to=1 band1_to=1 band0_to=1
@@ -78,8 +85,12 @@ let band_settle_ns = -1
 let j = 0
 let k = 0
 let half = $&supply/2
+let whole = 0
+if vp_only = 0 & band_mask = 255
+  let whole = 1
+end
 
-* sweep every band over the tuning range
+* sweep every band over the tuning range; a point left out stays at 0 and is not printed
 foreach code 0 1 2 3 4 5 6 7
   * split the code into its bits
   let bit2 = floor($code/4)
@@ -89,6 +100,12 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam band1_v = $&bit1
   alterparam band0_v = $&bit0
   foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
+    * (ngspice's continue leaves a foreach, so a point left out is skipped by run_point)
+    let run_point = floor(band_mask/2^$code) - 2*floor(band_mask/2^($code + 1))
+    if vp_only > 0 & $v <> 0.4
+      let run_point = 0
+    end
+    if run_point > 0
     alterparam vtune_v = $v
     reset
     * 14 ns moves the frequency by 0.02% at most from a 20 ns run, and the 56 points are most of the bench
@@ -152,6 +169,7 @@ foreach code 0 1 2 3 4 5 6 7
     let const.b_grid[k] = b_run
     let const.q_grid[k] = q_run
     echo "band $code vtune $v: $&f_run MHz"
+    end
     let const.k = k + 1
   end
 end
@@ -163,6 +181,10 @@ end
 echo "tuning beyond the linear range"
 let const.k = 0
 foreach code 0 1 2 3 4 5 6 7
+  let run_band = floor(band_mask/2^$code) - 2*floor(band_mask/2^($code + 1))
+  if vp_only > 0 | run_band = 0
+    let const.k = k + 2
+  else
   let bit2 = floor($code/4)
   let bit1 = floor($code/2) - 2*floor($code/4)
   let bit0 = $code - 2*floor($code/2)
@@ -193,9 +215,11 @@ foreach code 0 1 2 3 4 5 6 7
     echo "band $code vtune $v: $&f_run MHz"
     let const.k = k + 1
   end
+  end
 end
 
 * pick the band whose centre lies nearest 562.5 MHz
+if whole > 0
 let const.band = 0
 let const.best = abs(log(sqrt(f_grid[0]*f_grid[6])/562.5))
 let const.k = 1
@@ -219,13 +243,14 @@ while j < 7
   end
   let const.j = j + 1
 end
+end
 
 * Time the settling after a band change at 0.6 V, from band 0 to band 7, where every
 * switched-out plate must settle, and back. The runs last 100 ns so that band 0 at ss and
 * -40 C still gives sixteen edges after the change. The frequency has settled from the first rising
 * edge of p0 after which every period stays within 0.5% of the mean of the last eight; one
 * count of the band search is about 0.7%.
-if band_change > 0
+if band_change > 0 & whole > 0
 echo "band change"
 alterparam ring_from = 1
 alterparam vtune_v = 0.6
@@ -304,6 +329,7 @@ end
 * voltage, and keep the largest.
 echo "vtune input"
 alterparam ring_from = 1
+if vp_only = 0
 foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
   alterparam vtune_v = $v
   reset
@@ -314,7 +340,8 @@ foreach v 0.3 0.4 0.5 0.6 0.7 0.8 0.9
   end
   echo "vtune $v: $&c_run fF"
 end
-if cin <= 0
+end
+if cin <= 0 & vp_only = 0
   let const.failures = const.failures + 1
 end
 
@@ -324,25 +351,37 @@ if failures > 0
 else
   let const.k = 0
   foreach code 0 1 2 3 4 5 6 7
-    let value = f_grid[7*$code]
-    set name = f_b{$code}_lo_mhz
-    echo "$name = $&value"
-    let value = f_grid[7*$code + 6]
-    set name = f_b{$code}_hi_mhz
-    echo "$name = $&value"
+    if whole > 0
+      let value = f_grid[7*$code]
+      set name = f_b{$code}_lo_mhz
+      echo "$name = $&value"
+      let value = f_grid[7*$code + 6]
+      set name = f_b{$code}_hi_mhz
+      echo "$name = $&value"
+    end
     foreach volts 030 040 050 060 070 080 090
       let value = f_grid[k]
       set name = f_b{$code}_v{$volts}_mhz
-      echo "$name = $&value"
+      if value > 0
+        echo "$name = $&value"
+      end
       let const.k = k + 1
     end
     let value = w_grid[2*$code]
     set name = f_b{$code}_v010_mhz
-    echo "$name = $&value"
+    if value > 0
+      echo "$name = $&value"
+    end
     let value = w_grid[2*$code + 1]
     set name = f_b{$code}_v110_mhz
-    echo "$name = $&value"
+    if value > 0
+      echo "$name = $&value"
+    end
   end
+  if vp_only = 0
+    echo "cin_ff = $&cin"
+  end
+  if whole > 0
   echo "tune_band = $&band"
   let const.j = 0
   foreach name v03 v04 v05 v06 v07 v08 v09
@@ -359,11 +398,11 @@ else
   echo "buffers_ma = $&value"
   let value = q_grid[nearest]
   echo "spacing_error_deg = $&value"
-  echo "cin_ff = $&cin"
   if band_change > 0
     echo "band_settle_ns = $&band_settle_ns"
     echo "plate_low_b7_v = $&plate_low_b7_v"
     echo "plate_high_b7_v = $&plate_high_b7_v"
+  end
   end
 end
 

@@ -2,6 +2,7 @@
 
 import importlib.machinery
 import importlib.util
+import re
 import sys
 import types
 from pathlib import Path
@@ -665,8 +666,27 @@ def run_loop(tmp_path, monkeypatch, low_step):
     corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
     monkeypatch.setattr(characterise, "COSIM", STAND_IN)
     monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
-    monkeypatch.setattr(characterise, "run_benches", lambda *arguments, **settings: canned_results())
+    canned = canned_results()
+    monkeypatch.setattr(characterise, "run_benches",
+                        lambda corner, names, workers=2: {name: canned[name] for name in names})
+    ring_runs = []
+
+    def ring_bench(corner, name, extreme=None, ring=None, run_name=None):
+        # the ring bench as vco.sp prints it under each scope: every band at VP alone, or the masked bands
+        assert name == "vco" and extreme is None
+        ring_runs.append((run_name, ring))
+        whole = canned["vco"][0]
+        if ring == {"vp_only": 1}:
+            return {key: value for key, value in whole.items() if key.endswith("_v040_mhz")}, 2.0
+        bands = [band for band in range(8) if ring["band_mask"] >> band & 1]
+        return {key: value for key, value in whole.items()
+                if key == "cin_ff" or any(key.startswith(f"f_b{band}_v") for band in bands)}, 3.0
+
+    monkeypatch.setattr(characterise, "run_bench", ring_bench)
+
     def settling(corner, curve, band, cin, divider):
+        assert band == 6
+        assert curve[0] == pytest.approx(483.7e6, rel=1e-9, abs=0)
         assert divider == pytest.approx((115e-12, 180e-12), rel=1e-9, abs=0)
         return 40, 5e-12, None, 1.0
 
@@ -685,12 +705,21 @@ def run_loop(tmp_path, monkeypatch, low_step):
     monkeypatch.setattr(characterise, "model_phase_step",
                         lambda corner, path, band, gain, model=None: (step_trace(tmp_path / f"m{gain}", 0.10, 10), 0.1))
     characterise.loop(corner)
+    return ring_runs
 
 
 def test_loop_passes_when_both_phase_steps_are_measured(tmp_path, monkeypatch, capsys):
-    run_loop(tmp_path, monkeypatch, (step_trace(tmp_path / "sl", 0.10, 10), 1.0))
+    ring_runs = run_loop(tmp_path, monkeypatch, (step_trace(tmp_path / "sl", 0.10, 10), 1.0))
     figures = measure.figure_map(capsys.readouterr().out)
     assert figures["lock_cycles"] == 40 and "settling_error_pct" in figures
+    # the band search at VP keeps band 6; the second ring run holds it and band 4, the band at reset
+    assert ring_runs == [("vco_search", {"vp_only": 1}), ("vco_bands", {"band_mask": 80})]
+    assert figures["search_band"] == 6
+    assert figures["cpu_vco_search_s"] == 2.0 and figures["cpu_vco_bands_s"] == 3.0
+    written = (tmp_path / "hualock.params").read_text()
+    assert [line.split()[0] for line in written.splitlines() if line.startswith("osc_band")] == \
+        ["osc_band4_hz", "osc_band6_hz"]
+    assert "Ring bands measured: 4, 6" in written
 
 
 def test_loop_fails_when_a_phase_step_simulation_fails(tmp_path, monkeypatch, capsys):
@@ -720,16 +749,36 @@ def test_missing_divider_delay_fails(missing):
         characterise.divider_delays(figures)
 
 
-def test_ring_bench_without_band_change_sets_the_switch_off():
+def test_ring_scope_changes_only_the_switches_named():
     body = spice.bench_body(SCRIPTS.parent / "benches" / "vco.sp")
-    assert characterise.RING_BAND_CHANGE in body
-    lean = characterise.without_band_change(body)
-    assert ".csparam band_change=0" in lean and characterise.RING_BAND_CHANGE not in lean
-    assert lean.replace(".csparam band_change=0", characterise.RING_BAND_CHANGE) == body
+    for name, value in characterise.RING_SWITCHES.items():
+        assert body.count(f".csparam {name}={value}") == 1
+    lean = characterise.ring_scope(body, band_change=0)
+    assert ".csparam band_change=0" in lean and ".csparam vp_only=0" in lean and ".csparam band_mask=255" in lean
+    assert lean.replace(".csparam band_change=0", ".csparam band_change=1") == body
+    bands = characterise.ring_scope(body, band_mask=(1 << 6) | (1 << 4))
+    assert ".csparam band_mask=80" in bands and ".csparam band_mask=255" not in bands
+    assert characterise.ring_scope(body, vp_only=1).replace(".csparam vp_only=1", ".csparam vp_only=0") == body
+    assert characterise.ring_scope(body) == body
 
 
-def test_ring_bench_without_its_switch_line_fails():
+def test_ring_scope_without_its_switch_line_or_with_an_unknown_switch_fails():
     with pytest.raises(spice.SimulationError, match="band_change"):
-        characterise.without_band_change("vring vdd vdd_ring 0\n")
-    with pytest.raises(spice.SimulationError, match="band_change"):
-        characterise.without_band_change(characterise.RING_BAND_CHANGE + "\n" + characterise.RING_BAND_CHANGE)
+        characterise.ring_scope("vring vdd vdd_ring 0\n", band_change=0)
+    with pytest.raises(spice.SimulationError, match="band_mask"):
+        characterise.ring_scope(".csparam band_mask=255\n.csparam band_mask=255\n", band_mask=16)
+    with pytest.raises(spice.SimulationError, match="no switch one_band"):
+        characterise.ring_scope(".csparam band_mask=255\n", one_band=4)
+
+
+def test_loop_bands_are_the_kept_band_and_the_band_at_reset():
+    assert characterise.loop_bands(6) == (4, 6)
+    assert characterise.loop_bands(2) == (2, 4)
+    assert characterise.loop_bands(4) == (4,)
+
+
+def test_wake_band_is_the_sequencers_band_at_reset():
+    text = (SCRIPTS.parent / "rtl" / "hualock_sequencer.sv").read_text()
+    match = re.search(r"localparam logic \[2:0\] BAND_RESET = 3'd(\d);", text)
+    assert match, "rtl/hualock_sequencer.sv has no BAND_RESET"
+    assert int(match.group(1)) == characterise.WAKE_BAND

@@ -305,3 +305,33 @@ def test_ring_start_comes_from_the_start_bench_alone(tmp_path):
     bench_logs["vco"].append("ring_start_ns = 3.2")
     entries = dict(parameters.write(tmp_path / "hualock.params", figures_of(bench_logs), "tt", 62.5e6, 1.2, "test"))
     assert entries["ring_start_s"] == [pytest.approx(287.5e-9, rel=1e-6, abs=0)]
+
+
+def test_a_file_of_some_bands_holds_those_bands_alone_and_says_so(tmp_path):
+    bench_logs = logs()
+    # only the bands measured: 4 and 6, as the loop bench's ring run prints them
+    bench_logs["vco"] = [line for line in bench_logs["vco"] if line.startswith(("f_b4_", "f_b6_", "cin_ff"))]
+    path = tmp_path / "hualock.params"
+    parameters.write(path, figures_of(bench_logs), "tt", 62.5e6, 1.2, "test", bands=(6, 4))
+    entries = read(path)
+    assert [key for key in entries if key.startswith("osc_band")] == ["osc_band4_hz", "osc_band6_hz"]
+    # band 6 at 0.1, 0.3 and 1.1 V: 300 + 240 + 10 j MHz
+    assert entries["osc_band6_hz"][0] == pytest.approx(540e6, rel=1e-9, abs=0)
+    assert entries["osc_band6_hz"][1] == pytest.approx(550e6, rel=1e-9, abs=0)
+    assert entries["osc_band6_hz"][-1] == pytest.approx(620e6, rel=1e-9, abs=0)
+    assert entries["osc_band4_hz"][0] == pytest.approx(460e6, rel=1e-9, abs=0)
+    assert "Ring bands measured: 4, 6" in path.read_text()
+
+    whole = tmp_path / "whole.params"
+    parameters.write(whole, figures_of(logs()), "tt", 62.5e6, 1.2, "test")
+    assert len([key for key in read(whole) if key.startswith("osc_band")]) == 8
+    assert "Ring bands measured" not in whole.read_text()
+
+
+@pytest.mark.parametrize("bands, message", [((), "not a list"), ((8,), "not a list"), ((3, 3), "not a list"),
+                                            ((-1,), "not a list"), ((5,), "printed no f_b5_v010_mhz")])
+def test_bands_out_of_range_repeated_or_unmeasured_fail(bands, message):
+    bench_logs = logs()
+    bench_logs["vco"] = [line for line in bench_logs["vco"] if not line.startswith("f_b5_")]
+    with pytest.raises(measure.MeasureError, match=message):
+        parameters.block_parameters(figures_of(bench_logs), 62.5e6, 1.2, bands)

@@ -133,13 +133,25 @@ double pump_small_signal_current(const Parameters& p, int code, int step, double
 
 // Oscillator
 
+namespace {
+
+// The tuning curve of a band, which the parameter file must hold
+const std::vector<double>& band_curve(const Parameters& p, int band) {
+  const auto& curve = p.osc_band_hz[band & 7];
+  if (curve.empty())
+    throw ParameterError(p.file + ": band " + std::to_string(band & 7) + " was not measured, and a run reached it");
+  return curve;
+}
+
+}  // namespace
+
 double oscillator_frequency(const Parameters& p, int band, double vtune) {
-  return interpolate(p.osc_vtune_v, p.osc_band_hz[band & 7], vtune);
+  return interpolate(p.osc_vtune_v, band_curve(p, band), vtune);
 }
 
 double oscillator_gain(const Parameters& p, int band, double vtune) {
   const auto& grid = p.osc_vtune_v;
-  const auto& curve = p.osc_band_hz[band & 7];
+  const auto& curve = band_curve(p, band);
   if (vtune < grid.front() || vtune > grid.back()) return 0;
   auto slope = [&](std::size_t k) { return (curve[k + 1] - curve[k]) / (grid[k + 1] - grid[k]); };
   std::size_t last = grid.size() - 2;
@@ -152,7 +164,7 @@ double oscillator_gain(const Parameters& p, int band, double vtune) {
 
 std::optional<double> lock_voltage(const Parameters& p, int band, double frequency) {
   const auto& grid = p.osc_vtune_v;
-  const auto& curve = p.osc_band_hz[band & 7];
+  const auto& curve = band_curve(p, band);
   for (std::size_t k = 0; k + 1 < grid.size(); ++k) {
     double low = std::min(curve[k], curve[k + 1]), high = std::max(curve[k], curve[k + 1]);
     if (frequency < low || frequency > high || curve[k + 1] == curve[k]) continue;

@@ -132,9 +132,13 @@ Parameters parse_parameters(const std::string& text, const std::string& name) {
     else *field.values = values;
   }
 
-  // Check every key is there
+  // Check every key is there, and one band curve or more
+  auto is_band = [](const std::string& key) { return key.rfind("osc_band", 0) == 0; };
   for (const Field& field : list)
-    if (!seen.count(field.name)) fail(name, "end", field.name, "missing");
+    if (!is_band(field.name) && !seen.count(field.name)) fail(name, "end", field.name, "missing");
+  bool any_band = false;
+  for (const Field& field : list) any_band = any_band || (is_band(field.name) && seen.count(field.name));
+  if (!any_band) fail(name, "end", "osc_band0_hz", "missing, with every other band curve");
 
   // Check the values make sense
   auto line_of = [&](const char* key) { return std::to_string(seen[key]); };
@@ -175,7 +179,7 @@ Parameters parse_parameters(const std::string& text, const std::string& name) {
   increasing("osc_vtune_v", p.osc_vtune_v);
   for (int band = 0; band < 8; ++band) {
     std::string key = "osc_band" + std::to_string(band) + "_hz";
-    all_positive(key.c_str(), p.osc_band_hz[band]);
+    if (seen.count(key)) all_positive(key.c_str(), p.osc_band_hz[band]);
   }
   for (const char* key : {"osc_input_f", "div_delay_s", "bias_start_s", "ring_start_s"})
     if (*list[index[key]].scalar < 0) fail(name, line_of(key), key, "must not be negative");

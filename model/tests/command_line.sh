@@ -32,8 +32,8 @@ sed 's/^filter_c1_f = .*/filter_c1_f = 38p/' "$parameters" > "$garbled"
 line=$(grep -n '^filter_c1_f' "$garbled" | cut -d: -f1)
 expect_error "garbled value" "$garbled:$line: filter_c1_f" -- --parameters "$garbled" cold-start
 missing_key=$work/missing-key.params
-grep -v '^osc_band3_hz' "$parameters" > "$missing_key"
-expect_error "missing key" "$missing_key" "osc_band3_hz: missing" -- --parameters "$missing_key" bandwidth
+grep -v '^osc_input_f' "$parameters" > "$missing_key"
+expect_error "missing key" "$missing_key" "osc_input_f: missing" -- --parameters "$missing_key" bandwidth
 expect_error "missing file" "$work/absent.params" -- --parameters "$work/absent.params" all
 
 echo "bad command lines stop the model"
@@ -161,6 +161,19 @@ if [ -s "$trace" ] && [ -n "$step" ]; then
 else
   fail "phase step wrote no trace or no step time"
 fi
+
+echo "a file of bands 4 and 6 alone serves a phase step in band 6, and stops a cold start"
+# The phase step wakes in band 4, the sequencer's band at reset, until its override reaches the feedback domain
+two_bands=$work/two-bands.params
+grep -v '^osc_band[0-357]_hz' "$parameters" > "$two_bands"
+one_trace=$work/step-one-band.txt
+output=$("$model" --parameters "$two_bands" phase-step --gain low --ratio 9 --band 6 --code 10 --step-deg 30 --trace "$one_trace" 2>&1); status=$?
+if [ $status -eq 0 ] && [ -s "$one_trace" ] && cmp -s "$trace" "$one_trace"; then
+  pass "phase step in band 6 on bands 4 and 6 exits 0 with the whole file's trace"
+else
+  fail "phase step in band 6 on bands 4 and 6 exits $status or differs from the whole file's trace ($output)"
+fi
+expect_error "cold start on bands 4 and 6 alone" "$two_bands: band" "was not measured" -- --parameters "$two_bands" cold-start
 
 echo "command line: $failures failed"
 [ $failures -eq 0 ]

@@ -117,6 +117,40 @@ int main(int argc, char** argv) {
                  "an offset repeated", "pump_charge_offset_s: grid must increase");
   }
 
+  check::say("a file of fewer band curves serves runs in its bands, and refuses the others");
+  {
+    std::string one = text;
+    for (int band = 0; band < 8; ++band)
+      if (band != 6) one = replace_line(one, "osc_band" + std::to_string(band) + "_hz", "");
+    Parameters six = parse_parameters(one, "case.params");
+    check::that(six.osc_band_hz[6].size() == 9 && six.osc_band_hz[5].empty() && six.osc_band_hz[7].empty(),
+                "band 6 alone loads, and bands 5 and 7 stay empty");
+    check::near(oscillator_frequency(six, 6, 0.45), oscillator_frequency(parameters, 6, 0.45), 0,
+                "band 6 at 0.45 V as from the whole file");
+    auto refused = [&](const char* what, auto run) {
+      std::string message;
+      try {
+        run();
+      } catch (const ParameterError& error) {
+        message = error.what();
+      }
+      check::that(message.find("case.params: band 5 was not measured") != std::string::npos,
+                  std::string(what) + " at band 5 fails naming the file and band (" +
+                      (message.empty() ? "no error" : message) + ")");
+    };
+    refused("the frequency", [&] { oscillator_frequency(six, 5, 0.5); });
+    refused("the gain", [&] { oscillator_gain(six, 5, 0.5); });
+    refused("the lock voltage", [&] { lock_voltage(six, 5, 500e6); });
+
+    std::string none = one;
+    none = replace_line(none, "osc_band6_hz", "");
+    expect_error(none, "a file with no band curve", "case.params:end: osc_band0_hz: missing, with every other band curve");
+    expect_error(replace_line(one, "osc_band6_hz", "osc_band6_hz = 5e8 6e8 7e8"), "a band curve of three points",
+                 "osc_band6_hz: expected 9 values, got 3");
+    expect_error(replace_line(one, "osc_band6_hz", "osc_band6_hz = 4e8 5e8 5e8 5e8 5e8 0 5e8 5e8 5e8"),
+                 "a band curve with a zero", "osc_band6_hz: every value must be positive");
+  }
+
   check::say("a missing parameter file fails");
   std::string message;
   try {

@@ -62,7 +62,7 @@ struct Parameters {
   double pfd_miss_s = 0;                // missing reference edge to miss, fb at the reference period
 
   std::vector<double> osc_vtune_v;
-  std::array<std::vector<double>, 8> osc_band_hz;
+  std::array<std::vector<double>, 8> osc_band_hz;  // empty for a band that the file does not hold
   double osc_input_f = 0;
 
   double div_delay_s = 0;
@@ -71,7 +71,10 @@ struct Parameters {
                                         // within 0.5% of its settled frequency
 };
 
-// Read a parameter file. Every key must be there exactly once with the right count of finite numbers.
+// Read a parameter file. Every key must be there exactly once with the right count of finite numbers,
+// except the ring's band curves, of which one or more must be there: a file of fewer bands serves runs
+// that stay in them, and oscillator_frequency, oscillator_gain and lock_voltage throw ParameterError for
+// a band that the file does not hold.
 Parameters load_parameters(const std::string& path);
 
 // Read parameters from text; name is used in messages only.

@@ -116,8 +116,11 @@ The figures are defined as follows.
 ## Parameter file
 
 One `key = value [value ...]` per line, in SI units, with `#` starting a comment. Every key must appear
-exactly once with the right count of finite numbers. A missing, repeated, unknown or garbled key stops
-the model with a message that names the file, the line and the key.
+exactly once with the right count of finite numbers, but for the band curves, of which one or more must be
+there. A missing, repeated, unknown or garbled key stops the model with a message that names the file, the
+line and the key. A file of fewer bands serves the runs that stay in them (the loop bench's holds the band
+that the search keeps and band 4, in which the sequencer wakes): a run that reaches a band the file does
+not hold stops the model with exit status 2 and names the file and the band.
 
 | Key | Values | Meaning |
 |---|---|---|
@@ -137,7 +140,7 @@ the model with a message that names the file, the line and the key.
 | `pfd_window_s` | 2 | Early and late thresholds |
 | `pfd_miss_s` | 1 | Missing reference edge to `miss`, with fb at the reference period (one period or more) |
 | `osc_vtune_v` | 9 | Control-voltage grid of the tuning curves, increasing; the ring bench gives 0.1, 0.3 to 0.9 and 1.1 V, the pump's whole output range |
-| `osc_band0_hz` to `osc_band7_hz` | 9 each | Ring frequency of each band on that grid |
+| `osc_band0_hz` to `osc_band7_hz` | 9 each, one band or more | Ring frequency of each band on that grid |
 | `osc_input_f` | 1 | Ring's vtune input capacitance, added to C3 |
 | `div_delay_s` | 1 | Divider delay |
 | `bias_start_s` | 1 | From the rise of `bias_en` to the bias, and so the pump, ready |
