@@ -155,7 +155,12 @@ def canned_results():
 
 def run_blocks(tmp_path, monkeypatch, capsys, results, mode="pass"):
     corner = types.SimpleNamespace(folder=tmp_path, name="tt", vdd=1.2)
-    monkeypatch.setattr(characterise, "run_benches", lambda *arguments, **settings: results)
+    # benches that the canned results leave out print nothing, but for the fine charge-per-cycle sweep
+    slope = (measure.figure_map("\n".join(test_parameters.slope_lines())), 1.0)
+    monkeypatch.setattr(characterise, "run_bench", lambda corner, name, **settings:
+                        results.get(name, slope if name == "pfd_cp_slope" else ({}, 0.0)))
+    run_blocks.early = []
+    monkeypatch.setattr(characterise.isf, "ring_noise", lambda corner, band, volts: run_blocks.early.append((band, volts)))
     monkeypatch.setattr(characterise, "MODEL", STAND_IN)
     monkeypatch.setenv("STAND_IN_MODE", mode)
     error = None
@@ -180,6 +185,46 @@ def test_blocks_writes_parameters_and_prints_model_rows(tmp_path, monkeypatch, c
     text = (tmp_path / "hualock.params").read_text()
     assert text.startswith("# Hualock block parameters at corner tt\n")
     assert "pfd_skew_s = -1.85e-12\n" in text
+
+
+def test_blocks_starts_the_ring_noise_at_the_kept_band_and_lock_voltage_of_the_ring_bench(tmp_path, monkeypatch, capsys):
+    # band 6 runs at 483.7 + 45.07 MHz for each 0.1 V from 0.3 V, so 562.5 MHz lies at 0.474852 V
+    run_blocks(tmp_path, monkeypatch, capsys, canned_results())
+    assert run_blocks.early == [(6, 0.474852)]
+    assert "ring noise runs started early at band 6 and 0.474852 V" in run_blocks.messages
+
+
+def test_early_ring_point_is_none_when_every_band_is_too_fast():
+    vco = {key: value * 2 for key, value in canned_results()["vco"][0].items()}
+    assert characterise.early_ring_point(vco) is None
+
+
+def jitter_jobs(monkeypatch, calls):
+    """Every noise job of the jitter estimate as a stand-in that records the ring's runs."""
+    source = characterise.noise.Source("block", "stand_in", [1.0], {}, 0.0)
+    monkeypatch.setattr(characterise.isf, "ring_noise", lambda corner, band, volts: calls.append((band, volts)) or
+                        (None, [2.0], {"isf_kicks": 20}, {"isf_start": 1.0}))
+    for module, name in ((characterise.loopnoise, "divider"), (characterise.loopnoise, "reference"),
+                         (characterise.noise, "chain_noise"), (characterise.loopnoise, "pump"),
+                         (characterise.loopnoise, "filter_resistors")):
+        monkeypatch.setattr(module, name, lambda *arguments: source)
+
+
+def test_jitter_takes_the_early_ring_runs_at_the_lock_point_alone(monkeypatch):
+    from concurrent.futures import Future
+    calls = []
+    jitter_jobs(monkeypatch, calls)
+    figures = {"pfd": {"tpulse_ps": 600.0}}
+    early = Future()
+    early.set_result((None, [3.0], {"isf_kicks": 20}, {"isf_start": 5.0}))
+    sources = characterise.jitter_sources(None, figures, 6, 0.474851, 22, {(6, 0.474851): early})
+    assert calls == [] and sources[0].densities == [3.0] and sources[0].cpu == 5.0
+    # the model's lock point differs in band or in volts: the ring's runs are made again there
+    for band, volts in ((5, 0.474851), (6, 0.474852)):
+        sources = characterise.jitter_sources(None, figures, band, volts, 22, {(6, 0.474851): early})
+        assert calls[-1] == (band, volts) and sources[0].densities == [2.0]
+    sources = characterise.jitter_sources(None, figures, 6, 0.474851, 22)
+    assert calls[-1] == (6, 0.474851) and len(calls) == 3
 
 
 def test_blocks_leaves_the_rows_of_a_failed_model_run_unmet(tmp_path, monkeypatch, capsys):
@@ -667,13 +712,14 @@ def run_loop(tmp_path, monkeypatch, low_step):
     monkeypatch.setattr(characterise, "COSIM", STAND_IN)
     monkeypatch.setattr(characterise, "STEP_SHIFT", 1.333e-9)
     canned = canned_results()
-    monkeypatch.setattr(characterise, "run_benches",
-                        lambda corner, names, workers=2: {name: canned[name] for name in names})
     ring_runs = []
 
     def ring_bench(corner, name, extreme=None, ring=None, run_name=None):
         # the ring bench as vco.sp prints it under each scope: every band at VP alone, or the masked bands
-        assert name == "vco" and extreme is None
+        assert extreme is None
+        if name != "vco":
+            assert ring is None and run_name is None
+            return canned[name]
         ring_runs.append((run_name, ring))
         whole = canned["vco"][0]
         if ring == {"vp_only": 1}:
@@ -782,3 +828,12 @@ def test_wake_band_is_the_sequencers_band_at_reset():
     match = re.search(r"localparam logic \[2:0\] BAND_RESET = 3'd(\d);", text)
     assert match, "rtl/hualock_sequencer.sv has no BAND_RESET"
     assert int(match.group(1)) == characterise.WAKE_BAND
+
+
+def test_chain_runs_are_the_blocks_ring_its_noise_runs_and_the_loops_settling_and_ten_cycle_runs():
+    chain = ["vco", "isf_start", "isf_kicks", "isf_noise", "loop_settle", "loop_ten", "loop_ten_op",
+             "loop_ten_search0", "loop_ten_search0_op", "loop_ten_search12"]
+    rest = ["vco_start", "vco_cold", "vco_hot", "vco_search", "vco_bands", "pfd", "pfd_cp_slope", "div",
+            "isf_search_0", "loop_step_low", "loop_step_high", "cp_noise", "model_jitter", "loop_ten_x"]
+    assert all(characterise.CHAIN_RUNS.fullmatch(name) for name in chain)
+    assert not any(characterise.CHAIN_RUNS.fullmatch(name) for name in rest)
