@@ -32,12 +32,16 @@ xlogicin fb_logic fb vdd vss sg13g2_inv_1
 xwfb fb vss cparasitic c=10f
 
 .options method=trap trtol=1
+* 1 leaves out the ratio runs and measures only the power and delays at 562.5 MHz
+.csparam delays_only=0
 
 .control
 set num_threads=1
 save v(vdd) v(vdd_div) v(clk) v(fb) v(xdut.mod0) i(vdivider)
 
-* measure the fb period over two cycles after one and a half output periods
+* measure the fb period over two cycles after one and a half output periods, unless only the delays are
+* asked for (the loop and temperature benches read only tclk_fb_ps and tbuf_ps)
+if delays_only = 0
 foreach speed 1.6e9 0.2e9
   alterparam fclk = $speed
   foreach setting 6 7 8 9 4 15
@@ -86,6 +90,7 @@ foreach speed 1.6e9 0.2e9
       end
     end
   end
+end
 end
 
 * measure the power at 562.5 MHz with N = 9

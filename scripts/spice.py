@@ -19,8 +19,6 @@ CORNERS = {
 }
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
-# Niceness of a run that is not on its bench's longest chain (see Corner.chain)
-YIELD_NICE = 10
 
 
 class SimulationError(Exception):
@@ -47,10 +45,6 @@ class Corner:
     """The corner's model header, cell netlist, supply and run folder."""
 
     def __init__(self, folder, header, netlist, name, vdd, temp):
-        # Runs whose names match chain run at the normal priority and every other run yields to them (YIELD_NICE):
-        # the sign-off benches run side by side on fewer cores than they have runs, and a long chain of
-        # runs that waits on its own runs sets the time of the whole. None runs everything alike.
-        self.chain = None
         self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -130,20 +124,14 @@ class Corner:
         path.write_text("\n".join(text) + "\n")
         return path
 
-    def nice(self, name):
-        """Niceness of the run called name: 0 on the chain, YIELD_NICE off it, and 0 for all without a chain."""
-        if self.chain is None or self.chain.fullmatch(name):
-            return 0
-        return YIELD_NICE
-
     def run(self, name, body, required=(), title=None):
         """Run a deck in the corner's folder and return its figures and log text."""
         path = self.deck(name, body, title)
         log = self.folder / f"{name}.log"
         say(f"running {name} at {self.name}")
         with open(log, "w") as stream:
-            status, cpu = run_measured(["ngspice", "-b", path.name], nice=self.nice(name), cwd=self.folder,
-                                       stdout=stream, stderr=subprocess.STDOUT, env=os.environ | {"PDK": KIT})
+            status, cpu = run_measured(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": KIT})
         text = log.read_text(errors="replace")
         failure = FAILURE.search(text)
         if failure:
@@ -159,15 +147,12 @@ class Corner:
         return figures, text, cpu
 
 
-def run_measured(command, nice=0, **options):
+def run_measured(command, **options):
     """Run a command to its end and return its exit status and the CPU seconds of that process alone.
 
     The CPU comes from wait4 on the child itself. RUSAGE_CHILDREN would also count every other child that
-    this process reaped meanwhile, which is wrong as soon as two runs overlap in threads. nice lowers the
-    child's priority by that much.
+    this process reaped meanwhile, which is wrong as soon as two runs overlap in threads.
     """
-    if nice:
-        options["preexec_fn"] = lambda: os.nice(nice)
     try:
         process = subprocess.Popen(command, **options)
     except OSError as error:

@@ -714,12 +714,13 @@ def run_loop(tmp_path, monkeypatch, low_step):
     canned = canned_results()
     ring_runs = []
 
-    def ring_bench(corner, name, extreme=None, ring=None, run_name=None):
+    def ring_bench(corner, name, extreme=None, switches=None, run_name=None):
         # the ring bench as vco.sp prints it under each scope: every band at VP alone, or the masked bands
         assert extreme is None
         if name != "vco":
-            assert ring is None and run_name is None
+            assert switches == ({"delays_only": 1} if name == "div" else None) and run_name is None
             return canned[name]
+        ring = switches
         ring_runs.append((run_name, ring))
         whole = canned["vco"][0]
         if ring == {"vp_only": 1}:
@@ -795,26 +796,44 @@ def test_missing_divider_delay_fails(missing):
         characterise.divider_delays(figures)
 
 
-def test_ring_scope_changes_only_the_switches_named():
+def test_bench_scope_changes_only_the_switches_named():
+    for name, defaults in characterise.SWITCHES.items():
+        body = spice.bench_body(SCRIPTS.parent / "benches" / f"{name}.sp")
+        for switch, value in defaults.items():
+            assert body.count(f".csparam {switch}={value}") == 1
+        assert characterise.bench_scope(name, body) == body
     body = spice.bench_body(SCRIPTS.parent / "benches" / "vco.sp")
-    for name, value in characterise.RING_SWITCHES.items():
-        assert body.count(f".csparam {name}={value}") == 1
-    lean = characterise.ring_scope(body, band_change=0)
+    lean = characterise.bench_scope("vco", body, band_change=0)
     assert ".csparam band_change=0" in lean and ".csparam vp_only=0" in lean and ".csparam band_mask=255" in lean
     assert lean.replace(".csparam band_change=0", ".csparam band_change=1") == body
-    bands = characterise.ring_scope(body, band_mask=(1 << 6) | (1 << 4))
+    bands = characterise.bench_scope("vco", body, band_mask=(1 << 6) | (1 << 4))
     assert ".csparam band_mask=80" in bands and ".csparam band_mask=255" not in bands
-    assert characterise.ring_scope(body, vp_only=1).replace(".csparam vp_only=1", ".csparam vp_only=0") == body
-    assert characterise.ring_scope(body) == body
+    assert characterise.bench_scope("vco", body, vp_only=1).replace(".csparam vp_only=1", ".csparam vp_only=0") == body
+    body = spice.bench_body(SCRIPTS.parent / "benches" / "div.sp")
+    delays = characterise.bench_scope("div", body, delays_only=1)
+    assert delays.replace(".csparam delays_only=1", ".csparam delays_only=0") == body and delays != body
 
 
-def test_ring_scope_without_its_switch_line_or_with_an_unknown_switch_fails():
+def test_bench_scope_without_its_switch_line_or_with_a_switch_the_bench_lacks_fails():
     with pytest.raises(spice.SimulationError, match="band_change"):
-        characterise.ring_scope("vring vdd vdd_ring 0\n", band_change=0)
+        characterise.bench_scope("vco", "vring vdd vdd_ring 0\n", band_change=0)
     with pytest.raises(spice.SimulationError, match="band_mask"):
-        characterise.ring_scope(".csparam band_mask=255\n.csparam band_mask=255\n", band_mask=16)
-    with pytest.raises(spice.SimulationError, match="no switch one_band"):
-        characterise.ring_scope(".csparam band_mask=255\n", one_band=4)
+        characterise.bench_scope("vco", ".csparam band_mask=255\n.csparam band_mask=255\n", band_mask=16)
+    with pytest.raises(spice.SimulationError, match="the vco bench has no switch one_band"):
+        characterise.bench_scope("vco", ".csparam band_mask=255\n", one_band=4)
+    with pytest.raises(spice.SimulationError, match="the div bench has no switch band_mask"):
+        characterise.bench_scope("div", ".csparam band_mask=255\n", band_mask=16)
+    with pytest.raises(spice.SimulationError, match="the pfd bench has no switch delays_only"):
+        characterise.bench_scope("pfd", ".csparam delays_only=0\n", delays_only=1)
+
+
+def test_temperature_runs_its_ring_without_band_changes_and_its_divider_for_delays_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    corner = Recorder(netlist)
+    characterise.run_extremes(corner, ("vco",), ("div",))
+    assert ".csparam band_change=0" in corner.runs["vco_cold"][0] and ".csparam band_mask=255" in corner.runs["vco_hot"][0]
+    assert ".csparam delays_only=1" in corner.runs["div"][0]
 
 
 def test_loop_bands_are_the_kept_band_and_the_band_at_reset():
@@ -829,11 +848,3 @@ def test_wake_band_is_the_sequencers_band_at_reset():
     assert match, "rtl/hualock_sequencer.sv has no BAND_RESET"
     assert int(match.group(1)) == characterise.WAKE_BAND
 
-
-def test_chain_runs_are_the_blocks_ring_its_noise_runs_and_the_loops_settling_and_ten_cycle_runs():
-    chain = ["vco", "isf_start", "isf_kicks", "isf_noise", "loop_settle", "loop_ten", "loop_ten_op",
-             "loop_ten_search0", "loop_ten_search0_op", "loop_ten_search12"]
-    rest = ["vco_start", "vco_cold", "vco_hot", "vco_search", "vco_bands", "pfd", "pfd_cp_slope", "div",
-            "isf_search_0", "loop_step_low", "loop_step_high", "cp_noise", "model_jitter", "loop_ten_x"]
-    assert all(characterise.CHAIN_RUNS.fullmatch(name) for name in chain)
-    assert not any(characterise.CHAIN_RUNS.fullmatch(name) for name in rest)

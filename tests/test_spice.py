@@ -1,7 +1,6 @@
 """Tests of the ngspice run helpers"""
 
 import os
-import re
 import stat
 import sys
 import threading
@@ -52,24 +51,6 @@ def test_exit_status_comes_through():
     status, cpu = spice.run_measured([sys.executable, "-c", "import sys; sys.exit(3)"])
     assert status == 3
     assert 0 < cpu < 1
-
-
-def test_a_run_given_a_niceness_runs_that_much_nicer(tmp_path):
-    report = [sys.executable, "-c", "import os, sys; sys.exit(os.nice(0))"]
-    own = os.nice(0)
-    assert spice.run_measured(report)[0] == own
-    assert spice.run_measured(report, nice=spice.YIELD_NICE)[0] == min(own + spice.YIELD_NICE, 19)
-
-
-def test_runs_off_the_chain_yield_and_a_corner_without_one_runs_all_alike(tmp_path):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    corner = spice.Corner(tmp_path / "run", header, netlist, "tt", 1.2, 27)
-    assert corner.nice("vco") == 0 and corner.nice("pfd") == 0
-    corner.chain = re.compile(r"vco|loop_ten(_op)?")
-    assert [corner.nice(name) for name in ("vco", "loop_ten", "loop_ten_op", "vco_start", "pfd", "loop_tend")] == \
-        [0, 0, 0, spice.YIELD_NICE, spice.YIELD_NICE, spice.YIELD_NICE]
 
 
 def test_missing_command_fails():
