@@ -488,8 +488,11 @@ runs named here are those of the README ("Results").
        bench runs would take CI to 46 to 60 minutes on a quiet machine.
      - serious
      - In part. The fine sweep runs in the ``blocks`` bench alone, the ring bench no longer times a start
-       with the bias already running, and the block benches run on three workers. The CPU of each bench is
-       in the README (signoff/pending, ``cpu-budget``).
+       with the bias already running, and the block benches run on three workers. The loop bench runs the
+       ring only at VP in every band and in the two bands that its runs reach, the loop and temperature
+       benches run the divider for its delays alone, and the ring's noise runs start when the ring bench
+       ends. Run Z took 49.2 minutes (run V 51.1). The CPU of each bench is in the README (signoff/pending,
+       ``cpu-budget``).
      - The README's CPU table from a clean-clone run.
    * - W2
      - A straight row of four stages loads p135 and n135 with about 24 fF more wire than the other ring

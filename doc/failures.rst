@@ -623,6 +623,26 @@ Benches over their CPU budget
    CI, 1.69 with the PFD before), while tt stays as it was (19.6 against 19.5 uA near zero offset). Both are
    open (signoff/pending, ``cpu-budget`` and ``pump-near-lock-gain``).
 
+   Runs V and X of the README (51.1 and 59.7 minutes) ran well over run Q's 41.2 minutes once the ring bench
+   read every band at 0.1 and 1.1 V. Three changes followed, each with every bench figure unchanged:
+
+   * The loop bench ran the whole ring bench (400 s of CPU at tt outside CI) for one band. It now runs the
+     ring at VP in every band for the band search and then in the kept band and band 4 alone (172 s), and the
+     model refuses a run that reaches a band that its parameter file does not hold. Band 4 is there because
+     the phase step wakes in the sequencer's band at reset until the override reaches the feedback domain:
+     a file of the kept band alone stopped the model's phase step at band 4. The loop and temperature
+     benches run the divider for its delays alone (15.5 s against 111.2 s).
+   * The blocks bench starts the ring's noise runs when its ring bench ends, at the band and lock voltage
+     that the model then finds, instead of after every block bench and the model.
+   * Runs off the benches' longest chains at a niceness of 10 (run Y, 4bacd71) took 60.2 minutes: the chains
+     ended early, but a loop bench's own ring and divider, niced, waited 46 minutes, and that bench ended 12
+     minutes after the rest. A processor-sharing estimate from run V's CPU figures (outside the project) had
+     put the same scheme at 38 minutes of benches; it took no account of the short runs ahead of a chain.
+     Everything runs at one priority again.
+
+   Run Z (9d5dd5c) took 49.2 minutes and 338 CPU-minutes, still over run Q's 41.2 minutes and the plan's 30.
+   The blocks bench's ring bench and the noise runs after it are now the longest chain (``cpu-budget``).
+
 Model
 -----
 

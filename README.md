@@ -25,6 +25,16 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
+Run Z is `.ci/run` on a clean clone of commit 9d5dd5c with an empty HOME and nothing else running on the
+machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
+planted faults caught, in 49.2 minutes and 338 CPU-minutes (see "CPU"). Its cells are run V's; its loop
+bench runs the ring only where the loop's runs reach it, and its loop and temperature benches run the divider
+for its delays alone. Run Y's table of rows was read row by row against run V's figures below and agreed,
+and runs Y and Z wrote identical tables of rows (compared file against file), so the rows below cite run Z. Run Y is the same on commit 4bacd71, which also ran every simulator run off the
+benches' longest chains at a lower priority: the same figures and verdict in 60.2 minutes and 392
+CPU-minutes, since a loop bench's ring and divider then waited behind the chains of the other benches (see
+"CPU").
+
 Run V is `.ci/run` on a clean clone of commit d76e2ba with an empty HOME and nothing else running on the
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
 planted faults caught, in 51.1 minutes and 329 CPU-minutes (see "CPU"). Its cells are run Q's but for the
@@ -57,31 +67,31 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | V, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | V, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | V, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | V, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.497 | 0.832 | model | V, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.54 | 2.68 | 2.56 | model, pump's small-signal gain | V, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | V, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.21 | 5.49 | 5.20 | model, pump's small-signal gain | V, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | V, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | V, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | V, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | V, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | V, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | V, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | V, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | V, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.58 to 2.65 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | V, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.20 to 5.34 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | V, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | V, loop |
-| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | V, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | V, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | V, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | V, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | V, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | V, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | Z, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | Z, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | Z, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | Z, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.497 | 0.832 | model | Z, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.54 | 2.68 | 2.56 | model, pump's small-signal gain | Z, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | Z, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.21 | 5.49 | 5.20 | model, pump's small-signal gain | Z, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | Z, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | Z, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | Z, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | Z, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | Z, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | Z, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | Z, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | Z, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.58 to 2.65 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | Z, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.20 to 5.34 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Z, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Z, loop |
+| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Z, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | Z, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | Z, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | Z, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | Z, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | Z, loop |
 
 The row of power is judged at tt only; ss and ff are printed for reference. The whole transistor loop at tt
 holds lock with the feedback about 172 ps ahead of the reference at 1.6 us (run U, "The whole transistor
@@ -317,46 +327,68 @@ from the first cycle at tt, at ss, 1.14 V, -40 C with bcs passives and at ff, 1.
 ### CPU
 
 Each simulator run's CPU time is taken from its own process (`cpu_<run>_s`), so runs side by side do not
-count each other. In run V, with nine benches sharing 8 cores:
+count each other. In run Z, with nine benches sharing 8 cores:
 
 | Bench | Run | tt | ss | ff |
 |---|---|---|---|---|
-| blocks | ring with its buffers, 8 bands, 0.1 to 1.1 V | 542 | 468 | 599 |
-| blocks | ring start with its bias from zero | 222 | 192 | 236 |
-| blocks | divider | 124 | 110 | 134 |
-| blocks | PFD | 57 | 53 | 49 |
-| blocks | PFD and pump, reference stopped | 43 | 47 | 41 |
-| blocks | PFD and pump, fine charge per cycle near lock | 347 | 333 | 318 |
-| blocks | pump | 29 | 30 | 26 |
-| blocks | filter | 13 | 12 | 14 |
-| blocks | ring devices noise: kick transient and held instants | 530 | 537 | 577 |
-| blocks | divider noise | 120 | 108 | 120 |
-| blocks | reference input noise | 25 | 21 | 25 |
-| blocks | bias chain noise | 7 | 5 | 2 |
-| blocks | pump noise | 2 | 1 | 2 |
-| blocks | **total** (`cpu_total_s`) | 2067 | 1925 | 2151 |
-| temperature | rings at -40 and 125 C | 1036 | 954 | 1159 |
-| temperature | PFD and pump, charge per cycle near lock, both extremes | 229 | 238 | 231 |
-| temperature | ring start with its bias from zero | 191 | 170 | 207 |
-| temperature | **total** (`cpu_total_s`) | 1727 | 1622 | 1857 |
-| loop | ring bench for the model | 561 | 469 | 484 |
-| loop | ring start with its bias from zero | 221 | 208 | 187 |
-| loop | PFD and pump, charge per cycle near lock | 114 | 112 | 88 |
-| loop | settling run, 3 us | 564 | 539 | 556 |
-| loop | ten-cycle run with its start-voltage search | 517 | 455 | 605 |
-| loop | phase step, low gain, settling deck | 343 | 334 | 333 |
-| loop | phase step, high gain, settling deck | 263 | 257 | 251 |
-| loop | **total** (`cpu_total_s`) | 2833 | 2598 | 2704 |
+| blocks | ring with its buffers, 8 bands, 0.1 to 1.1 V | 609 | 520 | 668 |
+| blocks | ring start with its bias from zero | 219 | 188 | 241 |
+| blocks | divider | 146 | 130 | 154 |
+| blocks | PFD | 68 | 64 | 54 |
+| blocks | PFD and pump, reference stopped | 51 | 51 | 52 |
+| blocks | PFD and pump, fine charge per cycle near lock | 362 | 371 | 340 |
+| blocks | pump | 29 | 33 | 33 |
+| blocks | filter | 14 | 16 | 14 |
+| blocks | ring devices noise: kick transient and held instants | 654 | 638 | 708 |
+| blocks | divider noise | 125 | 123 | 134 |
+| blocks | reference input noise | 29 | 25 | 25 |
+| blocks | bias chain noise | 8 | 6 | 2 |
+| blocks | pump noise | 2 | 2 | 2 |
+| blocks | **total** (`cpu_total_s`) | 2323 | 2172 | 2433 |
+| temperature | rings at -40 and 125 C | 980 | 916 | 1093 |
+| temperature | PFD and pump, charge per cycle near lock, both extremes | 249 | 261 | 253 |
+| temperature | ring start with its bias from zero | 218 | 184 | 229 |
+| temperature | divider, delays alone | 19 | 17 | 18 |
+| temperature | **total** (`cpu_total_s`) | 1625 | 1540 | 1741 |
+| loop | ring at VP in every band, for the band search | 49 | 45 | 52 |
+| loop | ring in the kept band and band 4 over the whole grid | 134 | 113 | 136 |
+| loop | ring start with its bias from zero | 221 | 197 | 224 |
+| loop | divider, delays alone | 18 | 18 | 16 |
+| loop | PFD and pump, charge per cycle near lock | 132 | 131 | 109 |
+| loop | settling run, 3 us | 737 | 696 | 640 |
+| loop | ten-cycle run with its start-voltage search | 684 | 568 | 726 |
+| loop | phase step, low gain, settling deck | 440 | 413 | 400 |
+| loop | phase step, high gain, settling deck | 337 | 316 | 288 |
+| loop | **total** (`cpu_total_s`) | 2862 | 2605 | 2687 |
 
-The benches together took 325 CPU-minutes, and the whole of run V 329 CPU-minutes and 51.1 minutes, against
-run Q's 269 CPU-minutes and 41.2 minutes on the same quiet machine and the plan's 240 CPU-minutes and 30
-minutes (signoff/pending, `cpu-budget`). Benches that did not change between the two runs took some 15 to 30%
-more CPU in run V (the fine charge-per-cycle sweep 347, 333 and 318 s against 266, 268 and 257 s, the ring's
-start 222, 192 and 236 s against 168, 148 and 186 s), so much of the difference is the machine's. The ring
-bench itself, run three at a time side by side on one quiet machine outside CI on run V's tt deck, took
-464.5 s of CPU as on commit 1ea64f8 (0.3 to 0.9 V only), 617.3 s with the points at 0.1 and 1.1 V (commit
-d76e2ba) and 536.6 s with those points and without the band-change runs, as the loop and temperature benches
-now run it (commit d28fd4c). Run X, `.ci/run` on a clean clone of d28fd4c with that cut, on the same machine with nothing else running, gave the same figures as run V in every row and the same verdict, but took 59.7 minutes and 396 CPU-minutes, with the loop bench at 3634, 3226 and 3512 s and the unchanged fine sweep again slower than in run Q, so these whole-run totals follow the machine more than the benches; only the side-by-side figures above compare the benches.
+The whole of run Z took 338 CPU-minutes and 49.2 minutes, against run V's 329 and 51.1 and run Q's 269 and
+41.2 on the same kind of quiet machine, and the plan's 240 CPU-minutes and 30 minutes (signoff/pending,
+`cpu-budget`). A run's CPU grows with the load beside it: the same settling run took 656 s at tt alone and
+737 s in run Z, and the ring's noise runs 654 s in run Z and 829 s in run Y. The benches ended 31 and 32
+minutes into run Z (temperature), 36 and 38 (loop at ss and tt), 42 to 45 (blocks) and 48 (loop at ff); the
+blocks bench's ring bench, whose band and lock voltage its noise runs wait for, is the longest chain.
+
+Measured outside CI on this commit's benches, one bench at a time on a quiet machine with `signoff sim` at
+tt:
+
+* The loop bench took 2785 s of CPU and 17:07 minutes on commit c04e49d, and 2639 s and 14:24 minutes on
+  commit 990af3f, whose ring runs at VP in every band (49 s) and then over the whole grid in the band that
+  the search keeps and band 4, in which the sequencer wakes until its band override reaches the feedback
+  clock's domain (123 s), in place of the whole ring bench (400 s). Every figure that the bench printed was
+  the same. The loop's parameter file holds those two bands; the model stops with exit status 2 on a run
+  that reaches another band.
+* The divider bench took 111.2 s with its ratio runs and 15.5 s for the delays alone, with the same
+  `tclk_fb_ps` and `tbuf_ps` (287.75 and 106.188 ps).
+* The blocks bench, run side by side on commits c04e49d and 4bacd71, took 2227 s and 20:58 minutes, and
+  2268 s and 21:12 minutes, with every figure the same: started as soon as the ring bench ends, the ring's
+  noise runs gain nothing when the bench runs alone, since the other block benches end before the ring
+  bench; in CI they no longer wait for the slowest of those benches.
+
+Run Y gave every simulator run off the benches' longest chains (the blocks bench's ring and noise runs, the
+loop bench's settling and ten-cycle runs) a niceness of 10. The blocks benches ended at 42 minutes, but the
+rest waited: the temperature benches ended at 46 and 47 minutes, and the loop bench at ff started its
+settling run only at 46 minutes, behind its own ring and divider, and ended at 59 minutes, 12 minutes after
+the others (read from the run folders' file times). Commit 9d5dd5c runs everything at one priority again.
 
 Earlier runs on this machine: run N 259 CPU-minutes and 39.9 minutes, and run P, on run N's cells with only
 documents changed, 296 CPU-minutes and 45.2 minutes, so whole runs of the same cells vary by some 15%; run J
@@ -481,8 +513,11 @@ and `jitter_spectra.txt` in the run folder holds the shaped spectra that `script
 draws.
 
 The `loop` bench (`scripts/characterise loop`) measures the blocks that the model reads (ring, divider, PFD,
-the PFD with the pump near lock, pump, filter and bias), takes the band that the 16 N - 2 search rule keeps at VP (0.4 V) and its tuning
-curve from the ring bench, writes the parameter file and then runs these side by side:
+the PFD with the pump near lock, pump, filter and bias). It runs the ring bench twice, never whole: every
+band at VP (0.4 V) for the band that the 16 N - 2 search rule keeps, and then that band and band 4, the
+sequencer's band at reset, over the whole grid with the vtune input. The divider runs for its delays alone.
+The transistor runs below start as soon as the ring and the divider are measured; the model's phase steps
+start once the parameter file, which holds those two bands, is written. The runs:
 
 | Run | Blocks on transistors | Behavioural | Logic | Figures |
 |---|---|---|---|---|
