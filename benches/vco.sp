@@ -18,8 +18,8 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.
 * band and tuning inputs
 .param vtune_v=0.6 band2_v=1 band1_v=1 band0_v=1
 .csparam supply={vdd}
-* 1 runs the band-change runs below; the loop and temperature benches set it to 0, since no row or
-* parameter of theirs reads the band settling or the plates
+* 1 runs the band-change runs below; the temperature bench sets it to 0, since no row or parameter
+* of its reads the band settling or the plates, and the loop bench's runs leave them out anyway
 .csparam band_change=1
 * The loop bench needs only the bands that its runs reach, so it runs this deck twice and never
 * whole: with vp_only=1 every band at VP (0.4 V) alone, for the band search, and then with
