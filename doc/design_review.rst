@@ -4,7 +4,7 @@ Design review
 The Hualock architecture was reviewed twice before design work, by reviewers who had only the specification
 and the architecture. The first review gave findings R1 to R12, and the architecture was fixed for each. The
 second gave cases S1 to S5, which are taken up here against the blocks as built. After the first transistor
-loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12; U13 was found while fitting the model to the settling deck. A fifth review, of the loop's own bandwidth and of the ring ahead of its layout, gave V1 to V4 and W1 to W4. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
+loop a third review gave T1 to T9, and a review of the calibrated loop gave U1 to U12; U13 was found while fitting the model to the settling deck. A fifth review, of the loop's own bandwidth and of the ring ahead of its layout, gave V1 to V4 and W1 to W4, and V5 was found at power-up. Each row names the test or run that covers it, or the later part that brings one. "Not built yet" rows are
 also on the open-items list (signoff/pending).
 
 First review
@@ -483,6 +483,12 @@ runs named here are those of the README ("Results").
        about 0.3% per us as its lines settle (signoff/pending, ``full-loop-phase-error``).
      - The ``vco_start`` bench in the ``blocks`` and ``loop`` benches at every corner and in ``make
        crossings``; ``make loop-full`` at tt (run U).
+   * - V5
+     - A ring powered up with ``en`` high can rest with both halves of each stage equal, which the weak
+       latches cannot break.
+     - serious
+     - Fixed. A detector parks the ring until its halves part.
+     - Rows ``ring_leaves_rest_state`` and ``ring_leaves_rest_state_mismatch``.
    * - W1
      - The quadrature bench, the analog configuration, the flow and a fine charge-per-cycle sweep in all nine
        bench runs would take CI to 46 to 60 minutes on a quiet machine.

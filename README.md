@@ -70,7 +70,7 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 | Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | Z, blocks |
 | Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | Z, blocks |
 | Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | Z, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases, ring started with its bias from zero | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | Z, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases, ring start from the start bench, as at a wake | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | Z, blocks |
 | Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.497 | 0.832 | model | Z, blocks |
 | Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.54 | 2.68 | 2.56 | model, pump's small-signal gain | Z, blocks |
 | Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | Z, blocks |
@@ -487,12 +487,23 @@ the DC current), and the bench prints the same trimmed loops on the DC current b
 (`bw_<gain>_dc_n<N>_mhz`, `peaking_<gain>_dc_n<N>_db`). The `loop` and `temperature` benches run the coarse
 `pfd_cp_gain.sp` (45 ps a cycle over about -180 to +180 ps, 20 ps step), which costs a third of the CPU.
 
-The start bench `vco_start.sp` runs the ring with its bias, its eight buffers and lane loads from zero, with
-both enables rising together through a kit buffer at band 4 and VP, as at power-up and at wake from
-power-down, for 0.8 us. It prints `ring_start_ns`, the end of the last period more than 0.5% from the mean
+The start bench `vco_start.sp` runs the ring with its bias, its eight buffers and lane loads with the ring's
+nodes parked and both enables rising at 2 ns, as at a wake from power-down, at band 4 and VP, for 0.8 us. It prints `ring_start_ns`, the end of the last period more than 0.5% from the mean
 period of the last 100 ns, and `search_margin_ns`, the time from that point to the 126th ring cycle, which
 comes before the band search's first count at N = 6 (the sequencer requests that count on its 24th fb edge
 after reset). The model's cold start takes `ring_start_ns` as the time from `bias_en` to a running ring.
+
+At power-up `bias_en` is high from reset, so the ring is enabled while the supply rises and is not parked
+first. Its single-ended path through both halves of the four stages holds eight inversions, so it has two
+static states with both halves of every stage equal. The ring's stall detector parks it whenever a stage rests
+with both halves low, and the ring then starts from the parked pattern as at a wake. The `stall` bench starts
+the ring with its bias, buffers and lane loads in that state at its operating point with `en` high, at band 4
+and VP, and counts the rising edges of p0 from 50 to 100 ns (`ring_edges`, row `ring_leaves_rest_state` at
+every corner and over three mismatch samples at tt). The `powerup` bench ramps the supply from zero in 20 ns
+with every analog block on transistors and `bias_en` high, at the reset band and code with preset and hold
+high as during calibration, and counts the rising edges of p45 from 150 to 250 ns (row
+`ring_runs_after_powerup`). That deck also started the ring without the detector, so only the `stall` bench
+shows the rest state (signoff/pending, `powerup-rest-state`).
 
 The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
 at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
@@ -557,7 +568,7 @@ not include the logic, which runs in d_cosim.
 `make budget` (`scripts/characterise budget --corner tt`) is a short check of the loop filter and pump
 against the plan's "Loop budget": it runs the pump and filter benches at tt (about 80 s of CPU), writes a
 parameter file with their figures and the oscillator, divider, phase detector, charge per cycle and bias of a
-whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run W), and runs the
+whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run AA), and runs the
 model's trim and bandwidth scenario on it. It fails when the trimmed low-gain bandwidth at N = 6 or 9, on the
 pump's small-signal gain, lies more than 13% from 2.6 MHz, its peaking exceeds 1.0 dB, or a trimmed code is
 under 12. `make test` runs it.
@@ -565,8 +576,8 @@ under 12. `make test` runs it.
 Two faults are planted by the sign-off in a copy of the project (`[[fault]]` in `signoff/hualock.toml`, patches
 in `tests/faults/`): `trim_rounds_down` (the trim rounds its code down, caught by the logic bench) and
 `c1_plate_missing` (one of the four plates of the filter's C1 left out, which raises the trimmed low-gain
-peaking at N = 9 from 0.97 to 1.25 dB and is caught by `make budget`; figures from `make budget` and from
-the same check on a patched copy, both outside CI on commit 5d79762).
+peaking at N = 9 from 0.96 to 1.21 dB and is caught by `make budget`; figures from `make budget` and from
+the same check on a patched copy, both outside CI with the parameter file of run AA).
 
 The `temperature` bench (`scripts/characterise temperature`) runs the ring with its buffers, the pump, the
 filter, the bias and the PFD with the pump near lock at -40 and at 125 C at the corner's process and supply
@@ -595,8 +606,8 @@ inside one transfer, which must give one restart.
 
 `make loop-full` runs every analog block on transistors with the logic in d_cosim, at tt and N = 9, from
 zero (uic) with the filter's and the pump's tracking nodes at VP, since the whole deck has no reliable
-operating point. The ring and its bias start together from zero, as at power-up, in band 6 from the search
-rule with code 23 preset, for 1.6 us. In run U (commit 9432119, 3567 s of CPU for the deck) the loop declared
+operating point. The supply steps from zero with the ring enabled (uic), which is not the ramped start of a
+power-up. The ring runs in band 6 from the search rule with code 23 preset, for 1.6 us. In run U (commit 9432119, 3567 s of CPU for the deck) the loop declared
 lock at 0.71 us and held it for the last 55 reference cycles. The phase error settled with the feedback
 ahead of the reference: -130, -151, -166 and -172 ps at 0.87, 1.06, 1.25 and 1.54 us, over the 100 ps of the
 static phase error row, which the settling run meets. The offset is the loop tracking the ring's drift: vtune
