@@ -188,22 +188,22 @@ xmpark_nand_na park en park_series vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.3
 xmpark_nand_nb park_series stall_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmrun_n run park vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmrun_p run park vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic only
-xmpark_p0 p0 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_p0 p0 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n0 n0 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_n0 n0 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p45 p45 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_p45 p45 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n45 n45 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_n45 n45 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p90 p90 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_p90 p90 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n90 n90 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_n90 n90 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p135 p135 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_p135 p135 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n135 n135 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
-xmpark_dummy_n135 n135 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
+xmpark_p0 p0 park vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, since 0.45 um left the ring bench without an operating point at ff, 1.26 V, 125 C
+xmpark_dummy_p0 p0 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, the load of an n node's parking device
+xmpark_n0 n0 run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, like the NMOS
+xmpark_dummy_n0 n0 vss vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; off, the load of a p node's parking device
+xmpark_p45 p45 park vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, since 0.45 um left the ring bench without an operating point at ff, 1.26 V, 125 C
+xmpark_dummy_p45 p45 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, the load of an n node's parking device
+xmpark_n45 n45 run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, like the NMOS
+xmpark_dummy_n45 n45 vss vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; off, the load of a p node's parking device
+xmpark_p90 p90 park vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, since 0.45 um left the ring bench without an operating point at ff, 1.26 V, 125 C
+xmpark_dummy_p90 p90 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, the load of an n node's parking device
+xmpark_n90 n90 run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, like the NMOS
+xmpark_dummy_n90 n90 vss vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; off, the load of a p node's parking device
+xmpark_p135 p135 park vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, since 0.45 um left the ring bench without an operating point at ff, 1.26 V, 125 C
+xmpark_dummy_p135 p135 vdd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, the load of an n node's parking device
+xmpark_n135 n135 run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V, and no wider, like the NMOS
+xmpark_dummy_n135 n135 vss vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; off, the load of a p node's parking device
 
 * band bank
 * A band bit at 0 switches its capacitors in: band 0 (000) carries all three and is the slowest,
