@@ -487,7 +487,7 @@ runs named here are those of the README ("Results").
      - A ring powered up with ``en`` high can rest with both halves of each stage equal, which the weak
        latches cannot break.
      - serious
-     - Fixed. A detector parks the ring until its halves part.
+     - Open. A detector that parked the ring broke the decks' operating points (signoff/pending).
      - Rows ``ring_leaves_rest_state`` and ``ring_leaves_rest_state_mismatch``.
    * - W1
      - The quadrature bench, the analog configuration, the flow and a fine charge-per-cycle sweep in all nine

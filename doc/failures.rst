@@ -415,8 +415,8 @@ Ring at rest with both halves of each stage equal
    Every half stage inverts, so the single-ended path through both halves of the four stages is a loop of
    eight inversions with two static states, p and n equal in each stage and alternating from stage to
    stage. The weak latches (4.2 and 1.5 um against the stage's 36 and 13.5 um, on a third of the stage
-   current) could not break it, and the parking devices (0.3 um) set a differential pattern only while
-   ``en`` was low. At power-up ``bias_en`` is high from reset, so nothing parked the ring. Started in that
+   current) cannot break it, and the parking devices (0.3 um) set a differential pattern only while
+   ``en`` is low. At power-up ``bias_en`` is high from reset, so nothing parks the ring. Started in that
    state at its operating point with ``en`` high, band 4 and 0.4 V, the ring of commit fd402a1 gave no edge
    in 100 ns at tt (``stall`` bench, ``signoff sim`` at tt, 0 rising edges of p0 from 50 to 100 ns). A
    whole analog loop started from a 20 ns supply ramp with ``bias_en`` high was seen at rest in that state
@@ -425,25 +425,27 @@ Ring at rest with both halves of each stage equal
    and the whole transistor loop with the logic in d_cosim from the same ramp at tt in band 6 with code 16,
    all started the ring (decks outside signoff on commit fd402a1's cells).
 
-   A detector now parks the ring while any stage rests with both halves low. Each stage has two series
-   PMOS devices (0.15 by 0.5 um) from vdd into ``stall``, gated by its p and n nodes, and a copy of the
-   fixed NMOS reference (0.3 by 1 um) drains ``stall``. Either static state holds two such stages. While
-   ``stall`` is high the ring parks with every p node low and every n node high, and the tuned share is
-   switched off, so that parking devices of 0.7 and 1.8 um win over stage 0's fixed share. Once the halves
-   part, the mirror empties ``stall`` and the ring starts from the parked pattern as at a wake. Each node
-   carries one parking device of each type, one held off, so the p and n nodes see equal loads.
+   A stall detector was tried and taken out again. Each stage had two series PMOS devices (0.15 by 0.5 um)
+   from vdd into a ``stall`` node, gated by its p and n nodes, and a copy of the fixed NMOS reference (0.3
+   by 1 um) drained ``stall``. While ``stall`` was high the ring parked with every p node low and every n
+   node high, with the tuned share switched off so that the parking devices need only win over stage 0's
+   fixed share, and once the halves parted it started from the parked pattern as at a wake.
 
-   The first sizes failed. A mirror of 0.15 by 4 um let the crossings of a running ring lift ``stall`` to
-   0.99 V, and the ring parked again and again at 272 MHz against 425 MHz at band 4 and 0.4 V, tt. Parking
-   devices of 1 and 2.5 um with the tuned share left on could not pull p0 down at ss, band 7 and 0.9 V (p0
-   at 1.04 V), and the ring stayed parked. Parking devices of 2 and 5 um with the tuned share off worked but
-   slowed band 7 at 0.9 V by 3.9% at tt. The sizes above slow it by 1.5% and band 0 at 0.3 V by 0.8% at
-   tt (run AA of the README against run Z).
-   Started in the rest state at tt, ss and ff, at -40 and 125 C at tt and at six crossings, in band 0 at
-   0.3 V and band 7 at 0.9 V, the ring gave 21 to 84 rising edges in 100 ns, and ``stall`` stayed under
-   0.11 V on the running ring (decks outside signoff on commit 2fcb1cf). The ``vco_start`` bench at the
-   same temperature extremes and crossings gave starts 165 to 307 ns after the enable, at least 201 ns
-   before the band search's first count.
+   A mirror of 0.15 by 4 um let the crossings of a running ring lift ``stall`` to 0.99 V, and the ring
+   parked again and again at 272 MHz against 425 MHz at band 4 and 0.4 V, tt. Parking devices of 1 and
+   2.5 um with the tuned share left on could not pull p0 down at ss, band 7 and 0.9 V. With the tuned share
+   off, devices of 0.7 and 1.8 um (commit 2fcb1cf) left the rest state at tt, ss, ff, the temperature
+   extremes of tt and six crossings, in band 0 at 0.3 V and band 7 at 0.9 V (21 to 84 rising edges in
+   100 ns, ``stall`` under 0.11 V on the running ring), and slowed band 7 at 0.9 V by 1.5% at tt. But the
+   ring bench at ff, 1.26 V, 125 C then found no operating point at band 7 and 1.1 V, and ngspice's
+   transient operating point ran past the ``temperature`` bench's 60 minutes in a clean-clone ``.ci/run``
+   of commit ba28d18. At that point 0.5 and 0.45 um also failed and 0.4 um converged, as did the deck with
+   the detector's PMOS pairs removed, while ``.nodeset`` on the detector's nodes, an enable-driven mirror
+   and larger iteration and stepping limits did not help. With 0.4 and 1 um (commit 01ada8e) the ring stayed
+   parked at ss, 1.14 V, -40 C with bcs passives, and the operating point of the ten-cycle run's deck
+   failed at ff in a clean-clone ``.ci/run``. The detector's loop through the ring's metastable point makes
+   the operating points of the project's decks fragile, so the ring is back to the cell of commit fd402a1
+   and the rest state is open (signoff/pending, ``ring-rest-state``).
 
 Logic
 -----

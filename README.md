@@ -495,15 +495,16 @@ after reset). The model's cold start takes `ring_start_ns` as the time from `bia
 
 At power-up `bias_en` is high from reset, so the ring is enabled while the supply rises and is not parked
 first. Its single-ended path through both halves of the four stages holds eight inversions, so it has two
-static states with both halves of every stage equal. The ring's stall detector parks it whenever a stage rests
-with both halves low, and the ring then starts from the parked pattern as at a wake. The `stall` bench starts
+static states with both halves of every stage equal. The weak latches cannot break that state, and the
+parking devices act only while `en` is low, so a ring that reaches it stays there. The `stall` bench starts
 the ring with its bias, buffers and lane loads in that state at its operating point with `en` high, at band 4
 and VP, and counts the rising edges of p0 from 50 to 100 ns (`ring_edges`, row `ring_leaves_rest_state` at
-every corner and over three mismatch samples at tt). The `powerup` bench ramps the supply from zero in 20 ns
-with every analog block on transistors and `bias_en` high, at the reset band and code with preset and hold
-high as during calibration, and counts the rising edges of p45 from 150 to 250 ns (row
-`ring_runs_after_powerup`). That deck also started the ring without the detector, so only the `stall` bench
-shows the rest state (signoff/pending, `powerup-rest-state`).
+every corner and over three mismatch samples at tt). The ring gives none, so both rows are open
+(signoff/pending, `ring-rest-state`). The `powerup` bench ramps the supply from zero in 20 ns with every
+analog block on transistors and `bias_en` high, at the reset band and code with preset and hold high as
+during calibration, and counts the rising edges of p45 from 150 to 250 ns (row `ring_runs_after_powerup`).
+The ring starts there at every corner, so only the `stall` bench shows the rest state (signoff/pending,
+`powerup-rest-state`).
 
 The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
 at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
@@ -568,7 +569,7 @@ not include the logic, which runs in d_cosim.
 `make budget` (`scripts/characterise budget --corner tt`) is a short check of the loop filter and pump
 against the plan's "Loop budget": it runs the pump and filter benches at tt (about 80 s of CPU), writes a
 parameter file with their figures and the oscillator, divider, phase detector, charge per cycle and bias of a
-whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run AA), and runs the
+whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run W), and runs the
 model's trim and bandwidth scenario on it. It fails when the trimmed low-gain bandwidth at N = 6 or 9, on the
 pump's small-signal gain, lies more than 13% from 2.6 MHz, its peaking exceeds 1.0 dB, or a trimmed code is
 under 12. `make test` runs it.
@@ -576,8 +577,8 @@ under 12. `make test` runs it.
 Two faults are planted by the sign-off in a copy of the project (`[[fault]]` in `signoff/hualock.toml`, patches
 in `tests/faults/`): `trim_rounds_down` (the trim rounds its code down, caught by the logic bench) and
 `c1_plate_missing` (one of the four plates of the filter's C1 left out, which raises the trimmed low-gain
-peaking at N = 9 from 0.96 to 1.21 dB and is caught by `make budget`; figures from `make budget` and from
-the same check on a patched copy, both outside CI with the parameter file of run AA).
+peaking at N = 9 from 0.97 to 1.25 dB and is caught by `make budget`; figures from `make budget` and from
+the same check on a patched copy, both outside CI on commit 5d79762).
 
 The `temperature` bench (`scripts/characterise temperature`) runs the ring with its buffers, the pump, the
 filter, the bias and the PFD with the pump near lock at -40 and at 125 C at the corner's process and supply
