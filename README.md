@@ -505,6 +505,9 @@ analog block on transistors and `bias_en` high, at the reset band and code with 
 during calibration, and counts the rising edges of p45 from 150 to 250 ns (row `ring_runs_after_powerup`).
 The ring starts there at every corner, so only the `stall` bench shows the rest state (signoff/pending,
 `powerup-rest-state`).
+In run AC (`.ci/run` on a clean clone of commit c645d58 with an empty HOME and nothing else running, SIGNOFF
+OPEN with 30 of 38 items met and both planted faults caught, in 55.0 minutes and 387 CPU-minutes) the `stall`
+bench gave 0 edges at tt, ss and ff and in each of the three samples, and the `powerup` bench 38, 22 and 49.
 
 The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
 at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
