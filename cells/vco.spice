@@ -16,12 +16,12 @@ xmband0_p band0_b band0 vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p 
 * at 16 times the first ring's current, which puts its noise referred to vtune four times lower.
 xmtune ptune vtune tune_source vss sg13_lv_nmos w=48u l=0.3u ng=12 as=8.16p ad=8.16p ps=61.1u pd=61.1u ; degenerated V-to-I at 16x the current of the first ring's, which quiets the tuning path, short to keep the vtune load small
 xrtune tune_source tune_return vss rppd w=8u l=44u b=0 ; about 1.4 kohm, sets the tuning slope
-xmtune_switch tune_return en vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.88p ad=10.88p ps=81.44u pd=81.44u ; enable, under 1% of the degeneration
+xmtune_switch tune_return run vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.88p ad=10.88p ps=81.44u pd=81.44u ; opens while parked, under 1% of the degeneration
 xmtune_diode ptune ptune vdd vdd sg13_lv_pmos w=63.36u l=0.26u ng=32 as=10.77p ad=10.77p ps=84.8u pd=84.8u ; about 5 uA/um at 0.9 V like the fixed PMOS reference, width sets the tuned share
 xmtune_copy ntune ptune vdd vdd sg13_lv_pmos w=32u l=0.26u ng=16 as=5.44p ad=5.44p ps=42.72u pd=42.72u ; half the tuning current to the NMOS side
 xmntune_diode ntune ntune vss vss sg13_lv_nmos w=8u l=0.26u ng=16 as=1.36p ad=1.36p ps=18.72u pd=18.72u ; NMOS tuning reference
-xmntune_off ntune en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned NMOS off while disabled
-xmptune_off ptune en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned PMOS off while disabled
+xmntune_off ntune park vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned NMOS off while parked
+xmptune_off ptune run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; turns the tuned PMOS off while parked
 
 * fixed references
 xmbias_in ibias ibias vss vss sg13_lv_nmos w=3.96u l=0.26u ng=8 as=0.8415p ad=0.673p ps=8.36u pd=6.68u ; fixed NMOS reference, 90 uA from the bias block charges the filter fast, width sets the fixed share
@@ -158,15 +158,72 @@ xmlatch_p_p135 p135 n135 latch_top_p135 vdd sg13_lv_pmos w=4.2u l=0.13u as=1.428
 xmlatch_n_p135 p135 n135 latch_bottom_p135 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak latch, holds the halves complementary
 xmlatch_starve_n_p135 latch_bottom_p135 nbias vss vss sg13_lv_nmos w=14.78u l=0.26u ng=28 as=2.693p ad=2.513p ps=26.61u pd=24.84u ; latch current, a third of the stage
 
+* common-mode stall detector
+* Every half stage inverts, so the single-ended loop through both halves holds eight inversions and has
+* two static states, with p and n equal in every stage and alternating from stage to stage. A ring that
+* powers up with en already high can settle there, since the weak latches cannot break it. A stage whose
+* halves are both low conducts through its PMOS pair into stall, and either static state holds two such
+* stages; the mirror from ibias drains the brief overlaps of a running ring's crossings.
+xmstall_p0 stall_mid0 p0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_n0 stall n0 stall_mid0 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_p45 stall_mid45 p45 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_n45 stall n45 stall_mid45 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_p90 stall_mid90 p90 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_n90 stall n90 stall_mid90 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_p135 stall_mid135 p135 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_n135 stall n135 stall_mid135 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
+xmstall_leak stall ibias vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; copies the fixed reference, so it follows the ring's own current, and drains what the crossings of a running ring put in
+xmstall_reset stall en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; empties the detector while disabled
+
+
+* kicker
+* A static state gives the parking logic no edge to act on, and a deck that starts in one has its
+* operating point there, so a small ring gated by stall runs while the ring rests and parks it for a
+* few ns at each rising edge, every 4 to 5 ns until the halves part. Its edges reach the parking logic
+* through a capacitor alone, so at DC the kicker cannot act on the ring and the operating point holds
+* no loop through the ring's metastable point. While stall is low the kicker rests with kick_d high.
+xmkick_nand_pa kick_a stall vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, slows the kicker to a kick every few ns
+xmkick_nand_pb kick_a kick_c vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, slows the kicker to a kick every few ns
+xmkick_nand_na kick_a kick_c kick_nand_mid vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, slows the kicker to a kick every few ns
+xmkick_nand_nb kick_nand_mid stall vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, stall on the grounded device, which gave the operating point at ss, 1.14 V, -40 C that stall on the upper one did not
+xmkick_b_n kick_b kick_a vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, slows the kicker to a kick every few ns
+xmkick_b_p kick_b kick_a vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, slows the kicker to a kick every few ns
+xmkick_c_n kick_c kick_b vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, slows the kicker to a kick every few ns
+xmkick_c_p kick_c kick_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, slows the kicker to a kick every few ns
+xmkick_drive_n kick_d kick_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only, a fast edge for the capacitor
+xmkick_drive_p kick_d kick_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only, a fast edge for the capacitor
+xckick kick_d kick cap_cmim w=4.5u l=4.5u ; about 30 fF, lifts kick by most of the supply on each rising edge
+xmkick_sink kick ibias vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; copies the fixed reference, empties kick a few ns after each edge and holds it low at DC
+xmkick_sense_n kick_n kick vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only
+xmkick_sense_p kick_n kick vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, a low threshold keeps the ring parked until kick has fallen most of the way
+
 * parking
-xmpark_p0 p0 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_n0 n0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_p45 p45 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_n45 n45 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_p90 p90 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_n90 n90 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_p135 p135 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
-xmpark_n135 n135 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the node only while the ring is off
+* The ring parks with every p node low and every n node high while disabled or stalled. With en high
+* stage 0's inverters still run against the parking devices, so the tuned share is switched off while
+* parked and the devices are wide enough to win over the fixed share. Each node carries one parking device of each type, one of them held off, so that the p and
+* n nodes see equal loads.
+xmpark_nand_pa park en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
+xmpark_nand_pb park kick_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
+xmpark_nand_na park en park_series vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
+xmpark_nand_nb park_series kick_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
+xmrun_n run park vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
+xmrun_p run park vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic only
+xmpark_p0 p0 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_p0 p0 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
+xmpark_n0 n0 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_n0 n0 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
+xmpark_p45 p45 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_p45 p45 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
+xmpark_n45 n45 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_n45 n45 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
+xmpark_p90 p90 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_p90 p90 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
+xmpark_n90 n90 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_n90 n90 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
+xmpark_p135 p135 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_p135 p135 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
+xmpark_n135 n135 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_dummy_n135 n135 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
 
 * band bank
 * A band bit at 0 switches its capacitors in: band 0 (000) carries all three and is the slowest,
@@ -298,4 +355,8 @@ xwire_nbias nbias vss cparasitic c=5f
 xwire_ptune ptune vss cparasitic c=5f
 xwire_ntune ntune vss cparasitic c=5f
 xwire_plate_mid plate_mid vss cparasitic c=10f
+xwire_stall stall vss cparasitic c=2f
+xwire_kick kick vss cparasitic c=2f
+xwire_park park vss cparasitic c=5f
+xwire_run run vss cparasitic c=5f
 .ends vco
