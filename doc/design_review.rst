@@ -487,7 +487,8 @@ runs named here are those of the README ("Results").
      - A ring powered up with ``en`` high can rest with both halves of each stage equal, which the weak
        latches cannot break.
      - serious
-     - Open. A detector that parked the ring broke the decks' operating points (signoff/pending).
+     - Fixed. A detector of stages with both halves low runs a small kicker ring, whose edges park the ring
+       through a capacitor, so that no operating point holds the loop (runs AD and AE).
      - Rows ``ring_leaves_rest_state`` and ``ring_leaves_rest_state_mismatch``.
    * - W1
      - The quadrature bench, the analog configuration, the flow and a fine charge-per-cycle sweep in all nine
