@@ -443,9 +443,28 @@ Ring at rest with both halves of each stage equal
    the detector's PMOS pairs removed, while ``.nodeset`` on the detector's nodes, an enable-driven mirror
    and larger iteration and stepping limits did not help. With 0.4 and 1 um (commit 01ada8e) the ring stayed
    parked at ss, 1.14 V, -40 C with bcs passives, and the operating point of the ten-cycle run's deck
-   failed at ff in a clean-clone ``.ci/run``. The detector's loop through the ring's metastable point makes
-   the operating points of the project's decks fragile, so the ring is back to the cell of commit fd402a1
-   and the rest state is open (signoff/pending, ``ring-rest-state``).
+   failed at ff in a clean-clone ``.ci/run``. The detector's loop through the ring's metastable point made
+   the operating points of the project's decks fragile, so the ring went back to the cell of commit fd402a1.
+
+   The detector now reaches the parking logic through a kicker (commit 52b6bf5): a ring of a NAND and two
+   inverters at L = 1 um, gated by ``stall``, whose rising edges pass through a capacitor to a node that a
+   copy of the fixed reference drains, so that at DC nothing but a static gate sits between the detector and
+   the ring. Each kick parks the ring for a few ns with the tuned share off, and the parking devices are
+   those of commit 2fcb1cf (0.7 and 1.8 um, each node with an off dummy of the other type). On the way
+   (stall deck on standalone corners outside signoff): the kicker's slow edges through 14 fF lifted the
+   node by 0.35 V, under the sense inverter's threshold, until an Lmin driver took its edge; at ff, 1.26 V,
+   125 C a 0.8 ns kick moved p0 only to 0.84 V, until 30 fF, a drain of 0.15 by 2 um and a low-threshold
+   sense inverter held the kick for a few ns; parking devices of 0.3 um did not break the rest state at tt,
+   ss and three crossings. With ``stall`` on the NAND's upper NMOS the deck found no operating point at
+   ss, 1.14 V, -40 C, nor did it with wider gates or wire loads on the kicker, or with a NOR driven from
+   ``stall`` through a long inverter; a stronger drain of the detector converged but left the ring at rest
+   there; a kicker held at DC by one self-biased inverter converged everywhere, but two of three
+   mismatch samples left its second inverter saturated and the kicker still; with every stage self-biased
+   and capacitor-coupled it did not start within 100 ns at ss; at L = 0.13 um it ran too fast for the
+   coupled kick. With ``stall`` on the NAND's grounded NMOS the deck converged and the ring left both rest
+   states at tt, ss and ff, over eight mismatch samples at tt, and at each of the 18 crossings of tt, ss and
+   ff with 1.14 and 1.26 V and -40, 27 and 125 C (run AE). The added loads slow the ring by 1.1% at band 4
+   and 1.5% at band 7 (0.6 V and 1.1 V, tt, ss and ff).
 
 Logic
 -----

@@ -25,12 +25,25 @@ estimated wire loads, simulated in ngspice), the model (the C++ loop model on th
 same bench measured on the schematic at that corner), or an extracted layout (none yet). The open rows are
 listed in `signoff/pending`.
 
+Run AD is `.ci/run` on a clean clone of commit 3aeb882 with an empty HOME and nothing else running on the
+machine: it ended SIGNOFF OPEN with 32 of 38 items met (the quadrature and flow rows, not
+built yet) and both planted faults caught, in 56.8 minutes and 397 CPU-minutes (see "CPU"). Its ring carries
+the stall detector and kicker of commit 52b6bf5, whose loads slow it by 1.1 to 1.5%, so every figure that
+passes through the ring moved from run Z's; the rows below cite run AD, and tables that name an earlier run
+hold that run's figures. Run AE is the `stall` deck with the kicker's nodes added to its prints, a ring deck
+at fixed bands and control voltages and the whole-loop power-up deck with tie cells for its enables, on
+standalone corners outside signoff, on the cells of commit 52b6bf5. Run AF is `signoff sim
+signoff/hualock.toml blocks --corner tt` on the cells of commit 52b6bf5, whose parameter file the loop budget
+check takes; its rows and parameter file equal run AD's at tt (compared line against line). Run AC is `.ci/run` as
+run AD on commit c645d58, before the kicker: SIGNOFF OPEN with 30 of 38 items met (the two stall rows
+open), 55.0 minutes and 387 CPU-minutes.
+
 Run Z is `.ci/run` on a clean clone of commit 9d5dd5c with an empty HOME and nothing else running on the
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
 planted faults caught, in 49.2 minutes and 338 CPU-minutes (see "CPU"). Its cells are run V's; its loop
 bench runs the ring only where the loop's runs reach it, and its loop and temperature benches run the divider
-for its delays alone. Run Y's table of rows was read row by row against run V's figures below and agreed,
-and runs Y and Z wrote identical tables of rows (compared file against file), so the rows below cite run Z. Run Y is the same on commit 4bacd71, which also ran every simulator run off the
+for its delays alone. Run Y's table of rows was read row by row against run V's figures and agreed,
+and runs Y and Z wrote identical tables of rows (compared file against file), so the rows cited run Z until run AD. Run Y is the same on commit 4bacd71, which also ran every simulator run off the
 benches' longest chains at a lower priority: the same figures and verdict in 60.2 minutes and 392
 CPU-minutes, since a loop bench's ring and divider then waited behind the chains of the other benches (see
 "CPU").
@@ -43,7 +56,7 @@ trim or the tuning curves' ends equals run Q's. Run X is the same on commit d28f
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the open ones are the quadrature and flow rows, not
 built yet) and both planted faults caught, in 41.2 minutes and 269 CPU-minutes. Run W is `signoff sim
 signoff/hualock.toml blocks --corner tt` on commit 67e9cac, the ring bench with its tuning curves over the
-pump's whole output range, whose parameter file the loop budget check takes. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
+pump's whole output range, whose parameter file the loop budget check took before run AF. Run R is `signoff sim signoff/hualock.toml blocks --corner tt` on commit
 9432119, whose parameter file the loop budget check took before run W. Run S is the `pfd`, `pfd_cp_slope` and `cp`
 benches on standalone corners (tt, ss, ff, the temperature extremes of each process and the eight crossings)
 on the PFD of commit 6eea6c6 and the benches of commit 5620f3a, and run T the `vco_start` bench on the same
@@ -67,31 +80,31 @@ supply, on the cells of commits 0569f35 (those of run J) and 4460057 side by sid
 
 | Figure | Specification | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 284.3 | 250.2 | 323.8 | schematic | Z, blocks |
-| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 777.2 | 686.0 | 862.1 | schematic | Z, blocks |
-| Smallest overlap of adjacent bands | at least 8% | 21.8 | 15.9 | 27.6 | schematic | Z, blocks |
-| Cold start, worst of N = 6 to 9 and 8 reference phases, ring start from the start bench, as at a wake | at most 6.5 us | 5.67 | 6.11 | 5.78 | model | Z, blocks |
-| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.816 | 0.497 | 0.832 | model | Z, blocks |
-| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.54 | 2.68 | 2.56 | model, pump's small-signal gain | Z, blocks |
-| Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | Z, blocks |
-| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.21 | 5.49 | 5.20 | model, pump's small-signal gain | Z, blocks |
-| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.54 | 2.73 | 2.57 | model, pump's small-signal gain | Z, blocks |
-| Peaking, low gain, N = 9 | at most 1.5 dB | 0.97 | 0.81 | 1.11 | model, pump's small-signal gain | Z, blocks |
-| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.22 | 5.59 | 5.23 | model, pump's small-signal gain | Z, blocks |
-| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.60 | 6.77 | 6.45 | model on schematic noise | Z, blocks |
-| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 290.5 | 250.2 | 323.8 | schematic | Z, temperature |
-| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 760.7 | 649.0 | 834.3 | schematic | Z, temperature |
-| Smallest band overlap at -40 and 125 C | at least 8% | 21.0 | 15.9 | 27.1 | schematic | Z, temperature |
-| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 116 | 79 | 181 | schematic | Z, temperature |
-| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.58 to 2.65 | 2.52 to 2.74 | 2.55 to 2.68 | model, pump's small-signal gain | Z, temperature |
-| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.20 to 5.34 | 5.05 to 5.61 | 5.10 to 5.17 | model, pump's small-signal gain | Z, temperature |
-| Reference cycles held in lock at the end of the settling run | at least 16 | 132 | 117 | 151 | schematic, oscillator and divider behavioural | Z, loop |
-| Static phase error, settling run | at most 100 ps | 10.3 | 21.7 | 8.7 | schematic, oscillator and divider behavioural | Z, loop |
-| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | Z, loop |
-| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.041 | 0.063 | 0.077 | schematic | Z, loop |
-| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.46 | 2.83 | 4.35 | schematic | Z, loop |
-| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.7 | 8.4 | 7.0 | model and schematic | Z, loop |
-| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 7.0 | 5.6 | 4.7 | model and schematic | Z, loop |
+| Lowest frequency, band 0 at 0.3 V | at most 375 MHz | 282.1 | 248.3 | 321.3 | schematic | AD, blocks |
+| Highest frequency, band 7 at 0.9 V | at least 562.5 MHz | 765.3 | 675.5 | 848.7 | schematic | AD, blocks |
+| Smallest overlap of adjacent bands | at least 8% | 22.1 | 16.2 | 27.8 | schematic | AD, blocks |
+| Cold start, worst of N = 6 to 9 and 8 reference phases, ring start from the start bench, as at a wake | at most 6.5 us | 5.71 | 6.06 | 5.82 | model | AD, blocks |
+| Relock after a 2 us dropout, worst of N = 6 to 9 and 16 return phases | at most 1.2 us | 0.832 | 0.497 | 0.800 | model | AD, blocks |
+| Trimmed bandwidth, low gain, N = 6 | 2 to 3 MHz | 2.51 | 2.65 | 2.54 | model, pump's small-signal gain | AD, blocks |
+| Peaking, low gain, N = 6 | at most 1.5 dB | 0.97 | 0.82 | 1.12 | model, pump's small-signal gain | AD, blocks |
+| Trimmed bandwidth, high gain, N = 6 | 4.5 to 6 MHz | 5.16 | 5.43 | 5.16 | model, pump's small-signal gain | AD, blocks |
+| Trimmed bandwidth, low gain, N = 9 | 2 to 3 MHz | 2.55 | 2.69 | 2.54 | model, pump's small-signal gain | AD, blocks |
+| Peaking, low gain, N = 9 | at most 1.5 dB | 0.96 | 0.82 | 1.12 | model, pump's small-signal gain | AD, blocks |
+| Trimmed bandwidth, high gain, N = 9 | 4.5 to 6 MHz | 5.24 | 5.51 | 5.16 | model, pump's small-signal gain | AD, blocks |
+| Jitter, 10 kHz to 31.25 MHz at 562.5 MHz, estimate from the ISF and .noise | at most 14 ps rms | 6.58 | 6.73 | 6.50 | model on schematic noise | AD, blocks |
+| Band 0 at 0.3 V, the higher of -40 and 125 C | at most 375 MHz | 288.2 | 248.3 | 321.3 | schematic | AD, temperature |
+| Band 7 at 0.9 V, the lower of -40 and 125 C | at least 562.5 MHz | 749.2 | 639.6 | 821.7 | schematic | AD, temperature |
+| Smallest band overlap at -40 and 125 C | at least 8% | 21.3 | 16.2 | 27.3 | schematic | AD, temperature |
+| Lock voltage inside 0.3 to 0.9 V after a swing, smallest margin, N = 6 to 9, both directions | at least 0 mV | 135 | 100 | 181 | schematic | AD, temperature |
+| Low-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 2 to 3 MHz | 2.50 to 2.75 | 2.52 to 2.81 | 2.51 to 2.65 | model, pump's small-signal gain | AD, temperature |
+| High-gain bandwidth trimmed at one extreme, run at the other, N = 6 and 9 | 4.5 to 6 MHz | 5.04 to 5.55 | 5.33 to 5.65 | 5.03 to 5.12 | model, pump's small-signal gain | AD, temperature |
+| Reference cycles held in lock at the end of the settling run | at least 16 | 127 | 111 | 150 | schematic, oscillator and divider behavioural | AD, loop |
+| Static phase error, settling run | at most 100 ps | 9.6 | 14.9 | 9.2 | schematic, oscillator and divider behavioural | AD, loop |
+| Feedback periods without N = 9 oscillator periods, ten-cycle run | 0 | 0 | 0 | 0 | schematic | AD, loop |
+| Phase error after ten cycles over its start value, ten-cycle run | at most 0.9 | 0.004 | 0.037 | 0.030 | schematic | AD, loop |
+| Supply power at 562.5 MHz, ten-cycle run | at most 11 mW at tt | 3.49 | 2.87 | 4.38 | schematic | AD, loop |
+| Overshoot difference, model against settling deck, worse gain mode | at most 20% | 6.9 | 8.3 | 7.0 | model and schematic | AD, loop |
+| Settling-time difference, model against settling deck, worse gain mode | at most 20% | 6.8 | 4.8 | 4.8 | model and schematic | AD, loop |
 
 The row of power is judged at tt only; ss and ff are printed for reference. The whole transistor loop at tt
 holds lock with the feedback about 172 ps ahead of the reference at 1.6 us (run U, "The whole transistor
@@ -102,35 +115,35 @@ ramp with an offset of C dV/dt T / I, 175 ps predicted against 172 ps measured (
 
 The bandwidth rows take the pump's small-signal gain near lock, the fitted slope of its charge per cycle
 against phase offset from the fine sweep of the `blocks` bench. With the longer lock pulse it follows the DC
-current within 5%, and the same trimmed loops on the DC current lie close under the rows (run V, blocks):
+current within 5%, and the same trimmed loops on the DC current lie close under the rows (run AD, blocks):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Fitted slope over the DC current at code 16, step 0 and step 3 (`pump_slope_low_ratio`, `pump_slope_high_ratio`) | 1.035, 1.043 | 1.049, 1.051 | 1.031, 1.036 |
 | Small-signal gain over DC current at the trimmed code, low and high gain, N = 9 | 1.035, 1.043 | 1.050, 1.052 | 1.031, 1.036 |
-| Low-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 2.44, 2.45 | 2.54, 2.58 | 2.48, 2.49 |
-| High-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 4.97, 4.99 | 5.19, 5.29 | 5.00, 5.03 |
+| Low-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 2.42, 2.46 | 2.51, 2.54 | 2.46, 2.46 |
+| High-gain bandwidth on the DC current, N = 6 and 9 (MHz) | 4.92, 5.00 | 5.13, 5.21 | 4.96, 4.97 |
 
 With the lean PFD's 150 to 250 ps pulse the small-signal gain was 1.46, 2.39 and 1.32 times the DC current at
 tt, ss and ff in low gain, and the trimmed loop ran at 3.72, 6.28 and 3.35 MHz at N = 9 (run N).
 
 The jitter row is an estimate from the impulse sensitivity function and `.noise`, never a simulated random
 jitter (see "How the loop is verified"). By source, in the loop that the model trimmed at N = 9, shaped by
-the pump's small-signal gain (run V, blocks):
+the pump's small-signal gain (run AD, blocks):
 
 | Jitter source | tt | ss | ff |
 |---|---|---|---|
-| Ring devices (ISF and .noise at 24 instants) | 3.48 ps (28%) | 3.83 ps (32%) | 3.03 ps (22%) |
-| Ring bias chain (.noise referred to vtune) | 4.78 ps (52%) | 4.71 ps (48%) | 4.91 ps (58%) |
-| Filter resistors | 1.83 ps (8%) | 1.93 ps (8%) | 1.71 ps (7%) |
-| Pump and its mirrors | 2.30 ps (12%) | 2.25 ps (11%) | 2.32 ps (13%) |
-| Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.16 ps (0%) |
+| Ring devices (ISF and .noise at 24 instants) | 3.42 ps (27%) | 3.80 ps (32%) | 3.12 ps (23%) |
+| Ring bias chain (.noise referred to vtune) | 4.79 ps (53%) | 4.68 ps (48%) | 4.92 ps (57%) |
+| Filter resistors | 1.84 ps (8%) | 1.91 ps (8%) | 1.70 ps (7%) |
+| Pump and its mirrors | 2.31 ps (12%) | 2.24 ps (11%) | 2.31 ps (13%) |
+| Divider and PFD feedback buffer | 0.24 ps (0%) | 0.40 ps (0%) | 0.15 ps (0%) |
 | Reference source and PFD input buffer | 0.08 ps (0%) | 0.13 ps (0%) | 0.06 ps (0%) |
-| **Total** (`jitter_ps`) | **6.60 ps** | **6.77 ps** | **6.45 ps** |
-| Loop: oscillator gain, low-gain bandwidth | 324 MHz/V, 2.54 MHz | 284 MHz/V, 2.73 MHz | 369 MHz/V, 2.57 MHz |
-| ISF: rms, mean, doubled-kick linearity | 0.82, 0.17, 0.995 | 0.87, 0.18, 0.983 | 0.75, 0.17, 1.003 |
-| Free-running ring, L(1 MHz) | -101.4 dBc/Hz | -100.6 dBc/Hz | -102.2 dBc/Hz |
-| Bias chain referred to vtune, white and at 1 MHz | 16, 39 nV/rtHz | 19, 41 nV/rtHz | 15, 39 nV/rtHz |
+| **Total** (`jitter_ps`) | **6.58 ps** | **6.73 ps** | **6.50 ps** |
+| Loop: oscillator gain, low-gain bandwidth | 325 MHz/V, 2.55 MHz | 280 MHz/V, 2.69 MHz | 364 MHz/V, 2.54 MHz |
+| ISF: rms, mean, doubled-kick linearity | 0.81, 0.17, 0.996 | 0.86, 0.17, 0.979 | 0.77, 0.16, 1.004 |
+| Free-running ring, L(1 MHz) | -101.5 dBc/Hz | -100.7 dBc/Hz | -102.0 dBc/Hz |
+| Bias chain referred to vtune, white and at 1 MHz | 17, 39 nV/rtHz | 19, 42 nV/rtHz | 15, 40 nV/rtHz |
 
 Each kick's phase step is read between straight lines fitted to the phase difference before and after it,
 so the ring's drift after a kick at ff (524 fs a cycle, the band plates' weak holds) no longer enters the
@@ -237,30 +250,30 @@ on its 20 ps grid, is 0.19 to 0.31 degrees at tt, 0.63 to 0.62 at ss and 0.04 to
 
 | Figure | Reference | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 21, 23, 22, 22 | 26, 25, 25, 26 | 19, 18, 19, 19 | model | V, blocks |
-| Trim count difference, smallest over N | 80 or more (design review T5) | 101 | 84 | 114 | model | V, blocks |
+| Code that the model's trim chose, N = 6, 7, 8, 9 | 12 or more (Hualock architecture, Loop budget) | 21, 21, 22, 22 | 26, 25, 26, 26 | 19, 18, 19, 19 | model | AD, blocks |
+| Trim count difference, smallest over N | 80 or more (design review T5) | 101 | 82 | 113 | model | AD, blocks |
 | Control voltage of the trim's test step, code 30 | pump's linear range, 0.3 to 0.9 V (design review T5) | 0.865 | 0.843 | 0.904 | schematic | V, blocks |
 | VP | 0.4 to 0.45 V (design review T6) | 425 mV | 403 mV | 447 mV | schematic | V, blocks |
 | Tuning of each band, 0.3 to 0.9 V | 35 to 45% (Hualock architecture, Oscillator over temperature) | 37.1 to 40.1% | 31.7 to 35.0% | 43.3 to 45.7% | schematic | N, blocks |
 | Largest band step at 0.3 V | 15% or less (same) | 14.0% | 14.5% | 13.9% | schematic | N, blocks |
-| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 5.3 | 8.5 | 3.2 | schematic | V, temperature |
-| Ring start with its bias from zero, 0.5% of its period at 0.8 us | before the band search's first count (Hualock architecture, Blocks and ports) | 207 ns | 273 ns | 154 ns | schematic | V, blocks |
-| Margin from that point to the 126th ring cycle (N = 6) | above 0 | 220 ns | 221 ns | 212 ns | schematic | V, blocks |
-| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 4.8 ns | 6.3 ns | 2.2 ns | schematic | V, blocks |
-| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | V, blocks |
-| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 224 ps; -481 ppm; 1 | 217 ps; +166 ppm; 1 | 219 ps; -712 ppm; 1 | schematic | V, loop |
-| Phase step, low gain: overshoot, settling deck and model | | 11.1%, 10.7% | 10.9%, 10.5% | 11.8%, 11.2% | schematic; model | V, loop |
-| Phase step, low gain: 5% settling, settling deck and model | | 775, 767 ns | 960, 942 ns | 686, 654 ns | schematic; model | V, loop |
-| Phase step, high gain: overshoot, settling deck and model | | 12.3%, 11.4% | 12.1%, 11.1% | 13.1%, 12.2% | schematic; model | V, loop |
-| Phase step, high gain: 5% settling, settling deck and model | | 416, 387 ns | 492, 465 ns | 367, 353 ns | schematic; model | V, loop |
+| Drift at a fixed band and control voltage, -40 to 125 C, largest | 5% or less (same) | 5.3 | 8.4 | 3.2 | schematic | AD, temperature |
+| Ring start with its bias from zero, 0.5% of its period at 0.8 us | before the band search's first count (Hualock architecture, Blocks and ports) | 206 ns | 275 ns | 153 ns | schematic | AD, blocks |
+| Margin from that point to the 126th ring cycle (N = 6) | above 0 | 237 ns | 239 ns | 225 ns | schematic | AD, blocks |
+| Settling after a band change, 0.5% of its final period | 20 ns (design review T2) | 3.8 ns | 6.4 ns | 2.2 ns | schematic | AD, blocks |
+| vtune input capacitance of the ring | | 60 fF | 61 fF | 61 fF | schematic | AD, blocks |
+| Ten-cycle run: start offset; ring's frequency error around the start; searches before it | 5 degrees (222 ps) | 209 ps; -323 ppm; 1 | 245 ps; +189 ppm; 1 | 241 ps; -740 ppm; 1 | schematic | AD, loop |
+| Phase step, low gain: overshoot, settling deck and model | | 11.2%, 10.8% | 11.0%, 10.6% | 11.8%, 11.3% | schematic; model | AD, loop |
+| Phase step, low gain: 5% settling, settling deck and model | | 785, 775 ns | 973, 954 ns | 695, 661 ns | schematic; model | AD, loop |
+| Phase step, high gain: overshoot, settling deck and model | | 12.3%, 11.5% | 12.2%, 11.2% | 13.2%, 12.3% | schematic; model | AD, loop |
+| Phase step, high gain: 5% settling, settling deck and model | | 420, 392 ns | 493, 470 ns | 368, 356 ns | schematic; model | AD, loop |
 | Closed-loop bandwidth, low gain, N = 9, code 23, linear estimate |  | 2.52 | 2.15 | 2.98 | schematic | G, blocks |
 | Closed-loop bandwidth, high gain, N = 9, code 23, linear estimate |  | 5.11 | 4.36 | 6.01 | schematic | G, blocks |
 | Pump up-down mismatch, 0.3 to 0.9 V, code 16 | 5% (Hualock architecture, Blocks and ports) | 0.95 | 1.33 | 0.98 | schematic | V, blocks |
 | Charge delivered after the reference stops, before hold | design review R6 | 238 fC | 207 fC | 286 fC | schematic | N, blocks |
 | PFD lock pulse | under 1.2 ns, with the pump's slope near lock within 10% of its DC current (Hualock architecture, Blocks and ports) | 646.0 | 793.6 | 529.0 | schematic | V, blocks |
 | PFD input path skew | design review R4 | 0.75 ps | 1.17 ps | 0.35 ps | schematic | V, blocks |
-| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.29 | 0.47 | 0.09 | schematic | V, blocks |
-| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.15 mA | schematic | V, blocks |
+| Quadrature spacing error, no mismatch | at most 4 degrees with mismatch | 0.33 | 0.51 | 0.27 | schematic | AD, blocks |
+| Ring supply current at the point nearest 562.5 MHz | | 1.75 mA | 1.47 mA | 2.31 mA | schematic | AD, blocks |
 
 The `temperature` bench measures the ring with its eight buffers, the pump and the filter at -40 and at
 125 C at the corner's process and supply, and the PFD and divider once at the corner. The trim of a loop
@@ -273,13 +286,13 @@ when hot at ss and slower when hot at ff (signoff/pending, `ring-drift`).
 A switched-out band capacitor's bottom plate is held at mid-supply through a weak transmission gate from a
 class-AB follower pair on an rppd divider, which draws current only while `en` is high. The ring bench reads
 the plates in band 4, where only the largest capacitors are out, at the end of the start bench, and in band 7, where
-all are out, in the ring bench (run V, blocks):
+all are out, in the ring bench (run AD, blocks):
 
 | Plate voltage | tt | ss | ff |
 |---|---|---|---|
-| Band 4, lowest and highest | 0.108, 1.108 V | 0.093, 1.042 V | 0.116, 1.161 V |
-| Band 7, lowest and highest | 0.103, 1.109 V | 0.097, 1.046 V | 0.108, 1.159 V |
-| Settling after a band change (`band_settle_ns`) | 4.8 ns | 6.3 ns | 2.2 ns |
+| Band 4, lowest and highest | 0.107, 1.108 V | 0.092, 1.042 V | 0.115, 1.161 V |
+| Band 7, lowest and highest | 0.102, 1.109 V | 0.095, 1.046 V | 0.106, 1.159 V |
+| Settling after a band change (`band_settle_ns`) | 3.8 ns | 6.4 ns | 2.2 ns |
 
 The plates stay between the rails at every corner and temperature extreme. With the old hold to vdd they
 reached 1.47 to 1.67 V. The new hold moves each band by up to about 1% (doc/failures.rst, "Band frequencies
@@ -367,6 +380,9 @@ The whole of run Z took 338 CPU-minutes and 49.2 minutes, against run V's 329 an
 737 s in run Z, and the ring's noise runs 654 s in run Z and 829 s in run Y. The benches ended 31 and 32
 minutes into run Z (temperature), 36 and 38 (loop at ss and tt), 42 to 45 (blocks) and 48 (loop at ff); the
 blocks bench's ring bench, whose band and lock voltage its noise runs wait for, is the longest chain.
+In run AD, with the `stall` and `powerup` benches beside them (added in run AC) and the ring's kicker, the
+totals were 2687, 2436 and 2826 s (blocks), 1895, 1798 and 2041 s (temperature) and 3073, 2786 and 2945 s
+(loop) at tt, ss and ff, 7 to 17% over run Z's, and the whole took 397 CPU-minutes and 56.8 minutes.
 
 Measured outside CI on this commit's benches, one bench at a time on a quiet machine with `signoff sim` at
 tt:
@@ -495,19 +511,29 @@ after reset). The model's cold start takes `ring_start_ns` as the time from `bia
 
 At power-up `bias_en` is high from reset, so the ring is enabled while the supply rises and is not parked
 first. Its single-ended path through both halves of the four stages holds eight inversions, so it has two
-static states with both halves of every stage equal. The weak latches cannot break that state, and the
-parking devices act only while `en` is low, so a ring that reaches it stays there. The `stall` bench starts
-the ring with its bias, buffers and lane loads in that state at its operating point with `en` high, at band 4
-and VP, and counts the rising edges of p0 from 50 to 100 ns (`ring_edges`, row `ring_leaves_rest_state` at
-every corner and over three mismatch samples at tt). The ring gives none, so both rows are open
-(signoff/pending, `ring-rest-state`). The `powerup` bench ramps the supply from zero in 20 ns with every
-analog block on transistors and `bias_en` high, at the reset band and code with preset and hold high as
-during calibration, and counts the rising edges of p45 from 150 to 250 ns (row `ring_runs_after_powerup`).
-The ring starts there at every corner, so only the `stall` bench shows the rest state (signoff/pending,
-`powerup-rest-state`).
-In run AC (`.ci/run` on a clean clone of commit c645d58 with an empty HOME and nothing else running, SIGNOFF
-OPEN with 30 of 38 items met and both planted faults caught, in 55.0 minutes and 387 CPU-minutes) the `stall`
-bench gave 0 edges at tt, ss and ff and in each of the three samples, and the `powerup` bench 38, 22 and 49.
+static states with both halves of every stage equal, which the weak latches cannot break. Each stage
+therefore has two small PMOS devices in series from vdd, gated by its p and n nodes, into a detector node
+that a copy of the fixed reference drains, and either static state holds two stages with both halves low.
+While that node is high a kicker runs, a NAND and two inverters at L = 1 um, and each of its rising edges
+reaches the parking logic through a 30 fF capacitor and parks the ring for a few ns with the tuned share
+off (parking devices of 0.7 and 1.8 um, each node with an off dummy of the other type). The ring then starts
+from the parked pattern as at a wake. The capacitor keeps the kicker out of every operating point, so no DC
+loop passes through the ring's metastable point. The crossings of a running ring keep the detector node
+under 0.13 V (tt, ss, ff, tt at -40 C, ss at 1.14 V and -40 C, ff at 1.14 V and -40 C and ff at 1.26 V and 125 C,
+each in band 0 at 0.1 V, band 4 at 0.6 V and band 7 at 1.1 V, run AE). The `stall` bench starts the ring with its bias, buffers and
+lane loads in one static state at its operating point with `en` high, at band 4 and VP, and counts the
+rising edges of p0 from 50 to 100 ns (`ring_edges`, row `ring_leaves_rest_state` at every corner and
+`ring_leaves_rest_state_mismatch` over three mismatch samples at tt). The `powerup` bench ramps the supply
+from zero in 20 ns with every analog block on transistors and `bias_en` high, at the reset band and code
+with preset and hold high as during calibration, and counts the rising edges of p45 from 150 to 250 ns (row
+`ring_runs_after_powerup`); it started the ring on the cells before the kicker too, so only the `stall`
+bench shows the repair. In run AD the `stall` bench gave 21, 19 and 24 rising edges at tt, ss and ff and
+21, 22 and 22 in the three samples, and the `powerup` bench 38, 23 and 48. Run AE left both static states
+at tt, ss and ff, over eight mismatch samples at tt and at the 18 crossings of tt, ss and ff with 1.14 and
+1.26 V and -40, 27 and 125 C (17 to 25 rising edges of p0 from 50 to 100 ns), and the whole loop with tie
+cells for its enables started from a 20 ns ramp at tt at -40 and 125 C (45 and 50 rising edges of p45 from
+150 to 250 ns). The kicker's loads slow the ring by 1.1% at band 4 and 0.6 V and 1.5% at band 7 and 1.1 V
+(tt, ss and ff, run AE).
 
 The same bench then estimates the random jitter at 562.5 MHz (`jitter_ps`) in the loop that the model trimmed
 at N = 9, at its band, lock voltage and code. ngspice has no periodic noise analysis and its devices are
@@ -572,7 +598,7 @@ not include the logic, which runs in d_cosim.
 `make budget` (`scripts/characterise budget --corner tt`) is a short check of the loop filter and pump
 against the plan's "Loop budget": it runs the pump and filter benches at tt (about 80 s of CPU), writes a
 parameter file with their figures and the oscillator, divider, phase detector, charge per cycle and bias of a
-whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run W), and runs the
+whole tt run (`tests/cases/tt.params`, copied from the run folder of the `blocks` bench of run AF), and runs the
 model's trim and bandwidth scenario on it. It fails when the trimmed low-gain bandwidth at N = 6 or 9, on the
 pump's small-signal gain, lies more than 13% from 2.6 MHz, its peaking exceeds 1.0 dB, or a trimmed code is
 under 12. `make test` runs it.
