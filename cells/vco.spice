@@ -163,7 +163,7 @@ xmlatch_starve_n_p135 latch_bottom_p135 nbias vss vss sg13_lv_nmos w=14.78u l=0.
 * two static states, with p and n equal in every stage and alternating from stage to stage. A ring that
 * powers up with en already high can settle there, since the weak latches cannot break it. A stage whose
 * halves are both low conducts through its PMOS pair into stall, and either static state holds two such
-* stages; the mirror from ibias drains the brief overlaps of a running ring's crossings.
+* stages; the mirror from ibias drains the short overlaps of a running ring's crossings.
 xmstall_p0 stall_mid0 p0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
 xmstall_n0 stall n0 stall_mid0 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
 xmstall_p45 stall_mid45 p45 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
@@ -174,7 +174,6 @@ xmstall_p135 stall_mid135 p135 vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=
 xmstall_n135 stall n135 stall_mid135 vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long, a small gate load on the ring
 xmstall_leak stall ibias vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; copies the fixed reference, so it follows the ring's own current, and drains what the crossings of a running ring put in
 xmstall_reset stall en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; empties the detector while disabled
-
 
 * kicker
 * A static state gives the parking logic no edge to act on, and a deck that starts in one has its
@@ -193,36 +192,37 @@ xmkick_c_p kick_c kick_b vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps
 xmkick_drive_n kick_d kick_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only, a fast edge for the capacitor
 xmkick_drive_p kick_d kick_b vdd vdd sg13_lv_pmos w=1.1u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u ; logic only, a fast edge for the capacitor
 xckick kick_d kick cap_cmim w=4.5u l=4.5u ; about 30 fF, lifts kick by most of the supply on each rising edge
-xmkick_sink kick ibias vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; copies the fixed reference, empties kick a few ns after each edge and holds it low at DC
+xmkick_sink kick ibias vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; copies the fixed reference, empties kick within a few ns of each edge and holds it low at DC
 xmkick_sense_n kick_n kick vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic only
 xmkick_sense_p kick_n kick vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, a low threshold keeps the ring parked until kick has fallen most of the way
 
 * parking
-* The ring parks with every p node low and every n node high while disabled or stalled. With en high
-* stage 0's inverters still run against the parking devices, so the tuned share is switched off while
-* parked and the devices are wide enough to win over the fixed share. Each node carries one parking device of each type, one of them held off, so that the p and
-* n nodes see equal loads.
+* The ring parks with every p node low and every n node high while disabled and for a few ns after each
+* kick. With en high stage 0's inverters run against the parking devices, so the tuned share is switched
+* off while parked and the devices are wide enough to carry their nodes past the fixed share within one
+* kick. Each node carries one parking device of each type, one of them held off, so that the p and n
+* nodes see equal loads.
 xmpark_nand_pa park en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmpark_nand_pb park kick_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmpark_nand_na park en park_series vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmpark_nand_nb park_series kick_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmrun_n run park vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic only
 xmrun_p run park vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic only
-xmpark_p0 p0 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_p0 p0 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; pulls p0 low past its stage's fixed share within one kick
 xmpark_dummy_p0 p0 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n0 n0 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_n0 n0 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pulls n0 high past its stage's fixed share within one kick
 xmpark_dummy_n0 n0 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p45 p45 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_p45 p45 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; pulls p45 low past its stage's fixed share within one kick
 xmpark_dummy_p45 p45 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n45 n45 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_n45 n45 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pulls n45 high past its stage's fixed share within one kick
 xmpark_dummy_n45 n45 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p90 p90 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_p90 p90 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; pulls p90 low past its stage's fixed share within one kick
 xmpark_dummy_p90 p90 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n90 n90 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_n90 n90 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pulls n90 high past its stage's fixed share within one kick
 xmpark_dummy_n90 n90 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
-xmpark_p135 p135 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; holds p0 low against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_p135 p135 park vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; pulls p135 low past its stage's fixed share within one kick
 xmpark_dummy_p135 p135 vdd vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; off, the load of an n node's parking device
-xmpark_n135 n135 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; holds n0 high against stage 0's fixed share at ss, band 7, 0.9 V
+xmpark_n135 n135 run vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pulls n135 high past its stage's fixed share within one kick
 xmpark_dummy_n135 n135 vss vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; off, the load of a p node's parking device
 
 * band bank

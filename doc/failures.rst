@@ -458,7 +458,7 @@ Ring at rest with both halves of each stage equal
    ss and three crossings. With ``stall`` on the NAND's upper NMOS the deck found no operating point at
    ss, 1.14 V, -40 C, nor did it with wider gates or wire loads on the kicker, or with a NOR driven from
    ``stall`` through a long inverter; a stronger drain of the detector converged but left the ring at rest
-   there; a kicker held at DC by one self-biased inverter converged everywhere, but two of three
+   there; a kicker held at DC by one self-biased inverter converged at every corner tried, but two of three
    mismatch samples left its second inverter saturated and the kicker still; with every stage self-biased
    and capacitor-coupled it did not start within 100 ns at ss; at L = 0.13 um it ran too fast for the
    coupled kick. With ``stall`` on the NAND's grounded NMOS the deck converged and the ring left both rest
