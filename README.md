@@ -36,7 +36,9 @@ standalone corners outside signoff, on the cells of commit 52b6bf5. Run AF is `s
 signoff/hualock.toml blocks --corner tt` on the cells of commit 52b6bf5, whose parameter file the loop budget
 check takes; its rows and parameter file equal run AD's at tt (compared line against line). Run AC is `.ci/run` as
 run AD on commit c645d58, before the kicker: SIGNOFF OPEN with 30 of 38 items met (the two stall rows
-open), 55.0 minutes and 387 CPU-minutes.
+open), 55.0 minutes and 387 CPU-minutes. Run AG is `.ci/run` as run AD on commit a038b53, whose cell differs
+from run AD's in comments alone: the same verdict and the same table of rows (compared file against file),
+in 53.8 minutes and 379 CPU-minutes.
 
 Run Z is `.ci/run` on a clean clone of commit 9d5dd5c with an empty HOME and nothing else running on the
 machine: it ended SIGNOFF OPEN with 29 of 35 items met (the quadrature and flow rows, not built yet) and both
